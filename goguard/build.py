@@ -1,0 +1,90 @@
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from goguard import template
+from goguard.cells import row
+from goguard.cells.catalogue import ROW_CELLS
+from goguard.views import lef
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def write_atomic(path, writer):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=path.suffix)
+    os.close(handle)
+    try:
+        writer(temporary)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+
+
+def write_text(path, text):
+    write_atomic(path, lambda name: Path(name).write_text(text))
+
+
+def build_gds(cells, out):
+    for name in cells:
+        canvas = row.draw(name)
+        write_atomic(Path(out) / f"{name}.gds", canvas.write)
+
+
+def read_cell(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"{path}: layout not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise BuildError(f"{path}: unreadable layout ({error})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise BuildError(f"{path}: no cell named {name}")
+    return layout, cell
+
+
+def build_lef(cells, gds, out):
+    write_text(Path(out) / f"{template.SITE_NAME}.lef", lef.site_lef())
+    for name in cells:
+        layout, cell = read_cell(Path(gds) / f"{name}.gds", name)
+        try:
+            text = lef.cell_lef(cell, ROW_CELLS[name])
+        except ValueError as error:
+            raise BuildError(str(error)) from None
+        write_text(Path(out) / f"{name}.lef", text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m goguard.build")
+    parser.add_argument("view", choices=["gds", "lef"])
+    parser.add_argument("--cells", nargs="*", default=list(ROW_CELLS))
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in ROW_CELLS]
+    try:
+        if unknown:
+            raise BuildError(f"unknown cell {', '.join(unknown)}")
+        if args.view == "gds":
+            build_gds(args.cells, args.out)
+        else:
+            build_lef(args.cells, args.gds, args.out)
+    except BuildError as error:
+        print(f"goguard: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    use: str = "SIGNAL"
+
+
+@dataclass(frozen=True)
+class RowCell:
+    name: str
+    sites: int
+    pins: tuple
+    functions: dict = field(default_factory=dict)
+    role: str = "logic"
+
+    @property
+    def ports(self):
+        return [pin.name for pin in self.pins]
+
+    @property
+    def inputs(self):
+        return [pin.name for pin in self.pins if pin.direction == "INPUT"]
+
+    @property
+    def outputs(self):
+        return [pin.name for pin in self.pins if pin.direction == "OUTPUT"]
+
+
+SUPPLIES = (Pin("VDD", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))
+
+ROW_CELLS = {
+    cell.name: cell
+    for cell in (
+        RowCell("GR_TAP", 1, SUPPLIES, role="tap"),
+        RowCell(
+            "GR_INV_X1", 4,
+            (Pin("A", "INPUT"), Pin("Y", "OUTPUT")) + SUPPLIES,
+            {"Y": "!A"},
+        ),
+        RowCell(
+            "GR_TIEHL", 5,
+            (Pin("H", "OUTPUT"), Pin("L", "OUTPUT")) + SUPPLIES,
+            {"H": "1", "L": "0"},
+            role="tie",
+        ),
+    )
+}
