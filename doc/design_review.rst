@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements, the plan and the locked limits. Each finding below was fixed in the plan without easing a requirement. The last column names the test or run that covers the row. A row whose cell or part is not built yet says so, and its case stands in ``signoff/pending`` until that work lands.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A resistor-divider swing reference makes the swing a share of VDD. 0.30 V at 1.20 V becomes 0.27 V at 1.08 V, and the gain falls from 1.47 to 1.32, so mcml_inv_gain fails at slow_1p08V_125C.
+     - The swing reference is ISW (10 uA, never swept) through an rppd resistor, a fixed drop below VDD. The pair is sized for Av of at least 1.56 at slow_1p08V_125C.
+     - Not covered yet. The mcml_inv_dc and mcml_bias_dc benches at both corners will cover it when MCML_INV and MCML_BIAS are built.
+   * - R2
+     - high
+     - In two-level cells the tail node drops with the level shift. At slow_1p08V_125C the window is 0.20 to 0.35 V in the static states and about 0.34 V at the balanced clock crossing, and an NMOS follower at normal current density (0.45 to 0.5 V) puts the tail in triode.
+     - Stacked replica for two-level cells (VBP2), and a low-density NMOS follower (W = 20 um, 5 uA per side) whose shift of 0.26 to 0.37 V lies inside the window at every corner.
+     - Not covered yet. The mcml_and2_dc and mcml_dlat_dc headroom benches, which sweep the lower input through its crossing at every corner, will cover it when MCML_AND2 and MCML_DLAT are built.
+   * - R3
+     - medium
+     - A PMOS-input bias amplifier sees its input common mode 0.30 V below VDD, which leaves no room for Vsg and the tail's Vsd, so the loop has no gain.
+     - NMOS-input first stage with a common-source NMOS output stage (output floor about 0.1 V). The step response is checked with one cell's and the whole block's load on VBP.
+     - Not covered yet. The mcml_bias_startup and mcml_bias_step benches will cover it when MCML_BIAS is built.
+   * - R4
+     - medium
+     - The energy sweep drove the tail to 1 mA on a cell whose load carries at most about 150 uA at 0.30 V swing, so the high points are not MCML operation.
+     - Each sweep point reports swing, Av and VBP. A point out of range gets no PDP. A width-scaled family covers 5 uA to 1 mA.
+     - Not covered yet. The energy study and its test (a point with swing outside 0.27 to 0.33 V is listed out of range) will cover it.
+   * - R5
+     - high
+     - On 2 cores the table runs, the latch constraint bisections and the upset study alone take about 78 minutes, past the 60-minute CI limit.
+     - The study runs under ``make study``, outside CI. Every bisection runs inside one ngspice process. Stage times on 2 cores are kept in the README.
+     - The README's stage-time table, measured on 2 cores. The study and the latch bisections are not built yet.
+   * - R6
+     - medium
+     - The flow buffers every port by default. A GR_BUF_X4 on an MCML output reads both levels as 1, and a buffer on IREF forces the mirror node to a rail, while the routed check still passes.
+     - DONT_BUFFER_PORTS = 1 and dont_touch on every net of an MCML pin.
+     - DONT_BUFFER_PORTS = 1 is set in the block's flow configuration. The test that MCML nets carry only MCML pins and block ports comes with the MCML macros.
+   * - R7
+     - medium
+     - The flow's synthesis deletes cells that drive nothing (GR_SPARE, GR_ANT), and its floorplan step removes any instance whose output drives nothing, so the block would not use every row cell.
+     - The structural netlist goes to the flow without Yosys (SYNTH_NETLIST_FILES). Instances that drive nothing are dont_touch or drive a port.
+     - signoff's routed check, and tests/test_block.py, which fails if a library row cell is missing from the final database.
+   * - R8
+     - medium
+     - One-site cells with two 0.15 um half bars leave a 0.18 um Activ gap under Act.b, so GR_TAP and GR_FILL1 fail the kit's DRC alone and abutted.
+     - One-site cells draw solid tap Activ and implant.
+     - signoff's drc and abutment checks on GR_TAP. GR_FILL1 is not built yet. The own deck's ring rules, which must accept a solid tap, are not written yet.
+   * - R9
+     - medium
+     - With the kit's 1.12 um PMOS finger the inner ntap strip falls 0.06 um inside NW.e, and a lone cell's half-bar pSD is 0.21 um wide against pSD.a (0.31 um).
+     - Fingers of 1.06 um per region with 0.30 um inner strips. pSD covers each side bar with its enclosure, 0.18 um past the cell edge. GR_INV_X1 is four sites wide.
+     - signoff's drc and abutment checks on every row cell, alone and abutted in every flip.
+   * - R10
+     - medium
+     - The kit's power grid for the flow links only Metal1 to TopMetal1, so the MCML blocks' supply pins would float in the routed block.
+     - A macro grid for the MCML blocks in the block's power-grid script.
+     - Not covered yet. Routed LVS and the database test will cover it when the MCML macros enter the block.
+
+Second review
+-------------
+
+The cases below were found by reading the plan and the specification. None of their parts is built yet, so none has been simulated. Each stands in ``signoff/pending`` under ``goguard:review``, and the rule in its fix column binds the part when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - At typ_1p20V_25C the PMOS load runs with about 0.3 V of overdrive, close to the swing, so it sits at the edge of saturation. A tail current offset of 2% (a few mV on VBN, or ordinary mismatch) then moves the swing out of 0.27 to 0.33 V, while every bench passes with identical devices and ideal supplies.
+     - The load must stay clearly in triode at 0.30 V swing. A bench must hold the swing limits with the cell's tail current offset by a stated mismatch (5%).
+     - Not covered yet. MCML_INV and MCML_BIAS are not built.
+   * - S2
+     - high
+     - A strike on the VBN diode of MCML_BIAS turns off every tail current for several ns, and every latch on that bias loses its state. The upset criterion (an output that crosses mid-rail or a differential output that changes sign) cannot record it, because MCML_BIAS has no such output.
+     - Inject pulses into MCML_BIAS with a holding MCML_DLAT connected and count a lost latch state as the upset. State a least critical charge for the bias nets and size their decoupling to meet it.
+     - Not covered yet. MCML_BIAS, MCML_DLAT and the upset study are not built.
+   * - S3
+     - medium
+     - The start-up and step rows watch only VBN and VBP, so a VBP2 loop that starts in a wrong state or rings after a supply step passes every row.
+     - settle_us, overshoot_pct and both dc error figures are the worst over the VBP and VBP2 loops, each with its smallest and largest load.
+     - Not covered yet. MCML_BIAS is not built.
+   * - S4
+     - high
+     - The swing is ISW times an rppd resistance, so it follows the resistor's absolute value. The kit's rppd sheet resistance is 260 ohm/sq typical, 234 at res_bcs and 286 at res_wcs (cornerRES.lib), so a fixed 10 uA through a resistor 10% low gives 0.27 V, and the gain at slow_1p08V_125C falls to about 1.40. Each sign-off corner loads one resistor section, so slow transistors never meet both resistor extremes.
+     - Run the swing and gain benches at each MOS corner with both res_bcs and res_wcs, and derive ISW from a matching rppd resistor so that the spread cancels.
+     - Not covered yet. MCML_BIAS is not built.
