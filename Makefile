@@ -1,15 +1,15 @@
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
 STAMP := .venv/.installed
-CORNERS := typ_1p20V_25C slow_1p08V_125C
-TYPICAL := typ_1p20V_25C
 CONFIG := signoff/goguard.toml
 JOBS ?= $(shell nproc)
+SOURCES := $(shell find goguard -name '*.py') pyproject.toml
+SCHEMATICS := $(wildcard cells/*.spice)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all gds lef extract lib verilog views check test signoff pending clean
+.PHONY: all gds lef extract lib views check test signoff pending clean
 
 all: views block
 
@@ -18,23 +18,26 @@ $(STAMP): pyproject.toml
 	.venv/bin/pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
-gds: $(STAMP)
+build/gds/.built: $(STAMP) $(SOURCES)
 	$(PYTHON) -m goguard.build gds --out build/gds
+	touch $@
 
-lef: gds
+build/lef/GR_SITE.lef: build/gds/.built
 	$(PYTHON) -m goguard.build lef --gds build/gds --out build/lef
 
-extract: gds
+build/extracted/.built: build/gds/.built $(SCHEMATICS) $(CONFIG)
 	signoff extract $(CONFIG)
+	touch $@
 
-lib: extract
-	$(PYTHON) -m goguard.characterise --netlists build/extracted --jobs $(JOBS) \
-	    $(foreach corner,$(CORNERS),--corner $(corner)) --out build/lib
+# one run writes the Liberty of both corners and the Verilog taken from the typical one
+build/lib/goguard_typ_1p20V_25C.lib: build/extracted/.built
+	$(PYTHON) -m goguard.characterise --netlists build/extracted --build build --workers $(JOBS)
 
-verilog: lib
-	$(PYTHON) -m goguard.views.verilog build/lib/goguard_$(TYPICAL).lib --out build/verilog
-
-views: lef lib verilog
+gds: build/gds/.built
+lef: build/lef/GR_SITE.lef
+extract: build/extracted/.built
+lib: build/lib/goguard_typ_1p20V_25C.lib
+views: lef lib
 
 include block/block.mk
 

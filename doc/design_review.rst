@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-The cases below were found by reading the plan and the specification. None of their parts is built yet, so none has been simulated. Each stands in ``signoff/pending`` under ``goguard:review``, and the rule in its fix column binds the part when it is built.
+The cases below were found by reading the plan and the specification. None of their parts is built yet, so none has been simulated. Each stands in ``signoff/pending`` under ``review``, and the rule in its fix column binds the part when it is built.
 
 .. list-table::
    :header-rows: 1
