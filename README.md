@@ -2,6 +2,48 @@
 
 goguard is a hardened cell library for IHP SG13G2, generated in Python. The GR cells are static CMOS row cells on a 5.04 um row with a ptap and ntap guard ring in every cell. The MCML cells are current-mode logic blocks with a replica bias. Every view is rebuilt from source and judged by the sign-off command `signoff`.
 
+## Row template
+
+Every row cell sits on site `GR_SITE` (0.48 by 5.04 um, symmetry Y), so rows flip and share rails. The numbers live in `goguard/template.py` and nowhere else. Rule values come from the c4m-pdk-ihpsg13g2 technology in PDKMaster where it has them (`goguard/tech.py`).
+
+| item | value (um, y from the cell bottom) |
+|---|---|
+| row height | 5.04 (12 tracks of 0.42) |
+| VSS and VDD rails | Metal1, 0.44 wide, centred on y = 0 and y = 5.04, one contact per site on each rail strip |
+| ptap ring | Activ under pSD, 0.30 wide: a rail strip (y -0.15 to 0.15), an inner strip (y 1.98 to 2.28) and a bar on each side edge |
+| ntap ring | Activ inside NWell, 0.30 wide: a rail strip (y 4.89 to 5.19), an inner strip (y 2.76 to 3.06) and a bar on each side edge |
+| side bars | 0.30 wide, centred on the cell edge, so neighbours overlap into one bar and a lone cell still has a whole bar |
+| pSD | 0.03 past the ring's Activ, so 0.18 past the cell edge at the bars; PMOS band y 3.20 to 4.86 |
+| NWell | y 2.52 to 5.43, 0.39 past each side edge, so flipped rows merge |
+| device regions | NMOS diffusion y 0.48 to 1.54, PMOS y 3.50 to 4.56, so 1.06 per finger at most |
+| gate pads | NMOS y 1.61 to 1.91, PMOS y 3.13 to 3.43, between the diffusion and the inner strip |
+| one-site cells | solid tap Activ and implant between rail strip and inner strip |
+| pins | Metal1, covering a vertical track (x = 0.48 k) and a horizontal one (y = 0.42 k) |
+
+Poly never crosses a ring strip. Each input has its own NMOS gate and PMOS gate, joined on Metal1 across the inner strips. The inner strips reach the rail contacts through the silicided side bars. Every cell ties its own wells through its ring, so no cell depends on a neighbour for well bias. GR_TAP is named to signoff as the tap and endcap cell, and the routed block uses it as fill until GR_FILL1 exists. n+ diffusion is Activ outside pSD, as in the kit's own cells, and no nSD is drawn.
+
+## Cells
+
+| cell | function | pins | sites | width (um) |
+|---|---|---|---|---|
+| GR_TAP | none (ring only, tap and endcap) | VDD, VSS | 1 | 0.48 |
+| GR_INV_X1 | Y = !A | A, Y, VDD, VSS | 4 | 1.92 |
+| GR_TIEHL | H = 1, L = 0 | H, L, VDD, VSS | 5 | 2.40 |
+
+GR_INV_X1 has a 0.74 um NMOS and a 1.06 um PMOS at L = 0.13 um. GR_TIEHL drives H from a PMOS whose gate sits on a diode-connected NMOS, and L from an NMOS whose gate sits on a diode-connected PMOS, so no gate is tied straight to a rail. The schematics in `cells/` are written apart from the layout.
+
+## Route table
+
+Each cell was first asked of c4m-flexcell (`python -m goguard.cells.flexcell_trial --out build/flexcell`, run of 2026-12-20 recorded in `reports/flexcell_trial.txt`). None of the three came out in the form this template needs, so all three are drawn with klayout.db in `goguard/cells/row.py`.
+
+| cell | route | why |
+|---|---|---|
+| GR_TAP | klayout.db | c4m-flexcell's one-site tie fails Act.d on the 5.04 um row, its diffusion tie does not fit one site, and it draws no ring |
+| GR_INV_X1 | klayout.db | c4m-flexcell's inverter uses one poly across both devices and has no ring; with a 0.44 um rail it lays pSD over the VDD tap (LU.a) and gives 24 DRC markers |
+| GR_TIEHL | klayout.db | c4m-flexcell's `zeroone_x1` has no ring, and with a 0.44 um rail it gives 24 DRC markers |
+
+With c4m-flexcell's own 1.12 um rail its logic cells are clean in the kit's DRC, but its canvas has no setting for side bars, inner strips or split gates.
+
 ## Commands
 
 | command | does |
