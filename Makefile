@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all gds lef extract lib views check test signoff pending clean
+.PHONY: all gds lef extract lib verilog views check test signoff pending clean
 
 all: views block
 
@@ -29,15 +29,20 @@ build/extracted/.built: build/gds/.built $(SCHEMATICS) $(CONFIG)
 	signoff extract $(CONFIG)
 	touch $@
 
-# one run writes the Liberty of both corners and the Verilog taken from the typical one
+# one run writes the Liberty of both corners
 build/lib/goguard_typ_1p20V_25C.lib: build/extracted/.built
-	$(PYTHON) -m goguard.characterise --netlists build/extracted --build build --workers $(JOBS)
+	$(PYTHON) -m goguard.characterise --netlists build/extracted --out build/lib --runs build/char --jobs $(JOBS)
+
+build/verilog/.built: build/lib/goguard_typ_1p20V_25C.lib
+	$(PYTHON) -m goguard.views.verilog $< --out build/verilog
+	touch $@
 
 gds: build/gds/.built
 lef: build/lef/GR_SITE.lef
 extract: build/extracted/.built
 lib: build/lib/goguard_typ_1p20V_25C.lib
-views: lef lib
+verilog: build/verilog/.built
+views: lef lib verilog
 
 include block/block.mk
 

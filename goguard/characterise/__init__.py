@@ -1,0 +1,3 @@
+from .cells import CellResult, characterise
+
+__all__ = ["CellResult", "characterise"]

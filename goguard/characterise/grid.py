@@ -1,0 +1,17 @@
+# index_1 and index_2 of lu_table_template TIMING_DELAY_7x7ds1 in the kit's
+# libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+INPUT_THRESHOLD = 0.5
+OUTPUT_THRESHOLD = 0.5
+SLEW_LOWER = 0.2
+SLEW_UPPER = 0.8
+SLEW_DERATE = 1.0
+
+AREA_PER_SITE_UM2 = 0.48 * 5.04
+
+
+def ramp(slew):
+    """The time a straight rail-to-rail ramp takes, for a slew measured between the slew thresholds."""
+    return slew * SLEW_DERATE / (SLEW_UPPER - SLEW_LOWER)

@@ -1,0 +1,5 @@
+* GR_INV_X1 with its output port first
+.subckt GR_INV_X1 Y A VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMP Y A VDD VDD sg13_lv_pmos w=1.06u l=0.13u ng=1 m=1
+.ends GR_INV_X1
