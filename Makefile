@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all gds lef extract lib verilog views check test signoff pending clean
+.PHONY: all gds lef extract lib verilog views check test signoff pending report clean
 
 all: views block
 
@@ -57,6 +57,11 @@ pending:
 	@cat signoff/pending
 
 check: all test signoff pending
+
+# comparison with the kit's inverter, not part of check
+report: extract
+	signoff extract $(CONFIG) sg13g2_inv_1
+	$(PYTHON) -m goguard.study.kit_compare --out reports/gr_inv_x1_vs_kit.md
 
 clean:
 	rm -rf build
