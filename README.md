@@ -71,3 +71,47 @@ No package was substituted.
 ## Sign-off
 
 `signoff` is the project's sign-off. It is configured in `signoff/goguard.toml`, which includes the locked limits of the specification in `signoff/goguard.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet. No release is cut while that list holds a row.
+
+## Views
+
+| folder | holds | made by |
+|---|---|---|
+| `cells/` | schematic of each cell (SPICE), written apart from the layout | hand-written source |
+| `lef/` | site LEF `GR_SITE.lef` and one LEF per cell, committed | `python -m goguard.build lef`, from the GDS |
+| `lib/` | `goguard_typ_1p20V_25C.lib` and `goguard_slow_1p08V_125C.lib`, committed | `python -m goguard.characterise`, on `build/extracted/CELL.spice` |
+| `verilog/` | one model per cell with specify delays, committed | `python -m goguard.views.verilog`, from the typical Liberty |
+| `build/gds/` | layouts, never committed | `python -m goguard.build gds` |
+| `build/extracted/` | netlists with parasitics | `signoff extract signoff/goguard.toml` |
+| `build/block/` | routed block `6_final.odb` and `6_final.gds` | `make block`, through OpenROAD-flow-scripts with a platform built at run time in `build/platform/` |
+
+signoff's rebuilt check holds the committed `lef/`, `lib/` and `verilog/` equal to the ones just built. After a change that moves them, copy `build/lef`, `build/lib` and `build/verilog` over the committed folders.
+
+The characteriser loads the same model sections as signoff for each corner, drives a straight input ramp, and uses the kit's 7 by 7 slew and load indices, delay at 50% and slew at 20% and 80% of the rail. Every run is an ngspice deck in its own folder under `build/char/`, one thread each, one worker per core, and every value is read from a named measure. A missing or unparsed measure stops the cell.
+
+## Routed block
+
+`block/` holds a structural netlist (a chain of ten GR_INV_X1 and a GR_TIEHL on block ports) that goes to the flow without Yosys. The core is ten rows of 5.04 um, 100.8 um wide. GR_TAP is the endcap, tap and fill cell, and GR_TIEHL the tie cell. Port buffering, the repair steps and clock-tree synthesis are off, because the library has no buffer yet. `tests/test_block.py` reads the final database and fails if a library row cell is missing from it or a kit cell is in it.
+
+## CI stage times
+
+Measured on a fresh clone of 2026-12-20 with `taskset -c 0,1 make STAGE` for each stage in turn, so on 2 cores, as the stages of `make check` run. `make check` as a whole (`.ci/run` under the same `taskset`) took 213 s the same day.
+
+| stage | time (s) |
+|---|---|
+| Python environment (`.venv`) | 52 |
+| GDS | 4 |
+| LEF | 4 |
+| extraction (`signoff extract`) | 3 |
+| Liberty, both corners | 8 |
+| Verilog | 0.2 |
+| routed block | 70 |
+| unit tests | 34 |
+| `signoff run`, whole | 48 |
+
+## Known misses
+
+These stand in `signoff/pending` with the rest of what is not built or not met.
+
+| item | seen |
+|---|---|
+| sg13g2_inv_1 against the kit's Liberty | the fall delay at 0.0966 ns and 0.0234 pF measures 12.6% under the kit's table against a 10% limit of the comparison in `reports/gr_inv_x1_vs_kit.md` (run of 2026-12-20); the kit does not record its input waveform, and the straight ramp used here differs most where input and output edges take the same time |
