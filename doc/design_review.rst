@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and read only the requirements, the plan and the locked limits. Each finding below was fixed in the plan without easing a requirement. The last column names the test or run that covers the row. A row whose cell or part is not built yet says so, and its case stands in ``signoff/pending`` until that work lands.
+Each row is a failing case found in the architecture before any design work, worked from the requirements and the locked limits alone. Every fix changed the architecture and eased no requirement. The last column names the test or run that covers the row. A row whose cell or part is not built yet says so, and its case stands in ``signoff/pending`` until that work lands.
 
 First review
 ------------
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-The cases below were found by reading the plan and the specification. None of their parts is built yet, so none has been simulated. Each stands in ``signoff/pending`` under ``review``, and the rule in its fix column binds the part when it is built.
+The cases below were found by reading the architecture and the specification. None of their parts is built yet, so none has been simulated. Each stands in ``signoff/pending`` under ``review``, and the rule in its fix column binds the part when it is built.
 
 .. list-table::
    :header-rows: 1

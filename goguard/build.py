@@ -4,11 +4,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-import klayout.db as db
-
 from goguard import template
 from goguard.cells import row
 from goguard.cells.catalogue import ROW_CELLS
+from goguard.layout.canvas import LayoutError, read_cell
 from goguard.views import lef
 
 
@@ -39,28 +38,13 @@ def build_gds(cells, out):
         write_atomic(Path(out) / f"{name}.gds", canvas.write)
 
 
-def read_cell(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise BuildError(f"{path}: layout not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise BuildError(f"{path}: unreadable layout ({error})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise BuildError(f"{path}: no cell named {name}")
-    return layout, cell
-
-
 def build_lef(cells, gds, out):
     write_text(Path(out) / f"{template.SITE_NAME}.lef", lef.site_lef())
     for name in cells:
-        layout, cell = read_cell(Path(gds) / f"{name}.gds", name)
         try:
+            layout, cell = read_cell(Path(gds) / f"{name}.gds", name)
             text = lef.cell_lef(cell, ROW_CELLS[name])
-        except ValueError as error:
+        except (LayoutError, ValueError) as error:
             raise BuildError(str(error)) from None
         write_text(Path(out) / f"{name}.lef", text)
 

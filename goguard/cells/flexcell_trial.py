@@ -1,7 +1,6 @@
 import argparse
 import os
 import shutil
-import signal
 import subprocess
 import sys
 from collections import Counter
@@ -14,9 +13,9 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from goguard import template as t
+from goguard.layout.canvas import LayoutError, read_cell
 from goguard.tech import LAYERS
 
-DRC_TIMEOUT = 900
 MAX_JOBS = 2
 DEFAULT_RAILS = (0.44, 1.12, 0.22)
 
@@ -66,18 +65,10 @@ class Row:
 # measurement
 
 def read_top(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise TrialError(f"{path}: layout not found")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TrialError(f"{path}: unreadable layout ({error})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise TrialError(f"{path}: no cell named {name}")
-    return layout, cell
+        return read_cell(path, name)
+    except LayoutError as error:
+        raise TrialError(str(error)) from None
 
 
 def _region(layout, cell, name):
@@ -211,7 +202,7 @@ def judge_drc(returncode, report):
     return result
 
 
-def run_drc(gds, topcell, run_dir, timeout=DRC_TIMEOUT):
+def run_drc(gds, topcell, run_dir):
     gds, run_dir = Path(gds), Path(run_dir)
     command = drc_command(gds.resolve(), topcell, run_dir.resolve())
 
@@ -221,13 +212,7 @@ def run_drc(gds, topcell, run_dir, timeout=DRC_TIMEOUT):
     run_dir.mkdir(parents=True)
 
     with open(run_dir / "runner.out", "w") as log:
-        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
-        try:
-            returncode = process.wait(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise TrialError(f"DRC of {topcell} timed out after {timeout} s") from None
+        returncode = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
     return judge_drc(returncode, run_dir / f"{gds.stem}_{topcell}_full.lyrdb")
 
 
@@ -394,7 +379,6 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--rails", nargs="+", type=float, default=list(DEFAULT_RAILS))
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
-    parser.add_argument("--timeout", type=float, default=DRC_TIMEOUT)
     args = parser.parse_args(argv)
     out = Path(args.out)
 
@@ -410,7 +394,7 @@ def main(argv=None):
 
     def check(row):
         try:
-            row.drc = run_drc(row.gds, row.cell, out / "drc" / row.canvas / row.cell, args.timeout)
+            row.drc = run_drc(row.gds, row.cell, out / "drc" / row.canvas / row.cell)
         except (TrialError, OSError) as error:
             row.drc_error = str(error)
 

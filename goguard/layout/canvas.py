@@ -1,8 +1,29 @@
+from pathlib import Path
+
 import klayout.db as db
 
 from goguard.tech import LAYERS
 
 DBU = 0.001
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def read_cell(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: layout not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: unreadable layout ({error})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise LayoutError(f"{path}: no cell named {name}")
+    return layout, cell
 
 
 def nm(value):
