@@ -115,4 +115,4 @@ These stand in `signoff/pending` with the rest of what is not built or not met.
 | item | seen |
 |---|---|
 | sg13g2_inv_1 against the kit's Liberty | the fall delay at 0.0966 ns and 0.0234 pF measures 12.6% under the kit's table against a 10% limit of the comparison in `reports/gr_inv_x1_vs_kit.md` (run of 2026-12-20); the kit does not record its input waveform, and the straight ramp used here differs most where input and output edges take the same time |
-| interpolation between the kit's load points | the kit's load index is coarse at light loads, and delays interpolated between 1 fF and 23.4 fF came out about 14% fast against ngspice in a trial outside CI (2026-12-20); signoff's arcs check compares grid points only, so this does not fail, but a timing run between those points will read fast |
+| interpolation between the kit's load points | the kit's load index is coarse at light loads, and delays interpolated between 1 fF and 23.4 fF came out about 14% fast against ngspice in a trial `signoff run` of 2026-12-20, outside CI, on a copy of the configuration set to kind models, whose arcs check also simulates between grid points; signoff's arcs check compares grid points only, so this does not fail, but a timing run between those points will read fast |
