@@ -48,3 +48,49 @@ ROW_CELLS = {
         ),
     )
 }
+
+
+@dataclass(frozen=True)
+class BlockCell:
+    """An MCML cell, placed as a macro: differential signal pins and bias pins on Metal3."""
+
+    name: str
+    pins: tuple
+    functions: dict = field(default_factory=dict)
+    complements: dict = field(default_factory=dict)
+    bias: tuple = ()
+    role: str = "logic"
+
+    @property
+    def ports(self):
+        return [pin.name for pin in self.pins]
+
+    @property
+    def inputs(self):
+        return [pin.name for pin in self.pins if pin.direction == "INPUT" and pin.name not in self.bias]
+
+    @property
+    def outputs(self):
+        return [pin.name for pin in self.pins if pin.direction == "OUTPUT" and pin.name not in self.bias]
+
+
+MCML_CELLS = {
+    cell.name: cell
+    for cell in (
+        BlockCell(
+            "MCML_INV",
+            (Pin("A", "INPUT"), Pin("A_N", "INPUT"), Pin("Y", "OUTPUT"), Pin("Y_N", "OUTPUT"),
+             Pin("VBN", "INPUT", "ANALOG"), Pin("VBP", "INPUT", "ANALOG")) + SUPPLIES,
+            {"Y": "!A", "Y_N": "A"},
+            {"A": "A_N", "Y": "Y_N"},
+            bias=("VBN", "VBP"),
+        ),
+        BlockCell(
+            "MCML_BIAS",
+            (Pin("IREF", "INPUT", "ANALOG"), Pin("ISW", "INPUT", "ANALOG"),
+             Pin("VBN", "OUTPUT", "ANALOG"), Pin("VBP", "OUTPUT", "ANALOG")) + SUPPLIES,
+            bias=("IREF", "ISW", "VBN", "VBP"),
+            role="bias",
+        ),
+    )
+}
