@@ -1,0 +1,8 @@
+* MCML_INV: NMOS pair on a mirrored tail, PMOS loads in triode from VBP
+.subckt MCML_INV A A_N Y Y_N VBN VBP VDD VSS
+XMA Y A tail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
+XMAN Y_N A_N tail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
+XMT tail VBN VSS VSS sg13_lv_nmos w=3.2u l=0.26u ng=5 m=1
+XMLY Y VBP VDD VDD sg13_lv_pmos w=3.6u l=0.26u ng=2 m=1
+XMLYN Y_N VBP VDD VDD sg13_lv_pmos w=3.6u l=0.26u ng=2 m=1
+.ends MCML_INV
