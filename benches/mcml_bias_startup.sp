@@ -1,0 +1,42 @@
+MCML_BIAS start-up: VBN and VBP settle after a 10 us supply ramp with the block's cells on them
+
+.param block_cells = 4
+
+* supply ramps from 0 at t = 0; its dc value serves the operating point
+vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* IREF and ISW lose their current as their headroom closes, as real sources do, instead of forcing nodes past the supply
+bref vsupply iref i = 10u * (1 - exp(-max(v(vsupply) - v(iref), 0) / 0.02))
+vswref swref 0 0.3
+xswres swref swsense 0 rppd w=0.5u l=14.2u b=3 m=1
+vswsense swsense 0 0
+bsw isw 0 i = i(vswsense) * (1 - exp(-max(v(isw), 0) / 0.02))
+xbias iref isw vbn vbp vsupply 0 MCML_BIAS
+
+* the block's cells, one input high
+elow low vsupply vlow_drop 0 -1
+vlow_drop vlow_drop 0 0.3
+vcount count 0 {block_cells}
+xblock vsupply low y y_n vbn vbp vsupply 0 MCML_INV m={block_cells}
+
+.control
+let vbn_dc = 0
+let vbp_dc = 0
+let block_cells = 0
+op
+let vbn_dc = v(vbn)
+let vbp_dc = v(vbp)
+let block_cells = v(count)
+
+tran 5n 40u 0 20n
+let error_vbn = abs(v(vbn) / vbn_dc - 1)
+let error_vbp = abs(v(vbp) / vbp_dc - 1)
+let error = (error_vbn gt error_vbp) * error_vbn + (error_vbn le error_vbp) * error_vbp
+meas tran settle_s when error=0.02 fall=last
+meas tran error_end find error at=40u
+if error_end ge 0.02
+  echo "Error: VBN or VBP is not within 2% of its dc value at the end of the run"
+end
+let settle_us = settle_s * 1e6
+print settle_us vbn_dc vbp_dc block_cells
+.endc
