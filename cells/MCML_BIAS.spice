@@ -20,11 +20,11 @@ XRTAIL rtail VBN VSS VSS sg13_lv_nmos w=3.2u l=0.26u ng=5 m=1
 XATAIL atail VBN VSS VSS sg13_lv_nmos w=0.64u l=0.26u ng=1 m=1
 XAREF p1 ISW atail VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XAREP p2 rep atail VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-XP1 p1 p1 VDD VDD sg13_lv_pmos w=4u l=1u ng=2 m=1
-XP2 p2 p2 VDD VDD sg13_lv_pmos w=4u l=1u ng=2 m=1
-XP3 n3 p1 VDD VDD sg13_lv_pmos w=4u l=1u ng=2 m=1
-XP4 VBP p2 VDD VDD sg13_lv_pmos w=4u l=1u ng=2 m=1
-XN3 n3 n3 VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
-XN4 VBP n3 VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
+XP1 p1 p1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
+XP2 p2 p2 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
+XP3 n3 p1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
+XP4 VBP p2 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
+XN3 n3 n3 VSS VSS sg13_lv_nmos w=2u l=1.5u ng=1 m=1
+XN4 VBP n3 VSS VSS sg13_lv_nmos w=2u l=1.5u ng=1 m=1
 XCVBP VDD VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=4 m=1
 .ends MCML_BIAS
