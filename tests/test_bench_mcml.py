@@ -1,5 +1,3 @@
-"""The MCML benches' own arithmetic, run in ngspice on behavioural stand-ins for the kit's devices and the cells."""
-
 import math
 import re
 import subprocess
@@ -19,7 +17,7 @@ r1 1 2 {rsh_rppd * ((b + 1) * l + 0.727u * b) / (w + 0.006u) / m}
 .ends rppd
 """
 
-# a tail of 50 uA at VBN = 0.5 V, loads of 6 kOhm at the typical sheet; sheet moves the loads by share per 10%
+# stand-in cell with a 50 uA tail at VBN = 0.5 V and 6 kOhm loads, which move by sheet_share per 10% of sheet
 INV = """
 .param sheet_share = 0 vbn_gain = 20 high_extra = 0 low_extra = 0 probe_shunt = 0 load_scale = 1 y_n_scale = 1
 .subckt MCML_INV A A_N Y Y_N VBN VBP VDD VSS
@@ -32,7 +30,7 @@ cvbp VBP VSS 200f
 .ends MCML_INV
 """
 
-# VBN held at 0.5 V, VBP a share of VDD through a second-order filter, a replica node with a chosen swing error
+# stand-in bias with VBP behind a second-order filter and a replica node off by replica_error
 BIAS = """
 .param replica_error = 0 vbp_share = 0.42 drift = 0
 .subckt MCML_BIAS IREF ISW VBN VBP VDD VSS
