@@ -5,10 +5,13 @@ import tempfile
 from pathlib import Path
 
 from goguard import template
-from goguard.cells import row
-from goguard.cells.catalogue import ROW_CELLS
+from goguard.cells import mcml, row
+from goguard.cells.catalogue import MCML_CELLS, ROW_CELLS
 from goguard.layout.canvas import LayoutError, read_cell
 from goguard.views import lef
+
+
+CELLS = [*ROW_CELLS, *mcml.GENERATORS]
 
 
 class BuildError(RuntimeError):
@@ -34,7 +37,7 @@ def write_text(path, text):
 
 def build_gds(cells, out):
     for name in cells:
-        canvas = row.draw(name)
+        canvas = row.draw(name) if name in ROW_CELLS else mcml.draw(name)
         write_atomic(Path(out) / f"{name}.gds", canvas.write)
 
 
@@ -43,7 +46,10 @@ def build_lef(cells, gds, out):
     for name in cells:
         try:
             layout, cell = read_cell(Path(gds) / f"{name}.gds", name)
-            text = lef.cell_lef(cell, ROW_CELLS[name])
+            if name in ROW_CELLS:
+                text = lef.cell_lef(cell, ROW_CELLS[name])
+            else:
+                text = lef.block_lef(cell, MCML_CELLS[name])
         except (LayoutError, ValueError) as error:
             raise BuildError(str(error)) from None
         write_text(Path(out) / f"{name}.lef", text)
@@ -52,11 +58,11 @@ def build_lef(cells, gds, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m goguard.build")
     parser.add_argument("view", choices=["gds", "lef"])
-    parser.add_argument("--cells", nargs="*", default=list(ROW_CELLS))
+    parser.add_argument("--cells", nargs="*", default=CELLS)
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in ROW_CELLS]
+    unknown = [name for name in args.cells if name not in CELLS]
     try:
         if unknown:
             raise BuildError(f"unknown cell {', '.join(unknown)}")

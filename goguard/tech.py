@@ -18,6 +18,14 @@ LAYERS = {
     "Metal2": _gds["Metal2"],
     "Metal2.pin": _gds["Metal2.pin"],
     "Metal2.text": _text["Metal2.pin"],
+    "Via2": _gds["Via2"],
+    "Metal3": _gds["Metal3"],
+    "Metal3.pin": _gds["Metal3.pin"],
+    "Metal3.text": _text["Metal3.pin"],
+    "SalBlock": _gds["SalBlock"],
+    "EXTBlock": _gds["EXTBlock"],
+    # c4m-pdk-ihpsg13g2 draws rppd bodies on GatPoly; the kit's PCell and LVS deck use PolyRes 128/0
+    "PolyRes": (128, 0),
     "pSD": _gds["pSD"],
     "NWell": _gds["NWell"],
     # the kit's cells carry their outline on the boundary datatype, not 189/0
@@ -58,7 +66,30 @@ RULES = {
     "Cont.width": float(cont.width),
     "Cont.space": float(cont.min_space),
     "Via1.width": float(_primitive("Via1").width),
+    "Via1.space": float(_primitive("Via1").min_space),
+    "Via2.width": float(_primitive("Via2").width),
+    "Via2.space": float(_primitive("Via2").min_space),
+    "Metal2.width": _min_width("Metal2"),
+    "Metal2.space": _min_space("Metal2"),
+    "Metal3.width": _min_width("Metal3"),
+    "Metal3.space": _min_space("Metal3"),
+    "GatPoly.extension": float(_primitive("lvmosgate").min_polyactive_extension),
+    "SalBlock.width": _min_width("SalBlock"),
+    "EXTBlock.width": _min_width("EXTBlock"),
 }
+
+for _via, _bottom in (("Cont", "Activ"), ("Cont", "GatPoly"), ("Via1", "Metal1"), ("Via2", "Metal2")):
+    RULES[f"{_via}.{_bottom}.enclosure"] = _via_enclosure(_via, _bottom)
+for _via, _top in (("Cont", "Metal1"), ("Via1", "Metal2"), ("Via2", "Metal3")):
+    _index = list(_primitive(_via).top).index(_primitive(_top))
+    RULES[f"{_via}.{_top}.enclosure"] = tuple(float(value) for value in _primitive(_via).min_top_enclosure[_index].spec)
+
+_rppd = _primitive("Rppd")
+RULES["Rppd.width"] = float(_rppd.min_width)
+RULES["Rppd.length"] = float(_rppd.min_length)
+RULES["Rppd.implant"] = _rppd.min_implant_enclosure[0].min()
+RULES["Rppd.salblock"] = float(_rppd.min_indicator_extension[0])
+RULES["Rppd.contact"] = float(_rppd.min_contact_space)
 
 
 def _spacing(first, second):
@@ -74,3 +105,21 @@ RULES["Cont.Activ.space"] = _spacing("Cont", "Activ")
 RULES["Activ.GatPoly.space"] = _spacing("Activ", "GatPoly")
 RULES["NWell.Activ.space"] = _spacing("NWell", "Activ")
 RULES["Activ.pSD.space"] = _spacing("Activ", "pSD")
+RULES["GatPoly.EXTBlock.space"] = _spacing("GatPoly", "EXTBlock")
+RULES["EXTBlock.pSD.space"] = _spacing("EXTBlock", "pSD")
+RULES["nmos.pSD.space"] = _spacing("gate:mosfet:sg13g2_lv_nmos", "pSD")
+RULES["pmos.pSD.enclosure"] = _primitive("sg13g2_lv_pmos").min_gateimplant_enclosure[0].min()
+RULES["Activ.NWell.enclosure"] = _primitive("Activ").min_well_enclosure[0].min()
+RULES["Activ.pSD.enclosure"] = _primitive("Activ").min_implant_enclosure[0].min()
+RULES["tap.pSD.enclosure"] = _primitive("Activ").min_implant_enclosure_same_type[0].min()
+
+# rules of the kit's deck that the technology does not carry, under the deck's names
+KIT_RULES = {
+    "NW.e": 0.24,
+    "pSD.d1": 0.03,
+    "M1.b": 0.18,
+    "Mn.b": 0.21,
+    "V1.c1": 0.05,
+    "Sal.e": 0.20,
+    "Rppd.c": 0.20,
+}

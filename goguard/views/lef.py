@@ -21,10 +21,10 @@ def _layer(layout, name):
     return layout.layer(number, datatype)
 
 
-def pins_of(cell):
+def pins_of(cell, metal="Metal1"):
     layout = cell.layout()
-    pin_region = db.Region(cell.begin_shapes_rec(_layer(layout, "Metal1.pin"))).merged()
-    labels = db.Texts(cell.begin_shapes_rec(_layer(layout, "Metal1.text")))
+    pin_region = db.Region(cell.begin_shapes_rec(_layer(layout, f"{metal}.pin"))).merged()
+    labels = db.Texts(cell.begin_shapes_rec(_layer(layout, f"{metal}.text")))
     pins = {}
     for polygon in pin_region.each():
         names = {text.string for text in labels.each() if polygon.inside(text.position())}
@@ -82,4 +82,69 @@ def cell_lef(cell, catalogue_cell):
             lines.append(f"      RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
         lines.append("  END")
     lines.append(f"END {cell.name}")
+    return HEADER + "\n".join(lines) + "\n"
+
+
+BLOCK_METALS = ("Metal1", "Metal2", "Metal3")
+# the block's lower metals are one obstruction each, so no route enters among its wires
+WHOLE_OBSTRUCTION = ("Metal1", "Metal2")
+
+
+def _rect(box, indent):
+    return f"{indent}RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
+
+
+def block_lef(cell, catalogue_cell):
+    layout = cell.layout()
+    outline = db.Region(cell.begin_shapes_rec(_layer(layout, "prBoundary"))).merged()
+    if outline.count() != 1 or not outline.is_box():
+        raise ValueError(f"{cell.name}: the outline on prBoundary is not one rectangle")
+    box = outline.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise ValueError(f"{cell.name}: the outline does not start at the origin")
+    width, height = box.width() * layout.dbu, box.height() * layout.dbu
+    for value, step, what in ((width, t.SITE_WIDTH, "sites"), (height, t.ROW_HEIGHT, "rows")):
+        if abs(value / step - round(value / step)) > 1e-6:
+            raise ValueError(f"{cell.name}: {value:.3f} um is not a whole number of {what}")
+
+    pins, pin_regions = {}, {}
+    for metal in BLOCK_METALS:
+        found, pin_regions[metal] = pins_of(cell, metal)
+        for name, region in found.items():
+            pins.setdefault(name, []).append((metal, region))
+    missing = set(catalogue_cell.ports) - set(pins)
+    extra = set(pins) - set(catalogue_cell.ports)
+    if missing or extra:
+        raise ValueError(f"{cell.name}: layout pins differ from the catalogue (missing {sorted(missing)}, extra {sorted(extra)})")
+
+    lines = [
+        f"MACRO {cell.name}",
+        "  CLASS BLOCK ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        f"  SIZE {width:.3f} BY {height:.3f} ;",
+        "  SYMMETRY X Y ;",
+    ]
+    for pin in catalogue_cell.pins:
+        lines += [
+            f"  PIN {pin.name}",
+            f"    DIRECTION {pin.direction} ;",
+            f"    USE {pin.use} ;",
+            "    PORT",
+        ]
+        for metal, region in pins[pin.name]:
+            lines.append(f"      LAYER {metal} ;")
+            lines += [_rect(rect, "        ") for rect in _rects(region)]
+        lines += ["    END", f"  END {pin.name}"]
+
+    lines.append("  OBS")
+    for metal in BLOCK_METALS:
+        if metal in WHOLE_OBSTRUCTION:
+            lines += [f"    LAYER {metal} ;", _rect(box, "      ")]
+            continue
+        shapes = db.Region(cell.begin_shapes_rec(_layer(layout, metal))).merged() - pin_regions[metal]
+        if not shapes.is_empty():
+            lines.append(f"    LAYER {metal} ;")
+            lines += [_rect(rect, "      ") for rect in _rects(shapes)]
+    lines += ["  END", f"END {cell.name}"]
     return HEADER + "\n".join(lines) + "\n"
