@@ -19,6 +19,8 @@ NWELL_EDGE = b.NWELL_OVER_TAP + 0.03
 NP_GAP = RULES["NWell.Activ.space"] + b.NWELL_OVER_TAP
 # rppd kept this far outside the NWell, so its bulk is the substrate
 RESISTOR_NWELL = 0.30
+# PMOS strings apart by more than pSD.b between their implants
+PMOS_GAP = 0.80
 
 
 @dataclass(frozen=True)
@@ -40,6 +42,39 @@ INV = {
 INV_RESISTOR = (0.5, 16.0)
 TAIL_UNIT = Device(0.64, 1)
 RESISTOR_GAP = 0.40
+
+
+# sizes of cells/MCML_BIAS.spice; units are the tail's 0.64 um fingers
+BIAS = {
+    "follower": Device(16.0, 8),
+    "cascode": Device(3.2, 2),
+    "iref_cap": Device(4.0, 2),
+    "replica_on": Device(16.0, 8),
+    "amp_in": Device(2.0, 1),
+    "amp_load": Device(8.0, 2),
+    "amp_out": Device(2.0, 1),
+    "vbp_cap": Device(8.0, 2),
+}
+BIAS_LENGTH = {"iref_cap": 2.0, "amp_in": 0.5, "amp_load": 1.0, "amp_out": 1.5, "vbp_cap": 4.0}
+SWING_RESISTOR = (0.5, 14.2, 3)
+
+# rppd of the kit's resistors_mod.lib: a bend adds 2 / kappa * weff + ps, each head rzspec / w
+RPPD_KAPPA = 1.85
+RPPD_PS = 0.18
+RPPD_WEFF = 0.006
+RPPD_RZSPEC = 35e-6
+RPPD_SHEET = 260.0
+
+
+def series_segment(width, length, bends, segments):
+    """Length of each of segments straight rppd in series that has the resistance of one bent device.
+
+    Every extra segment brings two heads, so the segments are shortened by their resistance.
+    """
+    weff = width + RPPD_WEFF
+    effective = (bends + 1) * length + (2 / RPPD_KAPPA * weff + RPPD_PS) * bends
+    head = 2 * RPPD_RZSPEC / (width * 1e-6) / (RPPD_SHEET / weff)
+    return b.snap((effective - (segments - 1) * head) / segments)
 
 
 def pair_sequence(fingers, left, right, drain_left, drain_right, common):
@@ -127,7 +162,8 @@ def mcml_inv(canvas):
 
     pair_columns, pair_gates = with_dummies(pair_sequence(pair.fingers, "A", "A_N", "Y", "Y_N", "tail"))
     tail_columns, tail_gates = with_dummies(unit_sequence(tail.fingers, "VSS", "tail", "VBN"))
-    load_columns, load_gates = with_dummies(load_sequence(load.fingers, "Y", "Y_N", "VDD", "VBP"))
+    # the loads take no dummies, since a dummy on Y would add its gate to the output node
+    load_columns, load_gates = load_sequence(load.fingers, "Y", "Y_N", "VDD", "VBP")
     if load.fingers != 1:
         raise ValueError("the risers land on the loads' drain columns, which needs one finger a side")
 
@@ -136,9 +172,9 @@ def mcml_inv(canvas):
     pair_x = 0.95
     pair_right = pair_x + string_length(len(pair_gates))
     probe = MosString("p", 0.0, 0.0, load.finger, LENGTH, tuple(load_columns), tuple(load_gates))
-    load_x = b.snap(pair_right + 0.55 - probe.column_x(1))
-    riser_y = load_x + probe.column_x(1)
-    riser_yn = load_x + probe.column_x(3)
+    load_x = b.snap(pair_right + 0.55 - probe.column_x(0))
+    riser_y = load_x + probe.column_x(0)
+    riser_yn = load_x + probe.column_x(2)
     tail_x = riser_yn + 0.55
     tail_right = tail_x + string_length(len(tail_gates))
     width = b.whole(tail_right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
@@ -166,8 +202,8 @@ def mcml_inv(canvas):
     bar_a = pair_string.gate_bar(canvas, "A", "top", FAR_BAR)
     bar_an = pair_string.gate_bar(canvas, "A_N", "bottom", FAR_BAR)
     last = len(pair_gates) - 1
-    pair_string.tied_dummy(canvas, 0, "top", FAR_BAR, 0, pair_top - 0.01)
-    pair_string.tied_dummy(canvas, last, "top", FAR_BAR, last + 1, pair_top - 0.01)
+    pair_string.tied_dummy(canvas, 0, "top", FAR_BAR, pair_top - 0.01)
+    pair_string.tied_dummy(canvas, last, "top", FAR_BAR, pair_top - 0.01)
 
     # tail, gate VBN above and the dummies' pads below
     tail_string = MosString("n", tail_x, pair_y, tail.finger, LENGTH, tuple(tail_columns), tuple(tail_gates))
@@ -176,23 +212,17 @@ def mcml_inv(canvas):
     x, y = tail_string.gate_pad(canvas, 0, "bottom", 0.20)
     canvas.box("Metal1", tail_string.column_x(0) - COLUMN_METAL / 2, vss_metal - 0.01, tail_string.column_x(1) + COLUMN_METAL / 2, y + BAR_METAL / 2)
     last = len(tail_gates) - 1
-    tail_string.tied_dummy(canvas, last, "bottom", 0.20, last + 1, column_bottom + 0.01)
+    tail_string.tied_dummy(canvas, last, "bottom", 0.20, column_bottom + 0.01)
     for index in tail_string.columns_of("VSS"):
         tail_string.column_metal(canvas, index, vss_metal - 0.01, column_bottom)
 
     # loads, gate VBP below, the dummies' outer columns strapped over the top
     load_string = MosString("p", load_x, load_y, load.finger, LENGTH, tuple(load_columns), tuple(load_gates))
-    load_bottom, load_column_top = load_string.draw(canvas)
+    _, load_column_top = load_string.draw(canvas)
     pmos_implant(canvas, load_string, RULES["pmos.pSD.enclosure"], RULES["pmos.pSD.enclosure"])
     bar_vbp = load_string.gate_bar(canvas, "VBP", "bottom", NEAR_BAR)
-    load_string.tied_dummy(canvas, 0, "bottom", NEAR_BAR, 0, load_bottom + 0.01)
-    last = len(load_gates) - 1
-    load_string.tied_dummy(canvas, last, "bottom", NEAR_BAR, last + 1, load_bottom + 0.01)
     for index in load_string.columns_of("VDD"):
         load_string.column_metal(canvas, index, load_column_top - 0.01, ntap.metal("top")[0] + 0.01)
-    for first, second in ((0, 1), (len(load_columns) - 2, len(load_columns) - 1)):
-        canvas.box("Metal1", load_string.column_x(first) - COLUMN_METAL / 2, load_column_top - BAR_METAL,
-                   load_string.column_x(second) + COLUMN_METAL / 2, load_column_top)
 
     # load resistors, VDD heads on the left joined up to the ntap ring
     resistors = {}
@@ -244,7 +274,7 @@ def mcml_inv(canvas):
     # bias and supply stripes on Metal3
     b.stack(canvas, (bar_vbn.first + bar_vbn.last) / 2, bar_vbn.y)
     stripe(canvas, "VBN", bar_vbn.y, width, 0.20)
-    b.stack(canvas, load_string.column_x(2), bar_vbp.y)
+    b.stack(canvas, load_string.column_x(1), bar_vbp.y)
     stripe(canvas, "VBP", bar_vbp.y, width, 0.20)
     supply_stacks(canvas, ptap, "bottom", 2.0, width - 2.0, keep_out=(escape_x,))
     stripe(canvas, "VSS", ptap.centre("bottom"), width, 0.25)
@@ -255,8 +285,320 @@ def mcml_inv(canvas):
     return width, height
 
 
+def bus(canvas, string, net, y, reach=None):
+    """Via1 on every column of net at y, joined on Metal2 and stretched to reach."""
+    xs = [string.column_x(index) for index in string.columns_of(net)]
+    for x in xs:
+        b.via(canvas, "Via1", x, y)
+    low, high = min(xs), max(xs)
+    if reach is not None:
+        low, high = min(low, reach), max(high, reach)
+    b.wire(canvas, "Metal2", low, y, high, y)
+
+
+def riser(canvas, x, y0, y1, bottom="Via1", top="Via1"):
+    """Metal2 from y0 to y1 at x, with the named via at each end (None for none)."""
+    b.wire(canvas, "Metal2", x, y0, x, y1)
+    for y, name in ((y0, bottom), (y1, top)):
+        if name:
+            b.via(canvas, name, x, y)
+
+
+def drop(canvas, x, y, track):
+    """A bar's Via1 at y, a Metal2 jog to track and a Via2 there."""
+    b.via(canvas, "Via1", x, y)
+    b.jog(canvas, "Metal2", x, y, track)
+    b.via(canvas, "Via2", x, track)
+
+
+def track(canvas, y, x0, x1):
+    b.wire(canvas, "Metal3", x0, y, x1, y)
+
+
+def strap(canvas, string, first, last, y0, y1):
+    """Metal1 across columns first to last between y0 and y1."""
+    canvas.box("Metal1", string.column_x(first) - COLUMN_METAL / 2, y0, string.column_x(last) + COLUMN_METAL / 2, y1)
+
+
+def mcml_bias(canvas):
+    unit, load = TAIL_UNIT, INV["load"]
+    follower, cascode, iref_cap = BIAS["follower"], BIAS["cascode"], BIAS["iref_cap"]
+    replica_on, amp_in, amp_load = BIAS["replica_on"], BIAS["amp_in"], BIAS["amp_load"]
+    amp_out, vbp_cap = BIAS["amp_out"], BIAS["vbp_cap"]
+    resistor_width, resistor_length = INV_RESISTOR
+    swing_width, swing_length, swing_bends = SWING_RESISTOR
+    swing_segment = series_segment(swing_width, swing_length, swing_bends, 3)
+
+    # strings, as columns and gates
+    sequences = {
+        "mirror": with_dummies((["ref", "VSS", "rtail", "VSS", "rtail", "VSS", "rtail"], ["VBN"] * 6)),
+        "sink": with_dummies((["VBN", "VSS", "atail"], ["VBN", "VBN"])),
+        "cascode": with_dummies(unit_sequence(cascode.fingers, "ref", "IREF", "VDD")),
+        "iref_cap": (["VSS"] * (iref_cap.fingers + 1), ["IREF"] * iref_cap.fingers),
+        "follower": with_dummies(unit_sequence(follower.fingers, "VBN", "VDD", "IREF")),
+        "replica_on": with_dummies(unit_sequence(replica_on.fingers, "rtail", "rep", "VDD")),
+        "amp_in": with_dummies((["p1", "atail", "p2"], ["ISW", "rep"])),
+        "amp_out": (["n3", "VSS", "VBP"], ["n3", "n3"]),
+        "amp_load": (["VDD", "p1", "VDD", "p2", "VDD", "n3", "VDD", "VBP", "VDD"], ["p1", "p1", "p2", "p2", "p1", "p1", "p2", "p2"]),
+        "replica_load": (["rep", "VDD", "VDD"], ["VBP", "VDD"]),
+        "vbp_cap": (["VDD"] * (vbp_cap.fingers + 1), ["VBP"] * vbp_cap.fingers),
+    }
+    kinds = {"amp_load": "p", "replica_load": "p", "vbp_cap": "p"}
+    lengths = {name: BIAS_LENGTH.get(name, LENGTH) for name in sequences}
+    widths = {
+        "mirror": unit.finger, "sink": unit.finger, "cascode": cascode.finger, "iref_cap": iref_cap.finger,
+        "follower": follower.finger, "replica_on": replica_on.finger, "amp_in": amp_in.finger,
+        "amp_out": amp_out.finger, "amp_load": amp_load.finger, "replica_load": load.finger, "vbp_cap": vbp_cap.finger,
+    }
+
+    def make(name, x, y):
+        columns, gates = sequences[name]
+        return MosString(kinds.get(name, "n"), b.snap(x), b.snap(y), widths[name], lengths[name], tuple(columns), tuple(gates))
+
+    def length_of(name):
+        return make(name, 0.0, 0.0).right
+
+    # x plan: the amplifier's input pair sits over the sink string and under the load string
+    follower_x = 2.0
+    replica_x = follower_x + length_of("follower") + 1.10
+    vdd_riser = b.snap(follower_x + length_of("follower") + 0.55)
+    amp_x = b.snap(replica_x + length_of("replica_on") + 1.10)
+    rep_riser = b.snap(replica_x + length_of("replica_on") + 0.55)
+    probe_amp = make("amp_in", amp_x, 0.0)
+    probe_load = make("amp_load", 0.0, 0.0)
+    load_x = b.snap(probe_amp.column_x(0) - probe_load.column_x(1))
+    out_x = b.snap(load_x + probe_load.column_x(5) - make("amp_out", 0.0, 0.0).column_x(0))
+    probe_sink = make("sink", 0.0, 0.0)
+    sink_x = b.snap(probe_amp.column_x(2) - probe_sink.column_x(3))
+    mirror_x = b.snap(replica_x + 0.7)
+    cascode_x = b.snap(mirror_x - 0.6 - length_of("cascode"))
+    iref_cap_x = b.snap(cascode_x - 0.6 - length_of("iref_cap"))
+    replica_load_x = b.snap(load_x - PMOS_GAP - length_of("replica_load"))
+    vbp_cap_x = b.snap(replica_load_x - PMOS_GAP - length_of("vbp_cap"))
+    right = max(out_x + length_of("amp_out"), load_x + length_of("amp_load"))
+    width = b.whole(right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
+    if iref_cap_x < EDGE + b.RING + 0.45 or vbp_cap_x < NWELL_EDGE + b.RING + 0.45:
+        raise ValueError("the bias cell's left strings do not fit inside its rings")
+
+    # y plan
+    lower_y = EDGE + b.RING + RING_GAP + PAD + 0.20
+    lower_bars_top = lower_y + max(widths[name] for name in ("mirror", "sink", "cascode", "iref_cap")) + NEAR_BAR + PAD
+    upper_y = b.snap(lower_bars_top + 0.20 + PAD + NEAR_BAR)
+    upper_top = upper_y + max(widths[name] for name in ("follower", "replica_on", "amp_in"))
+    ptap_top = upper_top + NEAR_BAR + PAD + RING_GAP + b.RING
+    ntap_bottom = ptap_top + NP_GAP
+    near_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
+    load_y = ntap_bottom + b.RING + RING_GAP + PAD + FAR_BAR
+    cap_top = near_y + vbp_cap.finger + RULES["pmos.pSD.enclosure"] + RULES["tap.pSD.enclosure"]
+    load_bar_top = load_y + amp_load.finger + FAR_BAR + PAD + RING_GAP
+    ntap_top = b.snap(max(cap_top, load_bar_top) + b.RING)
+    resistor_y = b.snap(ntap_top + b.NWELL_OVER_TAP + 0.10 + RULES["Rppd.salblock"])
+    pitch = resistor_width + RESISTOR_GAP
+    resistor_top = resistor_y + 3 * pitch + resistor_width + RULES["Rppd.salblock"]
+    height = b.whole(resistor_top + EDGE, t.ROW_HEIGHT)
+
+    ptap = b.tap_ring(canvas, "p", EDGE, EDGE, width - EDGE, ptap_top)
+    ntap = b.tap_ring(canvas, "n", NWELL_EDGE, ntap_bottom, width - NWELL_EDGE, ntap_top)
+    b.nwell_over(canvas, ntap)
+    vss_metal = ptap.metal("bottom")[1]
+
+    strings = {
+        "iref_cap": make("iref_cap", iref_cap_x, lower_y),
+        "cascode": make("cascode", cascode_x, lower_y),
+        "mirror": make("mirror", mirror_x, lower_y),
+        "sink": make("sink", sink_x, lower_y),
+        "follower": make("follower", follower_x, upper_y),
+        "replica_on": make("replica_on", replica_x, upper_y),
+        "amp_in": make("amp_in", amp_x, upper_y),
+        "amp_out": make("amp_out", out_x, upper_y),
+        "amp_load": make("amp_load", load_x, load_y),
+        "replica_load": make("replica_load", replica_load_x, near_y),
+        "vbp_cap": make("vbp_cap", vbp_cap_x, near_y),
+    }
+    ends = {name: string.draw(canvas) for name, string in strings.items()}
+    for name in ("amp_load", "replica_load", "vbp_cap"):
+        pmos_implant(canvas, strings[name], RULES["pmos.pSD.enclosure"], RULES["pmos.pSD.enclosure"])
+
+    # lower row: VSS columns down to the ring, dummies tied below, gate bars above
+    for name in ("iref_cap", "cascode", "mirror", "sink"):
+        string = strings[name]
+        for index in string.columns_of("VSS"):
+            string.column_metal(canvas, index, vss_metal - 0.01, ends[name][0])
+        if name != "iref_cap":
+            last = len(string.gates) - 1
+            string.tied_dummy(canvas, 0, "bottom", 0.20, ends[name][0] + 0.01, both=True)
+            string.tied_dummy(canvas, last, "bottom", 0.20, ends[name][0] + 0.01, both=True)
+    bars = {
+        "iref_cap": strings["iref_cap"].gate_bar(canvas, "IREF", "top", NEAR_BAR),
+        "cascode": strings["cascode"].gate_bar(canvas, "VDD", "top", NEAR_BAR),
+        "mirror": strings["mirror"].gate_bar(canvas, "VBN", "top", NEAR_BAR),
+        "sink": strings["sink"].gate_bar(canvas, "VBN", "top", NEAR_BAR),
+    }
+
+    # sink diode: the bar reaches over the drain column
+    sink = strings["sink"]
+    canvas.box("Metal1", sink.column_x(1) - COLUMN_METAL / 2, bars["sink"].metal_bottom, bars["sink"].first, bars["sink"].metal_top)
+    sink.column_metal(canvas, 1, ends["sink"][1] - 0.01, bars["sink"].y)
+
+    # upper row: bars below, dummies tied above
+    for name in ("follower", "replica_on"):
+        string = strings[name]
+        last = len(string.gates) - 1
+        string.tied_dummy(canvas, 0, "top", NEAR_BAR, ends[name][1] - 0.01, both=True)
+        string.tied_dummy(canvas, last, "top", NEAR_BAR, ends[name][1] - 0.01, both=True)
+    amp = strings["amp_in"]
+    amp.tied_dummy(canvas, 0, "bottom", NEAR_BAR, ends["amp_in"][0] + 0.01, both=True)
+    amp.tied_dummy(canvas, len(amp.gates) - 1, "bottom", NEAR_BAR, ends["amp_in"][0] + 0.01, both=True)
+    bars["follower"] = strings["follower"].gate_bar(canvas, "IREF", "bottom", NEAR_BAR)
+    bars["replica_on"] = strings["replica_on"].gate_bar(canvas, "VDD", "bottom", NEAR_BAR)
+    bars["isw"] = amp.gate_bar(canvas, "ISW", "top", NEAR_BAR)
+    bars["rep"] = amp.gate_bar(canvas, "rep", "top", NEAR_BAR)
+    out = strings["amp_out"]
+    bars["n3"] = out.gate_bar(canvas, "n3", "top", NEAR_BAR)
+    canvas.box("Metal1", out.column_x(0) - COLUMN_METAL / 2, bars["n3"].metal_bottom, bars["n3"].first, bars["n3"].metal_top)
+    out.column_metal(canvas, 0, ends["amp_out"][1] - 0.01, bars["n3"].y)
+    out.column_metal(canvas, 1, vss_metal - 0.01, ends["amp_out"][0])
+
+    # amplifier loads: p1 bar above, p2 bar below, each diode's drain reaching its own bar
+    loads = strings["amp_load"]
+    bars["p1"] = loads.gate_bar(canvas, "p1", "top", FAR_BAR)
+    bars["p2"] = loads.gate_bar(canvas, "p2", "bottom", FAR_BAR)
+    loads.column_metal(canvas, 1, ends["amp_load"][1] - 0.01, bars["p1"].y)
+    loads.column_metal(canvas, 3, bars["p2"].y, ends["amp_load"][0] + 0.01)
+
+    # replica load: the cell's load string with its second device off
+    replica_load = strings["replica_load"]
+    bars["replica_load"] = replica_load.gate_bar(canvas, "VBP", "bottom", NEAR_BAR)
+    vbp_stack = replica_load.column_x(1) + 0.10
+    canvas.box("Metal1", bars["replica_load"].last, bars["replica_load"].metal_bottom, vbp_stack + b.PAD / 2, bars["replica_load"].metal_top)
+    replica_load.gate_pad(canvas, 1, "top", NEAR_BAR)
+    strap(canvas, replica_load, 1, 2, ends["replica_load"][1] - 0.01, ntap.metal("top")[0] + 0.01)
+
+    # VBP capacitor and the replica load's source up to the ntap ring
+    bars["vbp_cap"] = strings["vbp_cap"].gate_bar(canvas, "VBP", "bottom", NEAR_BAR)
+    for index in strings["vbp_cap"].columns_of("VDD"):
+        strings["vbp_cap"].column_metal(canvas, index, ends["vbp_cap"][1] - 0.01, ntap.metal("top")[0] + 0.01)
+
+    # resistors, VDD heads on the right
+    resistor_end = b.snap(width - 5.3)
+    resistors = [Rppd(b.snap(resistor_end - resistor_length), resistor_y, resistor_width, resistor_length, horizontal=True)]
+    for index in range(3):
+        resistors.append(Rppd(b.snap(resistor_end - swing_segment), resistor_y + (index + 1) * pitch, swing_width, swing_segment, horizontal=True))
+    rppd_row(canvas, resistors)
+    replica_resistor, swing = resistors[0], resistors[1:]
+
+    def link(lower, upper, end):
+        (x, y0), (_, y1) = lower.terminal(end), upper.terminal(end)
+        canvas.box("Metal1", x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
+
+    link(replica_resistor, swing[0], 1)
+    link(swing[0], swing[1], 0)
+    link(swing[1], swing[2], 1)
+    x, y = replica_resistor.terminal(1)
+    canvas.box("Metal1", x - 0.15, ntap.metal("top")[0] + 0.01, x + 0.15, y)
+
+    # metal2 and metal3 plan
+    amp_top = ends["amp_in"]
+    lower_via = lower_y + unit.finger / 2
+    upper_low = upper_y + 0.5
+    upper_high = upper_y + follower.finger - 0.5
+    load_low = load_y + 0.5
+    load_high = load_y + amp_load.finger - 0.5
+    vbn_y = bars["mirror"].y
+    iref_y = bars["iref_cap"].y
+    isw_y = bars["isw"].y
+    rep_y = b.snap(isw_y + 0.47)
+    jog_y = b.snap(rep_y + 0.47)
+    vbp_y = bars["replica_load"].y
+    vdd_y = ntap.centre("top")
+
+    # ref between the cascode and the mirror
+    cascode, mirror = strings["cascode"], strings["mirror"]
+    for string in (cascode, mirror):
+        for index in string.columns_of("ref"):
+            b.via(canvas, "Via1", string.column_x(index), lower_via)
+    b.wire(canvas, "Metal2", cascode.column_x(0), lower_via, mirror.column_x(1), lower_via)
+
+    # IREF: cascode drain, follower and capacitor gates, pin at the left edge
+    x = cascode.column_x(cascode.columns_of("IREF")[0])
+    riser(canvas, x, ends["cascode"][1] - 0.3, iref_y, top="Via2")
+    b.stack(canvas, strings["iref_cap"].gate_x(1), iref_y)
+    drop(canvas, strings["follower"].gate_x(1), bars["follower"].y, iref_y)
+    canvas.pin("IREF", 0, iref_y - PIN_HEIGHT / 2, x + b.WIRE_END, iref_y + PIN_HEIGHT / 2, metal="Metal3")
+
+    # VBN: mirror and sink bars, follower source, stripe across the block
+    b.stack(canvas, strings["mirror"].gate_x(1), vbn_y)
+    b.stack(canvas, sink.gate_x(1), vbn_y)
+    follower_string = strings["follower"]
+    vbn_x = follower_x - 0.45
+    bus(canvas, follower_string, "VBN", upper_low, reach=vbn_x)
+    riser(canvas, vbn_x, vbn_y, upper_low, bottom="Via2", top=None)
+    stripe(canvas, "VBN", vbn_y, width, PIN_HEIGHT / 2)
+
+    # VDD for the cascode and replica gates and the follower drain, up to the ntap ring
+    canvas.box("Metal1", bars["cascode"].last, bars["cascode"].metal_bottom, vdd_riser + 0.15, bars["cascode"].metal_top)
+    canvas.box("Metal1", vdd_riser - 0.15, bars["replica_on"].metal_bottom, bars["replica_on"].first, bars["replica_on"].metal_top)
+    bus(canvas, follower_string, "VDD", upper_high, reach=vdd_riser)
+    riser(canvas, vdd_riser, bars["cascode"].y, ntap.centre("bottom"))
+    b.via(canvas, "Via1", vdd_riser, bars["replica_on"].y)
+
+    # rtail from the mirror up to the replica's sources
+    replica = strings["replica_on"]
+    bus(canvas, replica, "rtail", upper_low)
+    for index in mirror.columns_of("rtail")[:-1]:
+        riser(canvas, mirror.column_x(index), lower_via, upper_low, top=None)
+
+    # atail from the sink string up to the input pair
+    riser(canvas, sink.column_x(3), lower_via, upper_low)
+
+    # rep: replica drain, input gate, replica load, replica resistor
+    bus(canvas, replica, "rep", upper_high, reach=rep_riser)
+    riser(canvas, rep_riser, upper_high, rep_y, bottom=None, top="Via2")
+    drop(canvas, amp.gate_x(2), bars["rep"].y, rep_y)
+    x_rl = replica_load.column_x(0)
+    riser(canvas, x_rl, ends["replica_load"][1] - 0.3, rep_y, top="Via2")
+    x, y = replica_resistor.terminal(0)
+    riser(canvas, x, y, rep_y, top="Via2")
+    track(canvas, rep_y, x, amp.gate_x(2))
+
+    # ISW: input gate, swing resistor, pin at the left edge
+    b.stack(canvas, amp.gate_x(1), isw_y)
+    x, y = swing[2].terminal(0)
+    riser(canvas, x, y, isw_y, top="Via2")
+    canvas.pin("ISW", 0, isw_y - PIN_HEIGHT / 2, amp.gate_x(1) + b.WIRE_END, isw_y + PIN_HEIGHT / 2, metal="Metal3")
+
+    # amplifier nodes up to the loads; p2 and VBP step sideways on Metal3
+    riser(canvas, amp.column_x(0), upper_y + 1.0, load_low)
+    riser(canvas, amp.column_x(4), upper_y + 1.0, jog_y, top="Via2")
+    riser(canvas, loads.column_x(3), jog_y, load_low, bottom="Via2")
+    track(canvas, jog_y, loads.column_x(3), amp.column_x(4))
+    riser(canvas, out.column_x(0), upper_y + amp_out.finger / 2, load_low)
+    riser(canvas, out.column_x(2), upper_y + amp_out.finger / 2, vbp_y, top="Via2")
+    riser(canvas, loads.column_x(7), vbp_y, load_low, bottom="Via2")
+
+    # VBP: replica load and capacitor bars, stripe across the block
+    b.stack(canvas, vbp_stack, vbp_y)
+    b.stack(canvas, bars["vbp_cap"].first, vbp_y)
+    stripe(canvas, "VBP", vbp_y, width, PIN_HEIGHT / 2)
+
+    # amplifier loads' sources up to the ntap ring
+    vdd_load = b.snap(load_x - 0.5)
+    bus(canvas, loads, "VDD", load_high, reach=vdd_load)
+    riser(canvas, vdd_load, load_high, ntap.centre("top"), bottom=None)
+
+    # supply stripes
+    supply_stacks(canvas, ptap, "bottom", 2.0, width - 2.0)
+    stripe(canvas, "VSS", ptap.centre("bottom"), width, 0.25)
+    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=[swing[2].terminal(0)[0], replica_resistor.terminal(0)[0], vdd_load])
+    stripe(canvas, "VDD", vdd_y, width, 0.25)
+
+    b.outline(canvas, width, height)
+    return width, height
+
+
 GENERATORS = {
     "MCML_INV": mcml_inv,
+    "MCML_BIAS": mcml_bias,
 }
 
 

@@ -18,6 +18,8 @@ PAD = CONT + 2 * CONT_IN_POLY
 COLUMN_METAL = 0.26
 BAR_METAL = 0.26
 BAR_END = RULES["Via1.width"] / 2 + RULES["Via1.Metal1.enclosure"][1]
+# Metal1 of a one-gate bar, rounded up to the grid from the kit's minimum area (M1.d)
+BAR_AREA = 0.0936
 
 
 @dataclass(frozen=True)
@@ -118,7 +120,8 @@ class MosString:
             canvas.box("Cont", x - CONT / 2, y0 + CONT_IN_POLY, x + CONT / 2, y1 - CONT_IN_POLY)
         centre = (y0 + y1) / 2
         first, last = self.gate_x(indices[0]), self.gate_x(indices[-1])
-        canvas.box("Metal1", first - BAR_END, centre - BAR_METAL / 2, last + BAR_END, centre + BAR_METAL / 2)
+        end = max(BAR_END, (BAR_AREA / BAR_METAL - (last - first)) / 2)
+        canvas.box("Metal1", first - end, centre - BAR_METAL / 2, last + end, centre + BAR_METAL / 2)
         return Bar(net, first, last, centre, y0, y1)
 
     def gate_pad(self, canvas, index, side, gap):
@@ -135,11 +138,20 @@ class MosString:
         return x, y0 + PAD / 2
 
 
-    def tied_dummy(self, canvas, index, side, gap, column, reach):
-        """Pad on dummy gate index joined on Metal1 to column, whose metal ends at reach, so gate, source and drain share one net."""
+    def tied_dummy(self, canvas, index, side, gap, reach, both=False):
+        """Pad on dummy gate index joined on Metal1 to its outer column, whose metal ends at reach.
+
+        With both, the pad's metal spans the two columns beside the gate, which then need no other strap.
+        Gate, source and drain share one net, so the dummy is off.
+        """
         x, y = self.gate_pad(canvas, index, side, gap)
-        column_x = self.column_x(column)
+        outer = index if index == 0 else index + 1
+        column_x = self.column_x(outer)
         half = COLUMN_METAL / 2
+        if both:
+            left, right = self.column_x(index) - half, self.column_x(index + 1) + half
+            canvas.box("Metal1", left, min(y - BAR_METAL / 2, reach), right, max(y + BAR_METAL / 2, reach))
+            return
         canvas.box("Metal1", min(x, column_x) - half, y - BAR_METAL / 2, max(x, column_x) + half, y + BAR_METAL / 2)
         canvas.box("Metal1", column_x - half, min(y, reach), column_x + half, max(y, reach))
 
@@ -237,15 +249,16 @@ class Rppd:
 
 
 def rppd_row(canvas, resistors):
-    """Resistors side by side, each next one further across; they share pSD and EXTBlock, since a gap under pSD.b would remain."""
+    """Resistors stacked across their bodies, sharing pSD and EXTBlock, since a gap under pSD.b would remain between them."""
     for resistor in resistors:
         resistor.draw(canvas)
     over = RULES["Rppd.implant"]
     for lower, upper in zip(resistors, resistors[1:]):
         along = (lower.x, upper.x) if lower.horizontal else (lower.y, upper.y)
         across = (lower.y, upper.y) if lower.horizontal else (lower.x, upper.x)
-        if (lower.horizontal != upper.horizontal or abs(along[0] - along[1]) > 1e-9
-                or abs(lower.length - upper.length) > 1e-9 or across[1] <= across[0] + lower.width):
-            raise ValueError("resistors of a row must be alike, aligned and apart")
+        if lower.horizontal != upper.horizontal or across[1] <= across[0] + lower.width:
+            raise ValueError("resistors of a row must lie alike and apart")
+        start = min(along) - along[0] - lower.head - over
+        end = max(along[0] + lower.length, along[1] + upper.length) - along[0] + lower.head + over
         for layer in ("pSD", "EXTBlock"):
-            lower._box(canvas, layer, -lower.head - over, lower.width, lower.length + lower.head + over, across[1] - across[0])
+            lower._box(canvas, layer, start, lower.width, end, across[1] - across[0])
