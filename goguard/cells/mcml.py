@@ -44,12 +44,11 @@ TAIL_UNIT = Device(0.64, 1)
 RESISTOR_GAP = 0.40
 
 
-# sizes of cells/MCML_BIAS.spice; units are the tail's 0.64 um fingers
+# sizes of cells/MCML_BIAS.spice; the replica takes the cell's own load, ON device and tail
 BIAS = {
     "follower": Device(16.0, 8),
     "cascode": Device(3.2, 2),
     "iref_cap": Device(4.0, 2),
-    "replica_on": Device(16.0, 8),
     "amp_in": Device(2.0, 1),
     "amp_load": Device(8.0, 2),
     "amp_out": Device(2.0, 1),
@@ -321,17 +320,18 @@ def strap(canvas, string, first, last, y0, y1):
 
 
 def mcml_bias(canvas):
-    unit, load = TAIL_UNIT, INV["load"]
+    unit, load, replica_on, tail = TAIL_UNIT, INV["load"], INV["pair"], INV["tail"]
     follower, cascode, iref_cap = BIAS["follower"], BIAS["cascode"], BIAS["iref_cap"]
-    replica_on, amp_in, amp_load = BIAS["replica_on"], BIAS["amp_in"], BIAS["amp_load"]
+    amp_in, amp_load = BIAS["amp_in"], BIAS["amp_load"]
     amp_out, vbp_cap = BIAS["amp_out"], BIAS["vbp_cap"]
     resistor_width, resistor_length = INV_RESISTOR
     swing_width, swing_length, swing_bends = SWING_RESISTOR
     swing_segment = series_segment(swing_width, swing_length, swing_bends, 3)
 
-    # strings, as columns and gates
+    # strings, as columns and gates; the mirror string holds the reference unit and the replica's tail
+    replica_tail, _ = unit_sequence(tail.fingers, "VSS", "rtail", "VBN")
     sequences = {
-        "mirror": with_dummies((["ref", "VSS", "rtail", "VSS", "rtail", "VSS", "rtail"], ["VBN"] * 6)),
+        "mirror": with_dummies((["ref"] + replica_tail, ["VBN"] * (tail.fingers + 1))),
         "sink": with_dummies((["VBN", "VSS", "atail"], ["VBN", "VBN"])),
         "cascode": with_dummies(unit_sequence(cascode.fingers, "ref", "IREF", "VDD")),
         "iref_cap": (["VSS"] * (iref_cap.fingers + 1), ["IREF"] * iref_cap.fingers),
@@ -377,8 +377,19 @@ def mcml_bias(canvas):
     vbp_cap_x = b.snap(replica_load_x - PMOS_GAP - length_of("vbp_cap"))
     right = max(out_x + length_of("amp_out"), load_x + length_of("amp_load"))
     width = b.whole(right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
+    rows = (
+        (("iref_cap", iref_cap_x), ("cascode", cascode_x), ("mirror", mirror_x), ("sink", sink_x)),
+        (("follower", follower_x), ("replica_on", replica_x), ("amp_in", amp_x), ("amp_out", out_x)),
+        (("vbp_cap", vbp_cap_x), ("replica_load", replica_load_x), ("amp_load", load_x)),
+    )
+    for row in rows:
+        for (name, x), (after, next_x) in zip(row, row[1:]):
+            if x + length_of(name) + 0.5 > next_x:
+                raise ValueError(f"{name} runs into {after}")
     if iref_cap_x < EDGE + b.RING + 0.45 or vbp_cap_x < NWELL_EDGE + b.RING + 0.45:
         raise ValueError("the bias cell's left strings do not fit inside its rings")
+    if not (replica_x < mirror_x and mirror_x + length_of("mirror") < replica_x + length_of("replica_on")):
+        raise ValueError("the replica's tail does not lie under its ON device")
 
     # y plan
     lower_y = EDGE + b.RING + RING_GAP + PAD + 0.20

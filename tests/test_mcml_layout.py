@@ -1,0 +1,259 @@
+import klayout.db as db
+import pytest
+
+from goguard import build, template
+from goguard.cells import mcml
+from goguard.cells.catalogue import MCML_CELLS
+from goguard.layout import block
+from goguard.layout.analog import MosString, Rppd, rppd_row
+from goguard.layout.canvas import Canvas
+from goguard.tech import LAYERS
+from goguard.views import lef
+
+CELLS = list(MCML_CELLS)
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return {name: mcml.draw(name) for name in CELLS}
+
+
+def region(canvas, name):
+    return db.Region(canvas.cell.begin_shapes_rec(canvas.layer(name))).merged()
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def outline(canvas):
+    box = region(canvas, "prBoundary").bbox()
+    return box.width() / 1000, box.height() / 1000
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_outline_is_whole_sites_and_rows(drawn, name):
+    width, height = outline(drawn[name])
+    assert width / template.SITE_WIDTH == pytest.approx(round(width / template.SITE_WIDTH))
+    assert height / template.ROW_HEIGHT == pytest.approx(round(height / template.ROW_HEIGHT))
+    everything = db.Region(drawn[name].cell.bbox())
+    assert (everything - db.Region(db.Box(0, 0, um(width), um(height)))).is_empty()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_diffusion_sits_in_its_own_ring(drawn, name):
+    canvas = drawn[name]
+    activ, implant, well, poly = (region(canvas, layer) for layer in ("Activ", "pSD", "NWell", "GatPoly"))
+    for taps, devices in (
+        ((activ & implant) - well, activ - implant - well),
+        ((activ & well) - implant, activ & implant & well),
+    ):
+        devices = devices.interacting(poly)
+        assert not devices.is_empty()
+        assert (devices - taps.holes()).is_empty()
+        assert taps.width_check(um(0.30)).is_empty()
+        assert (poly & taps).is_empty()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_ports_are_labelled_metal3_pins_on_an_edge(drawn, name):
+    canvas = drawn[name]
+    width, _ = outline(canvas)
+    pins = region(canvas, "Metal3.pin")
+    labels = {text.string: text.position() for text in db.Texts(canvas.cell.begin_shapes_rec(canvas.layer("Metal3.text"))).each()}
+    assert set(labels) == set(MCML_CELLS[name].ports)
+    for port, position in labels.items():
+        shape = [polygon for polygon in pins.each() if polygon.inside(position)]
+        assert len(shape) == 1, port
+        box = shape[0].bbox()
+        assert box.left == 0 or box.right == um(width), port
+        if port in ("VDD", "VSS", "VBN", "VBP"):
+            assert (box.left, box.right) == (0, um(width)), port
+    supplies = [pin for pin in pins.each() if pin.inside(labels["VDD"]) or pin.inside(labels["VSS"])]
+    for bias in ("VBN", "VBP"):
+        assert not any(pin.inside(labels[bias]) for pin in supplies)
+
+
+def test_block_lef_follows_the_outline_and_catalogue(drawn, tmp_path):
+    build.build_gds(CELLS, tmp_path)
+    build.build_lef(CELLS, tmp_path, tmp_path / "lef")
+    for name in CELLS:
+        text = (tmp_path / "lef" / f"{name}.lef").read_text()
+        width, height = outline(drawn[name])
+        assert "CLASS BLOCK ;" in text
+        assert f"SIZE {width:.3f} BY {height:.3f} ;" in text
+        assert "SITE" not in text
+        for pin in MCML_CELLS[name].pins:
+            block_text = text.split(f"  PIN {pin.name}\n")[1].split(f"  END {pin.name}\n")[0]
+            assert f"USE {pin.use} ;" in block_text
+            assert "LAYER Metal3 ;" in block_text
+        obstruction = text.split("  OBS\n")[1]
+        for metal in ("Metal1", "Metal2"):
+            assert f"LAYER {metal} ;\n      RECT 0.000 0.000 {width:.3f} {height:.3f} ;" in obstruction
+
+
+def test_bias_pins_are_analog_and_supplies_power():
+    for cell in MCML_CELLS.values():
+        uses = {pin.name: pin.use for pin in cell.pins}
+        assert uses["VDD"] == "POWER" and uses["VSS"] == "GROUND"
+        for name in cell.bias:
+            assert uses[name] == "ANALOG"
+
+
+def test_block_without_outline_fails():
+    canvas = mcml.draw("MCML_INV")
+    canvas.cell.shapes(canvas.layer("prBoundary")).clear()
+    with pytest.raises(ValueError, match="outline"):
+        lef.block_lef(canvas.cell, MCML_CELLS["MCML_INV"])
+
+
+def test_block_off_the_row_grid_fails():
+    canvas = mcml.draw("MCML_INV")
+    boundary = canvas.cell.shapes(canvas.layer("prBoundary"))
+    box = db.Region(boundary).bbox()
+    boundary.clear()
+    boundary.insert(db.Box(0, 0, box.right, box.top + 5))
+    with pytest.raises(ValueError, match="not a whole number of rows"):
+        lef.block_lef(canvas.cell, MCML_CELLS["MCML_INV"])
+
+
+def test_block_pin_without_label_fails():
+    canvas = mcml.draw("MCML_INV")
+    canvas.box("Metal3.pin", 5.0, 7.0, 5.5, 7.2)
+    with pytest.raises(ValueError, match="carries labels none"):
+        lef.block_lef(canvas.cell, MCML_CELLS["MCML_INV"])
+
+
+def test_block_missing_a_port_fails():
+    canvas = mcml.draw("MCML_INV")
+    with pytest.raises(ValueError, match=r"missing \['IREF', 'ISW'\]"):
+        lef.block_lef(canvas.cell, MCML_CELLS["MCML_BIAS"])
+
+
+def test_unknown_block_is_refused(tmp_path, capsys):
+    with pytest.raises(KeyError):
+        mcml.draw("MCML_NAND9")
+    assert build.main(["gds", "--cells", "MCML_NAND9", "--out", str(tmp_path)]) == 1
+    assert "unknown cell MCML_NAND9" in capsys.readouterr().err
+
+
+def test_rebuilt_blocks_are_identical(tmp_path):
+    build.build_gds(CELLS, tmp_path / "first")
+    build.build_gds(CELLS, tmp_path / "second")
+    for name in CELLS:
+        assert (tmp_path / "first" / f"{name}.gds").read_bytes() == (tmp_path / "second" / f"{name}.gds").read_bytes()
+
+
+def test_pair_sequence_is_common_centroid():
+    columns, gates = mcml.pair_sequence(8, "A", "B", "Y", "Z", "s")
+    positions = {net: [index for index, gate in enumerate(gates) if gate == net] for net in "AB"}
+    assert len(positions["A"]) == len(positions["B"]) == 8
+    assert sum(positions["A"]) == sum(positions["B"])
+    assert columns[::2] == ["s"] * 9
+
+
+def test_pair_sequence_needs_whole_groups():
+    with pytest.raises(ValueError, match="whole"):
+        mcml.pair_sequence(6, "A", "B", "Y", "Z", "s")
+    mcml.pair_sequence(4, "A", "B", "Y", "Z", "s")
+
+
+def test_load_sequence_shares_its_source():
+    assert mcml.load_sequence(1, "Y", "Z", "VDD", "G") == (["Y", "VDD", "Z"], ["G", "G"])
+    with pytest.raises(ValueError, match="whole"):
+        mcml.load_sequence(3, "Y", "Z", "VDD", "G")
+
+
+def test_dummies_take_the_net_they_flank():
+    columns, gates = mcml.with_dummies((["a", "b", "c"], ["g", "g"]))
+    assert columns == ["a", "a", "b", "c", "c"]
+    assert gates == ["a", "g", "g", "c"]
+
+
+def test_series_segments_keep_the_bent_resistance():
+    # the kit's model gives 30.09 kOhm for w 0.5 l 14.2 b 3, and 140.5 + 507.5 l ohm for one straight l
+    segment = mcml.series_segment(0.5, 14.2, 3, 3)
+    assert 3 * (140.5 + 507.5 * segment) == pytest.approx(30091, rel=2e-3)
+    assert mcml.series_segment(0.5, 16.0, 0, 1) == pytest.approx(16.0)
+
+
+def test_whole_rounds_up_just_past_a_step():
+    assert block.whole(10.08, template.ROW_HEIGHT) == pytest.approx(10.08)
+    assert block.whole(10.085, template.ROW_HEIGHT) == pytest.approx(15.12)
+    assert block.whole(0.47, template.SITE_WIDTH) == pytest.approx(0.48)
+
+
+def test_spread_keeps_its_pitch_and_grid():
+    points = block.spread(0.0, 1.0, 0.34)
+    assert points[0] == 0.0 and points[-1] == 1.0
+    assert all(second - first >= 0.34 - 1e-9 for first, second in zip(points, points[1:]))
+    assert all(abs(point / block.GRID - round(point / block.GRID)) < 1e-6 for point in block.spread(0.0, 1.001, 0.3))
+
+
+def test_string_checks_its_description():
+    with pytest.raises(ValueError, match="columns"):
+        MosString("n", 0, 0, 1.0, 0.26, ("a", "b"), ("g", "g"))
+    with pytest.raises(ValueError, match="neither"):
+        MosString("x", 0, 0, 1.0, 0.26, ("a", "b"), ("g",))
+    with pytest.raises(ValueError, match="holds no contact"):
+        MosString("n", 0, 0, 0.295, 0.26, ("a", "b"), ("g",))
+    MosString("n", 0, 0, 0.30, 0.26, ("a", "b"), ("g",))
+
+
+def test_gate_bar_checks_its_side_and_net():
+    string = MosString("n", 0, 0, 1.0, 0.26, ("a", "b"), ("g",))
+    canvas = Canvas("probe")
+    with pytest.raises(ValueError, match="no gate"):
+        string.gate_bar(canvas, "h", "top", 0.36)
+    with pytest.raises(ValueError, match="neither"):
+        string.gate_bar(canvas, "g", "left", 0.36)
+    with pytest.raises(ValueError, match="too near"):
+        string.gate_bar(canvas, "g", "top", 0.065)
+    string.gate_bar(canvas, "g", "top", 0.07)
+
+
+def test_rppd_below_the_kit_minimum_fails():
+    with pytest.raises(ValueError, match="width"):
+        Rppd(0, 0, 0.495, 2.0)
+    with pytest.raises(ValueError, match="length"):
+        Rppd(0, 0, 0.5, 0.495)
+    Rppd(0, 0, 0.5, 0.5)
+
+
+def test_rppd_follows_the_kit_layers():
+    canvas = Canvas("probe")
+    Rppd(0, 0, 0.5, 4.0).draw(canvas)
+    body = region(canvas, "PolyRes")
+    assert body.bbox() == db.Box(0, 0, 500, 4000)
+    heads = region(canvas, "GatPoly")
+    assert heads.count() == 2 and (heads & body).is_empty()
+    assert (region(canvas, "SalBlock") ^ body.sized(um(0.2), 0, 2)).is_empty()
+    assert (body.sized(um(0.2), 0, 2) + heads.sized(um(0.18)) - region(canvas, "EXTBlock")).is_empty()
+    assert ((body + heads).sized(um(0.18)) - region(canvas, "pSD")).is_empty()
+    assert (region(canvas, "Cont") - heads).is_empty()
+    assert region(canvas, "Cont").separation_check(region(canvas, "SalBlock"), um(0.2)).is_empty()
+
+
+def test_rppd_row_needs_separate_rows():
+    canvas = Canvas("probe")
+    with pytest.raises(ValueError, match="apart"):
+        rppd_row(canvas, [Rppd(0, 0, 0.5, 4.0, True), Rppd(0, 0.4, 0.5, 4.0, True)])
+    with pytest.raises(ValueError, match="alike"):
+        rppd_row(canvas, [Rppd(0, 0, 0.5, 4.0, True), Rppd(0, 1.0, 0.5, 4.0, False)])
+
+
+def test_ring_needs_a_hole():
+    with pytest.raises(ValueError, match="no hole"):
+        block.tap_ring(Canvas("probe"), "p", 0, 0, 0.72, 2.0)
+    with pytest.raises(ValueError, match="neither"):
+        block.tap_ring(Canvas("probe"), "x", 0, 0, 2.0, 2.0)
+
+
+def test_crooked_wire_fails():
+    with pytest.raises(ValueError, match="not straight"):
+        block.wire(Canvas("probe"), "Metal2", 0, 0, 1, 1)
+
+
+def test_layers_come_from_the_kit_table():
+    assert LAYERS["PolyRes"] == (128, 0)
+    assert LAYERS["Metal3.pin"] == (30, 2)
