@@ -516,7 +516,7 @@ def mcml_bias(canvas):
     load_low = load_y + 0.5
     load_high = load_y + amp_load.finger - 0.5
     vbn_y = bars["mirror"].y
-    iref_y = bars["iref_cap"].y
+    iref_y = b.nearest_track(bars["iref_cap"].y)
     isw_y = bars["isw"].y
     rep_y = b.snap(isw_y + 0.47)
     jog_y = b.snap(rep_y + 0.47)
@@ -533,7 +533,7 @@ def mcml_bias(canvas):
     # IREF: cascode drain, follower and capacitor gates, pin at the left edge
     x = cascode.column_x(cascode.columns_of("IREF")[0])
     riser(canvas, x, ends["cascode"][1] - 0.3, iref_y, top="Via2")
-    b.stack(canvas, strings["iref_cap"].gate_x(1), iref_y)
+    drop(canvas, strings["iref_cap"].gate_x(1), bars["iref_cap"].y, iref_y)
     drop(canvas, strings["follower"].gate_x(1), bars["follower"].y, iref_y)
     canvas.pin("IREF", 0, iref_y - PIN_HEIGHT / 2, x + b.WIRE_END, iref_y + PIN_HEIGHT / 2, metal="Metal3")
 
@@ -544,7 +544,8 @@ def mcml_bias(canvas):
     vbn_x = follower_x - 0.45
     bus(canvas, follower_string, "VBN", upper_low, reach=vbn_x)
     riser(canvas, vbn_x, vbn_y, upper_low, bottom="Via2", top=None)
-    stripe(canvas, "VBN", vbn_y, width, PIN_HEIGHT / 2)
+    # wide enough to hold the two routing tracks beside the bar
+    stripe(canvas, "VBN", vbn_y, width, 0.30)
 
     # VDD for the cascode and replica gates and the follower drain, up to the ntap ring
     canvas.box("Metal1", bars["cascode"].last, bars["cascode"].metal_bottom, vdd_riser + 0.15, bars["cascode"].metal_top)
