@@ -116,10 +116,5 @@ RULES["tap.pSD.enclosure"] = _primitive("Activ").min_implant_enclosure_same_type
 # rules of the kit's deck that the technology does not carry, under the deck's names
 KIT_RULES = {
     "NW.e": 0.24,
-    "pSD.d1": 0.03,
-    "M1.b": 0.18,
-    "Mn.b": 0.21,
-    "V1.c1": 0.05,
     "Sal.e": 0.20,
-    "Rppd.c": 0.20,
 }

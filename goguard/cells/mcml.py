@@ -215,7 +215,7 @@ def mcml_inv(canvas):
     for index in tail_string.columns_of("VSS"):
         tail_string.column_metal(canvas, index, vss_metal - 0.01, column_bottom)
 
-    # loads, gate VBP below, the dummies' outer columns strapped over the top
+    # loads, gate VBP below
     load_string = MosString("p", load_x, load_y, load.finger, LENGTH, tuple(load_columns), tuple(load_gates))
     _, load_column_top = load_string.draw(canvas)
     pmos_implant(canvas, load_string, RULES["pmos.pSD.enclosure"], RULES["pmos.pSD.enclosure"])
@@ -223,7 +223,7 @@ def mcml_inv(canvas):
     for index in load_string.columns_of("VDD"):
         load_string.column_metal(canvas, index, load_column_top - 0.01, ntap.metal("top")[0] + 0.01)
 
-    # load resistors, VDD heads on the left joined up to the ntap ring
+    # load resistors, VDD heads joined up to the ntap ring
     resistors = {}
     for index, net in enumerate(("Y", "Y_N")):
         resistors[net] = Rppd(resistor_x, resistor_y + index * (resistor_width + RESISTOR_GAP), resistor_width, resistor_length, horizontal=True)
@@ -359,6 +359,7 @@ def mcml_bias(canvas):
         return make(name, 0.0, 0.0).right
 
     # x plan: the amplifier's input pair sits over the sink string and under the load string
+    # the follower leaves room for its VBN riser, and a riser runs in each gap of the upper row
     follower_x = 2.0
     replica_x = follower_x + length_of("follower") + 1.10
     vdd_riser = b.snap(follower_x + length_of("follower") + 0.55)
@@ -403,7 +404,7 @@ def mcml_bias(canvas):
     cap_top = near_y + vbp_cap.finger + RULES["pmos.pSD.enclosure"] + RULES["tap.pSD.enclosure"]
     load_bar_top = load_y + amp_load.finger + FAR_BAR + PAD + RING_GAP
     ntap_top = b.snap(max(cap_top, load_bar_top) + b.RING)
-    resistor_y = b.snap(ntap_top + b.NWELL_OVER_TAP + 0.10 + RULES["Rppd.salblock"])
+    resistor_y = b.snap(ntap_top + b.NWELL_OVER_TAP + RESISTOR_NWELL + RULES["Rppd.salblock"])
     pitch = resistor_width + RESISTOR_GAP
     resistor_top = resistor_y + 3 * pitch + resistor_width + RULES["Rppd.salblock"]
     height = b.whole(resistor_top + EDGE, t.ROW_HEIGHT)
@@ -490,7 +491,7 @@ def mcml_bias(canvas):
     for index in strings["vbp_cap"].columns_of("VDD"):
         strings["vbp_cap"].column_metal(canvas, index, ends["vbp_cap"][1] - 0.01, ntap.metal("top")[0] + 0.01)
 
-    # resistors, VDD heads on the right
+    # resistors, VDD heads on the right; the left heads' risers then cross the VBP capacitor, which has no Metal2
     resistor_end = b.snap(width - 5.3)
     resistors = [Rppd(b.snap(resistor_end - resistor_length), resistor_y, resistor_width, resistor_length, horizontal=True)]
     for index in range(3):
@@ -509,7 +510,6 @@ def mcml_bias(canvas):
     canvas.box("Metal1", x - 0.15, ntap.metal("top")[0] + 0.01, x + 0.15, y)
 
     # metal2 and metal3 plan
-    amp_top = ends["amp_in"]
     lower_via = lower_y + unit.finger / 2
     upper_low = upper_y + 0.5
     upper_high = upper_y + follower.finger - 0.5

@@ -125,7 +125,7 @@ class MosString:
         return Bar(net, first, last, centre, y0, y1)
 
     def gate_pad(self, canvas, index, side, gap):
-        """Contacted poly pad on one gate, for a dummy tied to a supply."""
+        """Contacted poly pad on one gate, for a tied dummy or a lone gate."""
         x = self.gate_x(index)
         if side == "top":
             y0 = self.top + gap
