@@ -4,7 +4,9 @@ MCML_BIAS dc: tail current and swing of the replica and of four MCML_INV at each
 vbias vbias 0 {vdd}
 iref vbias iref 10u
 vswref swref 0 0.3
-xswres swref swsense 0 rppd w=0.5u l=14.2u b=3 m=1
+xswres1 swref swsense_1 0 rppd w=0.5u l=19.48u b=0 m=1
+xswres2 swsense_1 swsense_2 0 rppd w=0.5u l=19.48u b=0 m=1
+xswres3 swsense_2 swsense 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense swsense 0 0
 fisw isw 0 vswsense 1
 xbias iref isw vbn vbp vbias 0 MCML_BIAS

@@ -8,7 +8,9 @@ vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
 * IREF and ISW lose their current as their headroom closes, as real sources do, instead of forcing nodes past the supply
 bref vsupply iref i = 10u * (1 - exp(-max(v(vsupply) - v(iref), 0) / 0.02))
 vswref swref 0 0.3
-xswres swref swsense 0 rppd w=0.5u l=14.2u b=3 m=1
+xswres1 swref swsense_1 0 rppd w=0.5u l=19.48u b=0 m=1
+xswres2 swsense_1 swsense_2 0 rppd w=0.5u l=19.48u b=0 m=1
+xswres3 swsense_2 swsense 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense swsense 0 0
 bsw isw 0 i = i(vswsense) * (1 - exp(-max(v(isw), 0) / 0.02))
 xbias iref isw vbn vbp vsupply 0 MCML_BIAS

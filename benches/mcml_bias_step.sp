@@ -8,12 +8,16 @@ vsupply vsupply 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.01u {1.05 * vdd} 3u {1.05 * vd
 * each bias has its own IREF and ISW; ISW is 0.30 V over an rppd of the swing resistor's size
 vswref swref 0 0.3
 iref_one vsupply iref_one 10u
-xswres_one swref swsense_one 0 rppd w=0.5u l=14.2u b=3 m=1
+xswres_one1 swref swsense_one_1 0 rppd w=0.5u l=19.48u b=0 m=1
+xswres_one2 swsense_one_1 swsense_one_2 0 rppd w=0.5u l=19.48u b=0 m=1
+xswres_one3 swsense_one_2 swsense_one 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense_one swsense_one 0 0
 fisw_one isw_one 0 vswsense_one 1
 xbias_one iref_one isw_one vbn_one vbp_one vsupply 0 MCML_BIAS
 iref_block vsupply iref_block 10u
-xswres_block swref swsense_block 0 rppd w=0.5u l=14.2u b=3 m=1
+xswres_block1 swref swsense_block_1 0 rppd w=0.5u l=19.48u b=0 m=1
+xswres_block2 swsense_block_1 swsense_block_2 0 rppd w=0.5u l=19.48u b=0 m=1
+xswres_block3 swsense_block_2 swsense_block 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense_block swsense_block 0 0
 fisw_block isw_block 0 vswsense_block 1
 xbias_block iref_block isw_block vbn_block vbp_block vsupply 0 MCML_BIAS

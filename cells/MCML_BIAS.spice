@@ -8,7 +8,9 @@ XMSINK VBN VBN VSS VSS sg13_lv_nmos w=0.64u l=0.26u ng=1 m=1
 XCREF VSS IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=2 m=1
 
 * swing reference
-XRSW VDD ISW VSS rppd w=0.5u l=14.2u b=3 m=1
+XRSW1 VDD sw1 VSS rppd w=0.5u l=19.48u b=0 m=1
+XRSW2 sw1 sw2 VSS rppd w=0.5u l=19.48u b=0 m=1
+XRSW3 sw2 ISW VSS rppd w=0.5u l=19.48u b=0 m=1
 
 * replica half cell
 XRLOAD rep VBP VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 m=1

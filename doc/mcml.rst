@@ -67,7 +67,7 @@ MCML_BIAS
 
 **Tail reference.** IREF flows through a copy of the cell's ON device (3.2 um, gate on VDD, so at the pair's current density) into the 0.64 um mirror unit. An NMOS source follower closes the loop from the IREF node to VBN. The unit therefore works at the same drain voltage as every tail, VDD less the pair's gate-source voltage. A plain diode-connected unit sits at about 0.5 V while the tails sit at 0.6 to 0.84 V, and at L = 0.26 um that gave tail errors of +9.0% at typ_1p20V_25C and +16.5% at fast_1p32V_m40C. A MOS capacitor on the IREF node makes that node the local loop's dominant pole.
 
-**Swing reference.** ISW flows through a 30 kOhm rppd (w 0.5 um, l 14.2 um, three bends) from VDD, so the ISW pin sits exactly ISW x R below VDD at every supply. There is no divider.
+**Swing reference.** ISW flows from VDD through three straight rppd segments in series (w 0.5 um, l 19.48 um each, 30.1 kOhm in all), so the ISW pin sits exactly ISW x R below VDD at every supply. There is no divider.
 
 **Replica and amplifier.** The replica is one load (rppd and PMOS), one ON device with its gate on VDD and one tail, all as in MCML_INV. An NMOS pair compares the replica output with the ISW pin. Its PMOS diode loads are copied to the output, one side directly and the other through an NMOS mirror, so the output stage is a common-source NMOS with a PMOS current source, and its floor is the output NMOS's saturation voltage (0.13 to 0.22 V). VBP is the only high-impedance node of the loop. A PMOS capacitor of 32 um\ :sup:`2` (gate on VBP, source, drain and body on VDD) sets the dominant pole and makes VBP follow a supply step.
 
@@ -151,12 +151,12 @@ Devices
      - 2
      - 2
      - MOS capacitor on IREF
-   * - XRSW
+   * - XRSW1 to XRSW3
      - rppd
      - 0.5
-     - 14.2
-     - 3 bends
-     - swing reference, 30 kOhm
+     - 19.48
+     - no bend
+     - swing reference, in series, 30.1 kOhm
    * - XRLOAD, XRRES, XRON, XRTAIL
      - as MCML_INV
      -
@@ -203,14 +203,14 @@ At typ_1p20V_25C, at balance, each pair device carries 24.2 uA and its operating
 
   Av = gm / (1/R + gds,p + gds,n) = 510 / (121 + 53 + 34) = 2.45,
 
-against av_typ = 2.451 from mcml_inv_dc. The swing is set by the replica, dV = ISW x R(XRSW). With ISW = 0.30 V over an rppd matched to XRSW this is 0.300 V (10 uA x 30.1 kOhm with a fixed source), against swing_typ_v = 0.296 V. The difference is the amplifier's systematic offset of 4 mV. At dV = 0.30 V the load resistor takes 0.300 / 8.26 kOhm = 36.3 uA of the 50 uA tail, and the operating point shows the PMOS carrying 14.3 uA.
+against av_typ = 2.451 from mcml_inv_dc. The swing is set by the replica, dV = ISW x R(XRSW1 to XRSW3). With ISW = 0.30 V over an rppd matched to XRSW1 to XRSW3 this is 0.300 V (10 uA x 30.1 kOhm with a fixed source), against swing_typ_v = 0.296 V. The difference is the amplifier's systematic offset of 4 mV. At dV = 0.30 V the load resistor takes 0.300 / 8.26 kOhm = 36.3 uA of the 50 uA tail, and the operating point shows the PMOS carrying 14.3 uA.
 
 Benches
 -------
 
 Every bench is a plain ngspice deck in ``benches/`` that signoff runs. Figures come from port currents, port voltages and the named net ``rep``, so the decks serve for extracted netlists too. A measure that cannot be taken, or a net that is missing, stops the run with an ngspice error or an ``Error:`` line. The dc and step benches start each figure from -1 and check that it was replaced. ``tests/test_bench_mcml.py`` runs the decks' arithmetic on behavioural stand-ins.
 
-ISW is modelled in every bench and in the MCML_INV fixture as a reference voltage of 0.30 V over an rppd of the same size as XRSW, mirrored into the ISW pin. This assumes that the user derives ISW from a bandgap voltage over an rppd resistor on the same die, so that the sheet spread cancels. With a fixed 10 uA instead, the swing follows the rppd sheet by plus or minus 10%. IREF is an ideal 10 uA source.
+ISW is modelled in every bench and in the MCML_INV fixture as a reference voltage of 0.30 V over three rppd segments of the same size as XRSW1 to XRSW3, mirrored into the ISW pin. This assumes that the user derives ISW from a bandgap voltage over an rppd resistor on the same die, so that the sheet spread cancels. With a fixed 10 uA instead, the swing follows the rppd sheet by plus or minus 10%. IREF is an ideal 10 uA source.
 
 .. list-table::
    :header-rows: 1

@@ -170,13 +170,6 @@ def test_dummies_take_the_net_they_flank():
     assert gates == ["a", "g", "g", "c"]
 
 
-def test_series_segments_keep_the_bent_resistance():
-    # the kit's model gives 30.09 kOhm for w 0.5 l 14.2 b 3, and 140.5 + 507.5 l ohm for one straight l
-    segment = mcml.series_segment(0.5, 14.2, 3, 3)
-    assert 3 * (140.5 + 507.5 * segment) == pytest.approx(30091, rel=2e-3)
-    assert mcml.series_segment(0.5, 16.0, 0, 1) == pytest.approx(16.0)
-
-
 def test_whole_rounds_up_just_past_a_step():
     assert block.whole(10.08, template.ROW_HEIGHT) == pytest.approx(10.08)
     assert block.whole(10.085, template.ROW_HEIGHT) == pytest.approx(15.12)

@@ -55,25 +55,8 @@ BIAS = {
     "vbp_cap": Device(8.0, 2),
 }
 BIAS_LENGTH = {"iref_cap": 2.0, "amp_in": 0.5, "amp_load": 1.0, "amp_out": 1.5, "vbp_cap": 4.0}
-SWING_RESISTOR = (0.5, 14.2, 3)
-
-# rppd of the kit's resistors_mod.lib: a bend adds 2 / kappa * weff + ps, each head rzspec / w
-RPPD_KAPPA = 1.85
-RPPD_PS = 0.18
-RPPD_WEFF = 0.006
-RPPD_RZSPEC = 35e-6
-RPPD_SHEET = 260.0
-
-
-def series_segment(width, length, bends, segments):
-    """Length of each of segments straight rppd in series that has the resistance of one bent device.
-
-    Every extra segment brings two heads, so the segments are shortened by their resistance.
-    """
-    weff = width + RPPD_WEFF
-    effective = (bends + 1) * length + (2 / RPPD_KAPPA * weff + RPPD_PS) * bends
-    head = 2 * RPPD_RZSPEC / (width * 1e-6) / (RPPD_SHEET / weff)
-    return b.snap((effective - (segments - 1) * head) / segments)
+# swing reference: three straight segments in series, as the schematic has them
+SWING_RESISTOR = (0.5, 19.48, 3)
 
 
 def pair_sequence(fingers, left, right, drain_left, drain_right, common):
@@ -325,8 +308,7 @@ def mcml_bias(canvas):
     amp_in, amp_load = BIAS["amp_in"], BIAS["amp_load"]
     amp_out, vbp_cap = BIAS["amp_out"], BIAS["vbp_cap"]
     resistor_width, resistor_length = INV_RESISTOR
-    swing_width, swing_length, swing_bends = SWING_RESISTOR
-    swing_segment = series_segment(swing_width, swing_length, swing_bends, 3)
+    swing_width, swing_segment, swing_count = SWING_RESISTOR
 
     # strings, as columns and gates; the mirror string holds the reference unit and the replica's tail
     replica_tail, _ = unit_sequence(tail.fingers, "VSS", "rtail", "VBN")
@@ -494,7 +476,7 @@ def mcml_bias(canvas):
     # resistors, VDD heads on the right; the left heads' risers then cross the VBP capacitor, which has no Metal2
     resistor_end = b.snap(width - 5.3)
     resistors = [Rppd(b.snap(resistor_end - resistor_length), resistor_y, resistor_width, resistor_length, horizontal=True)]
-    for index in range(3):
+    for index in range(swing_count):
         resistors.append(Rppd(b.snap(resistor_end - swing_segment), resistor_y + (index + 1) * pitch, swing_width, swing_segment, horizontal=True))
     rppd_row(canvas, resistors)
     replica_resistor, swing = resistors[0], resistors[1:]
