@@ -1,5 +1,6 @@
 create_clock -name virtual -period 5.0
 
-set_input_delay 1.0 -clock virtual [all_inputs]
+# iref and isw carry the bias currents and have no timing
+set_input_delay 1.0 -clock virtual [get_ports {a mcml_a mcml_a_n}]
 set_output_delay 1.0 -clock virtual [all_outputs]
 set_load 0.005 [all_outputs]

@@ -1,10 +1,18 @@
-module goguard_block (a, y, high, low);
+module goguard_block (a, y, high, low, mcml_a, mcml_a_n, mcml_y, mcml_y_n, iref, isw);
   input a;
   output y;
   output high;
   output low;
+  input mcml_a;
+  input mcml_a_n;
+  output mcml_y;
+  output mcml_y_n;
+  input iref;
+  input isw;
 
   wire n1, n2, n3, n4, n5, n6, n7, n8, n9;
+  wire vbn, vbp;
+  wire d1, d1_n, d2, d2_n, d3, d3_n;
 
   GR_INV_X1 inv0 (.A(a), .Y(n1));
   GR_INV_X1 inv1 (.A(n1), .Y(n2));
@@ -18,4 +26,11 @@ module goguard_block (a, y, high, low);
   GR_INV_X1 inv9 (.A(n9), .Y(y));
 
   GR_TIEHL tie (.H(high), .L(low));
+
+  MCML_BIAS mcml_bias (.IREF(iref), .ISW(isw), .VBN(vbn), .VBP(vbp));
+
+  MCML_INV mcml_inv0 (.A(mcml_a), .A_N(mcml_a_n), .Y(d1), .Y_N(d1_n), .VBN(vbn), .VBP(vbp));
+  MCML_INV mcml_inv1 (.A(d1), .A_N(d1_n), .Y(d2), .Y_N(d2_n), .VBN(vbn), .VBP(vbp));
+  MCML_INV mcml_inv2 (.A(d2), .A_N(d2_n), .Y(d3), .Y_N(d3_n), .VBN(vbn), .VBP(vbp));
+  MCML_INV mcml_inv3 (.A(d3), .A_N(d3_n), .Y(mcml_y), .Y_N(mcml_y_n), .VBN(vbn), .VBP(vbp));
 endmodule

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from goguard.cells.catalogue import ROW_CELLS  # noqa: E402
+from goguard.cells.catalogue import MCML_CELLS, ROW_CELLS  # noqa: E402
 
 
 # the kit sets these with plain export after the design config is read
@@ -37,19 +37,38 @@ def soften(config):
     config.write_text(text)
 
 
+def macros(build, names):
+    found = []
+    for name in names:
+        path = build / f"lef/{name}.lef"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
+        macro = re.search(rf"(?ms)^MACRO {name}\s.*?^END {name}\s*$", path.read_text())
+        if not macro:
+            raise SystemExit(f"{path}: no MACRO {name}")
+        found.append(macro[0])
+    return found
+
+
+def write_lef(parts, out):
+    header = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;'
+    out.write_text("\n".join(part.strip("\n") + "\n" for part in [header, *parts]) + "END LIBRARY\n")
+
+
 def cell_lef(build, names, out):
     site = (build / "lef/GR_SITE.lef").read_text()
     blocks = re.findall(r"(?ms)^SITE (\S+).*?^END \1\s*$", site)
     if blocks != ["GR_SITE"]:
         raise SystemExit(f"{build}/lef/GR_SITE.lef: expected the site GR_SITE, found {blocks}")
-    parts = ['VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;', re.search(r"(?ms)^SITE GR_SITE.*?^END GR_SITE\s*$", site)[0]]
-    for name in names:
-        path = build / f"lef/{name}.lef"
-        macro = re.search(rf"(?ms)^MACRO {name}\s.*?^END {name}\s*$", path.read_text())
-        if not macro:
-            raise SystemExit(f"{path}: no MACRO {name}")
-        parts.append(macro[0])
-    out.write_text("\n".join(part.strip("\n") + "\n" for part in parts) + "END LIBRARY\n")
+    write_lef([re.search(r"(?ms)^SITE GR_SITE.*?^END GR_SITE\s*$", site)[0], *macros(build, names)], out)
+
+
+def block_lef(build, names, out):
+    parts = macros(build, names)
+    for name, macro in zip(names, parts):
+        if not re.search(r"(?m)^\s*CLASS BLOCK\s*;", macro):
+            raise SystemExit(f"{build}/lef/{name}.lef: {name} is not CLASS BLOCK")
+    write_lef(parts, out)
 
 
 def cell_gds(build, names, out):
@@ -58,6 +77,8 @@ def cell_gds(build, names, out):
     merged.dbu = 0.001
     for name in names:
         path = build / f"gds/{name}.gds"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
         layout = db.Layout()
         layout.read(str(path))
         if not layout.has_cell(name):
@@ -88,11 +109,14 @@ def main():
         (platform / folder).mkdir()
     cell_lef(args.build, names, platform / "lef/goguard.lef")
     cell_gds(args.build, names, platform / "gds/goguard.gds")
+    block_lef(args.build, list(MCML_CELLS), platform / "lef/goguard_mcml.lef")
+    cell_gds(args.build, list(MCML_CELLS), platform / "gds/goguard_mcml.gds")
     for lib in sorted((args.build / "lib").glob("goguard_*.lib")):
         shutil.copyfile(lib, platform / "lib" / lib.name)
-    if not (platform / "lib/goguard_typ_1p20V_25C.lib").exists():
-        raise SystemExit(f"{args.build}/lib/goguard_typ_1p20V_25C.lib is missing")
-    print(f"platform in {platform}: {len(names)} cells")
+    for name in ("goguard_typ_1p20V_25C.lib", "goguard_mcml_typ_1p20V_25C.lib"):
+        if not (platform / "lib" / name).exists():
+            raise SystemExit(f"{args.build}/lib/{name} is missing")
+    print(f"platform in {platform}: {len(names)} row cells, {len(MCML_CELLS)} macros")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,22 @@ global_connect
 
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 
+# MCML bands, keyed by the top edge that the macros of one band share
+set block [ord::get_db_block]
+set micron [$block getDbUnitsPerMicron]
+set core [$block getCoreArea]
+set bands {}
+foreach inst [$block getInsts] {
+  if { [string match MCML_* [[$inst getMaster] getName]] } {
+    set box [$inst getBBox]
+    set bottom [$box yMin]
+    if { [dict exists $bands [$box yMax]] } {
+      set bottom [expr { max($bottom, [dict get $bands [$box yMax]]) }]
+    }
+    dict set bands [$box yMax] $bottom
+  }
+}
+
 # ring and straps
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
 add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
@@ -14,3 +30,21 @@ add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -off
   -extend_to_core_ring
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
 add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
+
+# one TopMetal2 pair across each band, centred on the part that every macro of the band covers
+set pair_width 2.2
+set pair_spacing 2.0
+set core_height [expr { double([$core dy]) / $micron }]
+dict for {band_top band_bottom} $bands {
+  set middle [expr { ($band_top + $band_bottom) / 2.0 / $micron }]
+  set offset [expr { $middle - $pair_width - $pair_spacing / 2.0 - double([$core yMin]) / $micron }]
+  add_pdn_stripe -grid {grid} -layer {TopMetal2} -width $pair_width -spacing $pair_spacing \
+    -pitch $core_height -offset $offset -extend_to_core_ring
+}
+
+# MCML macros
+define_pdn_grid -name {mcml} -voltage_domains {CORE} -macro -cells {MCML_INV MCML_BIAS} \
+  -grid_over_boundary -halo [lrepeat 4 $::env(MCML_HALO)]
+add_pdn_stripe -grid {mcml} -layer {Metal4} -width {2.200} -spacing {2.000} -pitch {9.6} -offset {1.2}
+add_pdn_connect -grid {mcml} -layers {Metal3 Metal4}
+add_pdn_connect -grid {mcml} -layers {Metal4 TopMetal2}

@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -6,11 +7,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from goguard.cells.catalogue import ROW_CELLS
+from goguard.cells.catalogue import MCML_CELLS, ROW_CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
-ODB = ROOT / "build/block/6_final.odb"
+ODB = Path(os.environ.get("BLOCK_BUILD", ROOT / "build")) / "block/6_final.odb"
 READER = ROOT / "block/masters.py"
+NET_READER = ROOT / "block/nets.py"
 
 spec = importlib.util.spec_from_file_location("block_overlay", ROOT / "block/overlay.py")
 overlay = importlib.util.module_from_spec(spec)
@@ -26,17 +28,59 @@ source, target, action, name = sys.argv[1:5]
 database = odb.dbDatabase.create()
 odb.read_db(database, source)
 block = database.getChip().getBlock()
+net = block.findNet(name)
+
+
+def edit_net(change):
+    # odb refuses to connect to or disconnect from a dont_touch net, so the flag
+    # is lifted for the edit and put back after it
+    net.setDoNotTouch(False)
+    change()
+    net.setDoNotTouch(True)
+
+
+def nokit_master(name, pins, width):
+    library = database.findLib("nokit") or odb.dbLib.create(database, "nokit", database.getTech(), ",")
+    master = odb.dbMaster.create(library, name)
+    master.setWidth(width)
+    master.setHeight(5040)
+    master.setType("CORE")
+    for pin, direction in pins:
+        odb.dbMTerm.create(master, pin, direction, "SIGNAL")
+    master.setFrozen()
+    return master
+
+
+def attach():
+    instance = odb.dbInst.create(block, database.findMaster("GR_INV_X1"), "added")
+    instance.findITerm("A").connect(net)
+
+
+def splice():
+    buffered = odb.dbNet.create(block, name + "_buffered")
+    for iterm in list(net.getITerms()):
+        if iterm.getMTerm().getIoType() == "INPUT":
+            iterm.disconnect()
+            iterm.connect(buffered)
+    buffer = odb.dbInst.create(block, nokit_master("GR_BUF_X4", [("A", "INPUT"), ("X", "OUTPUT")], 3840), "spliced")
+    buffer.findITerm("A").connect(net)
+    buffer.findITerm("X").connect(buffered)
+    buffered.setDoNotTouch(True)
+
+
 if action == "drop":
     for instance in [each for each in block.getInsts() if each.getMaster().getName() == name]:
         odb.dbInst.destroy(instance)
+elif action == "add":
+    odb.dbInst.create(block, nokit_master(name, [], 480), "added")
+elif action == "attach":
+    edit_net(attach)
+elif action == "splice":
+    edit_net(splice)
+elif action == "release":
+    net.setDoNotTouch(False)
 else:
-    library = odb.dbLib.create(database, "nokit", database.getTech(), ",")
-    master = odb.dbMaster.create(library, name)
-    master.setWidth(480)
-    master.setHeight(5040)
-    master.setType("CORE")
-    master.setFrozen()
-    odb.dbInst.create(block, master, "added")
+    raise SystemExit(f"unknown edit {action}")
 odb.write_db(database, target)
 print("edited")
 """
@@ -69,10 +113,68 @@ def edited(tmp_path, action, name):
     return target
 
 
+def parse_nets(text):
+    nets, current = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["net"] and len(fields) == 4 and fields[3] in ("0", "1"):
+            current = nets[fields[1]] = {"type": fields[2], "dont_touch": fields[3] == "1", "pins": [], "ports": []}
+        elif fields[:1] == ["pin"] and len(fields) == 4 and current:
+            current["pins"].append(tuple(fields[1:]))
+        elif fields[:1] == ["port"] and len(fields) == 2 and current:
+            current["ports"].append(fields[1])
+        elif fields[:1] == ["end"] and len(fields) == 3 and fields[2].isdigit() and int(fields[2]) == len(nets):
+            return nets
+        elif fields[:1] in (["net"], ["pin"], ["port"], ["end"]):
+            raise ValueError(f"unreadable line in the net listing: {line}")
+    raise ValueError("the net listing has no closing line")
+
+
+def nets(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; make block writes it")
+    run = subprocess.run(["openroad", "-python", "-exit", str(NET_READER), str(path)], capture_output=True, text=True)
+    try:
+        if run.returncode:
+            raise ValueError(f"exit {run.returncode}")
+        return parse_nets(run.stdout)
+    except ValueError as error:
+        raise RuntimeError(f"openroad could not list the nets of {path} ({error}): {run.stdout[-1500:]} {run.stderr[-1500:]}")
+
+
+def mcml_signal_pin(master, pin):
+    cell = MCML_CELLS.get(master)
+    return cell is not None and any(each.name == pin and each.use not in ("POWER", "GROUND") for each in cell.pins)
+
+
+def mcml_faults(connections):
+    found, faults = 0, []
+    for name, net in sorted(connections.items()):
+        mcml_pins = [(instance, pin) for instance, master, pin in net["pins"] if mcml_signal_pin(master, pin)]
+        if not mcml_pins:
+            continue
+        found += 1
+        if net["type"] in ("POWER", "GROUND"):
+            faults += [f"the MCML pin {instance}/{pin} is on the supply net {name}" for instance, pin in mcml_pins]
+            continue
+        faults += [f"{instance}/{pin} ({master}) is on the MCML net {name}"
+                   for instance, master, pin in net["pins"] if master not in MCML_CELLS]
+        if not net["dont_touch"]:
+            faults.append(f"the MCML net {name} is not dont_touch")
+    return faults if found else ["no net in the block is on an MCML pin"]
+
+
 @pytest.fixture(scope="module")
 def block_masters():
     assert ODB.is_file(), f"{ODB} is missing; run make block"
     return masters(ODB)
+
+
+@pytest.fixture(scope="module")
+def block_nets():
+    assert ODB.is_file(), f"{ODB} is missing; run make block"
+    return nets(ODB)
 
 
 def test_block_uses_every_row_cell_and_no_kit_cell(block_masters):
@@ -125,6 +227,97 @@ def test_cut_off_database_fails(block_masters, tmp_path):
         masters(cut)
 
 
+# MCML nets
+
+def test_mcml_nets_carry_only_mcml_pins_and_ports(block_nets):
+    assert not mcml_faults(block_nets), mcml_faults(block_nets)
+
+
+def test_every_mcml_instance_is_in_the_block(block_masters):
+    assert block_masters.get("MCML_BIAS") == 1 and block_masters.get("MCML_INV") == 4, block_masters
+
+
+@pytest.mark.parametrize("net", ["d2", "mcml_y", "vbn", "iref"])
+def test_row_cell_on_an_mcml_net_fails(block_nets, tmp_path, net):
+    connections = nets(edited(tmp_path, "attach", net))
+    assert ("added", "GR_INV_X1", "A") in connections[net]["pins"]
+    assert mcml_faults(connections) == [f"added/A (GR_INV_X1) is on the MCML net {net}"]
+
+
+def test_buffer_spliced_into_vbp_fails(block_nets, tmp_path):
+    connections = nets(edited(tmp_path, "splice", "vbp"))
+    assert [pin for _, master, pin in connections["vbp_buffered"]["pins"] if master == "MCML_INV"] == ["VBP"] * 4
+    assert mcml_faults(connections) == [
+        "spliced/A (GR_BUF_X4) is on the MCML net vbp",
+        "spliced/X (GR_BUF_X4) is on the MCML net vbp_buffered",
+    ]
+
+
+def test_mcml_net_without_dont_touch_fails(block_nets, tmp_path):
+    connections = nets(edited(tmp_path, "release", "vbn"))
+    assert mcml_faults(connections) == ["the MCML net vbn is not dont_touch"]
+
+
+def test_missing_database_fails_the_net_listing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        nets(tmp_path / "6_final.odb")
+
+
+def test_garbled_database_fails_the_net_listing(tmp_path):
+    garbled = tmp_path / "6_final.odb"
+    garbled.write_bytes(b"not a database\n" * 64)
+    with pytest.raises(RuntimeError):
+        nets(garbled)
+
+
+def test_cut_off_database_fails_the_net_listing(block_nets, tmp_path):
+    cut = tmp_path / "6_final.odb"
+    cut.write_bytes(ODB.read_bytes()[: ODB.stat().st_size // 2])
+    with pytest.raises(RuntimeError):
+        nets(cut)
+
+
+def listed(*nets):
+    return {name: {"type": kind, "dont_touch": True, "pins": list(pins), "ports": list(ports)}
+            for name, kind, pins, ports in nets}
+
+
+CHAIN = listed(
+    ("vbp", "SIGNAL", [("bias", "MCML_BIAS", "VBP"), ("first", "MCML_INV", "VBP")], []),
+    ("out", "SIGNAL", [("first", "MCML_INV", "Y")], ["out"]),
+    ("a", "SIGNAL", [("row", "GR_INV_X1", "A")], ["a"]),
+    ("VDD", "POWER", [("bias", "MCML_BIAS", "VDD"), ("row", "GR_INV_X1", "VDD")], ["VDD"]),
+)
+
+
+def test_mcml_pins_and_ports_alone_pass():
+    assert mcml_faults(CHAIN) == []
+
+
+def test_one_row_cell_pin_on_an_mcml_net_fails():
+    connections = CHAIN | listed(("out", "SIGNAL", [("first", "MCML_INV", "Y"), ("row", "GR_INV_X1", "A")], ["out"]))
+    assert mcml_faults(connections) == ["row/A (GR_INV_X1) is on the MCML net out"]
+
+
+def test_mcml_signal_pin_on_a_supply_net_fails():
+    connections = CHAIN | listed(("VDD", "POWER", [("bias", "MCML_BIAS", "IREF"), ("row", "GR_INV_X1", "VDD")], []))
+    assert mcml_faults(connections) == ["the MCML pin bias/IREF is on the supply net VDD"]
+
+
+def test_block_without_an_mcml_net_fails():
+    assert mcml_faults({"a": CHAIN["a"]}) == ["no net in the block is on an MCML pin"]
+
+
+def test_net_listing_without_its_closing_line_fails():
+    with pytest.raises(ValueError):
+        parse_nets("net a SIGNAL 0\npin inv0 GR_INV_X1 A\n")
+
+
+def test_net_listing_with_a_garbled_line_fails():
+    with pytest.raises(ValueError):
+        parse_nets("net a SIGNAL 0\npin inv0 GR_INV_X1\nend goguard_block 1\n")
+
+
 # platform overlay
 
 def lef_folder(tmp_path, site=SITE, skip=None):
@@ -154,6 +347,32 @@ def test_cell_lef_with_another_site_fails(tmp_path):
         overlay.cell_lef(lef_folder(tmp_path, site=SITE.replace("GR_SITE", "NOKIT_SITE")), list(ROW_CELLS), tmp_path / "cells.lef")
 
 
+def macro_folder(tmp_path, kind="BLOCK", skip=None):
+    (tmp_path / "lef").mkdir()
+    for name in MCML_CELLS:
+        if name != skip:
+            (tmp_path / f"lef/{name}.lef").write_text(f"# header\nMACRO {name}\n  CLASS {kind} ;\nEND {name}\n")
+    return tmp_path
+
+
+def test_block_lef_holds_each_macro_and_no_site(tmp_path):
+    out = tmp_path / "macros.lef"
+    overlay.block_lef(macro_folder(tmp_path), list(MCML_CELLS), out)
+    text = out.read_text()
+    assert all(f"MACRO {name}" in text for name in MCML_CELLS) and "SITE" not in text
+    assert text.count("END LIBRARY") == 1 and text.rstrip().endswith("END LIBRARY")
+
+
+def test_block_lef_with_a_core_macro_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        overlay.block_lef(macro_folder(tmp_path, kind="CORE"), list(MCML_CELLS), tmp_path / "macros.lef")
+
+
+def test_block_lef_without_a_file_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        overlay.block_lef(macro_folder(tmp_path, skip="MCML_BIAS"), list(MCML_CELLS), tmp_path / "macros.lef")
+
+
 def gds_folder(tmp_path, wrong=None):
     (tmp_path / "gds").mkdir()
     for name in ROW_CELLS:
@@ -174,6 +393,13 @@ def test_cell_gds_holds_each_cell(tmp_path):
 def test_cell_gds_without_the_cell_fails(tmp_path):
     with pytest.raises(SystemExit):
         overlay.cell_gds(gds_folder(tmp_path, wrong="GR_TIEHL"), list(ROW_CELLS), tmp_path / "cells.gds")
+
+
+def test_cell_gds_without_a_file_fails(tmp_path):
+    folder = gds_folder(tmp_path)
+    (folder / "gds/GR_TAP.gds").unlink()
+    with pytest.raises(SystemExit):
+        overlay.cell_gds(folder, list(ROW_CELLS), tmp_path / "cells.gds")
 
 
 def kit_config(tmp_path, drop=None):

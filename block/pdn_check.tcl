@@ -1,0 +1,3 @@
+foreach net {VDD VSS} {
+  check_power_grid -net $net
+}
