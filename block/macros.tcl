@@ -1,6 +1,5 @@
-# MCML macros in bands from the top of the core down, the bias cell first and
-# then the inverters in chain order, each band filled from the left; every
-# corner lies on the site and row grid
+# the bias cell first, then the inverters in chain order, in bands filled from
+# the left and stacked from the top of the core down
 set block [ord::get_db_block]
 set core [$block getCoreArea]
 set site [[lindex [$block getRows] 0] getSite]

@@ -31,7 +31,8 @@ add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -off
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
 add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
 
-# one TopMetal2 pair across each band, centred on the part that every macro of the band covers
+# one TopMetal2 pair across each band, centred on the part that every macro of
+# the band covers. The pitch is the core height, so each call makes one pair.
 set pair_width 2.2
 set pair_spacing 2.0
 set core_height [expr { double([$core dy]) / $micron }]
@@ -43,6 +44,9 @@ dict for {band_top band_bottom} $bands {
 }
 
 # MCML macros
+# the Metal3 supply stripes of the macros reach the TopMetal2 pair through Metal4
+# stripes. A stack from Metal3 straight to TopMetal1 got no via (PDN-0110) where
+# a TopMetal2 stripe lay over the same spot.
 define_pdn_grid -name {mcml} -voltage_domains {CORE} -macro -cells {MCML_INV MCML_BIAS} \
   -grid_over_boundary -halo [lrepeat 4 $::env(MCML_HALO)]
 add_pdn_stripe -grid {mcml} -layer {Metal4} -width {2.200} -spacing {2.000} -pitch {9.6} -offset {1.2}
