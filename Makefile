@@ -29,12 +29,12 @@ build/extracted/.built: build/gds/.built $(SCHEMATICS) $(CONFIG)
 	signoff extract $(CONFIG)
 	touch $@
 
-# one run writes the Liberty of both corners
-build/lib/goguard_typ_1p20V_25C.lib: build/extracted/.built
-	$(PYTHON) -m goguard.characterise --netlists build/extracted --out build/lib --runs build/char --jobs $(JOBS)
+# one run writes the row and MCML Liberty of both corners; MCML areas come from the built LEF
+build/lib/goguard_typ_1p20V_25C.lib: build/extracted/.built build/lef/GR_SITE.lef $(CONFIG)
+	$(PYTHON) -m goguard.characterise --netlists build/extracted --lef build/lef --config $(CONFIG) --out build/lib --runs build/char --jobs $(JOBS)
 
 build/verilog/.built: build/lib/goguard_typ_1p20V_25C.lib
-	$(PYTHON) -m goguard.views.verilog $< --out build/verilog
+	$(PYTHON) -m goguard.views.verilog $< build/lib/goguard_mcml_typ_1p20V_25C.lib --out build/verilog
 	touch $@
 
 gds: build/gds/.built

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from goguard.cells.catalogue import ROW_CELLS
 from goguard.characterise.__main__ import arguments, main
 from goguard.characterise.cells import characterise
 from goguard.views import liberty, verilog
@@ -16,7 +17,7 @@ SENTINEL = "built earlier\n"
 def built(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
     code = main(["--netlists", str(ROOT / "cells"), "--out", str(build / "lib"), "--runs", str(build / "char"), "--jobs", "2",
-                 "--corner", TYPICAL])
+                 "--corner", TYPICAL, *(word for name in ROW_CELLS for word in ("--cell", name))])
     if code == 0:
         code = verilog.main([str(build / "lib" / f"goguard_{TYPICAL}.lib"), "--out", str(build / "verilog")])
     return code, build

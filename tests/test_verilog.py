@@ -74,7 +74,7 @@ def test_timing_without_a_fall_table_fails(tmp_path):
 
 
 def test_table_without_the_specify_entry_fails(tmp_path):
-    with pytest.raises(verilog.VerilogError, match=r"cell_rise has no entry \(1, 1\)"):
+    with pytest.raises(verilog.VerilogError, match=r"cell_rise \(scalar\) has no index_1"):
         verilog.write(SAMPLE, tmp_path, ["GR_SMALL"])
 
 

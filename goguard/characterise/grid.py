@@ -9,6 +9,10 @@ SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 SLEW_DERATE = 1.0
 
+# the typical point that the Verilog specify block takes
+SPECIFY_SLEW_NS = 0.0966
+SPECIFY_LOAD_PF = 0.0234
+
 AREA_PER_SITE_UM2 = 0.48 * 5.04
 
 

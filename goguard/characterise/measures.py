@@ -99,10 +99,10 @@ def slowest(candidates):
     if not candidates:
         raise MeasureError("no side state to choose from")
     merged = Timing()
-    for edge in candidates[0].delay:
+    for edge, first in candidates[0].delay.items():
         for table in (merged.delay, merged.slew, merged.energy):
-            table[edge] = empty_table()
-        for i, j in ((i, j) for i in range(len(grid.SLEWS_NS)) for j in range(len(grid.LOADS_PF))):
+            table[edge] = [[None] * len(row) for row in first]
+        for i, j in ((i, j) for i, row in enumerate(first) for j in range(len(row))):
             worst = max(candidates, key=lambda found: found.delay[edge][i][j])
             merged.delay[edge][i][j] = worst.delay[edge][i][j]
             merged.slew[edge][i][j] = worst.slew[edge][i][j]

@@ -1,27 +1,72 @@
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from goguard.characterise import grid, logic
+from goguard.characterise.mcml import grid as mcml_grid
 
 from . import write_atomically
 
-DELAY_TEMPLATE = "delay_7x7"
-ENERGY_TEMPLATE = "energy_7x7"
 NANO, PICO = 1e9, 1e12
-MAX_CAPACITANCE_PF = grid.LOADS_PF[-1]
-MAX_TRANSITION_NS = grid.SLEWS_NS[-1]
 
 
 class LibertyError(ValueError):
     pass
 
 
-def library_name(corner):
-    return f"goguard_{corner.name}"
+@dataclass(frozen=True)
+class Family:
+    prefix: str
+    cells: str
+    slews: tuple
+    loads: tuple
+    input_threshold: float
+    output_threshold: float
+    slew_lower: float
+    slew_upper: float
+    slew_derate: float = 1.0
+
+    @property
+    def delay_template(self):
+        return f"delay_{len(self.slews)}x{len(self.loads)}"
+
+    @property
+    def energy_template(self):
+        return f"energy_{len(self.slews)}x{len(self.loads)}"
+
+    @property
+    def max_capacitance(self):
+        return self.loads[-1]
+
+    @property
+    def max_transition(self):
+        return self.slews[-1]
 
 
-def library_path(folder, corner):
-    return Path(folder, f"{library_name(corner)}.lib")
+ROW = Family("goguard", "row cells", grid.SLEWS_NS, grid.LOADS_PF, grid.INPUT_THRESHOLD, grid.OUTPUT_THRESHOLD,
+             grid.SLEW_LOWER, grid.SLEW_UPPER, grid.SLEW_DERATE)
+MCML = Family("goguard_mcml", "MCML cells", mcml_grid.SLEWS_NS, mcml_grid.LOADS_PF, mcml_grid.DELAY_SHARE,
+              mcml_grid.DELAY_SHARE, mcml_grid.SLEW_LOWER, mcml_grid.SLEW_UPPER)
+DELAY_TEMPLATE = ROW.delay_template
+ENERGY_TEMPLATE = ROW.energy_template
+MAX_CAPACITANCE_PF = ROW.max_capacitance
+MAX_TRANSITION_NS = ROW.max_transition
+
+
+def library_name(corner, family=ROW):
+    return f"{family.prefix}_{corner.name}"
+
+
+def library_path(folder, corner, family=ROW):
+    return Path(folder, f"{library_name(corner, family)}.lib")
+
+
+def family_of(name):
+    """The family whose library a name of the form PREFIX_CORNER belongs to, the longest prefix first."""
+    for family in sorted((ROW, MCML), key=lambda found: -len(found.prefix)):
+        if name.startswith(f"{family.prefix}_"):
+            return family
+    raise LibertyError(f"library {name} belongs to no goguard family")
 
 
 def number(value):
@@ -33,19 +78,19 @@ def index(values):
     return '"' + ", ".join(map(number, values)) + '"'
 
 
-def table(kind, template, rows, scale, indent):
+def table(kind, template, rows, scale, indent, family=ROW):
     pad = " " * indent
     body = f", \\\n{pad}    ".join('"' + ", ".join(number(value * scale) for value in row) + '"' for row in rows)
-    return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({index(grid.SLEWS_NS)});", f"{pad}  index_2 ({index(grid.LOADS_PF)});",
+    return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({index(family.slews)});", f"{pad}  index_2 ({index(family.loads)});",
             f"{pad}  values ( \\", f"{pad}    {body} \\", f"{pad}  );", f"{pad}}}"]
 
 
-def header(corner):
-    name = library_name(corner)
-    thresholds = [("input_threshold_pct", grid.INPUT_THRESHOLD), ("output_threshold_pct", grid.OUTPUT_THRESHOLD),
-                  ("slew_lower_threshold_pct", grid.SLEW_LOWER), ("slew_upper_threshold_pct", grid.SLEW_UPPER)]
+def header(corner, family=ROW):
+    name = library_name(corner, family)
+    thresholds = [("input_threshold_pct", family.input_threshold), ("output_threshold_pct", family.output_threshold),
+                  ("slew_lower_threshold_pct", family.slew_lower), ("slew_upper_threshold_pct", family.slew_upper)]
     lines = [f"library ({name}) {{",
-             f'  comment : "goguard row cells at {corner.name}, process {corner.process}, from goguard.characterise";',
+             f'  comment : "goguard {family.cells} at {corner.name}, process {corner.process}, from goguard.characterise";',
              "  delay_model : table_lookup;",
              "  capacitive_load_unit (1, pf);",
              '  current_unit : "1uA";',
@@ -59,23 +104,23 @@ def header(corner):
              f"  voltage_map (VDD, {number(corner.vdd)});",
              "  voltage_map (VSS, 0);"]
     lines += [f"  {key}_{edge} : {number(share * 100)};" for key, share in thresholds for edge in ("rise", "fall")]
-    lines += [f"  slew_derate_from_library : {number(grid.SLEW_DERATE)};",
+    lines += [f"  slew_derate_from_library : {number(family.slew_derate)};",
               "  default_cell_leakage_power : 0;",
               "  default_fanout_load : 1;",
               "  default_inout_pin_cap : 0;",
               "  default_input_pin_cap : 0;",
               "  default_output_pin_cap : 0;",
-              f"  default_max_transition : {number(MAX_TRANSITION_NS)};",
+              f"  default_max_transition : {number(family.max_transition)};",
               f"  operating_conditions ({corner.name}) {{",
               "    process : 1;",
               f"    temperature : {number(corner.temp)};",
               f"    voltage : {number(corner.vdd)};",
               "  }",
               f"  default_operating_conditions : {corner.name};"]
-    for kind, template, variable in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
-                                     ("power_lut_template", ENERGY_TEMPLATE, "input_transition_time")):
+    for kind, template, variable in (("lu_table_template", family.delay_template, "input_net_transition"),
+                                     ("power_lut_template", family.energy_template, "input_transition_time")):
         lines += [f"  {kind} ({template}) {{", f"    variable_1 : {variable};", "    variable_2 : total_output_net_capacitance;",
-                  f"    index_1 ({index(grid.SLEWS_NS)});", f"    index_2 ({index(grid.LOADS_PF)});", "  }"]
+                  f"    index_1 ({index(family.slews)});", f"    index_2 ({index(family.loads)});", "  }"]
     return lines
 
 
@@ -87,45 +132,63 @@ def supplies(cell):
     return power[0], ground[0]
 
 
+def leakage_lines(result):
+    lines = [f"    cell_leakage_power : {number(result.mean_leakage * PICO)};"]
+    if result.cell.inputs:
+        for state, watts in result.leakage.items():
+            lines += ["    leakage_power () {", f'      when : "{logic.when(state)}";', f"      value : {number(watts * PICO)};", "    }"]
+    return lines
+
+
+def supply_lines(power, ground):
+    lines = []
+    for pin, kind in ((power, "primary_power"), (ground, "primary_ground")):
+        lines += [f"    pg_pin ({pin}) {{", f"      pg_type : {kind};", f'      voltage_name : "{pin}";', "    }"]
+    return lines
+
+
+def input_lines(pin, found, related, family, extra=()):
+    mean = (found["rise"] + found["fall"]) / 2
+    return [f"    pin ({pin}) {{", "      direction : input;", *extra, *related,
+            f"      capacitance : {number(mean * PICO)};", f"      rise_capacitance : {number(found['rise'] * PICO)};",
+            f"      fall_capacitance : {number(found['fall'] * PICO)};", f"      max_transition : {number(family.max_transition)};", "    }"]
+
+
+def output_lines(cell, output, result, related, family, extra=()):
+    lines = [f"    pin ({output}) {{", "      direction : output;", f'      function : "{cell.functions[output]}";', *extra, *related]
+    timed = [(arc, found) for arc, found in result.arcs if arc.output == output]
+    if timed:
+        lines += [f"      max_capacitance : {number(family.max_capacitance)};", f"      max_transition : {number(family.max_transition)};"]
+    for arc, found in timed:
+        lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
+                  "        timing_type : combinational;"]
+        for edge in ("rise", "fall"):
+            lines += table(f"cell_{edge}", family.delay_template, found.delay[edge], NANO, 8, family)
+            lines += table(f"{edge}_transition", family.delay_template, found.slew[edge], NANO, 8, family)
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.pin}";']
+        for edge in ("rise", "fall"):
+            lines += table(f"{edge}_power", family.energy_template, found.energy[edge], PICO, 8, family)
+        lines += ["      }"]
+    lines.append("    }")
+    return lines
+
+
 def cell_text(result):
     cell = result.cell
     power, ground = supplies(cell)
-    lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.sites * grid.AREA_PER_SITE_UM2)};",
-             f"    cell_leakage_power : {number(result.mean_leakage * PICO)};"]
-    if cell.inputs:
-        for state, watts in result.leakage.items():
-            lines += ["    leakage_power () {", f'      when : "{logic.when(state)}";', f"      value : {number(watts * PICO)};", "    }"]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.sites * grid.AREA_PER_SITE_UM2)};", *leakage_lines(result)]
 
     # supplies
-    for pin, kind in ((power, "primary_power"), (ground, "primary_ground")):
-        lines += [f"    pg_pin ({pin}) {{", f"      pg_type : {kind};", f'      voltage_name : "{pin}";', "    }"]
+    lines += supply_lines(power, ground)
 
     # inputs
     related = [f'      related_power_pin : "{power}";', f'      related_ground_pin : "{ground}";']
     for pin in cell.inputs:
-        found = result.capacitance[pin]
-        mean = (found["rise"] + found["fall"]) / 2
-        lines += [f"    pin ({pin}) {{", "      direction : input;", *related,
-                  f"      capacitance : {number(mean * PICO)};", f"      rise_capacitance : {number(found['rise'] * PICO)};",
-                  f"      fall_capacitance : {number(found['fall'] * PICO)};", f"      max_transition : {number(MAX_TRANSITION_NS)};", "    }"]
+        lines += input_lines(pin, result.capacitance[pin], related, ROW)
 
     # outputs, their arcs and energy
     for output in cell.outputs:
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{cell.functions[output]}";', *related]
-        timed = [(arc, found) for arc, found in result.arcs if arc.output == output]
-        if timed:
-            lines += [f"      max_capacitance : {number(MAX_CAPACITANCE_PF)};", f"      max_transition : {number(MAX_TRANSITION_NS)};"]
-        for arc, found in timed:
-            lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
-            for edge in ("rise", "fall"):
-                lines += table(f"cell_{edge}", DELAY_TEMPLATE, found.delay[edge], NANO, 8)
-                lines += table(f"{edge}_transition", DELAY_TEMPLATE, found.slew[edge], NANO, 8)
-            lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.pin}";']
-            for edge in ("rise", "fall"):
-                lines += table(f"{edge}_power", ENERGY_TEMPLATE, found.energy[edge], PICO, 8)
-            lines += ["      }"]
-        lines.append("    }")
+        lines += output_lines(cell, output, result, related, ROW)
     lines.append("  }")
     return lines
 
@@ -141,6 +204,68 @@ def library_text(corner, results):
 
 def write(folder, corner, results):
     return write_atomically(library_path(folder, corner), library_text(corner, results))
+
+
+def block_area(folder, name):
+    """Width times height of a block, in um2, from the SIZE of its MACRO in FOLDER/NAME.lef."""
+    path = Path(folder, f"{name}.lef")
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such LEF file")
+    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", path.read_text())
+    size = macro and re.search(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1])
+    if not size:
+        raise LibertyError(f"{path}: no SIZE in MACRO {name}")
+    try:
+        width, height = float(size[1]), float(size[2])
+    except ValueError:
+        raise LibertyError(f"{path}: SIZE {size[1]} BY {size[2]} is no pair of numbers") from None
+    if width <= 0 or height <= 0:
+        raise LibertyError(f"{path}: SIZE {size[1]} BY {size[2]} is empty")
+    return width * height
+
+
+def mcml_cell_text(result, area):
+    cell = result.cell
+    power, ground = supplies(cell)
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)};", *leakage_lines(result)]
+    lines += supply_lines(power, ground)
+
+    # pins in port order, differential pins naming their complement
+    related = [f'      related_power_pin : "{power}";', f'      related_ground_pin : "{ground}";']
+    for pin in cell.pins:
+        extra = [f'      complementary_pin : "{cell.complements[pin.name]}";'] if pin.name in cell.complements else []
+        if pin.name in cell.inputs:
+            lines += input_lines(pin.name, result.capacitance[pin.name], related, MCML, extra)
+        elif pin.name in cell.outputs:
+            lines += output_lines(cell, pin.name, result, related, MCML, extra)
+        elif pin.name in cell.bias:
+            lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction.lower()};", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def bias_cell_text(cell, area):
+    """A block with no logic: its supplies and its pins, each with a direction only."""
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)};", *supply_lines(*supplies(cell))]
+    for pin in cell.pins:
+        if pin.name in cell.bias:
+            lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction.lower()};", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def mcml_library_text(corner, results, areas, bias_cells=()):
+    """The MCML library of a corner: the characterised cells, then the bias cells."""
+    lines = header(corner, MCML)
+    for result in results:
+        if result.corner != corner:
+            raise LibertyError(f"{result.cell.name} was characterised at {result.corner.name}, not {corner.name}")
+        lines += mcml_cell_text(result, areas[result.cell.name])
+    for cell in bias_cells:
+        if strangers := [pin.name for pin in cell.pins if pin.name not in cell.bias and pin.use not in ("POWER", "GROUND")]:
+            raise LibertyError(f"{cell.name} has signal pins {', '.join(strangers)}, so it is no bias cell")
+        lines += bias_cell_text(cell, areas[cell.name])
+    return "\n".join(lines + ["}", ""])
 
 
 class Group:

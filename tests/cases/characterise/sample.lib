@@ -1,11 +1,11 @@
-library (sample) {
+library (goguard_sample) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.1, 1");
-    index_2 ("0.001, 0.01, 0.1");
+    index_1 ("0.01, 0.0966, 1");
+    index_2 ("0.001, 0.0234, 0.1");
   }
   cell (GR_TAP) {
     area : 2.4192;

@@ -1,0 +1,3 @@
+from .cells import characterise, logic_cells
+
+__all__ = ["characterise", "logic_cells"]
