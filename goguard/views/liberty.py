@@ -17,7 +17,7 @@ class LibertyError(ValueError):
 @dataclass(frozen=True)
 class Family:
     prefix: str
-    cells: str
+    description: str
     slews: tuple
     loads: tuple
     input_threshold: float
@@ -90,7 +90,7 @@ def header(corner, family=ROW):
     thresholds = [("input_threshold_pct", family.input_threshold), ("output_threshold_pct", family.output_threshold),
                   ("slew_lower_threshold_pct", family.slew_lower), ("slew_upper_threshold_pct", family.slew_upper)]
     lines = [f"library ({name}) {{",
-             f'  comment : "goguard {family.cells} at {corner.name}, process {corner.process}, from goguard.characterise";',
+             f'  comment : "goguard {family.description} at {corner.name}, process {corner.process}, from goguard.characterise";',
              "  delay_model : table_lookup;",
              "  capacitive_load_unit (1, pf);",
              '  current_unit : "1uA";',

@@ -36,8 +36,7 @@ def plan(cell_names, corner_names, folder, config):
 
 def interpret(cell, deck, text, root):
     source = deck.log(root)
-    names = deck.measures
-    values = row_measures.read(text, names, source)
+    values = row_measures.read(text, deck.measures, source)
     if deck.plan["kind"] == "static":
         return measures.static(deck, values, functions(cell), source)
     return measures.timing(deck, values, source)

@@ -4,13 +4,17 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from goguard.characterise import logic
-from goguard.characterise.decks import LEAD, OPTIONS, TAIL, Deck, model_lines, node
+from goguard.characterise.decks import LEAD, TAIL, Deck, model_lines, node
+from goguard.characterise.decks import OPTIONS as ROW_OPTIONS
 
 from . import grid
 
 SETTLE_BASE = 4e-9
 SETTLE_PER_FARAD = 50e3
 STEP_LIMIT = 20e-12
+# operating points go straight to gmin stepping, because the plain Newton start meets a singular matrix at the
+# rppd loads, which the runner would take for a failed run
+OPTIONS = f"{ROW_OPTIONS} noopiter"
 
 
 class DeckError(ValueError):

@@ -20,22 +20,18 @@ def lines(config, cell_name):
     if len(entries) != 1:
         raise FixtureError(f"{path} has {len(entries)} [[cell]] entries named {cell_name}, expected one")
     text = entries[0].get("fixture")
-    if isinstance(text, list) and all(isinstance(line, str) for line in text):
-        text = "\n".join(text)
     if not isinstance(text, str) or not text.strip():
         raise FixtureError(f"{path}: the [[cell]] entry of {cell_name} has no fixture")
-    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    joined = re.sub(r"[ \t]*\n[ \t]*\+[ \t]*", " ", text)
     return [line.strip() for line in joined.split("\n") if line.strip() and not line.strip().startswith("*")]
 
 
 def subcircuits(found, known):
-    """The names among known that instances of the fixture call, in order of first use."""
+    """The names among known that instances of the fixture call, in order of first use; kit devices are left to the models."""
     names = {name.upper(): name for name in known}
     called = []
     for line in found:
         words = [word for word in line.split() if "=" not in word]
-        if len(words) >= 2 and words[0][0] in "xX":
-            if words[-1].upper() not in names:
-                raise FixtureError(f"the fixture calls {words[-1]}, which is no cell of the catalogue")
+        if len(words) >= 2 and words[0][0] in "xX" and words[-1].upper() in names:
             called.append(names[words[-1].upper()])
     return list(dict.fromkeys(called))

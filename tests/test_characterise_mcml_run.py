@@ -1,0 +1,175 @@
+import os
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from goguard.characterise.__main__ import main
+from goguard.characterise.mcml import grid
+from goguard.views import liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff/goguard.toml"
+TYPICAL = "typ_1p20V_25C"
+VDD = 1.2
+SENTINEL = "built earlier\n"
+# the entry that the second method checks: a typical slew and a load of about one MCML input
+SLEW_NS, LOAD_PF = 0.2, 0.04
+TOLERANCE_SHARE, TOLERANCE_S = 0.01, 1e-12
+
+
+def lef_folder(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("MCML_INV", "MCML_BIAS"):
+        (folder / f"{name}.lef").write_text(f"MACRO {name}\n  CLASS BLOCK ;\n  SIZE 20.160 BY 10.080 ;\nEND {name}\n")
+    return folder
+
+
+def arguments(build, *words):
+    return ["--cell", "MCML_INV", "--lef", str(lef_folder(build / "lef")), "--out", str(build / "lib"), "--runs", str(build / "char"),
+            "--jobs", "2", *words]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    code = main(arguments(build, "--netlists", str(ROOT / "cells"), "--config", str(CONFIG), "--corner", TYPICAL))
+    return code, build / "lib" / f"goguard_mcml_{TYPICAL}.lib"
+
+
+def timing(path, output):
+    cell = next(group for group in liberty.read(path).all("cell") if group.name == "MCML_INV")
+    return next(pin for pin in cell.all("pin") if pin.name == output).first("timing")
+
+
+def test_run_writes_the_mcml_library(built):
+    code, path = built
+    assert code == 0
+    library = liberty.read(path)
+    assert [cell.name for cell in library.all("cell")] == ["MCML_INV", "MCML_BIAS"]
+    for output in ("Y", "Y_N"):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            rows = liberty.values(timing(path, output).first(kind))
+            assert len(rows) == len(grid.SLEWS_NS) and {len(row) for row in rows} == {len(grid.LOADS_PF)}
+            assert all(row[0] < row[-1] for row in rows), (output, kind)
+    assert not (path.parent / f"goguard_{TYPICAL}.lib").exists()
+
+
+def fixture_lines():
+    for entry in tomllib.loads(CONFIG.read_text())["cell"]:
+        if entry["name"] == "MCML_INV":
+            return entry["fixture"].strip()
+    raise AssertionError(f"{CONFIG} has no MCML_INV entry")
+
+
+def crossing(times, volts, level, after):
+    """The first time after the given one at which the waveform crosses level, by linear interpolation."""
+    for k in range(1, len(times)):
+        if times[k] > after and (volts[k - 1] - level) * (volts[k] - level) <= 0 and volts[k] != volts[k - 1]:
+            return times[k - 1] + (level - volts[k - 1]) * (times[k] - times[k - 1]) / (volts[k] - volts[k - 1])
+    raise AssertionError(f"no crossing of {level} V after {after} s")
+
+
+def test_delay_against_a_second_method(built, tmp_path):
+    """A deck written here by hand, sampled with wrdata, and read by interpolation: A falls at 1 ns and rises at 6 ns."""
+    code, path = built
+    assert code == 0
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+    ramp = SLEW_NS * 1e-9 / 0.6
+    fall_at, rise_at, stop = 1e-9, 6e-9, 11e-9
+    deck = "\n".join([
+        "* MCML_INV, one falling and one rising input edge, read from sampled waveforms",
+        f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerDIO.lib dio_tt",
+        ".temp 25", f".param vdd={VDD}",
+        f'.include "{ROOT}/cells/MCML_INV.spice"', f'.include "{ROOT}/cells/MCML_BIAS.spice"',
+        "xdut a a_n y y_n vbn vbp vdd vss MCML_INV", f"vvdd vdd 0 {VDD}", "vvss vss 0 0", fixture_lines(),
+        f"va a 0 pwl(0 {VDD} {fall_at} {VDD} {fall_at + ramp} {VDD - 0.3} {rise_at} {VDD - 0.3} {rise_at + ramp} {VDD})",
+        f"va_n a_n 0 pwl(0 {VDD - 0.3} {fall_at} {VDD - 0.3} {fall_at + ramp} {VDD} {rise_at} {VDD} {rise_at + ramp} {VDD - 0.3})",
+        f"cy y 0 {LOAD_PF}p", f"cy_n y_n 0 {LOAD_PF}p",
+        ".option klu method=gear reltol=1e-5 noopiter",
+        f".tran 0.2p {stop} 0 2p",
+        ".control", "set wr_singlescale", "run", "wrdata waves.txt v(y) v(y_n)", "quit", ".endc", ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(Path(models.parent, ".spiceinit").read_text() + "\nset num_threads=1\n")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(tmp_path), "OMP_NUM_THREADS": "1"})
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    rows = [[float(word) for word in line.split()] for line in (tmp_path / "waves.txt").read_text().split("\n") if line.strip()]
+    times, waves = [row[0] for row in rows], {"Y": [row[1] for row in rows], "Y_N": [row[2] for row in rows]}
+
+    def level_at(volts, when):
+        return volts[max(k for k, time in enumerate(times) if time <= when)]
+
+    # input midpoints are known from the ramps; output midpoints come from each window's own start and end
+    found = {}
+    for (start, end), input_middle, output_edges in (((fall_at, rise_at), fall_at + ramp / 2, {"Y": "rise", "Y_N": "fall"}),
+                                                    ((rise_at, stop), rise_at + ramp / 2, {"Y": "fall", "Y_N": "rise"})):
+        for output, edge in output_edges.items():
+            first, last = level_at(waves[output], start), level_at(waves[output], end)
+            assert (last > first) == (edge == "rise")
+            found[output, edge] = crossing(times, waves[output], (first + last) / 2, start) - input_middle
+
+    i, j = grid.SLEWS_NS.index(SLEW_NS), grid.LOADS_PF.index(LOAD_PF)
+    for (output, edge), delay in found.items():
+        table = liberty.values(timing(path, output).first(f"cell_{edge}"))[i][j] * 1e-9
+        other = liberty.values(timing(path, output).first(f"cell_{'fall' if edge == 'rise' else 'rise'}"))[i][j] * 1e-9
+        allowed = TOLERANCE_SHARE * abs(delay) + TOLERANCE_S
+        assert abs(table - delay) <= allowed, f"{output} {edge}: table {table * 1e12:.2f} ps, second method {delay * 1e12:.2f} ps"
+        assert abs(other - delay) > allowed, f"{output}: a swapped {edge} edge would not be caught at this point"
+
+
+def earlier(build):
+    paths = [build / "lib" / f"goguard_mcml_{name}.lib" for name in (TYPICAL, "slow_1p08V_125C")]
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(SENTINEL)
+    return paths
+
+
+def run_failing(capsys, build, *words):
+    paths = earlier(build)
+    assert main(arguments(build, "--corner", TYPICAL, *words)) == 1
+    assert all(path.read_text() == SENTINEL for path in paths)
+    return capsys.readouterr().err
+
+
+def test_configuration_without_the_fixture_stops_the_run(capsys, tmp_path):
+    config = tmp_path / "goguard.toml"
+    config.write_text('[[cell]]\nname = "MCML_INV"\nrow = false\n')
+    message = run_failing(capsys, tmp_path / "build", "--netlists", str(ROOT / "cells"), "--config", str(config))
+    assert "the [[cell]] entry of MCML_INV has no fixture" in message
+    assert not (tmp_path / "build/char").exists()
+
+
+def test_missing_bias_netlist_stops_the_run(capsys, tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    shutil.copy(ROOT / "cells/MCML_INV.spice", folder)
+    message = run_failing(capsys, tmp_path / "build", "--netlists", str(folder), "--config", str(CONFIG))
+    assert f"{folder}/MCML_BIAS.spice: no such netlist" in message
+    assert not (tmp_path / "build/char").exists()
+
+
+def test_garbled_netlist_stops_the_run(capsys, tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    shutil.copy(ROOT / "cells/MCML_BIAS.spice", folder)
+    text = (ROOT / "cells/MCML_INV.spice").read_text()
+    (folder / "MCML_INV.spice").write_text(text.replace("sg13_lv_nmos", "sg13_lv_nmosx", 1))
+    message = run_failing(capsys, tmp_path / "build", "--netlists", str(folder), "--config", str(CONFIG))
+    assert "ngspice failed on" in message and "MCML_INV" in message
+
+
+def test_missing_lef_stops_the_run(capsys, tmp_path):
+    build = tmp_path / "build"
+    paths = earlier(build)
+    words = arguments(build, "--corner", TYPICAL, "--netlists", str(ROOT / "cells"), "--config", str(CONFIG))
+    words[words.index("--lef") + 1] = str(tmp_path / "nolef")
+    assert main(words) == 1
+    assert "nolef/MCML_INV.lef: no such LEF file" in capsys.readouterr().err
+    assert all(path.read_text() == SENTINEL for path in paths)
+    assert not (build / "char").exists()
