@@ -225,7 +225,7 @@ def test_settle_limit(name):
     inside = {"start": 1.19, "end": 0.89} | {name: (1.19 if name == "start" else 0.89) - 0.99 * limit}
     measures.settled(FALL, inside["start"], inside["end"], LEVELS, STATES[0], STATES[1], "log")
     outside = {"start": 1.19, "end": 0.89} | {name: (1.19 if name == "start" else 0.89) + 1.01 * limit}
-    with pytest.raises(row_measures.MeasureError, match=f"Y is at .* V at the {name} of the fall window at load 10 fF, not within 1% "
+    with pytest.raises(row_measures.MeasureError, match=f"Y is at .* V at the {name} of the fall window at load 10 fF, not within 0.1% "
                                                         "of its 0.300 V swing"):
         measures.settled(FALL, outside["start"], outside["end"], LEVELS, STATES[0], STATES[1], "log")
 

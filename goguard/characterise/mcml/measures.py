@@ -2,7 +2,9 @@ from goguard.characterise.measures import MeasureError
 
 from . import grid
 
-SETTLED_SHARE = 0.01
+# a window that ended 0.4% of the swing short of the operating point moved falling slews by 1%, through the 20%
+# threshold on the slow tail, so windows must end within 0.1%
+SETTLED_SHARE = 0.001
 REPEATED_SHARE = 0.001
 
 
@@ -77,7 +79,7 @@ def settled(edge, start, end, levels, before, after, source):
         wanted = levels[state][edge.output]
         if abs(volts - wanted) > SETTLED_SHARE * swing:
             raise MeasureError(f"{source}: {edge.output} is at {volts:.4f} V at the {name} of the {edge.output_edge} window "
-                               f"at load {edge.load * 1e15:g} fF, not within {SETTLED_SHARE:.0%} of its {swing:.3f} V swing "
+                               f"at load {edge.load * 1e15:g} fF, not within {SETTLED_SHARE:.1%} of its {swing:.3f} V swing "
                                f"from its operating point of {wanted:.4f} V")
 
 
