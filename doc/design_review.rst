@@ -19,7 +19,7 @@ First review
      - high
      - A resistor-divider swing reference makes the swing a share of VDD. 0.30 V at 1.20 V becomes 0.27 V at 1.08 V, and the gain falls from 1.47 to 1.32, so mcml_inv_gain fails at slow_1p08V_125C.
      - The swing reference is ISW (10 uA, never swept) through an rppd resistor, a fixed drop below VDD. The pair is sized for Av of at least 1.56 at slow_1p08V_125C.
-     - Not covered yet. The mcml_inv_dc and mcml_bias_dc benches at both corners will cover it when MCML_INV and MCML_BIAS are built.
+     - The mcml_inv_dc bench (rows mcml_inv_gain and mcml_inv_swing) and the mcml_bias_dc bench (row mcml_bias_swing) on the extracted netlists at both corners, each at the three rppd sheets. The swing is ISW times an rppd, a fixed drop below VDD, as the fix asks.
    * - R2
      - high
      - In two-level cells the tail node drops with the level shift. At slow_1p08V_125C the window is 0.20 to 0.35 V in the static states and about 0.34 V at the balanced clock crossing, and an NMOS follower at normal current density (0.45 to 0.5 V) puts the tail in triode.
@@ -29,7 +29,7 @@ First review
      - medium
      - A PMOS-input bias amplifier sees its input common mode 0.30 V below VDD, which leaves no room for Vsg and the tail's Vsd, so the loop has no gain.
      - NMOS-input first stage with a common-source NMOS output stage (output floor about 0.1 V). The step response is checked with one cell's and the whole block's load on VBP.
-     - Not covered yet. The mcml_bias_startup and mcml_bias_step benches will cover it when MCML_BIAS is built.
+     - The mcml_bias_startup and mcml_bias_step benches on the extracted netlists at both corners, the step with one MCML_INV and with the block's four MCML_INV on VBP.
    * - R4
      - medium
      - The energy sweep drove the tail to 1 mA on a cell whose load carries at most about 150 uA at 0.30 V swing, so the high points are not MCML operation.
@@ -44,7 +44,7 @@ First review
      - medium
      - The flow buffers every port by default. A GR_BUF_X4 on an MCML output reads both levels as 1, and a buffer on IREF forces the mirror node to a rail, while the routed check still passes.
      - DONT_BUFFER_PORTS = 1 and dont_touch on every net of an MCML pin.
-     - DONT_BUFFER_PORTS = 1 is set in the block's flow configuration. The test that MCML nets carry only MCML pins and block ports comes with the MCML macros.
+     - DONT_BUFFER_PORTS = 1 in the block's flow configuration and dont_touch on every MCML net (``block/dont_touch.tcl``). ``tests/test_block.py`` fails if a net on an MCML pin carries anything but MCML pins and block ports or is not dont_touch in the final database, and fails on planted edits of that database (a GR_INV_X1 on an MCML net, a buffer spliced into VBP, the flag cleared).
    * - R7
      - medium
      - The flow's synthesis deletes cells that drive nothing (GR_SPARE, GR_ANT), and its floorplan step removes any instance whose output drives nothing, so the block would not use every row cell.
@@ -64,7 +64,7 @@ First review
      - medium
      - The kit's power grid for the flow links only Metal1 to TopMetal1, so the MCML blocks' supply pins would float in the routed block.
      - A macro grid for the MCML blocks in the block's power-grid script.
-     - Not covered yet. Routed LVS and the database test will cover it when the MCML macros enter the block.
+     - The macro grid in ``block/pdn.tcl``, and ``block/pdn_check.tcl``, which stops the flow when ``check_power_grid`` finds a floating supply pin (it failed every MCML VDD pin with the macro grid left out). signoff's routed check (LVS of the routed block) passes with the macros in place.
 
 Second review
 -------------

@@ -35,7 +35,9 @@ BIAS = """
 .param replica_error = 0 vbp_share = 0.42 drift = 0
 .subckt MCML_BIAS IREF ISW VBN VBP VDD VSS
 rref IREF VSS 50k
-xsw VDD ISW VSS rppd w=0.5u l=14.2u b=3 m=1
+xsw1 VDD sw1 VSS rppd w=0.5u l=19.48u b=0 m=1
+xsw2 sw1 sw2 VSS rppd w=0.5u l=19.48u b=0 m=1
+xsw3 sw2 ISW VSS rppd w=0.5u l=19.48u b=0 m=1
 bvbn VBN VSS v = 0.5 * min(v(VDD) / 1.2, 1)
 bdrive drive VSS v = {vbp_share} * v(VDD) + {drift} * time
 rdamp drive mid {damping}

@@ -1,6 +1,6 @@
 # goguard
 
-goguard is a hardened cell library for IHP SG13G2, generated in Python. The GR cells are static CMOS row cells on a 5.04 um row with a ptap and ntap guard ring in every cell. The MCML cells are current-mode logic blocks with a replica bias. Every view is rebuilt from source and judged by the sign-off command `signoff`.
+goguard is a hardened cell library for IHP SG13G2, generated in Python. The GR cells are static CMOS row cells on a 5.04 um row with a ptap and ntap guard ring in every cell. The MCML cells are current-mode logic blocks with a replica bias, delivered as LEF blocks that the routed block places as macros. Every view is rebuilt from source and judged by the sign-off command `signoff`.
 
 ## Row template
 
@@ -24,23 +24,39 @@ Poly never crosses a ring strip. Each input has its own NMOS gate and PMOS gate,
 
 ## Cells
 
-| cell | function | pins | sites | width (um) |
+| cell | function | pins | sites | size (um) |
 |---|---|---|---|---|
-| GR_TAP | none (ring only, tap and endcap) | VDD, VSS | 1 | 0.48 |
-| GR_INV_X1 | Y = !A | A, Y, VDD, VSS | 4 | 1.92 |
-| GR_TIEHL | H = 1, L = 0 | H, L, VDD, VSS | 5 | 2.40 |
+| GR_TAP | none (ring only, tap and endcap) | VDD, VSS | 1 | 0.48 by 5.04 |
+| GR_INV_X1 | Y = !A | A, Y, VDD, VSS | 4 | 1.92 by 5.04 |
+| GR_TIEHL | H = 1, L = 0 | H, L, VDD, VSS | 5 | 2.40 by 5.04 |
+| MCML_INV | Y = !A, Y_N = A, differential | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS | block | 21.12 by 10.08 |
+| MCML_BIAS | replica bias, no logic | IREF, ISW, VBN, VBP, VDD, VSS | block | 28.80 by 20.16 |
 
 GR_INV_X1 has a 0.74 um NMOS and a 1.06 um PMOS at L = 0.13 um. GR_TIEHL drives H from a PMOS whose gate sits on a diode-connected NMOS, and L from an NMOS whose gate sits on a diode-connected PMOS, so no gate is tied straight to a rail. The schematics in `cells/` are written apart from the layout.
 
+## MCML blocks
+
+MCML_INV steers a tail of 5 x IREF (50 uA) between two loads, each an rppd resistor in parallel with a PMOS whose gate is VBP. MCML_BIAS mirrors IREF onto VBN and drives VBP from a replica half cell, so that the replica's low output sits ISW x 30.1 kOhm (0.30 V) below VDD. The design, the device sizes, the hand calculation and the bench results are in `doc/mcml.rst`. Both cells are LEF blocks (CLASS BLOCK, `row = false` in signoff) whose sizes are whole sites and rows. A ptap ring encloses the NMOS devices and an ntap ring in NWell the PMOS devices, each 0.36 um wide.
+
+| pin | MCML_INV | MCML_BIAS |
+|---|---|---|
+| signal | A and A_N on Metal3 at the left edge, Y and Y_N on Metal3 to the right edge | IREF and ISW on Metal3 at the left edge |
+| bias | VBN and VBP, Metal3 stripes across the block | VBN and VBP, Metal3 stripes across the block |
+| supply | VDD and VSS, Metal3 stripes across the block | VDD and VSS, Metal3 stripes across the block |
+
+Metal1 and Metal2 are obstructed over the whole block. Bias never enters on a supply rail. The benches behind the specification's MCML rows are in `benches/` and run inside `signoff run`, on the extracted netlists, at both corners. The ISW source is modelled as 0.30 V over three rppd segments equal to the swing resistor, because the user's ISW is taken to be a bandgap voltage over an on-die rppd, so the sheet spread cancels. A fixed 10 uA gives 0.27 V of swing at res_bcs.
+
 ## Route table
 
-Each cell was first asked of c4m-flexcell (`python -m goguard.cells.flexcell_trial --out build/flexcell`, run of 2026-12-20 recorded in `reports/flexcell_trial.txt`). None of the three came out in the form this template needs, so all three are drawn with klayout.db in `goguard/cells/row.py`.
+Each row cell was first asked of c4m-flexcell (`python -m goguard.cells.flexcell_trial --out build/flexcell`, run of 2026-12-20 recorded in `reports/flexcell_trial.txt`). None of the three came out in the form this template needs, so all three are drawn with klayout.db in `goguard/cells/row.py`.
 
 | cell | route | why |
 |---|---|---|
 | GR_TAP | klayout.db | c4m-flexcell's one-site tie fails Act.d on the 5.04 um row, its diffusion tie does not fit one site, and it draws no ring |
 | GR_INV_X1 | klayout.db | c4m-flexcell's inverter uses one poly across both devices and has no ring; with a 0.44 um rail it lays pSD over the VDD tap (LU.a) and gives 24 DRC markers |
 | GR_TIEHL | klayout.db | c4m-flexcell's `zeroone_x1` has no ring, and with a 0.44 um rail it gives 24 DRC markers |
+| MCML_INV | klayout.db | PDKMaster's circuit layouter, tried once on the cell's transistors, gave bare transistor strings with no ring, gate joins, wiring or pins, clean in the kit's DRC but for LU.a and LU.b |
+| MCML_BIAS | klayout.db | drawn with MCML_INV's device generators in `goguard/layout/analog.py`; each rppd follows the layers of the kit's own device, and the swing resistor is three straight segments |
 
 With c4m-flexcell's own 1.12 um rail its logic cells are clean in the kit's DRC, but its canvas has no setting for side bars, inner strips or split gates.
 
@@ -78,19 +94,24 @@ No package was substituted.
 |---|---|---|
 | `cells/` | schematic of each cell (SPICE), written apart from the layout | hand-written source |
 | `lef/` | site LEF `GR_SITE.lef` and one LEF per cell, committed | `python -m goguard.build lef`, from the GDS |
-| `lib/` | `goguard_typ_1p20V_25C.lib` and `goguard_slow_1p08V_125C.lib`, committed | `python -m goguard.characterise`, on `build/extracted/CELL.spice` |
-| `verilog/` | one model per cell with specify delays, committed | `python -m goguard.views.verilog`, from the typical Liberty |
+| `lib/` | row cells in `goguard_typ_1p20V_25C.lib` and `goguard_slow_1p08V_125C.lib`, MCML cells in `goguard_mcml_typ_1p20V_25C.lib` and `goguard_mcml_slow_1p08V_125C.lib`, committed | `python -m goguard.characterise`, on `build/extracted/CELL.spice` |
+| `verilog/` | one model per cell with specify delays, committed | `python -m goguard.views.verilog`, from the typical Liberty of each library |
+| `benches/` | ngspice benches behind the specification's MCML rows | hand-written source, run by `signoff run` |
 | `build/gds/` | layouts, never committed | `python -m goguard.build gds` |
 | `build/extracted/` | netlists with parasitics | `signoff extract signoff/goguard.toml` |
 | `build/block/` | routed block `6_final.odb` and `6_final.gds` | `make block`, through OpenROAD-flow-scripts with a platform built at run time in `build/platform/` |
 
 signoff's rebuilt check holds the committed `lef/`, `lib/` and `verilog/` equal to the ones just built. After a change that moves them, copy `build/lef`, `build/lib` and `build/verilog` over the committed folders.
 
-The characteriser loads the same model sections as signoff for each corner, drives a straight input ramp, and uses the kit's 7 by 7 slew and load indices, delay at 50% and slew at 20% and 80% of the rail. Every run is an ngspice deck in its own folder under `build/char/`, one thread each, one worker per core, and every value is read from a named measure. A missing or unparsed measure stops the cell.
+The characteriser loads the same model sections as signoff for each corner and drives a straight input ramp. Row cells use the kit's 7 by 7 slew and load indices, delay at 50% and slew at 20% and 80% of the rail. MCML_INV uses 8 slews (0.01 to 2 ns) by 7 loads (1 to 160 fF), the same load on Y and Y_N, complementary input ramps from VDD - 0.3 V to VDD, and every deck carries the MCML_BIAS fixture of its signoff entry. Its thresholds are 50%, 20% and 80% of each signal's own swing, from the signal's start and end values in each window, which is how signoff reads them, and each window must end within 0.1% of the swing from its settled value. Every run is an ngspice deck in its own folder under `build/char/`, one thread each, one worker per core, and every value is read from a named measure. A missing or unparsed measure stops the cell.
 
 ## Routed block
 
-`block/` holds a structural netlist (a chain of ten GR_INV_X1 and a GR_TIEHL on block ports) that goes to the flow without Yosys. The core is ten rows of 5.04 um, 100.8 um wide. GR_TAP is the endcap, tap and fill cell, and GR_TIEHL the tie cell. Port buffering, the repair steps and clock-tree synthesis are off, because the library has no buffer yet. `tests/test_block.py` reads the final database and fails if a library row cell is missing from it or a kit cell is in it.
+`block/` holds a structural netlist (a chain of ten GR_INV_X1 and a GR_TIEHL, and a chain of four MCML_INV biased by one MCML_BIAS, on block ports) that goes to the flow without Yosys. The core is ten rows of 5.04 um, 100.8 um wide. GR_TAP is the endcap, tap and fill cell, and GR_TIEHL the tie cell. Port buffering, the repair steps and clock-tree synthesis are off, because the library has no buffer yet.
+
+The MCML cells are placed as macros by `block/macros.tcl`, in bands along the top of the core on the site and row grid with a 2.4 um halo. VBN and VBP are routed from the Metal3 pins of MCML_BIAS as signal nets, IREF and ISW are block ports, and every net on an MCML pin is dont_touch from the end of synthesis (`block/dont_touch.tcl`). A TopMetal2 pair across each band and Metal4 stripes over each macro feed the MCML supply stripes, and the flow stops if `check_power_grid` finds a floating supply pin (`block/pdn_check.tcl`).
+
+`tests/test_block.py` reads the final database and fails if a library row cell is missing from it, a kit cell is in it, a net on an MCML pin carries anything but MCML pins and block ports, or such a net is not dont_touch.
 
 ## CI stage times
 
