@@ -14,7 +14,7 @@ module MCML_INV (A, A_N, Y, Y_N, VBN, VBP);
   assign Y_N = A;
 
   specify
-    (A => Y) = (0.2309, 0.2335);
+    (A => Y) = (0.2308, 0.2335);
     (A => Y_N) = (0.2319, 0.2307);
   endspecify
 endmodule
