@@ -73,7 +73,7 @@ def crossing(times, volts, level, after):
 
 
 def test_delay_against_a_second_method(built, tmp_path):
-    """A deck written here by hand, sampled with wrdata, and read by interpolation: A falls at 1 ns and rises at 6 ns."""
+    """A deck written apart from the characteriser, sampled with wrdata, and read by interpolation: A falls at 1 ns and rises at 6 ns."""
     code, path = built
     assert code == 0
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")

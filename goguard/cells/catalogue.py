@@ -8,13 +8,10 @@ class Pin:
     use: str = "SIGNAL"
 
 
-@dataclass(frozen=True)
-class RowCell:
-    name: str
-    sites: int
-    pins: tuple
-    functions: dict = field(default_factory=dict)
-    role: str = "logic"
+class Pinned:
+    """Port lists of a cell with pins and, for MCML cells, bias pins that carry no logic."""
+
+    bias = ()
 
     @property
     def ports(self):
@@ -22,11 +19,20 @@ class RowCell:
 
     @property
     def inputs(self):
-        return [pin.name for pin in self.pins if pin.direction == "INPUT"]
+        return [pin.name for pin in self.pins if pin.direction == "INPUT" and pin.name not in self.bias]
 
     @property
     def outputs(self):
-        return [pin.name for pin in self.pins if pin.direction == "OUTPUT"]
+        return [pin.name for pin in self.pins if pin.direction == "OUTPUT" and pin.name not in self.bias]
+
+
+@dataclass(frozen=True)
+class RowCell(Pinned):
+    name: str
+    sites: int
+    pins: tuple
+    functions: dict = field(default_factory=dict)
+    role: str = "logic"
 
 
 SUPPLIES = (Pin("VDD", "INOUT", "POWER"), Pin("VSS", "INOUT", "GROUND"))
@@ -51,7 +57,7 @@ ROW_CELLS = {
 
 
 @dataclass(frozen=True)
-class BlockCell:
+class BlockCell(Pinned):
     """An MCML cell, placed as a macro: differential signal pins and bias pins on Metal3."""
 
     name: str
@@ -60,18 +66,6 @@ class BlockCell:
     complements: dict = field(default_factory=dict)
     bias: tuple = ()
     role: str = "logic"
-
-    @property
-    def ports(self):
-        return [pin.name for pin in self.pins]
-
-    @property
-    def inputs(self):
-        return [pin.name for pin in self.pins if pin.direction == "INPUT" and pin.name not in self.bias]
-
-    @property
-    def outputs(self):
-        return [pin.name for pin in self.pins if pin.direction == "OUTPUT" and pin.name not in self.bias]
 
 
 MCML_CELLS = {

@@ -110,11 +110,11 @@ def slowest(candidates):
     return merged
 
 
-def complete(table, what):
+def complete(table, what, slews=grid.SLEWS_NS, loads=grid.LOADS_PF):
     missing = [(i, j) for i, row in enumerate(table) for j, value in enumerate(row) if value is None]
     if missing:
-        raise MeasureError(f"{what}: {len(missing)} entries were not measured, first at slew {grid.SLEWS_NS[missing[0][0]]} ns, "
-                           f"load {grid.LOADS_PF[missing[0][1]]} pF")
+        raise MeasureError(f"{what}: {len(missing)} entries were not measured, first at slew {slews[missing[0][0]]} ns, "
+                           f"load {loads[missing[0][1]]} pF")
     return table
 
 

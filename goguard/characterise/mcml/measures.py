@@ -1,3 +1,4 @@
+from goguard.characterise import measures as row_measures
 from goguard.characterise.measures import MeasureError
 
 from . import grid
@@ -84,10 +85,6 @@ def settled(edge, start, end, levels, before, after, source):
 
 
 def complete(table, what):
-    missing = [(i, j) for i, row in enumerate(table) for j, value in enumerate(row) if value is None]
-    if missing:
-        raise MeasureError(f"{what}: {len(missing)} entries were not measured, first at slew {grid.SLEWS_NS[missing[0][0]]} ns, "
-                           f"load {grid.LOADS_PF[missing[0][1]]} pF")
-    return table
+    return row_measures.complete(table, what, grid.SLEWS_NS, grid.LOADS_PF)
 
 
