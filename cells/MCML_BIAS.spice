@@ -1,10 +1,10 @@
 * MCML_BIAS: tail reference on VBN, replica loop on VBP
 .subckt MCML_BIAS IREF ISW VBN VBP VDD VSS
 * tail reference
-XMREF ref VBN VSS VSS sg13_lv_nmos w=0.64u l=0.26u ng=1 m=1
+XMREF ref VBN VSS VSS sg13_lv_nmos w=2.46u l=1u ng=1 m=1
 XMCAS IREF VDD ref VSS sg13_lv_nmos w=3.2u l=0.26u ng=2 m=1
 XMFOL VDD IREF VBN VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
-XMSINK VBN VBN VSS VSS sg13_lv_nmos w=0.64u l=0.26u ng=1 m=1
+XMSINK VBN VBN VSS VSS sg13_lv_nmos w=2.46u l=1u ng=1 m=1
 XCREF VSS IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=2 m=1
 
 * swing reference
@@ -16,10 +16,10 @@ XRSW3 sw2 ISW VSS rppd w=0.5u l=19.48u b=0 m=1
 XRLOAD rep VBP VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 m=1
 XRRES VDD rep VSS rppd w=0.5u l=16u b=0 m=1
 XRON rep VDD rtail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
-XRTAIL rtail VBN VSS VSS sg13_lv_nmos w=3.2u l=0.26u ng=5 m=1
+XRTAIL rtail VBN VSS VSS sg13_lv_nmos w=12.3u l=1u ng=5 m=1
 
 * amplifier
-XATAIL atail VBN VSS VSS sg13_lv_nmos w=0.64u l=0.26u ng=1 m=1
+XATAIL atail VBN VSS VSS sg13_lv_nmos w=2.46u l=1u ng=1 m=1
 XAREF p1 ISW atail VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XAREP p2 rep atail VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XP1 p1 p1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
