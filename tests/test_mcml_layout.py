@@ -144,6 +144,22 @@ def test_rebuilt_blocks_are_identical(tmp_path):
         assert (tmp_path / "first" / f"{name}.gds").read_bytes() == (tmp_path / "second" / f"{name}.gds").read_bytes()
 
 
+def test_tail_units_are_one_device(drawn):
+    unit = (um(mcml.TAIL_LENGTH), um(mcml.TAIL_UNIT.finger))
+    counts = {}
+    for name in CELLS:
+        gates = (region(drawn[name], "GatPoly") & region(drawn[name], "Activ")).each()
+        counts[name] = sum((gate.bbox().width(), gate.bbox().height()) == unit for gate in gates)
+    # MCML_INV: five tail units and two dummies; MCML_BIAS: reference, five replica tail units, sink, amplifier tail, four dummies
+    assert counts == {"MCML_INV": 7, "MCML_BIAS": 12}
+
+
+def test_tail_off_the_unit_fails(monkeypatch):
+    monkeypatch.setitem(mcml.INV, "tail", mcml.Device(12.35, 5))
+    with pytest.raises(ValueError, match="not the 2.46 um unit"):
+        mcml.draw("MCML_INV")
+
+
 def test_pair_sequence_is_common_centroid():
     columns, gates = mcml.pair_sequence(8, "A", "B", "Y", "Z", "s")
     positions = {net: [index for index, gate in enumerate(gates) if gate == net] for net in "AB"}

@@ -5,12 +5,14 @@ from goguard.cells.catalogue import MCML_CELLS
 from goguard.layout import block as b
 from goguard.layout.analog import BAR_METAL, COLUMN_METAL, ENDCAP, PAD, POLY_SPACE, MosString, Rppd, pmos_implant, rppd_row
 from goguard.layout.canvas import Canvas
-from goguard.tech import RULES
+from goguard.tech import KIT_RULES, RULES
 
 LENGTH = 0.26
 
 # ring Activ to a bar or pad, so their Metal1 clears the ring's
 RING_GAP = 0.12
+# a pad tied across a 1 um gate runs over 1 um beside the ring, where M1.e asks for the wider space
+LONG_RING_GAP = RING_GAP + KIT_RULES["M1.e"] - RULES["Metal1.space"]
 # a bar beyond the ends of the other net's gates
 FAR_BAR = ENDCAP + POLY_SPACE
 NEAR_BAR = 0.15
@@ -37,10 +39,11 @@ class Device:
 INV = {
     "pair": Device(16.0, 8),
     "load": Device(1.0, 1),
-    "tail": Device(3.2, 5),
+    "tail": Device(12.3, 5),
 }
 INV_RESISTOR = (0.5, 16.0)
-TAIL_UNIT = Device(0.64, 1)
+TAIL_UNIT = Device(2.46, 1)
+TAIL_LENGTH = 1.0
 RESISTOR_GAP = 0.40
 
 
@@ -54,7 +57,7 @@ BIAS = {
     "amp_out": Device(2.0, 1),
     "vbp_cap": Device(8.0, 2),
 }
-BIAS_LENGTH = {"iref_cap": 2.0, "amp_in": 0.5, "amp_load": 1.0, "amp_out": 1.5, "vbp_cap": 4.0}
+BIAS_LENGTH = {"mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "iref_cap": 2.0, "amp_in": 0.5, "amp_load": 1.0, "amp_out": 1.5, "vbp_cap": 4.0}
 # swing reference: three straight segments in series, as the schematic has them
 SWING_RESISTOR = (0.5, 19.48, 3)
 
@@ -158,13 +161,14 @@ def mcml_inv(canvas):
     riser_y = load_x + probe.column_x(0)
     riser_yn = load_x + probe.column_x(2)
     tail_x = riser_yn + 0.55
-    tail_right = tail_x + string_length(len(tail_gates))
+    tail_right = tail_x + string_length(len(tail_gates), TAIL_LENGTH)
     width = b.whole(tail_right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
     resistor_x = b.snap(width - EDGE - 1.5 - resistor_length)
 
-    # y plan
+    # y plan; the tail's pads sit nearer its diffusion than the pair's, so its taller fingers fit the same rows
     pair_y = EDGE + b.RING + RING_GAP + PAD + FAR_BAR
-    ptap_top = pair_y + pair.finger + FAR_BAR + PAD + RING_GAP + b.RING
+    tail_y = EDGE + b.RING + RING_GAP + PAD + NEAR_BAR
+    ptap_top = max(pair_y + pair.finger + FAR_BAR, tail_y + tail.finger + NEAR_BAR) + PAD + RING_GAP + b.RING
     resistor_y = b.snap(ptap_top + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] + RULES["Rppd.salblock"])
     resistor_top = resistor_y + 2 * resistor_width + RESISTOR_GAP + RULES["Rppd.salblock"]
     ntap_bottom = b.snap(resistor_top + RESISTOR_NWELL + b.NWELL_OVER_TAP)
@@ -188,13 +192,13 @@ def mcml_inv(canvas):
     pair_string.tied_dummy(canvas, last, "top", FAR_BAR, pair_top - 0.01)
 
     # tail, gate VBN above and the dummies' pads below
-    tail_string = MosString("n", tail_x, pair_y, tail.finger, LENGTH, tuple(tail_columns), tuple(tail_gates))
+    tail_string = MosString("n", tail_x, tail_y, tail.finger, TAIL_LENGTH, tuple(tail_columns), tuple(tail_gates))
     column_bottom, _ = tail_string.draw(canvas)
     bar_vbn = tail_string.gate_bar(canvas, "VBN", "top", NEAR_BAR)
-    x, y = tail_string.gate_pad(canvas, 0, "bottom", 0.20)
+    x, y = tail_string.gate_pad(canvas, 0, "bottom", NEAR_BAR)
     canvas.box("Metal1", tail_string.column_x(0) - COLUMN_METAL / 2, vss_metal - 0.01, tail_string.column_x(1) + COLUMN_METAL / 2, y + BAR_METAL / 2)
     last = len(tail_gates) - 1
-    tail_string.tied_dummy(canvas, last, "bottom", 0.20, column_bottom + 0.01)
+    tail_string.tied_dummy(canvas, last, "bottom", NEAR_BAR, column_bottom + 0.01)
     for index in tail_string.columns_of("VSS"):
         tail_string.column_metal(canvas, index, vss_metal - 0.01, column_bottom)
 
@@ -218,7 +222,7 @@ def mcml_inv(canvas):
     # output buses on Metal2; Y_N runs under Y, so each riser meets only its own bus
     yn_bus = pair_y + pair.finger / 2
     y_bus = yn_bus + 0.66
-    tail_bus = pair_y + tail.finger / 2
+    tail_bus = yn_bus - 0.66
     first, _ = vias_on(canvas, pair_string, "tail", tail_bus)
     _, last = vias_on(canvas, tail_string, "tail", tail_bus)
     b.wire(canvas, "Metal2", first, tail_bus, last, tail_bus)
@@ -245,17 +249,19 @@ def mcml_inv(canvas):
     pin_stub(canvas, "A_N", escape_x, track_an, "left", width)
 
     # outputs to the right edge, over the resistors' heads
-    for net, riser in (("Y", riser_y), ("Y_N", riser_yn)):
+    for net, riser_x in (("Y", riser_y), ("Y_N", riser_yn)):
         x, y = resistors[net].terminal(1)
         track = b.nearest_track(y)
         b.via(canvas, "Via1", x, y)
         b.jog(canvas, "Metal2", x, y, track)
         b.via(canvas, "Via2", x, track)
-        pin_stub(canvas, net, riser, track, "right", width)
+        pin_stub(canvas, net, riser_x, track, "right", width)
 
-    # bias and supply stripes on Metal3
-    b.stack(canvas, (bar_vbn.first + bar_vbn.last) / 2, bar_vbn.y)
-    stripe(canvas, "VBN", bar_vbn.y, width, 0.20)
+    # bias and supply stripes on Metal3; VBN drops from its bar to a track clear of the A pin
+    vbn_x = (bar_vbn.first + bar_vbn.last) / 2
+    vbn_y = b.nearest_track(tail_y + tail.finger / 2)
+    riser(canvas, vbn_x, bar_vbn.y, vbn_y, top="Via2")
+    stripe(canvas, "VBN", vbn_y, width, 0.20)
     b.stack(canvas, load_string.column_x(1), bar_vbp.y)
     stripe(canvas, "VBP", bar_vbp.y, width, 0.20)
     supply_stacks(canvas, ptap, "bottom", 2.0, width - 2.0, keep_out=(escape_x,))
@@ -340,25 +346,28 @@ def mcml_bias(canvas):
     def length_of(name):
         return make(name, 0.0, 0.0).right
 
-    # x plan: the amplifier's input pair sits over the sink string and under the load string
-    # the follower leaves room for its VBN riser, and a riser runs in each gap of the upper row
-    follower_x = 2.0
-    replica_x = follower_x + length_of("follower") + 1.10
-    vdd_riser = b.snap(follower_x + length_of("follower") + 0.55)
-    amp_x = b.snap(replica_x + length_of("replica_on") + 1.10)
+    # x plan: the lower row is packed from the left, and the VDD riser runs between the cascode and the mirror
+    # the mirror's rtail risers meet the replica's source bus, stretched right towards the amplifier
+    iref_cap_x = EDGE + b.RING + 0.45
+    cascode_x = b.snap(iref_cap_x + length_of("iref_cap") + 0.6)
+    mirror_x = b.snap(cascode_x + length_of("cascode") + 0.6)
+    sink_x = b.snap(mirror_x + length_of("mirror") + 0.6)
+    vdd_riser = b.snap(mirror_x - 0.35)
+    follower_x = b.snap(vdd_riser - 0.55 - length_of("follower"))
+    replica_x = b.snap(vdd_riser + 0.55)
     rep_riser = b.snap(replica_x + length_of("replica_on") + 0.55)
+    probe_mirror = make("mirror", mirror_x, 0.0)
+    rtail_columns = probe_mirror.columns_of("rtail")[:-1]
+    rtail_reach = probe_mirror.column_x(rtail_columns[-1])
+    probe_amp = make("amp_in", 0.0, 0.0)
+    amp_x = b.snap(max(replica_x + length_of("replica_on") + 1.10, rtail_reach + 0.55 - probe_amp.column_x(2)))
     probe_amp = make("amp_in", amp_x, 0.0)
     probe_load = make("amp_load", 0.0, 0.0)
     load_x = b.snap(probe_amp.column_x(0) - probe_load.column_x(1))
     out_x = b.snap(load_x + probe_load.column_x(5) - make("amp_out", 0.0, 0.0).column_x(0))
-    probe_sink = make("sink", 0.0, 0.0)
-    sink_x = b.snap(probe_amp.column_x(2) - probe_sink.column_x(3))
-    mirror_x = b.snap(replica_x + 0.7)
-    cascode_x = b.snap(mirror_x - 0.6 - length_of("cascode"))
-    iref_cap_x = b.snap(cascode_x - 0.6 - length_of("iref_cap"))
     replica_load_x = b.snap(load_x - PMOS_GAP - length_of("replica_load"))
     vbp_cap_x = b.snap(replica_load_x - PMOS_GAP - length_of("vbp_cap"))
-    right = max(out_x + length_of("amp_out"), load_x + length_of("amp_load"))
+    right = max(out_x + length_of("amp_out"), load_x + length_of("amp_load"), sink_x + length_of("sink"))
     width = b.whole(right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
     rows = (
         (("iref_cap", iref_cap_x), ("cascode", cascode_x), ("mirror", mirror_x), ("sink", sink_x)),
@@ -369,13 +378,11 @@ def mcml_bias(canvas):
         for (name, x), (after, next_x) in zip(row, row[1:]):
             if x + length_of(name) + 0.5 > next_x:
                 raise ValueError(f"{name} runs into {after}")
-    if iref_cap_x < EDGE + b.RING + 0.45 or vbp_cap_x < NWELL_EDGE + b.RING + 0.45:
+    if follower_x < EDGE + b.RING + 0.9 or vbp_cap_x < NWELL_EDGE + b.RING + 0.45:
         raise ValueError("the bias cell's left strings do not fit inside its rings")
-    if not (replica_x < mirror_x and mirror_x + length_of("mirror") < replica_x + length_of("replica_on")):
-        raise ValueError("the replica's tail does not lie under its ON device")
 
     # y plan
-    lower_y = EDGE + b.RING + RING_GAP + PAD + 0.20
+    lower_y = EDGE + b.RING + LONG_RING_GAP + PAD + 0.20
     lower_bars_top = lower_y + max(widths[name] for name in ("mirror", "sink", "cascode", "iref_cap")) + NEAR_BAR + PAD
     upper_y = b.snap(lower_bars_top + 0.20 + PAD + NEAR_BAR)
     upper_top = upper_y + max(widths[name] for name in ("follower", "replica_on", "amp_in"))
@@ -451,7 +458,8 @@ def mcml_bias(canvas):
     bars["n3"] = out.gate_bar(canvas, "n3", "top", NEAR_BAR)
     canvas.box("Metal1", out.column_x(0) - COLUMN_METAL / 2, bars["n3"].metal_bottom, bars["n3"].first, bars["n3"].metal_top)
     out.column_metal(canvas, 0, ends["amp_out"][1] - 0.01, bars["n3"].y)
-    out.column_metal(canvas, 1, vss_metal - 0.01, ends["amp_out"][0])
+    # the sink string lies below, so the output stage's source reaches VSS through the ring above
+    riser(canvas, out.column_x(1), upper_y + amp_out.finger / 2, ptap.centre("top"))
 
     # amplifier loads: p1 bar above, p2 bar below, each diode's drain reaching its own bar
     loads = strings["amp_load"]
@@ -492,13 +500,16 @@ def mcml_bias(canvas):
     canvas.box("Metal1", x - 0.15, ntap.metal("top")[0] + 0.01, x + 0.15, y)
 
     # metal2 and metal3 plan
-    lower_via = lower_y + unit.finger / 2
+    lower_via = lower_y + 0.5
     upper_low = upper_y + 0.5
     upper_high = upper_y + follower.finger - 0.5
     load_low = load_y + 0.5
     load_high = load_y + amp_load.finger - 0.5
-    vbn_y = bars["mirror"].y
-    iref_y = b.nearest_track(bars["iref_cap"].y)
+    # the VBN stripe holds the two routing tracks nearest the mirror's bar; IREF keeps M3.e's wide space below it
+    vbn_bar = bars["mirror"].y
+    vbn_y = b.nearest_track(vbn_bar - t.TRACK_Y / 2) + t.TRACK_Y / 2
+    iref_y = vbn_y - 2.5 * t.TRACK_Y
+    atail_y = b.snap(vbn_bar + b.PAD / 2 + 0.35)
     isw_y = bars["isw"].y
     rep_y = b.snap(isw_y + 0.47)
     jog_y = b.snap(rep_y + 0.47)
@@ -520,13 +531,12 @@ def mcml_bias(canvas):
     canvas.pin("IREF", 0, iref_y - PIN_HEIGHT / 2, x + b.WIRE_END, iref_y + PIN_HEIGHT / 2, metal="Metal3")
 
     # VBN: mirror and sink bars, follower source, stripe across the block
-    b.stack(canvas, strings["mirror"].gate_x(1), vbn_y)
-    b.stack(canvas, sink.gate_x(1), vbn_y)
+    b.stack(canvas, strings["mirror"].gate_x(1), vbn_bar)
+    b.stack(canvas, sink.gate_x(1), vbn_bar)
     follower_string = strings["follower"]
     vbn_x = follower_x - 0.45
     bus(canvas, follower_string, "VBN", upper_low, reach=vbn_x)
     riser(canvas, vbn_x, vbn_y, upper_low, bottom="Via2", top=None)
-    # wide enough to hold the two routing tracks beside the bar
     stripe(canvas, "VBN", vbn_y, width, 0.30)
 
     # VDD for the cascode and replica gates and the follower drain, up to the ntap ring
@@ -538,12 +548,15 @@ def mcml_bias(canvas):
 
     # rtail from the mirror up to the replica's sources
     replica = strings["replica_on"]
-    bus(canvas, replica, "rtail", upper_low)
-    for index in mirror.columns_of("rtail")[:-1]:
+    bus(canvas, replica, "rtail", upper_low, reach=rtail_reach)
+    for index in rtail_columns:
         riser(canvas, mirror.column_x(index), lower_via, upper_low, top=None)
 
-    # atail from the sink string up to the input pair
-    riser(canvas, sink.column_x(3), lower_via, upper_low)
+    # atail from the sink string across to the input pair, above the VBN stacks
+    sink_atail = sink.column_x(sink.columns_of("atail")[0])
+    riser(canvas, sink_atail, lower_via, atail_y, top=None)
+    b.wire(canvas, "Metal2", amp.column_x(2), atail_y, sink_atail, atail_y)
+    riser(canvas, amp.column_x(2), atail_y, upper_low, bottom=None)
 
     # rep: replica drain, input gate, replica load, replica resistor
     bus(canvas, replica, "rep", upper_high, reach=rep_riser)
