@@ -14,8 +14,8 @@ module MCML_INV (A, A_N, Y, Y_N, VBN, VBP);
   assign Y_N = A;
 
   specify
-    (A => Y) = (0.2308, 0.2335);
-    (A => Y_N) = (0.2319, 0.2307);
+    (A => Y) = (0.2251, 0.2229);
+    (A => Y_N) = (0.2266, 0.2205);
   endspecify
 endmodule
 `endcelldefine
