@@ -1,11 +1,11 @@
 * MCML_BIAS: tail reference on VBN, replica loop on VBP
 .subckt MCML_BIAS IREF ISW VBN VBP VDD VSS
 * tail reference
-XMREF ref VBN VSS VSS sg13_lv_nmos w=2.46u l=1u ng=1 m=1
+XMREF ref VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 XMCAS IREF VDD ref VSS sg13_lv_nmos w=3.2u l=0.26u ng=2 m=1
 XMFOL VDD IREF VBN VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
-XMSINK VBN VBN VSS VSS sg13_lv_nmos w=2.46u l=1u ng=1 m=1
-XCREF VSS IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=2 m=1
+XMSINK VBN VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+XCREF VSS IREF VSS VSS sg13_lv_nmos w=16u l=4u ng=4 m=1
 
 * swing reference
 XRSW1 VDD sw1 VSS rppd w=0.5u l=19.48u b=0 m=1
@@ -14,19 +14,22 @@ XRSW3 sw2 ISW VSS rppd w=0.5u l=19.48u b=0 m=1
 
 * replica half cell
 XRLOAD rep VBP VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 m=1
-XRRES VDD rep VSS rppd w=0.5u l=16u b=0 m=1
+XRRES1 VDD rmid VSS rppd w=0.5u l=16u b=0 m=1
+XRRES2 VDD rmid VSS rppd w=0.5u l=16u b=0 m=1
+XRRES3 rmid rep VSS rppd w=0.5u l=16u b=0 m=1
+XRRES4 rmid rep VSS rppd w=0.5u l=16u b=0 m=1
 XRON rep VDD rtail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
-XRTAIL rtail VBN VSS VSS sg13_lv_nmos w=12.3u l=1u ng=5 m=1
+XRTAIL rtail VBN VSS VSS sg13_lv_nmos w=24.6u l=2u ng=5 m=1
 
 * amplifier
-XATAIL atail VBN VSS VSS sg13_lv_nmos w=2.46u l=1u ng=1 m=1
-XAREF p1 ISW atail VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-XAREP p2 rep atail VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+XATAIL atail VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+XAREF p1 ISW atail VSS sg13_lv_nmos w=4u l=1u ng=2 m=1
+XAREP p2 rep atail VSS sg13_lv_nmos w=4u l=1u ng=2 m=1
 XP1 p1 p1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XP2 p2 p2 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XP3 n3 p1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XP4 VBP p2 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
-XN3 n3 n3 VSS VSS sg13_lv_nmos w=2u l=1.5u ng=1 m=1
-XN4 VBP n3 VSS VSS sg13_lv_nmos w=2u l=1.5u ng=1 m=1
-XCVBP VDD VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=4 m=1
+XN3 n3 n3 VSS VSS sg13_lv_nmos w=4u l=3u ng=2 m=1
+XN4 VBP n3 VSS VSS sg13_lv_nmos w=4u l=3u ng=2 m=1
+XCVBP VDD VBP VDD VDD sg13_lv_pmos w=10u l=4u ng=5 m=1
 .ends MCML_BIAS
