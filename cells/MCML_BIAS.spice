@@ -30,6 +30,6 @@ XP2 p2 p2 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XP3 n3 p1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XP4 VBP p2 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XN3 n3 n3 VSS VSS sg13_lv_nmos w=4u l=3u ng=2 m=1
-XN4 VBP n3 VSS VSS sg13_lv_nmos w=4u l=3u ng=2 m=1
+XN4 VBP n3 VSS VSS sg13_lv_nmos w=3.8u l=3u ng=2 m=1
 XCVBP VDD VBP VDD VDD sg13_lv_pmos w=10u l=4u ng=5 m=1
 .ends MCML_BIAS
