@@ -1,14 +1,21 @@
-MCML_BIAS dc: tail current and swing of the replica and of four MCML_INV at each rppd sheet extreme
+MCML_BIAS dc: tail current and swing of the replica and of four MCML_INV at each rppd sheet extreme, IREF from a PMOS mirror
 
-* bias; ISW is 0.30 V over an rppd of the swing resistor's size, so the sheet spread cancels
+* IREF from a PMOS mirror on its own supply, so the tail figures include the source's own error
 vbias vbias 0 {vdd}
-iref vbias iref 10u
+vsource vsource 0 {vdd}
+isetref irefgate 0 10u
+xirefdiode irefgate irefgate vsource vsource sg13_lv_pmos w=8u l=1u ng=4 m=1
+xirefout irefout irefgate vsource vsource sg13_lv_pmos w=8u l=1u ng=4 m=1
+virefprobe irefout iref 0
+
+* ISW is 0.30 V over an rppd of the swing resistor's size, so the sheet spread cancels; iswfixed gives the fixed 10 uA of the extra swing figures
 vswref swref 0 0.3
 xswres1 swref swsense_1 0 rppd w=0.5u l=19.48u b=0 m=1
 xswres2 swsense_1 swsense_2 0 rppd w=0.5u l=19.48u b=0 m=1
 xswres3 swsense_2 swsense 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense swsense 0 0
 fisw isw 0 vswsense 1
+iswfixed isw 0 0
 xbias iref isw vbn vbp vbias 0 MCML_BIAS
 
 * four cells, each on its own supply, in both input states
@@ -32,6 +39,10 @@ let swing_260 = -1
 let swing_234 = -1
 let swing_286 = -1
 let replica_260 = -1
+let fixed_260 = -1
+let fixed_234 = -1
+let fixed_286 = -1
+let sw = 0
 let tail_error_pct = -1
 let swing_error_pct = -1
 let error = 0
@@ -76,7 +87,25 @@ foreach rsh 234 286
     let swing_error_pct = swing_$rsh
   end
 end
-foreach value tail_260 tail_234 tail_286 swing_260 swing_234 swing_286 replica_260
+
+* swing with a fixed 10 uA ISW, farthest from 0.30 V over the four cells; reset drops every alter, so the sources are set after it
+foreach rsh 260 234 286
+  alterparam rsh_rppd = $rsh
+  reset
+  alter vswref dc = 0
+  alter iswfixed dc = 10u
+  op
+  let worst = 0.3
+  foreach cell 1 2 3 4
+    let sw = abs(v(y$cell) - v(y_n$cell))
+    if abs(sw - 0.3) gt abs(worst - 0.3)
+      let worst = sw
+    end
+  end
+  let fixed_$rsh = worst
+end
+
+foreach value tail_260 tail_234 tail_286 swing_260 swing_234 swing_286 replica_260 fixed_260 fixed_234 fixed_286
   if $value lt 0
     echo "Error: $value was not taken"
   end
@@ -93,7 +122,12 @@ let replica_swing_v = replica_260
 let vbn_v = v(vbn)
 let vbp_v = v(vbp)
 let iref_headroom_v = v(vbias) - v(iref)
-let bias_supply_ua = -i(vbias) * 1e6
+let iref_ua = i(virefprobe) * 1e6
+let bias_supply_ua = (-i(vbias) + i(virefprobe)) * 1e6
+let swing_fixed_isw_typ_v = fixed_260
+let swing_fixed_isw_bcs_v = fixed_234
+let swing_fixed_isw_wcs_v = fixed_286
 print tail_error_pct swing_error_pct swing_error_typ_pct swing_error_bcs_pct swing_error_wcs_pct
-print replica_swing_v vbn_v vbp_v iref_headroom_v bias_supply_ua
+print replica_swing_v vbn_v vbp_v iref_headroom_v iref_ua bias_supply_ua
+print swing_fixed_isw_typ_v swing_fixed_isw_bcs_v swing_fixed_isw_wcs_v
 .endc

@@ -1,6 +1,7 @@
-MCML_BIAS step: VBP overshoot after a 5% supply step up and down, with one cell and with the block's cells on VBP
+MCML_BIAS step: VBP overshoot after a 5% supply step up and down, with one cell and with the block's cells on VBP, and VBN overshoot after a 5% IREF step
 
 .param block_cells = 4
+.param vbn_wire = 50f
 
 * 5% steps with 10 ns edges at 1 us (up) and 3 us (down)
 vsupply vsupply 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.01u {1.05 * vdd} 3u {1.05 * vdd} 3.01u {vdd})
@@ -14,13 +15,16 @@ xswres_one3 swsense_one_2 swsense_one 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense_one swsense_one 0 0
 fisw_one isw_one 0 vswsense_one 1
 xbias_one iref_one isw_one vbn_one vbp_one vsupply 0 MCML_BIAS
-iref_block vsupply iref_block 10u
+* the block's IREF steps by 5% with 10 ns edges at 5 us (up) and 7 us (down)
+iref_block vsupply iref_block pwl(0 10u 5u 10u 5.01u 10.5u 7u 10.5u 7.01u 10u)
 xswres_block1 swref swsense_block_1 0 rppd w=0.5u l=19.48u b=0 m=1
 xswres_block2 swsense_block_1 swsense_block_2 0 rppd w=0.5u l=19.48u b=0 m=1
 xswres_block3 swsense_block_2 swsense_block 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense_block swsense_block 0 0
 fisw_block isw_block 0 vswsense_block 1
 xbias_block iref_block isw_block vbn_block vbp_block vsupply 0 MCML_BIAS
+cvbnwire vbn_block 0 {vbn_wire}
+vwire wire 0 {vbn_wire * 1e15}
 
 * loads, one input high
 elow low vsupply vlow_drop 0 -1
@@ -37,10 +41,13 @@ let down = 0
 let overshoot_one = -1
 let overshoot_block = -1
 let overshoot_pct = -1
+let vbn_overshoot_pct = -1
+let vbn_wire_ff = 0
 op
 let block_cells = v(count)
+let vbn_wire_ff = v(wire)
 
-tran 0.5n 5u 0 2n
+tran 0.5n 9u 0 2n
 foreach load one block
   meas tran before_$load find v(vbp_$load) at=0.99u
   meas tran high_$load find v(vbp_$load) at=2.99u
@@ -88,5 +95,33 @@ if overshoot_block gt overshoot_pct
 end
 let overshoot_one_pct = overshoot_one
 let overshoot_block_pct = overshoot_block
+
+* VBN of the block after the IREF steps, settled to 1% of its step before each edge
+meas tran vbn_before find v(vbn_block) at=4.99u
+meas tran vbn_high find v(vbn_block) at=6.99u
+meas tran vbn_high_early find v(vbn_block) at=6.5u
+meas tran vbn_low find v(vbn_block) at=8.99u
+meas tran vbn_low_early find v(vbn_block) at=8.5u
+meas tran vbn_max_up max v(vbn_block) from=5u to=6.99u
+meas tran vbn_min_down min v(vbn_block) from=7u to=8.99u
+let step = vbn_high - vbn_before
+let down = vbn_high - vbn_low
+if step le 0 or down le 0
+  echo "Error: VBN did not follow the IREF steps"
+else
+  if abs(vbn_high - vbn_high_early) gt 0.01 * step
+    echo "Error: VBN has not settled before the IREF step down"
+  end
+  if abs(vbn_low - vbn_low_early) gt 0.01 * down
+    echo "Error: VBN has not settled at the end of the run"
+  end
+  let up = (vbn_max_up - vbn_high) / step * 100
+  let down = (vbn_low - vbn_min_down) / down * 100
+  let vbn_overshoot_pct = up
+  if down gt up
+    let vbn_overshoot_pct = down
+  end
+end
 print overshoot_pct overshoot_one_pct overshoot_block_pct block_cells
+print vbn_overshoot_pct vbn_wire_ff
 .endc

@@ -1,7 +1,7 @@
 MCML_INV and MCML_BIAS
 ======================
 
-MCML_INV is a single-level MOS current-mode inverter. An NMOS pair steers a tail current of 5 x IREF (50 uA at IREF = 10 uA) between two loads, so one output sits at VDD and the other 0.30 V below it. MCML_BIAS holds the tail current and the swing at every corner. It mirrors IREF onto VBN, and a replica half cell with an amplifier sets VBP so that the replica's low output sits ISW x 30 kOhm (0.30 V) below VDD. Every device is ``sg13_lv`` at L = 0.26 um in the signal path, twice the minimum as in section IV.h of *Comparison between MCML and CMOS Digital Circuits For Using ADS Simulation*. The schematics are ``cells/MCML_INV.spice`` and ``cells/MCML_BIAS.spice``, written apart from any layout.
+MCML_INV is a single-level MOS current-mode inverter. An NMOS pair steers a tail current of 5 x IREF (50 uA at IREF = 10 uA) between two loads, so one output sits at VDD and the other 0.30 V below it. MCML_BIAS holds the tail current and the swing at every corner. It mirrors IREF onto VBN, and a replica half cell with an amplifier sets VBP so that the replica's low output sits ISW x 30 kOhm (0.30 V) below VDD. Every device is ``sg13_lv``. The pair and the loads are at L = 0.26 um, twice the minimum as in section IV.h of *Comparison between MCML and CMOS Digital Circuits For Using ADS Simulation*, and the current mirrors, which only set currents, are longer. The schematics are ``cells/MCML_INV.spice`` and ``cells/MCML_BIAS.spice``, written apart from any layout.
 
 Ports
 -----
@@ -21,7 +21,7 @@ Ports
      - Y = !A, Y_N = A, low level VDD - 0.30 V
    * - VBN
      - input (bias)
-     - tail gate, from MCML_BIAS
+     - tail gate, from MCML_BIAS, about 0.35 pF per cell
    * - VBP
      - input (bias)
      - load gate, from MCML_BIAS
@@ -38,13 +38,13 @@ Ports
      - Function
    * - IREF
      - input (bias)
-     - reference current into the cell, 10 uA nominal; every tail is 5 x IREF; the pin sits 0.21 V below VDD at slow_1p08V_125C
+     - Reference current into the cell, 10 uA nominal. Every tail is 5 x IREF. The pin sits about 0.40 V below VDD at slow_1p08V_125C, and the source must hold its current with 0.35 V across it. An 8/1 um PMOS mirror on VDD does.
    * - ISW
      - input (bias)
-     - swing reference current out of the cell, 10 uA, never swept; the pin sits 0.30 V below VDD
+     - Swing reference current out of the cell, 10 uA, never swept. It must be a reference voltage of 0.30 V over an on-die rppd of the swing resistor's geometry (three straight segments of 0.5 by 19.48 um in series), mirrored into the pin, so that the sheet spread cancels. The pin sits 0.30 V below VDD.
    * - VBN
      - output (bias)
-     - tail gate of every MCML cell
+     - tail gate of every MCML cell, at most 0.9 pF beyond four MCML_INV
    * - VBP
      - output (bias)
      - load gate of every MCML cell
@@ -60,18 +60,72 @@ MCML_INV
 
 Each load is an rppd resistor of about 8.3 kOhm in parallel with a PMOS whose gate is VBP. At 0.30 V the resistor carries about 36 uA and the PMOS the remaining 14 uA, so the bias loop only trims the load. A PMOS alone, as section III of the comparison paper describes it, sits at the edge of saturation at 0.30 V, and there a 4.3% rise of tail current moved the swing from 0.300 to 0.376 V at typ_1p20V_25C (3.6 um load). Narrower loads are deeper in triode but need VBP near 0.07 V at slow_1p08V_125C, below the amplifier's floor, so the linear resistor takes most of the current instead. The nearly linear load also raises the gain at balance, because the outputs then sit lower than with a saturating load.
 
-The tail is five fingers of the 0.64 um unit of MCML_BIAS. The pair is 16 um wide (2 um fingers), which gives Av of at least 1.98 at slow_1p08V_125C, above the 1.56 that the gain row needs at the 0.27 V swing floor.
+The tail is five fingers of the 4.92/2 um unit of MCML_BIAS. The pair is 16 um wide (2 um fingers), which gives Av of at least 2.02 at slow_1p08V_125C, above the 1.56 that the gain row needs at the 0.27 V swing floor.
 
 MCML_BIAS
 ~~~~~~~~~
 
-**Tail reference.** IREF flows through a copy of the cell's ON device (3.2 um, gate on VDD, so at the pair's current density) into the 0.64 um mirror unit. An NMOS source follower closes the loop from the IREF node to VBN. The unit therefore works at the same drain voltage as every tail, VDD less the pair's gate-source voltage. A plain diode-connected unit sits at about 0.5 V while the tails sit at 0.6 to 0.84 V, and at L = 0.26 um that gave tail errors of +9.0% at typ_1p20V_25C and +16.5% at fast_1p32V_m40C. A MOS capacitor on the IREF node makes that node the local loop's dominant pole.
+**Tail reference.** IREF flows through a copy of the cell's ON device (3.2 um, gate on VDD, so at the pair's current density) into the 4.92/2 um mirror unit. An NMOS source follower closes the loop from the IREF node to VBN. The unit therefore works near the drain voltage of every tail, VDD less the pair's gate-source voltage, because even at L = 2 um the unit's current rises by 4.8% for 0.19 V more drain voltage near threshold. The copy stays in saturation only while the IREF node lies above the tail node, which holds at slow_1p08V_125C. At typ_1p20V_25C the unit's drain sits 0.06 V below the tails and at fast_1p32V_m40C 0.19 V below, which makes the tails 1.6% and 5.6% high. Raising the IREF node would take compliance from the IREF source at slow_1p08V_125C. A MOS capacitor of 64 um\ :sup:`2` (XCREF) makes the IREF node the VBN loop's dominant pole, because each MCML_INV puts about 0.35 pF of tail gate on VBN.
 
 **Swing reference.** ISW flows from VDD through three straight rppd segments in series (w 0.5 um, l 19.48 um each, 30.1 kOhm in all), so the ISW pin sits exactly ISW x R below VDD at every supply. There is no divider.
 
-**Replica and amplifier.** The replica is one load (rppd and PMOS), one ON device with its gate on VDD and one tail, all as in MCML_INV. An NMOS pair compares the replica output with the ISW pin. Its PMOS diode loads are copied to the output, one side directly and the other through an NMOS mirror, so the output stage is a common-source NMOS with a PMOS current source, and its floor is the output NMOS's saturation voltage (0.13 to 0.22 V). VBP is the only high-impedance node of the loop. A PMOS capacitor of 32 um\ :sup:`2` (gate on VBP, source, drain and body on VDD) sets the dominant pole and makes VBP follow a supply step.
+**Replica and amplifier.** The replica is one load (rppd and PMOS), one ON device with its gate on VDD and one tail, all as in MCML_INV. Its rppd is four segments of the cell's load resistor, two in parallel in series with two in parallel, which gives the same resistance with four times the area. An NMOS pair compares the replica output with the ISW pin. Its PMOS diode loads are copied to the output, one side directly and the other through an NMOS mirror, so the output stage is a common-source NMOS with a PMOS current source, and its floor is the output NMOS's saturation voltage (0.13 to 0.22 V). VBP is the only high-impedance node of the loop. A PMOS capacitor of 40 um\ :sup:`2` (gate on VBP, source, drain and body on VDD) sets the dominant pole and makes VBP follow a supply step.
+
+XN4 is 5% narrower than XN3. The amplifier's mirrors work at unequal drain voltages (the output XN4 at VBP, the diode XN3 0.14 V lower at typ_1p20V_25C), and with equal widths that error held the replica 3 mV low at typ_1p20V_25C. With the trim the swing is 0.300 V at typ_1p20V_25C, 0.303 V at slow_1p08V_125C and 0.297 V at fast_1p32V_m40C.
 
 **Start-up.** Every current in MCML_BIAS and in the cells it biases is a mirror of IREF, and the replica's rppd conducts at any VBP. At power-up the replica output therefore lies below the ISW pin, and the amplifier pulls VBP down until the replica settles. No state with zero replica current exists while IREF flows, so no separate start-up device is drawn. The start-up bench shows the loop leaving every state that a supply ramp passes through.
+
+Matching
+~~~~~~~~
+
+A cell's swing is set by the replica, so any mismatch between the two moves it, and a cell's tail is set by the mirror unit. The table gives the spread of one output's single-ended swing and of one cell's tail current with mismatch in one device group at a time, from 200 samples at typ_1p20V_25C and the typical sheet with an ideal IREF, on a deck outside signoff (four MCML_INV on one MCML_BIAS in both input states, the kit's ``mos_tt_mismatch`` and ``res_typ_mismatch`` sections), run of 2026-12-20. The column "before" is the schematic with the L = 1 um mirrors, a 2/0.5 um amplifier pair and 2/1.5 um NMOS mirror, on the same deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group with mismatch
+     - swing sigma (mV)
+     - before (mV)
+     - tail sigma (%)
+   * - every device
+     - 6.4
+     - 10.8
+     - 1.54
+   * - load PMOS of the cell and the replica
+     - 4.1
+     - 4.1
+     - 0
+   * - cell tail against replica tail
+     - 3.3
+     - 6.7
+     - 0.64
+   * - rppd (loads, replica, XRSW, ISW resistor)
+     - 2.6
+     - 3.1
+     - 0
+   * - amplifier pair
+     - 2.6
+     - 5.6
+     - 0
+   * - amplifier PMOS mirrors
+     - 1.4
+     - 1.4
+     - 0
+   * - amplifier NMOS mirror
+     - 1.1
+     - 2.5
+     - 0
+   * - VBN reference (XMREF, XMCAS, XMFOL, XMSINK)
+     - 0.2
+     - 0.5
+     - 1.34
+   * - input pair of the cell and the replica's ON device
+     - 0.2
+     - 0.3
+     - 0.04
+
+The mirrors are at L = 2 um with their W/L kept, which halves their Vt spread and leaves VBN and the tail margin nearly as they were. A chain of three MCML_INV with 5 fF on each output gives 195 ps per stage at typ_1p20V_25C against 198 ps with the L = 1 um mirrors (schematic, run of 2026-12-20). The load PMOS is now the largest contributor. It stays at 0.26 um, and at a fixed current its mismatch does not fall with width. The amplifier pair is 4/1 um and its NMOS mirror 4/3 um. An 8/2 um pair would halve the pair's share again, but its gate capacitance behind the 30 kOhm of XRSW makes ISW lag a supply step. In a trial with that pair the VBP phase margin fell to 58 degrees and the supply-step overshoot rose to 9.9% at typ_1p20V_25C.
 
 Devices
 -------
@@ -94,10 +148,10 @@ Devices
      - input pair
    * - XMT
      - sg13_lv_nmos
-     - 3.2
-     - 0.26
+     - 24.6
+     - 2
      - 5
-     - tail, five 0.64 um units
+     - tail, five 4.92/2 um units
    * - XMLY, XMLYN
      - sg13_lv_pmos
      - 1.0
@@ -123,8 +177,8 @@ Devices
      - Role
    * - XMREF
      - sg13_lv_nmos
-     - 0.64
-     - 0.26
+     - 4.92
+     - 2
      - 1
      - mirror unit
    * - XMCAS
@@ -141,39 +195,45 @@ Devices
      - follower onto VBN
    * - XMSINK
      - sg13_lv_nmos
-     - 0.64
-     - 0.26
+     - 4.92
+     - 2
      - 1
      - follower current
    * - XCREF
      - sg13_lv_nmos
+     - 16
      - 4
-     - 2
-     - 2
-     - MOS capacitor on IREF
+     - 4
+     - MOS capacitor on IREF, 64 um\ :sup:`2`
    * - XRSW1 to XRSW3
      - rppd
      - 0.5
      - 19.48
      - no bend
      - swing reference, in series, 30.1 kOhm
-   * - XRLOAD, XRRES, XRON, XRTAIL
+   * - XRLOAD, XRON, XRTAIL
      - as MCML_INV
      -
      -
      -
-     - replica load, ON device and tail
+     - replica load PMOS, ON device and tail
+   * - XRRES1 to XRRES4
+     - rppd
+     - 0.5
+     - 16
+     - no bend
+     - replica load resistor, XRRES1 and XRRES2 in parallel from VDD to ``rmid``, XRRES3 and XRRES4 in parallel from ``rmid`` to ``rep``
    * - XATAIL
      - sg13_lv_nmos
-     - 0.64
-     - 0.26
+     - 4.92
+     - 2
      - 1
      - amplifier tail, 10 uA
    * - XAREF, XAREP
      - sg13_lv_nmos
-     - 2
-     - 0.5
+     - 4
      - 1
+     - 2
      - amplifier pair (ISW, replica)
    * - XP1 to XP4
      - sg13_lv_pmos
@@ -181,36 +241,42 @@ Devices
      - 1
      - 4
      - diode loads and their copies
-   * - XN3, XN4
+   * - XN3
      - sg13_lv_nmos
+     - 4
+     - 3
      - 2
-     - 1.5
-     - 1
-     - NMOS mirror, XN4 is the output stage
+     - NMOS mirror diode
+   * - XN4
+     - sg13_lv_nmos
+     - 3.8
+     - 3
+     - 2
+     - output stage, 5% narrower than XN3
    * - XCVBP
      - sg13_lv_pmos
-     - 8
+     - 10
      - 4
-     - 4
-     - MOS capacitor on VBP
+     - 5
+     - MOS capacitor on VBP, 40 um\ :sup:`2`
 
-The replica node is the net ``rep`` of MCML_BIAS. The mcml_bias_dc bench probes it as ``v(xbias.rep)``, so the layout must carry that label. MCML_BIAS draws about 97 uA from VDD, ISW included.
+The replica node is the net ``rep`` of MCML_BIAS. The mcml_bias_dc bench probes it as ``v(xbias.rep)``, so the layout must carry that label. MCML_BIAS draws about 99 uA at typ_1p20V_25C, IREF and ISW included.
 
 Hand calculation
 ----------------
 
-At typ_1p20V_25C, at balance, each pair device carries 24.2 uA and its operating point gives gm = 510 uS and gds = 34 uS. The load PMOS has gds = 53 uS, and the rppd load has R = 260 ohm/sq x 16 / 0.506 + 2 x 70 ohm = 8.36 kOhm (the model gives 8.26 kOhm), or 121 uS. Then
+At typ_1p20V_25C, at balance, each pair device carries 24.9 uA and its operating point gives gm = 520 uS and gds = 35 uS. The load PMOS has gds = 52 uS, and the rppd load has R = 260 ohm/sq x 16 / 0.506 + 2 x 70 ohm = 8.36 kOhm (the model gives 8.26 kOhm), or 121 uS. Then
 
-  Av = gm / (1/R + gds,p + gds,n) = 510 / (121 + 53 + 34) = 2.45,
+  Av = gm / (1/R + gds,p + gds,n) = 520 / (121 + 52 + 35) = 2.50,
 
-against av_typ = 2.451 from mcml_inv_dc. The swing is set by the replica, dV = ISW x R(XRSW1 to XRSW3). With ISW = 0.30 V over an rppd matched to XRSW1 to XRSW3 this is 0.300 V (10 uA x 30.1 kOhm with a fixed source), against swing_typ_v = 0.296 V. The difference is the amplifier's systematic offset of 4 mV. At dV = 0.30 V the load resistor takes 0.300 / 8.26 kOhm = 36.3 uA of the 50 uA tail, and the operating point shows the PMOS carrying 14.3 uA.
+against av_typ = 2.498 from mcml_inv_dc. The swing is set by the replica, dV = ISW x R(XRSW1 to XRSW3). With ISW = 0.30 V over an rppd matched to XRSW1 to XRSW3 this is 0.300 V (10 uA x 30.1 kOhm with a fixed source), against swing_typ_v = 0.300 V. At dV = 0.30 V the load resistor takes 0.300 / 8.26 kOhm = 36.3 uA of the 50 uA tail, and the operating point shows the PMOS carrying 14.4 uA.
 
 Benches
 -------
 
 Every bench is a plain ngspice deck in ``benches/`` that signoff runs. Figures come from port currents, port voltages and the named net ``rep``, so the decks serve for extracted netlists too. A measure that cannot be taken, or a net that is missing, stops the run with an ngspice error or an ``Error:`` line. The dc and step benches start each figure from -1 and check that it was replaced. ``tests/test_bench_mcml.py`` runs the decks' arithmetic on behavioural stand-ins.
 
-ISW is modelled in every bench and in the MCML_INV fixture as a reference voltage of 0.30 V over three rppd segments of the same size as XRSW1 to XRSW3, mirrored into the ISW pin. This assumes that the user derives ISW from a bandgap voltage over an rppd resistor on the same die, so that the sheet spread cancels. With a fixed 10 uA instead, the swing follows the rppd sheet by plus or minus 10%. IREF is an ideal 10 uA source.
+ISW is modelled in every bench and in the MCML_INV fixture as a reference voltage of 0.30 V over three rppd segments of the same size as XRSW1 to XRSW3, mirrored into the ISW pin, as the port table requires. mcml_bias_dc also runs each sheet with a fixed 10 uA ISW and prints that swing for the datasheet. In mcml_bias_dc IREF comes from an 8/1 um PMOS mirror on its own supply, whose diode takes an ideal 10 uA, so the tail figures include the source's own error and, under mismatch, its own spread. The other benches and the fixture drive IREF with an ideal 10 uA.
 
 .. list-table::
    :header-rows: 1
@@ -233,10 +299,16 @@ ISW is modelled in every bench and in the MCML_INV fixture as a reference voltag
      - swing_v with the cell's tail current moved by +5% and by -5% (a source in series with the cell's VBN, found by secant steps to within 0.1%); farthest from 0.30 V
    * - mcml_bias_dc
      - tail_error_pct
-     - abs(I_tail / (5 x IREF) - 1) x 100, worst of four MCML_INV on their own supplies, two with A high and two with A low, over three sheets
+     - abs(I_tail / (5 x 10 uA) - 1) x 100 with IREF from the PMOS mirror, worst of four MCML_INV on their own supplies, two with A high and two with A low, over three sheets
    * -
      - swing_error_pct
      - abs(swing / 0.30 - 1) x 100, worst of the replica (VDD - V(rep)) and the four cells, over three sheets
+   * -
+     - iref_headroom_v
+     - VDD - V(IREF) at the typical sheet, with IREF from the PMOS mirror
+   * -
+     - swing_fixed_isw_typ_v, _bcs_v, _wcs_v
+     - abs(V(Y) - V(Y_N)) with a fixed 10 uA ISW, farthest from 0.30 V over the four cells, at each sheet
    * - mcml_bias_startup
      - settle_us
      - time from the start of a 10 us supply ramp until VBN and VBP stay within 2% of their operating-point values at full supply; block_cells MCML_INV on the bias
@@ -244,10 +316,13 @@ ISW is modelled in every bench and in the MCML_INV fixture as a reference voltag
      - overshoot_pct
      - VBP's excursion past its settled value after a 5% supply step up and down (10 ns edges), over the VBP step; worst of one MCML_INV and block_cells MCML_INV on their own bias
    * -
+     - vbn_overshoot_pct
+     - VBN's excursion past its settled value after a 5% step of IREF up and down (10 ns edges), over the VBN step, with block_cells MCML_INV and vbn_wire (50 fF, printed as vbn_wire_ff) on VBN; worse of the two edges
+   * -
      -
-     - each window must end settled to 1% of the step, or the run fails
+     - each window must end settled to 1% of its step, or the run fails
 
-The three sheets are 260, 234 and 286 ohm/sq, the ``rsh_rppd`` of ``res_typ``, ``res_bcs`` and ``res_wcs`` in ``cornerRES.lib``. Each dc bench sets them with ``alterparam rsh_rppd`` and ``reset`` and prints the per-sheet values as ``*_typ``, ``*_bcs`` and ``*_wcs``. The routed block holds four MCML_INV on one MCML_BIAS, so ``block_cells = 4`` is a parameter of the start-up and step benches (one instance with ``m = block_cells``) and is printed. In the start-up bench IREF and ISW lose their current as their headroom closes, as a transistor source does, so that an ideal source does not force a node above a supply that is still ramping.
+The three sheets are 260, 234 and 286 ohm/sq, the ``rsh_rppd`` of ``res_typ``, ``res_bcs`` and ``res_wcs`` in ``cornerRES.lib``. Each dc bench sets them with ``alterparam rsh_rppd`` and ``reset`` and prints the per-sheet values as ``*_typ``, ``*_bcs`` and ``*_wcs``. The routed block holds four MCML_INV on one MCML_BIAS, so ``block_cells = 4`` is a parameter of the start-up and step benches (one instance with ``m = block_cells``) and is printed. Its VBN net runs about 150 um on Metal3, about 27 fF at the 0.18 fF/um of ``setRC.tcl`` in the flow's ihp-sg13g2 platform, and ``vbn_wire`` allows for about twice that. In the start-up bench IREF and ISW lose their current as their headroom closes, as a transistor source does, so that an ideal source does not force a node above a supply that is still ramping.
 
 Results
 -------
@@ -264,47 +339,86 @@ Schematic level, ``signoff sim signoff/goguard.toml BENCH --corner CORNER --sche
      - fast_1p32V_m40C
      - Limit
    * - mcml_inv_dc.av
-     - 2.423
-     - 1.985
-     - 2.772
+     - 2.467
+     - 2.026
+     - 2.802
      - at least 1.4
    * - mcml_inv_dc.vsr
-     - 0.9996
+     - 0.9995
      - 0.9968
      - 0.9999
      - at least 0.95
    * - mcml_inv_dc.swing_v (V)
-     - 0.2948
-     - 0.2973
-     - 0.2913
+     - 0.3009
+     - 0.3045
+     - 0.2960
      - 0.27 to 0.33
    * - mcml_inv_dc.swing_offset_v (V)
-     - 0.2770
-     - 0.3206
-     - 0.2726
+     - 0.3216
+     - 0.3246
+     - 0.2765
      - 0.27 to 0.33 (review row S1)
    * - mcml_bias_dc.tail_error_pct
-     - 0.28
-     - 0.20
-     - 2.39
+     - 1.65
+     - 0.48
+     - 7.29
      - at most 10
    * - mcml_bias_dc.swing_error_pct
-     - 1.75
-     - 0.89
-     - 2.89
+     - 0.41
+     - 2.10
+     - 1.26
      - at most 10
+   * - mcml_bias_dc.iref_headroom_v (V)
+     - 0.515
+     - 0.406
+     - 0.662
+     - at least 0.35 (review row V3)
+   * - mcml_bias_dc.iref_ua
+     - 10.00
+     - 9.90
+     - 10.17
+     -
    * - mcml_bias_startup.settle_us
      - 9.91
      - 9.93
-     - 9.88
+     - 9.89
      - at most 20
    * - mcml_bias_step.overshoot_pct
-     - 0
-     - 0.72
-     - 2.06
+     - 7.34
+     - 6.54
+     - 4.39
      - at most 10
+   * - mcml_bias_step.vbn_overshoot_pct
+     - 3.93
+     - 3.46
+     - 4.20
+     - at most 10 (review row V5)
 
-At typ_1p20V_25C VBP rises monotonically after the step up and falls monotonically after the step down, so its overshoot is exactly 0. The single-cell and block loads give 0.48% and 0.72% at slow_1p08V_125C and 1.61% and 2.06% at fast_1p32V_m40C.
+The VBP overshoot comes from the supply step itself. XCVBP carries VBP up with VDD at once, to 92% of the step at typ_1p20V_25C, and the loop then settles it at 86%. The single-cell load gives 7.17% at typ_1p20V_25C and 6.37% at slow_1p08V_125C.
+
+Mismatch
+~~~~~~~~
+
+Rows with 30 samples, ``signoff sim signoff/goguard.toml BENCH --corner CORNER --schematic --samples 30``, run of 2026-12-20. signoff judges the mean plus and minus three sigma of the 30 values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row (figure)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - Limit
+   * - mcml_inv_swing_mismatch (swing_v, V)
+     - 0.2742 to 0.3224
+     - 0.2814 to 0.3244
+     - 0.27 to 0.33 (review row V1)
+   * - mcml_bias_tail_mismatch (tail_error_pct)
+     - -1.20 to 4.92
+     - -0.61 to 3.17
+     - at most 10 (review row V2)
+
+swing_v is the value farthest from 0.30 V over six outputs, so its samples fall on both sides of 0.30 V and its sigma (8.0 mV at typ_1p20V_25C) is wider than that of one output. On the deck of the matching table, with the PMOS mirror as the IREF source and 300 samples at the typical sheet, one output's swing has a sigma of 6.5 mV at typ_1p20V_25C and 5.7 mV at slow_1p08V_125C, and no output of the 2400 at either corner leaves 0.27 to 0.33 V. The tail current of one cell has a sigma of 2.0% and 1.5%.
 
 Sheet extremes (review row S4)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -321,45 +435,52 @@ Sheet extremes (review row S4)
      - slow, 234
      - slow, 286
    * - av
-     - 2.451
-     - 2.491
-     - 2.423
-     - 1.996
-     - 2.014
-     - 1.985
+     - 2.498
+     - 2.542
+     - 2.467
+     - 2.040
+     - 2.062
+     - 2.026
    * - swing_v (V)
-     - 0.2960
-     - 0.2948
-     - 0.2970
-     - 0.2992
-     - 0.2973
-     - 0.3007
+     - 0.3001
+     - 0.2991
+     - 0.3009
+     - 0.3033
+     - 0.3018
+     - 0.3045
    * - swing_offset_v (V)
-     - 0.2770
-     - 0.2770
-     - 0.2771
-     - 0.2805
-     - 0.2797
-     - 0.3206
+     - 0.3196
+     - 0.2811
+     - 0.3216
+     - 0.3225
+     - 0.3197
+     - 0.3246
    * - swing_error_pct
-     - 1.32
-     - 1.75
-     - 0.99
-     - 0.36
-     - 0.89
-     - 0.88
+     - 0.14
+     - 0.30
+     - 0.41
+     - 1.68
+     - 1.14
+     - 2.10
+   * - swing with a fixed 10 uA ISW (V)
+     - 0.3010
+     - 0.2715
+     - 0.3305
+     - 0.3093
+     - 0.2796
+     - 0.3391
 
-With ISW matched to the sheet, the swing moves by at most 0.0034 V between the extremes, and the gain by at most 3%.
+With ISW matched to the sheet, the swing moves by at most 0.0027 V between the extremes, and the gain by at most 3%. With a fixed 10 uA ISW it follows the sheet, from 0.2715 V to 0.3391 V over both corners, and at fast_1p32V_m40C it is 0.2661 to 0.3247 V.
 
 Tail offset (review row S1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the cell's tail current 5% off and VBP held by MCML_BIAS, the swing stays inside 0.27 to 0.33 V at both sign-off corners, with 7 mV to spare at typ_1p20V_25C (-5%) and 9 mV at slow_1p08V_125C (+5%, res_wcs). At fast_1p32V_m40C only 2.6 mV remain. A 5% tail change moves the swing by about 6.5%, where a 4.3% change moved it by 25% with the 3.6 um PMOS load alone. The load PMOS itself is not deep in triode. Its saturation voltage at the ON output is 0.28 V at typ_1p20V_25C and 0.25 V at fast_1p32V_m40C, against a drop of 0.30 V, and 0.33 V at slow_1p08V_125C. The resistor, which carries about 70% of the current, keeps the load linear.
+With the cell's tail current 5% off and VBP held by MCML_BIAS, the swing stays inside 0.27 to 0.33 V at both sign-off corners, with 8 mV to spare at typ_1p20V_25C and 5 mV at slow_1p08V_125C (+5%, res_wcs). At fast_1p32V_m40C 6.5 mV remain (-5%). A 5% tail change moves the swing by about 6.5%, where a 4.3% change moved it by 25% with the 3.6 um PMOS load alone. The load PMOS itself is not deep in triode. Its saturation voltage at the ON output is 0.28 V at typ_1p20V_25C and 0.26 V at fast_1p32V_m40C, against a drop of 0.30 V, and 0.33 V at slow_1p08V_125C. The resistor, which carries about 70% of the current, keeps the load linear.
 
 Margins
 ~~~~~~~
 
-From operating points and loop analyses of the schematic outside signoff (PSP device values, loop broken at the replica input of the amplifier), run of 2026-12-20.
+From operating points and loop analyses of the schematic outside signoff (PSP device values, VBP loop broken at the replica input of the amplifier, VBN loop at the follower's gate, voltage and current injection), run of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -370,43 +491,136 @@ From operating points and loop analyses of the schematic outside signoff (PSP de
      - slow_1p08V_125C
      - fast_1p32V_m40C
    * - tail Vds - Vdsat in MCML_INV, A high (V)
-     - 0.54
+     - 0.55
      - 0.38
-     - 0.69
+     - 0.71
    * - VBP, sheets 234 / 260 / 286 ohm/sq (V)
-     - 0.55 / 0.50 / 0.47
+     - 0.55 / 0.50 / 0.46
      - 0.41 / 0.35 / 0.31
-     - 0.70 / 0.66 / 0.63
+     - 0.69 / 0.65 / 0.62
    * - output NMOS Vds - Vdsat, res_wcs (V)
      - 0.30
      - 0.09
-     - 0.50
+     - 0.48
    * - amplifier pair Vds - Vdsat (V)
-     - 0.13
-     - 0.08
-     - 0.17
+     - 0.09
+     - 0.04
+     - 0.14
    * - VBP loop gain (dB)
-     - 27
-     - 23
-     - 30
+     - 29
+     - 25
+     - 32
    * - VBP loop unity gain (MHz), one cell / four cells
-     - 17.7 / 16.9
-     - 11.3 / 10.8
-     - 25.5 / 24.4
+     - 15.2 / 14.6
+     - 9.6 / 9.2
+     - 22.3 / 21.5
    * - VBP loop phase margin (degrees), one cell / four cells
-     - 77 / 78
-     - 83 / 83
-     - 72 / 73
-   * - VBN loop phase margin (degrees), four cells
-     - 85
-     - 85
-     - 87
-   * - IREF pin below VDD (V)
-     - 0.35
-     - 0.21
+     - 72 / 72
+     - 78 / 78
+     - 65 / 66
+   * - VBN loop gain (dB)
+     - 31
+     - 38
+     - 30
+   * - VBN loop unity gain (MHz), four cells
+     - 13.2
+     - 10.5
+     - 15.6
+   * - VBN loop phase margin (degrees), one cell / four cells
+     - 79 / 68
+     - 78 / 68
+     - 79 / 68
+   * - VBN loop phase margin (degrees), four cells and 0.95 pF more
+     - 60.5
+     - 60.2
+     - 60.5
+   * - IREF pin below VDD, ideal source (V)
      - 0.52
+     - 0.40
+     - 0.66
+
+Every MCML_INV adds about 0.35 pF to VBN. The VBN loop keeps a phase margin of 60 degrees or more at every corner with up to 0.9 pF on VBN beyond the four cells of the block, or about 2.3 pF on VBN outside MCML_BIAS in all. The block's 150 um of Metal3 is well inside that.
+
+Gradients between MCML_BIAS and its cells (review row V7)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cell's tail runs from the VBN of MCML_BIAS, so the replica cannot correct a temperature or sheet difference between the two. A run outside signoff moved every device of one MCML_INV by a local temperature offset (``trise``) and its load resistors by a sheet difference (their length scaled), at both sign-off corners and all three sheets, run of 2026-12-20. A cell 1 K warmer than MCML_BIAS gains 1.1 to 1.3 mV of swing, and 1% more sheet under the cell gains 2.7 mV.
+
+The nominal swing row holds for cells up to 15 K warmer or cooler than MCML_BIAS together with a sheet 3% off, at both corners and every sheet (0.2740 to 0.3280 V at typ_1p20V_25C, 0.2808 to 0.3269 V at slow_1p08V_125C). At 25 K it fails even on equal sheets (0.2676 V cooler, 0.3316 V warmer, typ_1p20V_25C). The three-sigma row leaves 4.2 mV below and 5.6 mV above its samples (Mismatch), so MCML_BIAS and its cells must stay within 2 K and 0.5% of sheet of each other to keep it. MCML_BIAS is therefore placed beside the cells it biases.
+
+Extracted netlists
+~~~~~~~~~~~~~~~~~~
+
+.. note::
+
+   Reserved for the results of the full sign-off run on the extracted netlists of these sizes (``signoff run signoff/goguard.toml``). The layouts for these sizes are not yet extracted, so no figure is given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - Limit
+   * - mcml_inv_dc.av
+     - pending
+     - pending
+     - at least 1.4
+   * - mcml_inv_dc.vsr
+     - pending
+     - pending
+     - at least 0.95
+   * - mcml_inv_dc.swing_v (V)
+     - pending
+     - pending
+     - 0.27 to 0.33
+   * - mcml_inv_dc.swing_offset_v (V)
+     - pending
+     - pending
+     - 0.27 to 0.33
+   * - mcml_inv_swing_mismatch (V)
+     - pending
+     - pending
+     - 0.27 to 0.33
+   * - mcml_bias_dc.tail_error_pct
+     - pending
+     - pending
+     - at most 10
+   * - mcml_bias_tail_mismatch
+     - pending
+     - pending
+     - at most 10
+   * - mcml_bias_dc.swing_error_pct
+     - pending
+     - pending
+     - at most 10
+   * - mcml_bias_dc.iref_headroom_v (V)
+     - pending
+     - pending
+     - at least 0.35
+   * - mcml_bias_startup.settle_us
+     - pending
+     - pending
+     - at most 20
+   * - mcml_bias_step.overshoot_pct
+     - pending
+     - pending
+     - at most 10
+   * - mcml_bias_step.vbn_overshoot_pct
+     - pending
+     - pending
+     - at most 10
 
 Limits of use
 -------------
 
-The fixed rppd in each load carries 0.30 V / 8.3 kOhm = 36 uA by itself, so the swing can be held at 0.30 V only while the tail exceeds about 40 uA (IREF above about 8 uA at res_bcs). A sweep of IREF on this cell below that reads a swing under 0.30 V with VBP near VDD, and such points are out of range in the energy study. The upper end is set by VBP reaching the amplifier's floor. The amplifier's systematic offset, from the different drain voltages of its mirrors, puts the swing 1.2% low at typ_1p20V_25C and 2.6% low at fast_1p32V_m40C, and most of the S1 margin goes to it. The ISW assumption above is part of the swing specification. A fixed ISW of 10 uA gives 0.27 V at res_bcs.
+The fixed rppd in each load carries 0.30 V / 8.3 kOhm = 36 uA by itself, so the swing can be held at 0.30 V only while the tail exceeds about 40 uA (IREF above about 8 uA at res_bcs). A sweep of IREF on this cell below that reads a swing under 0.30 V with VBP near VDD, and such points are out of range in the energy study. The upper end is set by VBP reaching the amplifier's floor.
+
+The design review of the changed MCML design (row V6) measured the range of the energy study's fixed-cell IREF sweep on the sizes before these. At typ_1p20V_25C the load kept its PMOS on, and the output stage at least 50 mV above saturation, only for IREF from 7.9 to 14.9 uA on all three sheets (tail 40 to 75 uA), and at slow_1p08V_125C from 7.8 to 10.6 uA. The width-scaled family cannot reach 5 uA by width, because a one-tenth load PMOS would be 0.10 um wide, under the kit's 0.15 um. A one-tenth cell with a 0.15/0.39 um PMOS and a 0.5 by 160 um rppd on the nominal MCML_BIAS swung 0.242 to 0.261 V at typ_1p20V_25C, 0.258 to 0.266 V at slow_1p08V_125C and 0.229 to 0.254 V at fast_1p32V_m40C. A family member below 50 uA therefore needs a replica of its own size, or the family is built only from whole multiples of the cell.
+
+The ISW source in the port table is part of the swing specification. A fixed ISW of 10 uA gives 0.2715 V at typ_1p20V_25C and res_bcs and 0.3391 V at slow_1p08V_125C and res_wcs, outside 0.27 to 0.33 V.
+
+IREF needs a source that holds its current with 0.35 V across it. At fast_1p32V_m40C the tails are 7.3% high with the 8/1 um PMOS mirror, 5.6% of it from the mirror unit's drain sitting 0.19 V below the tails (Tail reference).
+
+VBN takes at most 0.9 pF beyond four MCML_INV (Margins), and MCML_BIAS must stay within 2 K and 0.5% of sheet of its cells for the three-sigma swing row (Gradients). At typ_1p20V_25C the three-sigma swing row has 4.2 mV to spare at its lower end.

@@ -30,15 +30,21 @@ cvbp VBP VSS 200f
 .ends MCML_INV
 """
 
-# stand-in bias with VBP behind a second-order filter and a replica node off by replica_error
+# stand-in bias with VBP and VBN behind second-order filters and a replica node off by replica_error; every tail
+# follows the IREF current (iref_track) and, with isw_track, the ISW drop
 BIAS = """
-.param replica_error = 0 vbp_share = 0.42 drift = 0
+.param replica_error = 0 vbp_share = 0.42 drift = 0 iref_track = 1 isw_track = 0 vbn_drift = 0
+.param vbn_damping = 100k vbn_damping_down = 100k
 .subckt MCML_BIAS IREF ISW VBN VBP VDD VSS
 rref IREF VSS 50k
 xsw1 VDD sw1 VSS rppd w=0.5u l=19.48u b=0 m=1
 xsw2 sw1 sw2 VSS rppd w=0.5u l=19.48u b=0 m=1
 xsw3 sw2 ISW VSS rppd w=0.5u l=19.48u b=0 m=1
-bvbn VBN VSS v = 0.5 * min(v(VDD) / 1.2, 1)
+bvbn vbndrive VSS v = 0.5 * min(v(VDD) / 1.2, 1) + vbn_drift * time +
++ (iref_track * ln(max(v(IREF), 1e-3) / 0.5) + isw_track * ln(max(v(VDD) - v(ISW), 1e-3) / 0.3)) / {max(vbn_gain, 1)}
+bvbndamp vbndrive vbnmid i = v(vbndrive, vbnmid) / (time < 7u ? {vbn_damping} : {vbn_damping_down})
+lvbn vbnmid VBN 1m
+cvbn VBN VSS 1p
 bdrive drive VSS v = {vbp_share} * v(VDD) + {drift} * time
 rdamp drive mid {damping}
 ltune mid VBP 1m
@@ -48,10 +54,19 @@ brep rep VSS v = v(VDD) - (v(VDD) - v(ISW)) * (1 + replica_error)
 """
 
 
+# stand-in PMOS, square law with channel-length modulation pmos_lambda
+PMOS = """
+.param pmos_lambda = 0
+.subckt sg13_lv_pmos d g s b w=1u l=1u ng=1 m=1
+bsd s d i = {125u * m * w / l} * max(v(s) - v(g) - 0.4, 0) ^ 2 * (1 + pmos_lambda * (v(s) - v(d)))
+.ends sg13_lv_pmos
+"""
+
+
 def run(bench, *, params="", bias=BIAS, inv=INV, damping=10e3):
     deck = BENCHES / f"{bench}.sp"
     body = deck.read_text().split("\n", 1)[1]
-    text = "\n".join(["* test of " + bench, ".param vdd=1.2", RPPD, inv, bias.replace("{damping}", f"{damping:g}"), params, body, ".end"])
+    text = "\n".join(["* test of " + bench, ".param vdd=1.2", RPPD, PMOS, inv, bias.replace("{damping}", f"{damping:g}"), params, body, ".end"])
     with tempfile.TemporaryDirectory() as folder:
         Path(folder, ".spiceinit").write_text("set num_threads=1\n")
         Path(folder, "bench.sp").write_text(text)
@@ -140,6 +155,48 @@ def test_bias_dc_swing_error_takes_the_worst_sheet(share):
     assert values["swing_error_pct"] == pytest.approx(worst, rel=1e-3)
 
 
+def mirror_output(pmos_lambda):
+    # the stand-in mirror: diode at 10 uA, output into the stand-in's 50 kOhm on IREF
+    vsg = 0.5
+    for _ in range(50):
+        vsg = 0.4 + math.sqrt(10e-6 / (1e-3 * (1 + pmos_lambda * vsg)))
+    current = 10e-6
+    for _ in range(50):
+        current = 1e-3 * (vsg - 0.4) ** 2 * (1 + pmos_lambda * (1.2 - 50e3 * current))
+    return current
+
+
+@pytest.mark.parametrize("pmos_lambda", [0.2, -0.2])
+def test_bias_dc_tail_error_includes_the_iref_source(pmos_lambda):
+    values, errors = run("mcml_bias_dc", params=f".param pmos_lambda = {pmos_lambda}")
+    assert errors == []
+    current = mirror_output(pmos_lambda)
+    assert values["iref_ua"] == pytest.approx(current * 1e6, rel=1e-3)
+    assert values["tail_error_pct"] == pytest.approx(abs(current / 10e-6 - 1) * 100, rel=1e-2)
+    assert values["iref_headroom_v"] == pytest.approx(1.2 - 50e3 * current, rel=1e-3)
+
+
+def fixed_isw_drop(rsh):
+    return 10e-6 * 3 * rsh * 19.48 / 0.506
+
+
+def test_bias_dc_fixed_isw_swing_follows_the_sheet():
+    values, errors = run("mcml_bias_dc", params=".param isw_track = 1")
+    assert errors == []
+    for name, rsh in (("typ", 260), ("bcs", 234), ("wcs", 286)):
+        assert values[f"swing_fixed_isw_{name}_v"] == pytest.approx(swing_at(0, rsh, fixed_isw_drop(rsh) / 0.3), rel=2e-3)
+    assert values["swing_error_pct"] == pytest.approx(100 * (1 - math.tanh(2)), rel=1e-3)
+
+
+@pytest.mark.parametrize("high, low", [(0.12, 0.02), (0.02, 0.12), (-0.12, 0.0), (0.0, -0.12)])
+def test_bias_dc_fixed_isw_swing_takes_the_worst_cell(high, low):
+    values, errors = run("mcml_bias_dc", params=f".param isw_track = 1 high_extra = {high} low_extra = {low}")
+    assert errors == []
+    scale = fixed_isw_drop(260) / 0.3
+    swings = [swing_at(0, 260, scale * (1 + extra)) for extra in (high, low)]
+    assert values["swing_fixed_isw_typ_v"] == pytest.approx(max(swings, key=lambda swing: abs(swing - 0.3)), rel=2e-3)
+
+
 def test_bias_dc_fails_without_the_replica_net():
     _, errors = run("mcml_bias_dc", bias=BIAS.replace("brep rep VSS", "brep other VSS"))
     assert errors
@@ -189,3 +246,34 @@ def test_step_takes_the_single_cell_when_its_load_is_worse():
 def test_step_fails_when_vbp_has_not_settled():
     _, errors = run("mcml_bias_step", params=".param drift = 2e3")
     assert any("not settled" in error for error in errors)
+
+
+def second_order_overshoot(resistance, capacitance=1.05e-12, inductance=1e-3):
+    zeta = resistance / 2 * math.sqrt(capacitance / inductance)
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)) if zeta < 1 else 0.0
+
+
+@pytest.mark.parametrize("up, down", [(20e3, 100e3), (100e3, 20e3)])
+def test_step_vbn_overshoot_takes_the_worse_edge(up, down):
+    values, errors = run("mcml_bias_step", params=f".param vbn_damping = {up:g} vbn_damping_down = {down:g}", damping=17e3)
+    assert errors == []
+    assert values["vbn_overshoot_pct"] == pytest.approx(second_order_overshoot(20e3), abs=3)
+    assert values["vbn_wire_ff"] == pytest.approx(50)
+
+
+def test_step_vbn_overshoot_is_zero_when_overdamped():
+    values, errors = run("mcml_bias_step", damping=17e3)
+    assert errors == []
+    assert values["vbn_overshoot_pct"] == pytest.approx(0, abs=0.5)
+
+
+def test_step_fails_when_vbn_ignores_iref():
+    _, errors = run("mcml_bias_step", params=".param iref_track = 0", damping=17e3)
+    assert any("did not follow the IREF steps" in error for error in errors)
+
+
+# VBN drifts by more than 1% of its 2.44 mV step over the last 0.49 us of a window from 47.8 V/s up
+@pytest.mark.parametrize("drift, fails", [(45, False), (51, True)])
+def test_step_fails_just_past_one_percent_of_the_vbn_step(drift, fails):
+    _, errors = run("mcml_bias_step", params=f".param vbn_drift = {drift}", damping=17e3)
+    assert bool(errors) == fails
