@@ -155,8 +155,8 @@ def test_tail_units_are_one_device(drawn):
 
 
 def test_tail_off_the_unit_fails(monkeypatch):
-    monkeypatch.setitem(mcml.INV, "tail", mcml.Device(12.35, 5))
-    with pytest.raises(ValueError, match="not the 2.46 um unit"):
+    monkeypatch.setitem(mcml.INV, "tail", mcml.Device(5 * mcml.TAIL_UNIT.finger + 0.05, 5))
+    with pytest.raises(ValueError, match=f"is not the {mcml.TAIL_UNIT.finger} um unit"):
         mcml.draw("MCML_INV")
 
 
@@ -166,6 +166,15 @@ def test_pair_sequence_is_common_centroid():
     assert len(positions["A"]) == len(positions["B"]) == 8
     assert sum(positions["A"]) == sum(positions["B"])
     assert columns[::2] == ["s"] * 9
+
+
+def test_quad_sequence_is_common_centroid():
+    columns, gates = mcml.quad_sequence(2, "A", "B", "Y", "Z", "s")
+    assert gates == ["A", "B", "B", "A"]
+    assert columns == ["Y", "s", "Z", "s", "Y"]
+    for fingers in (1, 3):
+        with pytest.raises(ValueError, match="one A B B A group"):
+            mcml.quad_sequence(fingers, "A", "B", "Y", "Z", "s")
 
 
 def test_pair_sequence_needs_whole_groups():

@@ -39,11 +39,11 @@ class Device:
 INV = {
     "pair": Device(16.0, 8),
     "load": Device(1.0, 1),
-    "tail": Device(12.3, 5),
+    "tail": Device(24.6, 5),
 }
 INV_RESISTOR = (0.5, 16.0)
-TAIL_UNIT = Device(2.46, 1)
-TAIL_LENGTH = 1.0
+TAIL_UNIT = Device(4.92, 1)
+TAIL_LENGTH = 2.0
 RESISTOR_GAP = 0.40
 
 
@@ -51,13 +51,15 @@ RESISTOR_GAP = 0.40
 BIAS = {
     "follower": Device(16.0, 8),
     "cascode": Device(3.2, 2),
-    "iref_cap": Device(4.0, 2),
-    "amp_in": Device(2.0, 1),
+    "iref_cap": Device(16.0, 4),
+    "amp_in": Device(4.0, 2),
     "amp_load": Device(8.0, 2),
-    "amp_out": Device(2.0, 1),
-    "vbp_cap": Device(8.0, 2),
+    "amp_out": Device(4.0, 2),
+    "vbp_cap": Device(10.0, 5),
 }
-BIAS_LENGTH = {"mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "iref_cap": 2.0, "amp_in": 0.5, "amp_load": 1.0, "amp_out": 1.5, "vbp_cap": 4.0}
+BIAS_LENGTH = {"mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "iref_cap": 4.0, "amp_in": 1.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0}
+# replica resistor: the load segment two in series by two in parallel
+REPLICA_RESISTOR = (2, 2)
 # swing reference: three straight segments in series, as the schematic has them
 SWING_RESISTOR = (0.5, 19.48, 3)
 
@@ -72,6 +74,13 @@ def pair_sequence(fingers, left, right, drain_left, drain_right, common):
             columns += [drain, common]
             gates += [gate, gate]
     return columns, gates
+
+
+def quad_sequence(fingers, left, right, drain_left, drain_right, common):
+    """Two fingers a side in A B B A order; the outer drains sit at the ends and the inner two share theirs."""
+    if fingers != 2:
+        raise ValueError(f"{fingers} fingers a side do not make one A B B A group")
+    return [drain_left, common, drain_right, common, drain_left], [left, right, right, left]
 
 
 def load_sequence(fingers, left, right, supply, gate):
@@ -167,7 +176,7 @@ def mcml_inv(canvas):
 
     # y plan; the tail's pads sit nearer its diffusion than the pair's, so its taller fingers fit the same rows
     pair_y = EDGE + b.RING + RING_GAP + PAD + FAR_BAR
-    tail_y = EDGE + b.RING + RING_GAP + PAD + NEAR_BAR
+    tail_y = EDGE + b.RING + LONG_RING_GAP + PAD + NEAR_BAR
     ptap_top = max(pair_y + pair.finger + FAR_BAR, tail_y + tail.finger + NEAR_BAR) + PAD + RING_GAP + b.RING
     resistor_y = b.snap(ptap_top + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] + RULES["Rppd.salblock"])
     resistor_top = resistor_y + 2 * resistor_width + RESISTOR_GAP + RULES["Rppd.salblock"]
@@ -257,9 +266,9 @@ def mcml_inv(canvas):
         b.via(canvas, "Via2", x, track)
         pin_stub(canvas, net, riser_x, track, "right", width)
 
-    # bias and supply stripes on Metal3; VBN drops from its bar to a track clear of the A pin
+    # bias and supply stripes on Metal3; VBN drops from its bar to a track between the input pins
     vbn_x = (bar_vbn.first + bar_vbn.last) / 2
-    vbn_y = b.nearest_track(tail_y + tail.finger / 2)
+    vbn_y = b.nearest_track((track_a + track_an) / 2)
     riser(canvas, vbn_x, bar_vbn.y, vbn_y, top="Via2")
     stripe(canvas, "VBN", vbn_y, width, 0.20)
     b.stack(canvas, load_string.column_x(1), bar_vbp.y)
@@ -325,8 +334,8 @@ def mcml_bias(canvas):
         "iref_cap": (["VSS"] * (iref_cap.fingers + 1), ["IREF"] * iref_cap.fingers),
         "follower": with_dummies(unit_sequence(follower.fingers, "VBN", "VDD", "IREF")),
         "replica_on": with_dummies(unit_sequence(replica_on.fingers, "rtail", "rep", "VDD")),
-        "amp_in": with_dummies((["p1", "atail", "p2"], ["ISW", "rep"])),
-        "amp_out": (["n3", "VSS", "VBP"], ["n3", "n3"]),
+        "amp_in": with_dummies(quad_sequence(amp_in.fingers, "ISW", "rep", "p1", "p2", "atail")),
+        "amp_out": quad_sequence(amp_out.fingers, "n3", "n3", "n3", "VBP", "VSS"),
         "amp_load": (["VDD", "p1", "VDD", "p2", "VDD", "n3", "VDD", "VBP", "VDD"], ["p1", "p1", "p2", "p2", "p1", "p1", "p2", "p2"]),
         "replica_load": (["rep", "VDD", "VDD"], ["VBP", "VDD"]),
         "vbp_cap": (["VDD"] * (vbp_cap.fingers + 1), ["VBP"] * vbp_cap.fingers),
@@ -346,47 +355,56 @@ def mcml_bias(canvas):
     def length_of(name):
         return make(name, 0.0, 0.0).right
 
-    # x plan: the lower row is packed from the left, and the VDD riser runs between the cascode and the mirror
-    # the mirror's rtail risers meet the replica's source bus, stretched right towards the amplifier
-    iref_cap_x = EDGE + b.RING + 0.45
-    cascode_x = b.snap(iref_cap_x + length_of("iref_cap") + 0.6)
-    mirror_x = b.snap(cascode_x + length_of("cascode") + 0.6)
-    sink_x = b.snap(mirror_x + length_of("mirror") + 0.6)
-    vdd_riser = b.snap(mirror_x - 0.35)
-    follower_x = b.snap(vdd_riser - 0.55 - length_of("follower"))
+    # x plan from the upper row: output stage, VBN riser, follower, VDD riser, replica, input pair
+    out_x = EDGE + b.RING + 0.45
+    vbn_x = b.snap(out_x + length_of("amp_out") + 0.5)
+    follower_x = b.snap(vbn_x + 0.45)
+    vdd_riser = b.snap(follower_x + length_of("follower") + 0.55)
     replica_x = b.snap(vdd_riser + 0.55)
     rep_riser = b.snap(replica_x + length_of("replica_on") + 0.55)
+
+    # lower row: the cascode's bar reaches the VDD riser just left of the mirror, the sink follows the mirror
+    mirror_x = b.snap(vdd_riser + 0.35)
+    cascode_x = b.snap(mirror_x - 0.6 - length_of("cascode"))
+    iref_cap_x = b.snap(cascode_x - 0.6 - length_of("iref_cap"))
+    sink_x = b.snap(mirror_x + length_of("mirror") + 0.6)
+
+    # the input pair starts past the mirror's rtail risers, whose bus runs under the replica
     probe_mirror = make("mirror", mirror_x, 0.0)
     rtail_columns = probe_mirror.columns_of("rtail")[:-1]
     rtail_reach = probe_mirror.column_x(rtail_columns[-1])
     probe_amp = make("amp_in", 0.0, 0.0)
-    amp_x = b.snap(max(replica_x + length_of("replica_on") + 1.10, rtail_reach + 0.55 - probe_amp.column_x(2)))
+    atail_first = probe_amp.columns_of("atail")[0]
+    amp_x = b.snap(max(replica_x + length_of("replica_on") + 1.10, rtail_reach + 0.55 - probe_amp.column_x(atail_first)))
     probe_amp = make("amp_in", amp_x, 0.0)
+
+    # PMOS row: p1 rises straight from the pair into its diode column
     probe_load = make("amp_load", 0.0, 0.0)
     load_x = b.snap(probe_amp.column_x(0) - probe_load.column_x(1))
-    out_x = b.snap(load_x + probe_load.column_x(5) - make("amp_out", 0.0, 0.0).column_x(0))
     replica_load_x = b.snap(load_x - PMOS_GAP - length_of("replica_load"))
     vbp_cap_x = b.snap(replica_load_x - PMOS_GAP - length_of("vbp_cap"))
-    right = max(out_x + length_of("amp_out"), load_x + length_of("amp_load"), sink_x + length_of("sink"))
+
+    right = max(amp_x + length_of("amp_in"), load_x + length_of("amp_load"), sink_x + length_of("sink"))
     width = b.whole(right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
     rows = (
         (("iref_cap", iref_cap_x), ("cascode", cascode_x), ("mirror", mirror_x), ("sink", sink_x)),
-        (("follower", follower_x), ("replica_on", replica_x), ("amp_in", amp_x), ("amp_out", out_x)),
+        (("amp_out", out_x), ("follower", follower_x), ("replica_on", replica_x), ("amp_in", amp_x)),
         (("vbp_cap", vbp_cap_x), ("replica_load", replica_load_x), ("amp_load", load_x)),
     )
     for row in rows:
         for (name, x), (after, next_x) in zip(row, row[1:]):
             if x + length_of(name) + 0.5 > next_x:
                 raise ValueError(f"{name} runs into {after}")
-    if follower_x < EDGE + b.RING + 0.9 or vbp_cap_x < NWELL_EDGE + b.RING + 0.45:
+    if iref_cap_x < EDGE + b.RING + 0.45 or vbp_cap_x < NWELL_EDGE + b.RING + 0.45:
         raise ValueError("the bias cell's left strings do not fit inside its rings")
 
-    # y plan
+    # y plan; the input pair's ISW bar passes over its rep bar
     lower_y = EDGE + b.RING + LONG_RING_GAP + PAD + 0.20
     lower_bars_top = lower_y + max(widths[name] for name in ("mirror", "sink", "cascode", "iref_cap")) + NEAR_BAR + PAD
     upper_y = b.snap(lower_bars_top + 0.20 + PAD + NEAR_BAR)
-    upper_top = upper_y + max(widths[name] for name in ("follower", "replica_on", "amp_in"))
-    ptap_top = upper_top + NEAR_BAR + PAD + RING_GAP + b.RING
+    upper_top = upper_y + max(widths[name] for name in ("amp_out", "follower", "replica_on", "amp_in"))
+    isw_gap = NEAR_BAR + PAD + 0.20
+    ptap_top = upper_top + isw_gap + PAD + RING_GAP + b.RING
     ntap_bottom = ptap_top + NP_GAP
     near_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
     load_y = ntap_bottom + b.RING + RING_GAP + PAD + FAR_BAR
@@ -395,7 +413,8 @@ def mcml_bias(canvas):
     ntap_top = b.snap(max(cap_top, load_bar_top) + b.RING)
     resistor_y = b.snap(ntap_top + b.NWELL_OVER_TAP + RESISTOR_NWELL + RULES["Rppd.salblock"])
     pitch = resistor_width + RESISTOR_GAP
-    resistor_top = resistor_y + 3 * pitch + resistor_width + RULES["Rppd.salblock"]
+    resistor_rows = REPLICA_RESISTOR[0] * REPLICA_RESISTOR[1] + swing_count
+    resistor_top = resistor_y + (resistor_rows - 1) * pitch + resistor_width + RULES["Rppd.salblock"]
     height = b.whole(resistor_top + EDGE, t.ROW_HEIGHT)
 
     ptap = b.tap_ring(canvas, "p", EDGE, EDGE, width - EDGE, ptap_top)
@@ -408,10 +427,10 @@ def mcml_bias(canvas):
         "cascode": make("cascode", cascode_x, lower_y),
         "mirror": make("mirror", mirror_x, lower_y),
         "sink": make("sink", sink_x, lower_y),
+        "amp_out": make("amp_out", out_x, upper_y),
         "follower": make("follower", follower_x, upper_y),
         "replica_on": make("replica_on", replica_x, upper_y),
         "amp_in": make("amp_in", amp_x, upper_y),
-        "amp_out": make("amp_out", out_x, upper_y),
         "amp_load": make("amp_load", load_x, load_y),
         "replica_load": make("replica_load", replica_load_x, near_y),
         "vbp_cap": make("vbp_cap", vbp_cap_x, near_y),
@@ -441,7 +460,7 @@ def mcml_bias(canvas):
     canvas.box("Metal1", sink.column_x(1) - COLUMN_METAL / 2, bars["sink"].metal_bottom, bars["sink"].first, bars["sink"].metal_top)
     sink.column_metal(canvas, 1, ends["sink"][1] - 0.01, bars["sink"].y)
 
-    # upper row: bars below, dummies tied above
+    # upper row: bars below, dummies tied above, but the input pair has both bars above
     for name in ("follower", "replica_on"):
         string = strings[name]
         last = len(string.gates) - 1
@@ -452,14 +471,19 @@ def mcml_bias(canvas):
     amp.tied_dummy(canvas, len(amp.gates) - 1, "bottom", NEAR_BAR, ends["amp_in"][0] + 0.01, both=True)
     bars["follower"] = strings["follower"].gate_bar(canvas, "IREF", "bottom", NEAR_BAR)
     bars["replica_on"] = strings["replica_on"].gate_bar(canvas, "VDD", "bottom", NEAR_BAR)
-    bars["isw"] = amp.gate_bar(canvas, "ISW", "top", NEAR_BAR)
     bars["rep"] = amp.gate_bar(canvas, "rep", "top", NEAR_BAR)
+    bars["isw"] = amp.gate_bar(canvas, "ISW", "top", isw_gap)
+
+    # output stage: the n3 bar joins both diode columns, so n3 needs no other strap
     out = strings["amp_out"]
     bars["n3"] = out.gate_bar(canvas, "n3", "top", NEAR_BAR)
-    canvas.box("Metal1", out.column_x(0) - COLUMN_METAL / 2, bars["n3"].metal_bottom, bars["n3"].first, bars["n3"].metal_top)
-    out.column_metal(canvas, 0, ends["amp_out"][1] - 0.01, bars["n3"].y)
-    # the sink string lies below, so the output stage's source reaches VSS through the ring above
-    riser(canvas, out.column_x(1), upper_y + amp_out.finger / 2, ptap.centre("top"))
+    for index in out.columns_of("n3"):
+        out.column_metal(canvas, index, ends["amp_out"][1] - 0.01, bars["n3"].y)
+        x = out.column_x(index)
+        canvas.box("Metal1", min(x, bars["n3"].first), bars["n3"].metal_bottom, max(x, bars["n3"].last), bars["n3"].metal_top)
+    # the iref capacitor lies below, so the sources reach VSS through the ring above
+    for index in out.columns_of("VSS"):
+        riser(canvas, out.column_x(index), upper_y + amp_out.finger / 2, ptap.centre("top"))
 
     # amplifier loads: p1 bar above, p2 bar below, each diode's drain reaching its own bar
     loads = strings["amp_load"]
@@ -481,27 +505,35 @@ def mcml_bias(canvas):
     for index in strings["vbp_cap"].columns_of("VDD"):
         strings["vbp_cap"].column_metal(canvas, index, ends["vbp_cap"][1] - 0.01, ntap.metal("top")[0] + 0.01)
 
-    # resistors, VDD heads on the right; the left heads' risers then cross the VBP capacitor, which has no Metal2
+    # resistors, right-aligned: the replica's two by two first, then the swing segments
+    # every rmid head is on the left, the replica's VDD and rep heads on the right
     resistor_end = b.snap(width - 5.3)
-    resistors = [Rppd(b.snap(resistor_end - resistor_length), resistor_y, resistor_width, resistor_length, horizontal=True)]
+    series, parallel = REPLICA_RESISTOR
+    resistors = []
+    for index in range(series * parallel):
+        resistors.append(Rppd(b.snap(resistor_end - resistor_length), resistor_y + index * pitch, resistor_width, resistor_length, horizontal=True))
     for index in range(swing_count):
-        resistors.append(Rppd(b.snap(resistor_end - swing_segment), resistor_y + (index + 1) * pitch, swing_width, swing_segment, horizontal=True))
+        resistors.append(Rppd(b.snap(resistor_end - swing_segment), resistor_y + (series * parallel + index) * pitch, swing_width, swing_segment, horizontal=True))
     rppd_row(canvas, resistors)
-    replica_resistor, swing = resistors[0], resistors[1:]
+    replica_vdd, replica_rep = resistors[:parallel], resistors[parallel:series * parallel]
+    swing = resistors[series * parallel:]
 
     def link(lower, upper, end):
         (x, y0), (_, y1) = lower.terminal(end), upper.terminal(end)
         canvas.box("Metal1", x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
 
-    link(replica_resistor, swing[0], 1)
+    link(replica_vdd[0], replica_vdd[-1], 1)
+    link(replica_rep[0], replica_rep[-1], 1)
+    link(replica_vdd[0], replica_rep[-1], 0)
     link(swing[0], swing[1], 0)
     link(swing[1], swing[2], 1)
-    x, y = replica_resistor.terminal(1)
+    x, y = replica_vdd[0].terminal(1)
     canvas.box("Metal1", x - 0.15, ntap.metal("top")[0] + 0.01, x + 0.15, y)
 
     # metal2 and metal3 plan
     lower_via = lower_y + 0.5
     upper_low = upper_y + 0.5
+    upper_mid = upper_y + 1.0
     upper_high = upper_y + follower.finger - 0.5
     load_low = load_y + 0.5
     load_high = load_y + amp_load.finger - 0.5
@@ -514,6 +546,7 @@ def mcml_bias(canvas):
     rep_y = b.snap(isw_y + 0.47)
     jog_y = b.snap(rep_y + 0.47)
     vbp_y = bars["replica_load"].y
+    n3_y = b.snap(vbp_y + 0.47)
     vdd_y = ntap.centre("top")
 
     # ref between the cascode and the mirror
@@ -531,10 +564,9 @@ def mcml_bias(canvas):
     canvas.pin("IREF", 0, iref_y - PIN_HEIGHT / 2, x + b.WIRE_END, iref_y + PIN_HEIGHT / 2, metal="Metal3")
 
     # VBN: mirror and sink bars, follower source, stripe across the block
-    b.stack(canvas, strings["mirror"].gate_x(1), vbn_bar)
+    b.stack(canvas, mirror.gate_x(1), vbn_bar)
     b.stack(canvas, sink.gate_x(1), vbn_bar)
     follower_string = strings["follower"]
-    vbn_x = follower_x - 0.45
     bus(canvas, follower_string, "VBN", upper_low, reach=vbn_x)
     riser(canvas, vbn_x, vbn_y, upper_low, bottom="Via2", top=None)
     stripe(canvas, "VBN", vbn_y, width, 0.30)
@@ -554,33 +586,42 @@ def mcml_bias(canvas):
 
     # atail from the sink string across to the input pair, above the VBN stacks
     sink_atail = sink.column_x(sink.columns_of("atail")[0])
+    amp_atail = amp.column_x(amp.columns_of("atail")[-1])
     riser(canvas, sink_atail, lower_via, atail_y, top=None)
-    b.wire(canvas, "Metal2", amp.column_x(2), atail_y, sink_atail, atail_y)
-    riser(canvas, amp.column_x(2), atail_y, upper_low, bottom=None)
+    b.wire(canvas, "Metal2", amp_atail, atail_y, sink_atail, atail_y)
+    riser(canvas, amp_atail, atail_y, upper_low, bottom=None, top=None)
+    bus(canvas, amp, "atail", upper_low)
 
-    # rep: replica drain, input gate, replica load, replica resistor
+    # rep: replica drain, input gates, replica load, replica resistor
     bus(canvas, replica, "rep", upper_high, reach=rep_riser)
     riser(canvas, rep_riser, upper_high, rep_y, bottom=None, top="Via2")
-    drop(canvas, amp.gate_x(2), bars["rep"].y, rep_y)
+    rep_gate = amp.gate_x(amp.gates_of("rep")[0])
+    drop(canvas, rep_gate, bars["rep"].y, rep_y)
     x_rl = replica_load.column_x(0)
     riser(canvas, x_rl, ends["replica_load"][1] - 0.3, rep_y, top="Via2")
-    x, y = replica_resistor.terminal(0)
-    riser(canvas, x, y, rep_y, top="Via2")
-    track(canvas, rep_y, x, amp.gate_x(2))
+    x_rep, y = replica_rep[0].terminal(1)
+    riser(canvas, x_rep, y, rep_y, top="Via2")
+    track(canvas, rep_y, min(rep_riser, x_rl, rep_gate, x_rep), max(rep_riser, x_rl, rep_gate, x_rep))
 
-    # ISW: input gate, swing resistor, pin at the left edge
-    b.stack(canvas, amp.gate_x(1), isw_y)
-    x, y = swing[2].terminal(0)
-    riser(canvas, x, y, isw_y, top="Via2")
-    canvas.pin("ISW", 0, isw_y - PIN_HEIGHT / 2, amp.gate_x(1) + b.WIRE_END, isw_y + PIN_HEIGHT / 2, metal="Metal3")
+    # ISW: input gates, swing resistor, pin at the left edge
+    isw_gate = amp.gate_x(amp.gates_of("ISW")[0])
+    b.stack(canvas, isw_gate, isw_y)
+    x_isw, y = swing[-1].terminal(0)
+    riser(canvas, x_isw, y, isw_y, top="Via2")
+    canvas.pin("ISW", 0, isw_y - PIN_HEIGHT / 2, max(isw_gate, x_isw) + b.WIRE_END, isw_y + PIN_HEIGHT / 2, metal="Metal3")
 
-    # amplifier nodes up to the loads; p2 and VBP step sideways on Metal3
-    riser(canvas, amp.column_x(0), upper_y + 1.0, load_low)
-    riser(canvas, amp.column_x(4), upper_y + 1.0, jog_y, top="Via2")
+    # amplifier nodes up to the loads; p2 and n3 step sideways on Metal3, VBP through its stripe
+    bus(canvas, amp, "p1", upper_mid)
+    riser(canvas, amp.column_x(0), upper_mid, load_low, bottom=None)
+    p2 = amp.column_x(amp.columns_of("p2")[0])
+    riser(canvas, p2, upper_high, jog_y, top="Via2")
     riser(canvas, loads.column_x(3), jog_y, load_low, bottom="Via2")
-    track(canvas, jog_y, loads.column_x(3), amp.column_x(4))
-    riser(canvas, out.column_x(0), upper_y + amp_out.finger / 2, load_low)
-    riser(canvas, out.column_x(2), upper_y + amp_out.finger / 2, vbp_y, top="Via2")
+    track(canvas, jog_y, loads.column_x(3), p2)
+    n3 = out.column_x(0)
+    riser(canvas, n3, upper_y + amp_out.finger / 2, n3_y, top="Via2")
+    riser(canvas, loads.column_x(5), n3_y, load_low, bottom="Via2")
+    track(canvas, n3_y, n3, loads.column_x(5))
+    riser(canvas, out.column_x(out.columns_of("VBP")[0]), upper_y + amp_out.finger / 2, vbp_y, top="Via2")
     riser(canvas, loads.column_x(7), vbp_y, load_low, bottom="Via2")
 
     # VBP: replica load and capacitor bars, stripe across the block
@@ -593,10 +634,15 @@ def mcml_bias(canvas):
     bus(canvas, loads, "VDD", load_high, reach=vdd_load)
     riser(canvas, vdd_load, load_high, ntap.centre("top"), bottom=None)
 
+    # the swing resistor's VDD head sits above the replica's rep heads, so it drops to the VDD stripe on Metal3
+    x_swing, y = swing[0].terminal(1)
+    b.stack(canvas, x_swing, y)
+    b.wire(canvas, "Metal3", x_swing, vdd_y, x_swing, y)
+
     # supply stripes
     supply_stacks(canvas, ptap, "bottom", 2.0, width - 2.0)
     stripe(canvas, "VSS", ptap.centre("bottom"), width, 0.25)
-    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=[swing[2].terminal(0)[0], replica_resistor.terminal(0)[0], vdd_load])
+    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=[x_isw, x_rep, vdd_load])
     stripe(canvas, "VDD", vdd_y, width, 0.25)
 
     b.outline(canvas, width, height)
