@@ -116,6 +116,7 @@ RULES["tap.pSD.enclosure"] = _primitive("Activ").min_implant_enclosure_same_type
 # rules of the kit's deck that the technology does not carry, under the deck's names
 KIT_RULES = {
     "M1.e": 0.22,
+    "M3.e": 0.24,
     "NW.e": 0.24,
     "Sal.e": 0.20,
 }

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from goguard import template as t
@@ -16,6 +17,8 @@ LONG_RING_GAP = RING_GAP + KIT_RULES["M1.e"] - RULES["Metal1.space"]
 # a bar beyond the ends of the other net's gates
 FAR_BAR = ENDCAP + POLY_SPACE
 NEAR_BAR = 0.15
+# poly between two bars, so their Metal1 keeps M1.e's wider space
+BAR_SPACE = 0.20
 EDGE = 0.15
 NWELL_EDGE = b.NWELL_OVER_TAP + 0.03
 NP_GAP = RULES["NWell.Activ.space"] + b.NWELL_OVER_TAP
@@ -161,35 +164,38 @@ def mcml_inv(canvas):
     if load.fingers != 1:
         raise ValueError("the risers land on the loads' drain columns, which needs one finger a side")
 
-    # x plan; the output risers land on the loads' drain columns
+    # x plan: the tail runs under the pair, the resistors sit left of the loads' own ntap ring
     escape_x = 0.85
     pair_x = 0.95
-    pair_right = pair_x + string_length(len(pair_gates))
+    tail_x = EDGE + b.RING + 0.45
+    tail_right = tail_x + string_length(len(tail_gates), TAIL_LENGTH)
+    probe = Rppd(0.0, 0.0, resistor_width, resistor_length, horizontal=True)
+    resistor_x = b.snap(EDGE + RULES["Rppd.implant"] + probe.head)
+    ntap_left = b.snap(resistor_x + resistor_length + probe.head + RULES["Rppd.implant"] + RESISTOR_NWELL + b.NWELL_OVER_TAP)
     probe = MosString("p", 0.0, 0.0, load.finger, LENGTH, tuple(load_columns), tuple(load_gates))
-    load_x = b.snap(pair_right + 0.55 - probe.column_x(0))
+    load_x = b.snap(ntap_left + b.RING + 0.45)
     riser_y = load_x + probe.column_x(0)
     riser_yn = load_x + probe.column_x(2)
-    tail_x = riser_yn + 0.55
-    tail_right = tail_x + string_length(len(tail_gates), TAIL_LENGTH)
-    width = b.whole(tail_right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
-    resistor_x = b.snap(width - EDGE - 1.5 - resistor_length)
+    load_right = load_x + probe.right
+    width = b.whole(max(tail_right + 0.45 + b.RING + EDGE, load_right + 0.45 + b.RING + NWELL_EDGE), t.SITE_WIDTH)
 
-    # y plan; the tail's pads sit nearer its diffusion than the pair's, so its taller fingers fit the same rows
-    pair_y = EDGE + b.RING + RING_GAP + PAD + FAR_BAR
+    # y plan: tail, its VBN bar, the pair's A_N bar, the pair, its A bar
     tail_y = EDGE + b.RING + LONG_RING_GAP + PAD + NEAR_BAR
-    ptap_top = max(pair_y + pair.finger + FAR_BAR, tail_y + tail.finger + NEAR_BAR) + PAD + RING_GAP + b.RING
+    pair_y = tail_y + tail.finger + NEAR_BAR + PAD + BAR_SPACE + PAD + FAR_BAR
+    ptap_top = pair_y + pair.finger + FAR_BAR + PAD + RING_GAP + b.RING
     resistor_y = b.snap(ptap_top + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] + RULES["Rppd.salblock"])
     resistor_top = resistor_y + 2 * resistor_width + RESISTOR_GAP + RULES["Rppd.salblock"]
-    ntap_bottom = b.snap(resistor_top + RESISTOR_NWELL + b.NWELL_OVER_TAP)
+    ntap_bottom = ptap_top + NP_GAP
     load_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
     load_top = load_y + load.finger
-    height = b.whole(load_top + RULES["pmos.pSD.enclosure"] + RULES["tap.pSD.enclosure"] + b.RING + NWELL_EDGE, t.ROW_HEIGHT)
+    ntap_top = load_top + RULES["pmos.pSD.enclosure"] + RULES["tap.pSD.enclosure"] + b.RING
+    height = b.whole(max(ntap_top + NWELL_EDGE, resistor_top + EDGE), t.ROW_HEIGHT)
 
     ptap = b.tap_ring(canvas, "p", EDGE, EDGE, width - EDGE, ptap_top)
-    ntap = b.tap_ring(canvas, "n", NWELL_EDGE, ntap_bottom, width - NWELL_EDGE, height - NWELL_EDGE)
+    ntap = b.tap_ring(canvas, "n", ntap_left, ntap_bottom, width - NWELL_EDGE, ntap_top)
     b.nwell_over(canvas, ntap)
     vss_metal = ptap.metal("bottom")[1]
-    vdd_low = ntap.metal("bottom")[1]
+    vdd_y = ntap.centre("top")
 
     # pair, gate A above and A_N below
     pair_string = MosString("n", pair_x, pair_y, pair.finger, LENGTH, tuple(pair_columns), tuple(pair_gates))
@@ -202,7 +208,7 @@ def mcml_inv(canvas):
 
     # tail, gate VBN above and the dummies' pads below
     tail_string = MosString("n", tail_x, tail_y, tail.finger, TAIL_LENGTH, tuple(tail_columns), tuple(tail_gates))
-    column_bottom, _ = tail_string.draw(canvas)
+    column_bottom, column_top = tail_string.draw(canvas)
     bar_vbn = tail_string.gate_bar(canvas, "VBN", "top", NEAR_BAR)
     x, y = tail_string.gate_pad(canvas, 0, "bottom", NEAR_BAR)
     canvas.box("Metal1", tail_string.column_x(0) - COLUMN_METAL / 2, vss_metal - 0.01, tail_string.column_x(1) + COLUMN_METAL / 2, y + BAR_METAL / 2)
@@ -219,22 +225,26 @@ def mcml_inv(canvas):
     for index in load_string.columns_of("VDD"):
         load_string.column_metal(canvas, index, load_column_top - 0.01, ntap.metal("top")[0] + 0.01)
 
-    # load resistors, VDD heads joined up to the ntap ring
+    # load resistors, VDD heads on the left joined and taken up to the VDD stripe
     resistors = {}
     for index, net in enumerate(("Y", "Y_N")):
         resistors[net] = Rppd(resistor_x, resistor_y + index * (resistor_width + RESISTOR_GAP), resistor_width, resistor_length, horizontal=True)
     rppd_row(canvas, [resistors["Y"], resistors["Y_N"]])
-    head_x, _ = resistors["Y"].terminal(0)
-    low = resistors["Y"].terminal(0)[1] - resistor_width / 2 + 0.02
-    canvas.box("Metal1", head_x - 0.15, low, head_x + 0.15, vdd_low + 0.01)
+    (head_x, low), (_, high) = resistors["Y"].terminal(0), resistors["Y_N"].terminal(0)
+    canvas.box("Metal1", head_x - 0.15, low - 0.15, head_x + 0.15, high + 0.15)
+    riser(canvas, head_x, high, vdd_y, top="Via2")
 
-    # output buses on Metal2; Y_N runs under Y, so each riser meets only its own bus
+    # tail bus under the pair's outputs, stretched over the tail's drain risers; the last one ties the dummy
     yn_bus = pair_y + pair.finger / 2
     y_bus = yn_bus + 0.66
     tail_bus = yn_bus - 0.66
+    drains = [tail_string.column_x(index) for index in tail_string.columns_of("tail")]
     first, _ = vias_on(canvas, pair_string, "tail", tail_bus)
-    _, last = vias_on(canvas, tail_string, "tail", tail_bus)
-    b.wire(canvas, "Metal2", first, tail_bus, last, tail_bus)
+    b.wire(canvas, "Metal2", first, tail_bus, max(drains), tail_bus)
+    for x in drains:
+        riser(canvas, x, column_top - 0.3, tail_bus, top=None)
+
+    # output buses on Metal2; Y_N runs under Y, so each riser meets only its own bus
     first, _ = vias_on(canvas, pair_string, "Y", y_bus)
     b.wire(canvas, "Metal2", first, y_bus, riser_y, y_bus)
     first, _ = vias_on(canvas, pair_string, "Y_N", yn_bus)
@@ -254,29 +264,35 @@ def mcml_inv(canvas):
     track_an = b.nearest_track(bar_an.y + 0.2)
     canvas.box("Metal1", escape_x - b.PAD / 2, bar_an.metal_bottom, bar_an.first, bar_an.metal_top)
     b.via(canvas, "Via1", escape_x, bar_an.y)
-    b.wire(canvas, "Metal2", escape_x, bar_an.y, escape_x, track_an)
+    b.jog(canvas, "Metal2", escape_x, bar_an.y, track_an)
     pin_stub(canvas, "A_N", escape_x, track_an, "left", width)
 
-    # outputs to the right edge, over the resistors' heads
+    # outputs to the right edge from the resistors' heads, on tracks either side of the VBP stripe
+    clearance = 0.20 + KIT_RULES["M3.e"] + PIN_HEIGHT / 2
+    tracks = {
+        "Y": b.track_y(math.floor((bar_vbp.y - clearance - t.TRACK_Y / 2) / t.TRACK_Y + 1e-9)),
+        "Y_N": b.track_y(math.ceil((bar_vbp.y + clearance - t.TRACK_Y / 2) / t.TRACK_Y - 1e-9)),
+    }
     for net, riser_x in (("Y", riser_y), ("Y_N", riser_yn)):
         x, y = resistors[net].terminal(1)
-        track = b.nearest_track(y)
+        track = tracks[net]
         b.via(canvas, "Via1", x, y)
         b.jog(canvas, "Metal2", x, y, track)
         b.via(canvas, "Via2", x, track)
-        pin_stub(canvas, net, riser_x, track, "right", width)
+        b.via(canvas, "Via2", riser_x, track)
+        canvas.pin(net, min(x, riser_x) - b.WIRE_END, track - PIN_HEIGHT / 2, width, track + PIN_HEIGHT / 2, metal="Metal3")
 
-    # bias and supply stripes on Metal3; VBN drops from its bar to a track between the input pins
+    # bias and supply stripes on Metal3; VBN drops from its bar into the tail
     vbn_x = (bar_vbn.first + bar_vbn.last) / 2
-    vbn_y = b.nearest_track((track_a + track_an) / 2)
+    vbn_y = b.nearest_track(tail_y + tail.finger / 2)
     riser(canvas, vbn_x, bar_vbn.y, vbn_y, top="Via2")
     stripe(canvas, "VBN", vbn_y, width, 0.20)
     b.stack(canvas, load_string.column_x(1), bar_vbp.y)
     stripe(canvas, "VBP", bar_vbp.y, width, 0.20)
     supply_stacks(canvas, ptap, "bottom", 2.0, width - 2.0, keep_out=(escape_x,))
     stripe(canvas, "VSS", ptap.centre("bottom"), width, 0.25)
-    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0)
-    stripe(canvas, "VDD", ntap.centre("top"), width, 0.25)
+    supply_stacks(canvas, ntap, "top", ntap.x0 + 0.8, ntap.x1 - 0.8)
+    stripe(canvas, "VDD", vdd_y, width, 0.25)
 
     b.outline(canvas, width, height)
     return width, height
@@ -403,7 +419,7 @@ def mcml_bias(canvas):
     lower_bars_top = lower_y + max(widths[name] for name in ("mirror", "sink", "cascode", "iref_cap")) + NEAR_BAR + PAD
     upper_y = b.snap(lower_bars_top + 0.20 + PAD + NEAR_BAR)
     upper_top = upper_y + max(widths[name] for name in ("amp_out", "follower", "replica_on", "amp_in"))
-    isw_gap = NEAR_BAR + PAD + 0.20
+    isw_gap = NEAR_BAR + PAD + BAR_SPACE
     ptap_top = upper_top + isw_gap + PAD + RING_GAP + b.RING
     ntap_bottom = ptap_top + NP_GAP
     near_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
