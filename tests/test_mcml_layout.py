@@ -218,6 +218,31 @@ def test_string_checks_its_description():
     MosString("n", 0, 0, 0.30, 0.26, ("a", "b"), ("g",))
 
 
+def test_string_checks_its_finger_widths():
+    columns, gates = ("a", "b", "c"), ("g", "g")
+    with pytest.raises(ValueError, match="finger widths"):
+        MosString("n", 0, 0, 1.0, 0.26, columns, gates, (1.0,))
+    with pytest.raises(ValueError, match="exceed"):
+        MosString("n", 0, 0, 1.0, 0.26, columns, gates, (1.0, 1.005))
+    with pytest.raises(ValueError, match="holds no contact"):
+        MosString("n", 0, 0, 1.0, 0.26, columns, gates, (1.0, 0.295))
+    MosString("n", 0, 0, 1.0, 0.26, columns, gates, (1.0, 0.30))
+
+
+@pytest.mark.parametrize("widths", [(2.0, 1.9), (1.9, 2.0)])
+def test_string_fingers_take_their_own_widths(widths):
+    canvas = Canvas("probe")
+    MosString("n", 0, 0, 2.0, 1.0, ("a", "b", "c"), ("g", "g"), widths).draw(canvas)
+    gates = sorted((region(canvas, "GatPoly") & region(canvas, "Activ")).each(), key=lambda gate: gate.bbox().left)
+    assert [gate.bbox().height() for gate in gates] == [um(width) for width in widths]
+
+
+def test_output_stage_fingers_must_pair(monkeypatch):
+    monkeypatch.setitem(mcml.BIAS, "out_mirror", mcml.Device(5.7, 3))
+    with pytest.raises(ValueError, match="as many fingers"):
+        mcml.draw("MCML_BIAS")
+
+
 def test_gate_bar_checks_its_side_and_net():
     string = MosString("n", 0, 0, 1.0, 0.26, ("a", "b"), ("g",))
     canvas = Canvas("probe")

@@ -57,7 +57,9 @@ BIAS = {
     "iref_cap": Device(16.0, 4),
     "amp_in": Device(4.0, 2),
     "amp_load": Device(8.0, 2),
-    "amp_out": Device(4.0, 2),
+    # the output stage's diode and mirror share one A B B A string, the mirror's fingers narrower
+    "out_diode": Device(4.0, 2),
+    "out_mirror": Device(3.8, 2),
     "vbp_cap": Device(10.0, 5),
 }
 BIAS_LENGTH = {"mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "iref_cap": 4.0, "amp_in": 1.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0}
@@ -337,7 +339,9 @@ def mcml_bias(canvas):
     unit, load, replica_on, tail = TAIL_UNIT, INV["load"], INV["pair"], INV["tail"]
     follower, cascode, iref_cap = BIAS["follower"], BIAS["cascode"], BIAS["iref_cap"]
     amp_in, amp_load = BIAS["amp_in"], BIAS["amp_load"]
-    amp_out, vbp_cap = BIAS["amp_out"], BIAS["vbp_cap"]
+    out_diode, out_mirror, vbp_cap = BIAS["out_diode"], BIAS["out_mirror"], BIAS["vbp_cap"]
+    if out_diode.fingers != out_mirror.fingers:
+        raise ValueError("the output stage's diode and mirror need as many fingers each")
     resistor_width, resistor_length = INV_RESISTOR
     swing_width, swing_segment, swing_count = SWING_RESISTOR
 
@@ -351,7 +355,7 @@ def mcml_bias(canvas):
         "follower": with_dummies(unit_sequence(follower.fingers, "VBN", "VDD", "IREF")),
         "replica_on": with_dummies(unit_sequence(replica_on.fingers, "rtail", "rep", "VDD")),
         "amp_in": with_dummies(quad_sequence(amp_in.fingers, "ISW", "rep", "p1", "p2", "atail")),
-        "amp_out": quad_sequence(amp_out.fingers, "n3", "n3", "n3", "VBP", "VSS"),
+        "amp_out": quad_sequence(out_diode.fingers, "n3", "n3", "n3", "VBP", "VSS"),
         "amp_load": (["VDD", "p1", "VDD", "p2", "VDD", "n3", "VDD", "VBP", "VDD"], ["p1", "p1", "p2", "p2", "p1", "p1", "p2", "p2"]),
         "replica_load": (["rep", "VDD", "VDD"], ["VBP", "VDD"]),
         "vbp_cap": (["VDD"] * (vbp_cap.fingers + 1), ["VBP"] * vbp_cap.fingers),
@@ -361,12 +365,14 @@ def mcml_bias(canvas):
     widths = {
         "mirror": unit.finger, "sink": unit.finger, "cascode": cascode.finger, "iref_cap": iref_cap.finger,
         "follower": follower.finger, "replica_on": replica_on.finger, "amp_in": amp_in.finger,
-        "amp_out": amp_out.finger, "amp_load": amp_load.finger, "replica_load": load.finger, "vbp_cap": vbp_cap.finger,
+        "amp_out": max(out_diode.finger, out_mirror.finger), "amp_load": amp_load.finger, "replica_load": load.finger, "vbp_cap": vbp_cap.finger,
     }
+
+    gate_widths = {"amp_out": (out_diode.finger, out_mirror.finger, out_mirror.finger, out_diode.finger)}
 
     def make(name, x, y):
         columns, gates = sequences[name]
-        return MosString(kinds.get(name, "n"), b.snap(x), b.snap(y), widths[name], lengths[name], tuple(columns), tuple(gates))
+        return MosString(kinds.get(name, "n"), b.snap(x), b.snap(y), widths[name], lengths[name], tuple(columns), tuple(gates), gate_widths.get(name, ()))
 
     def length_of(name):
         return make(name, 0.0, 0.0).right
@@ -499,7 +505,7 @@ def mcml_bias(canvas):
         canvas.box("Metal1", min(x, bars["n3"].first), bars["n3"].metal_bottom, max(x, bars["n3"].last), bars["n3"].metal_top)
     # the iref capacitor lies below, so the sources reach VSS through the ring above
     for index in out.columns_of("VSS"):
-        riser(canvas, out.column_x(index), upper_y + amp_out.finger / 2, ptap.centre("top"))
+        riser(canvas, out.column_x(index), upper_y + out_mirror.finger / 2, ptap.centre("top"))
 
     # amplifier loads: p1 bar above, p2 bar below, each diode's drain reaching its own bar
     loads = strings["amp_load"]
@@ -634,10 +640,10 @@ def mcml_bias(canvas):
     riser(canvas, loads.column_x(3), jog_y, load_low, bottom="Via2")
     track(canvas, jog_y, loads.column_x(3), p2)
     n3 = out.column_x(0)
-    riser(canvas, n3, upper_y + amp_out.finger / 2, n3_y, top="Via2")
+    riser(canvas, n3, upper_y + out_mirror.finger / 2, n3_y, top="Via2")
     riser(canvas, loads.column_x(5), n3_y, load_low, bottom="Via2")
     track(canvas, n3_y, n3, loads.column_x(5))
-    riser(canvas, out.column_x(out.columns_of("VBP")[0]), upper_y + amp_out.finger / 2, vbp_y, top="Via2")
+    riser(canvas, out.column_x(out.columns_of("VBP")[0]), upper_y + out_mirror.finger / 2, vbp_y, top="Via2")
     riser(canvas, loads.column_x(7), vbp_y, load_low, bottom="Via2")
 
     # VBP: replica load and capacitor bars, stripe across the block

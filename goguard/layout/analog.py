@@ -24,7 +24,11 @@ BAR_AREA = 0.0936
 
 @dataclass(frozen=True)
 class MosString:
-    """Fingers on one diffusion: column i, gate i, column i + 1, from left to right."""
+    """Fingers on one diffusion: column i, gate i, column i + 1, from left to right.
+
+    Fingers may be narrower than width, given per gate in gate_widths. Beside a narrower finger the
+    diffusion steps down short of its gate, which keeps Gat.d's space to the gate's poly end.
+    """
 
     kind: str
     x: float
@@ -33,14 +37,20 @@ class MosString:
     length: float
     columns: tuple
     gates: tuple
+    gate_widths: tuple = ()
 
     def __post_init__(self):
         if self.kind not in ("n", "p"):
             raise ValueError(f"device kind {self.kind!r} is neither n nor p")
         if len(self.columns) != len(self.gates) + 1:
             raise ValueError(f"{len(self.gates)} gates need {len(self.gates) + 1} columns, not {len(self.columns)}")
-        if self.width < 2 * CONT_IN_ACTIV + CONT - 1e-9:
-            raise ValueError(f"finger of {self.width} um holds no contact")
+        if self.gate_widths and len(self.gate_widths) != len(self.gates):
+            raise ValueError(f"{len(self.gates)} gates need {len(self.gates)} finger widths, not {len(self.gate_widths)}")
+        if any(finger > self.width + 1e-9 for finger in self.gate_widths):
+            raise ValueError(f"finger widths {self.gate_widths} exceed the string's {self.width} um")
+        narrowest = min(self.gate_widths or (self.width,))
+        if narrowest < 2 * CONT_IN_ACTIV + CONT - 1e-9:
+            raise ValueError(f"finger of {narrowest} um holds no contact")
 
     @property
     def pitch(self):
@@ -60,15 +70,23 @@ class MosString:
     def gate_x(self, index):
         return self.column_x(index) + CONT / 2 + CONT_GATE + self.length / 2
 
+    def gate_width(self, index):
+        return self.gate_widths[index] if self.gate_widths else self.width
+
+    def beside(self, index):
+        """Widths of the fingers left and right of column index, None past an end."""
+        return tuple(self.gate_width(gate) if 0 <= gate < len(self.gates) else None for gate in (index - 1, index))
+
     def columns_of(self, net):
         return [index for index, name in enumerate(self.columns) if name == net]
 
     def gates_of(self, net):
         return [index for index, name in enumerate(self.gates) if name == net]
 
-    def contact_rows(self, low=None, high=None):
+    def contact_rows(self, low=None, high=None, top=None):
+        top = self.top if top is None else top
         first = self.y + CONT_IN_ACTIV if low is None else max(low, self.y + CONT_IN_ACTIV)
-        last = self.top - CONT_IN_ACTIV if high is None else min(high, self.top - CONT_IN_ACTIV)
+        last = top - CONT_IN_ACTIV if high is None else min(high, top - CONT_IN_ACTIV)
         count = int((last - first - CONT) / CONT_PITCH + 1e-9) + 1
         if count < 1:
             raise ValueError(f"no contact fits between {first:.3f} and {last:.3f} um")
@@ -76,18 +94,36 @@ class MosString:
         return [start + index * CONT_PITCH for index in range(count)]
 
     def draw(self, canvas, low=None, high=None):
-        """Diffusion, gates with their end caps and a contacted Metal1 column on every column."""
-        canvas.box("Activ", self.x, self.y, self.right, self.top)
+        """Diffusion, gates with their end caps and a contacted Metal1 column on every column.
+
+        Returns the lowest and highest end of the columns' metal.
+        """
+        half = self.length / 2
+        for index in range(len(self.columns)):
+            left = self.x if index == 0 else self.gate_x(index - 1) + half
+            right = self.right if index == len(self.gates) else self.gate_x(index) - half
+            widths = [width for width in self.beside(index) if width is not None]
+            canvas.box("Activ", left, self.y, right, self.y + min(widths))
+            before, after = self.beside(index)
+            if before is not None and after is not None and before > after + 1e-9:
+                canvas.box("Activ", left, self.y, right - POLY_ACTIV, self.y + before)
+            elif before is not None and after is not None and after > before + 1e-9:
+                canvas.box("Activ", left + POLY_ACTIV, self.y, right, self.y + after)
+            else:
+                canvas.box("Activ", left, self.y, right, self.y + max(widths))
         for index in range(len(self.gates)):
             x = self.gate_x(index)
-            canvas.box("GatPoly", x - self.length / 2, self.y - ENDCAP, x + self.length / 2, self.top + ENDCAP)
-        rows = self.contact_rows(low, high)
+            canvas.box("Activ", x - half, self.y, x + half, self.y + self.gate_width(index))
+            canvas.box("GatPoly", x - half, self.y - ENDCAP, x + half, self.top + ENDCAP)
+        ends = []
         for index in range(len(self.columns)):
             x = self.column_x(index)
+            rows = self.contact_rows(low, high, self.y + min(width for width in self.beside(index) if width is not None))
             for y in rows:
                 canvas.box("Cont", x - CONT / 2, y, x + CONT / 2, y + CONT)
-            canvas.box("Metal1", x - COLUMN_METAL / 2, rows[0] - M1_END, x + COLUMN_METAL / 2, rows[-1] + CONT + M1_END)
-        return rows[0] - M1_END, rows[-1] + CONT + M1_END
+            ends.append((rows[0] - M1_END, rows[-1] + CONT + M1_END))
+            canvas.box("Metal1", x - COLUMN_METAL / 2, ends[-1][0], x + COLUMN_METAL / 2, ends[-1][1])
+        return min(low for low, _ in ends), max(high for _, high in ends)
 
     def column_metal(self, canvas, index, y0, y1):
         x = self.column_x(index)
