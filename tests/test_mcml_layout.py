@@ -201,6 +201,14 @@ def test_whole_rounds_up_just_past_a_step():
     assert block.whole(0.47, template.SITE_WIDTH) == pytest.approx(0.48)
 
 
+def test_tracks_below_and_above_include_their_own_track():
+    track = block.track_y(10)
+    assert block.track_below(track) == pytest.approx(track)
+    assert block.track_below(track - 0.001) == pytest.approx(block.track_y(9))
+    assert block.track_above(track) == pytest.approx(track)
+    assert block.track_above(track + 0.001) == pytest.approx(block.track_y(11))
+
+
 def test_spread_keeps_its_pitch_and_grid():
     points = block.spread(0.0, 1.0, 0.34)
     assert points[0] == 0.0 and points[-1] == 1.0

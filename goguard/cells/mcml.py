@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 from goguard import template as t
@@ -171,9 +170,9 @@ def mcml_inv(canvas):
     pair_x = 0.95
     tail_x = EDGE + b.RING + 0.45
     tail_right = tail_x + string_length(len(tail_gates), TAIL_LENGTH)
-    probe = Rppd(0.0, 0.0, resistor_width, resistor_length, horizontal=True)
-    resistor_x = b.snap(EDGE + RULES["Rppd.implant"] + probe.head)
-    ntap_left = b.snap(resistor_x + resistor_length + probe.head + RULES["Rppd.implant"] + RESISTOR_NWELL + b.NWELL_OVER_TAP)
+    head = Rppd(0.0, 0.0, resistor_width, resistor_length).head
+    resistor_x = b.snap(EDGE + RULES["Rppd.implant"] + head)
+    ntap_left = b.snap(resistor_x + resistor_length + head + RULES["Rppd.implant"] + RESISTOR_NWELL + b.NWELL_OVER_TAP)
     probe = MosString("p", 0.0, 0.0, load.finger, LENGTH, tuple(load_columns), tuple(load_gates))
     load_x = b.snap(ntap_left + b.RING + 0.45)
     riser_y = load_x + probe.column_x(0)
@@ -271,10 +270,7 @@ def mcml_inv(canvas):
 
     # outputs to the right edge from the resistors' heads, on tracks either side of the VBP stripe
     clearance = 0.20 + KIT_RULES["M3.e"] + PIN_HEIGHT / 2
-    tracks = {
-        "Y": b.track_y(math.floor((bar_vbp.y - clearance - t.TRACK_Y / 2) / t.TRACK_Y + 1e-9)),
-        "Y_N": b.track_y(math.ceil((bar_vbp.y + clearance - t.TRACK_Y / 2) / t.TRACK_Y - 1e-9)),
-    }
+    tracks = {"Y": b.track_below(bar_vbp.y - clearance), "Y_N": b.track_above(bar_vbp.y + clearance)}
     for net, riser_x in (("Y", riser_y), ("Y_N", riser_yn)):
         x, y = resistors[net].terminal(1)
         track = tracks[net]
@@ -367,7 +363,6 @@ def mcml_bias(canvas):
         "follower": follower.finger, "replica_on": replica_on.finger, "amp_in": amp_in.finger,
         "amp_out": max(out_diode.finger, out_mirror.finger), "amp_load": amp_load.finger, "replica_load": load.finger, "vbp_cap": vbp_cap.finger,
     }
-
     gate_widths = {"amp_out": (out_diode.finger, out_mirror.finger, out_mirror.finger, out_diode.finger)}
 
     def make(name, x, y):

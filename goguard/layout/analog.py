@@ -99,31 +99,30 @@ class MosString:
         Returns the lowest and highest end of the columns' metal.
         """
         half = self.length / 2
-        for index in range(len(self.columns)):
-            left = self.x if index == 0 else self.gate_x(index - 1) + half
-            right = self.right if index == len(self.gates) else self.gate_x(index) - half
-            widths = [width for width in self.beside(index) if width is not None]
-            canvas.box("Activ", left, self.y, right, self.y + min(widths))
-            before, after = self.beside(index)
-            if before is not None and after is not None and before > after + 1e-9:
-                canvas.box("Activ", left, self.y, right - POLY_ACTIV, self.y + before)
-            elif before is not None and after is not None and after > before + 1e-9:
-                canvas.box("Activ", left + POLY_ACTIV, self.y, right, self.y + after)
-            else:
-                canvas.box("Activ", left, self.y, right, self.y + max(widths))
         for index in range(len(self.gates)):
             x = self.gate_x(index)
             canvas.box("Activ", x - half, self.y, x + half, self.y + self.gate_width(index))
             canvas.box("GatPoly", x - half, self.y - ENDCAP, x + half, self.top + ENDCAP)
         ends = []
         for index in range(len(self.columns)):
+            before, after = self.beside(index)
+            widths = [width for width in (before, after) if width is not None]
+            left = self.x if before is None else self.gate_x(index - 1) + half
+            right = self.right if after is None else self.gate_x(index) - half
+            canvas.box("Activ", left, self.y, right, self.y + min(widths))
+            if len(widths) == 2 and before > after + 1e-9:
+                right -= POLY_ACTIV
+            elif len(widths) == 2 and after > before + 1e-9:
+                left += POLY_ACTIV
+            canvas.box("Activ", left, self.y, right, self.y + max(widths))
+
             x = self.column_x(index)
-            rows = self.contact_rows(low, high, self.y + min(width for width in self.beside(index) if width is not None))
+            rows = self.contact_rows(low, high, self.y + min(widths))
             for y in rows:
                 canvas.box("Cont", x - CONT / 2, y, x + CONT / 2, y + CONT)
             ends.append((rows[0] - M1_END, rows[-1] + CONT + M1_END))
             canvas.box("Metal1", x - COLUMN_METAL / 2, ends[-1][0], x + COLUMN_METAL / 2, ends[-1][1])
-        return min(low for low, _ in ends), max(high for _, high in ends)
+        return min(bottom for bottom, _ in ends), max(top for _, top in ends)
 
     def column_metal(self, canvas, index, y0, y1):
         x = self.column_x(index)

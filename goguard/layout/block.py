@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from goguard import template as t
@@ -152,6 +153,16 @@ def track_y(index):
 
 def nearest_track(y):
     return track_y(round((y - t.TRACK_Y / 2) / t.TRACK_Y))
+
+
+def track_below(y):
+    """The highest track at or under y."""
+    return track_y(math.floor((y - t.TRACK_Y / 2) / t.TRACK_Y + 1e-9))
+
+
+def track_above(y):
+    """The lowest track at or over y."""
+    return track_y(math.ceil((y - t.TRACK_Y / 2) / t.TRACK_Y - 1e-9))
 
 
 def whole(value, step):
