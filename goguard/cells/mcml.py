@@ -559,7 +559,7 @@ def mcml_bias(canvas):
     vbn_y = b.nearest_track(vbn_bar - t.TRACK_Y / 2) + t.TRACK_Y / 2
     iref_y = vbn_y - 2.5 * t.TRACK_Y
     atail_y = b.snap(vbn_bar + b.PAD / 2 + 0.35)
-    isw_y = bars["isw"].y
+    isw_y = b.nearest_track(bars["isw"].y)
     rep_y = b.snap(isw_y + 0.47)
     jog_y = b.snap(rep_y + 0.47)
     vbp_y = bars["replica_load"].y
@@ -620,9 +620,9 @@ def mcml_bias(canvas):
     riser(canvas, x_rep, y, rep_y, top="Via2")
     track(canvas, rep_y, min(rep_riser, x_rl, rep_gate, x_rep), max(rep_riser, x_rl, rep_gate, x_rep))
 
-    # ISW: input gates, swing resistor, pin at the left edge
+    # ISW: input gates, swing resistor, pin on a routing track at the left edge
     isw_gate = amp.gate_x(amp.gates_of("ISW")[0])
-    b.stack(canvas, isw_gate, isw_y)
+    drop(canvas, isw_gate, bars["isw"].y, isw_y)
     x_isw, y = swing[-1].terminal(0)
     riser(canvas, x_isw, y, isw_y, top="Via2")
     canvas.pin("ISW", 0, isw_y - PIN_HEIGHT / 2, max(isw_gate, x_isw) + b.WIRE_END, isw_y + PIN_HEIGHT / 2, metal="Metal3")
