@@ -144,12 +144,37 @@ def test_rebuilt_blocks_are_identical(tmp_path):
         assert (tmp_path / "first" / f"{name}.gds").read_bytes() == (tmp_path / "second" / f"{name}.gds").read_bytes()
 
 
+def test_tail_units_are_one_device(drawn):
+    unit = (um(mcml.TAIL_LENGTH), um(mcml.TAIL_UNIT.finger))
+    counts = {}
+    for name in CELLS:
+        gates = (region(drawn[name], "GatPoly") & region(drawn[name], "Activ")).each()
+        counts[name] = sum((gate.bbox().width(), gate.bbox().height()) == unit for gate in gates)
+    # MCML_INV: five tail units and two dummies; MCML_BIAS: reference, five replica tail units, sink, amplifier tail, four dummies
+    assert counts == {"MCML_INV": 7, "MCML_BIAS": 12}
+
+
+def test_tail_off_the_unit_fails(monkeypatch):
+    monkeypatch.setitem(mcml.INV, "tail", mcml.Device(5 * mcml.TAIL_UNIT.finger + 0.05, 5))
+    with pytest.raises(ValueError, match=f"is not the {mcml.TAIL_UNIT.finger} um unit"):
+        mcml.draw("MCML_INV")
+
+
 def test_pair_sequence_is_common_centroid():
     columns, gates = mcml.pair_sequence(8, "A", "B", "Y", "Z", "s")
     positions = {net: [index for index, gate in enumerate(gates) if gate == net] for net in "AB"}
     assert len(positions["A"]) == len(positions["B"]) == 8
     assert sum(positions["A"]) == sum(positions["B"])
     assert columns[::2] == ["s"] * 9
+
+
+def test_quad_sequence_is_common_centroid():
+    columns, gates = mcml.quad_sequence(2, "A", "B", "Y", "Z", "s")
+    assert gates == ["A", "B", "B", "A"]
+    assert columns == ["Y", "s", "Z", "s", "Y"]
+    for fingers in (1, 3):
+        with pytest.raises(ValueError, match="one A B B A group"):
+            mcml.quad_sequence(fingers, "A", "B", "Y", "Z", "s")
 
 
 def test_pair_sequence_needs_whole_groups():
@@ -176,6 +201,14 @@ def test_whole_rounds_up_just_past_a_step():
     assert block.whole(0.47, template.SITE_WIDTH) == pytest.approx(0.48)
 
 
+def test_tracks_below_and_above_include_their_own_track():
+    track = block.track_y(10)
+    assert block.track_below(track) == pytest.approx(track)
+    assert block.track_below(track - 0.001) == pytest.approx(block.track_y(9))
+    assert block.track_above(track) == pytest.approx(track)
+    assert block.track_above(track + 0.001) == pytest.approx(block.track_y(11))
+
+
 def test_spread_keeps_its_pitch_and_grid():
     points = block.spread(0.0, 1.0, 0.34)
     assert points[0] == 0.0 and points[-1] == 1.0
@@ -191,6 +224,31 @@ def test_string_checks_its_description():
     with pytest.raises(ValueError, match="holds no contact"):
         MosString("n", 0, 0, 0.295, 0.26, ("a", "b"), ("g",))
     MosString("n", 0, 0, 0.30, 0.26, ("a", "b"), ("g",))
+
+
+def test_string_checks_its_finger_widths():
+    columns, gates = ("a", "b", "c"), ("g", "g")
+    with pytest.raises(ValueError, match="finger widths"):
+        MosString("n", 0, 0, 1.0, 0.26, columns, gates, (1.0,))
+    with pytest.raises(ValueError, match="exceed"):
+        MosString("n", 0, 0, 1.0, 0.26, columns, gates, (1.0, 1.005))
+    with pytest.raises(ValueError, match="holds no contact"):
+        MosString("n", 0, 0, 1.0, 0.26, columns, gates, (1.0, 0.295))
+    MosString("n", 0, 0, 1.0, 0.26, columns, gates, (1.0, 0.30))
+
+
+@pytest.mark.parametrize("widths", [(2.0, 1.9), (1.9, 2.0)])
+def test_string_fingers_take_their_own_widths(widths):
+    canvas = Canvas("probe")
+    MosString("n", 0, 0, 2.0, 1.0, ("a", "b", "c"), ("g", "g"), widths).draw(canvas)
+    gates = sorted((region(canvas, "GatPoly") & region(canvas, "Activ")).each(), key=lambda gate: gate.bbox().left)
+    assert [gate.bbox().height() for gate in gates] == [um(width) for width in widths]
+
+
+def test_output_stage_fingers_must_pair(monkeypatch):
+    monkeypatch.setitem(mcml.BIAS, "out_mirror", mcml.Device(5.7, 3))
+    with pytest.raises(ValueError, match="as many fingers"):
+        mcml.draw("MCML_BIAS")
 
 
 def test_gate_bar_checks_its_side_and_net():
