@@ -16,6 +16,8 @@ LONG_RING_GAP = RING_GAP + KIT_RULES["M1.e"] - RULES["Metal1.space"]
 # a bar beyond the ends of the other net's gates
 FAR_BAR = ENDCAP + POLY_SPACE
 NEAR_BAR = 0.15
+# poly between two bars, so their Metal1 keeps M1.e's wider space
+BAR_SPACE = 0.20
 EDGE = 0.15
 NWELL_EDGE = b.NWELL_OVER_TAP + 0.03
 NP_GAP = RULES["NWell.Activ.space"] + b.NWELL_OVER_TAP
@@ -39,11 +41,11 @@ class Device:
 INV = {
     "pair": Device(16.0, 8),
     "load": Device(1.0, 1),
-    "tail": Device(12.3, 5),
+    "tail": Device(24.6, 5),
 }
 INV_RESISTOR = (0.5, 16.0)
-TAIL_UNIT = Device(2.46, 1)
-TAIL_LENGTH = 1.0
+TAIL_UNIT = Device(4.92, 1)
+TAIL_LENGTH = 2.0
 RESISTOR_GAP = 0.40
 
 
@@ -51,13 +53,17 @@ RESISTOR_GAP = 0.40
 BIAS = {
     "follower": Device(16.0, 8),
     "cascode": Device(3.2, 2),
-    "iref_cap": Device(4.0, 2),
-    "amp_in": Device(2.0, 1),
+    "iref_cap": Device(16.0, 4),
+    "amp_in": Device(4.0, 2),
     "amp_load": Device(8.0, 2),
-    "amp_out": Device(2.0, 1),
-    "vbp_cap": Device(8.0, 2),
+    # the output stage's diode and mirror share one A B B A string, the mirror's fingers narrower
+    "out_diode": Device(4.0, 2),
+    "out_mirror": Device(3.8, 2),
+    "vbp_cap": Device(10.0, 5),
 }
-BIAS_LENGTH = {"mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "iref_cap": 2.0, "amp_in": 0.5, "amp_load": 1.0, "amp_out": 1.5, "vbp_cap": 4.0}
+BIAS_LENGTH = {"mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "iref_cap": 4.0, "amp_in": 1.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0}
+# replica resistor: the load segment two in series by two in parallel
+REPLICA_RESISTOR = (2, 2)
 # swing reference: three straight segments in series, as the schematic has them
 SWING_RESISTOR = (0.5, 19.48, 3)
 
@@ -72,6 +78,13 @@ def pair_sequence(fingers, left, right, drain_left, drain_right, common):
             columns += [drain, common]
             gates += [gate, gate]
     return columns, gates
+
+
+def quad_sequence(fingers, left, right, drain_left, drain_right, common):
+    """Two fingers a side in A B B A order; the outer drains sit at the ends and the inner two share theirs."""
+    if fingers != 2:
+        raise ValueError(f"{fingers} fingers a side do not make one A B B A group")
+    return [drain_left, common, drain_right, common, drain_left], [left, right, right, left]
 
 
 def load_sequence(fingers, left, right, supply, gate):
@@ -152,35 +165,38 @@ def mcml_inv(canvas):
     if load.fingers != 1:
         raise ValueError("the risers land on the loads' drain columns, which needs one finger a side")
 
-    # x plan; the output risers land on the loads' drain columns
+    # x plan: the tail runs under the pair, the resistors sit left of the loads' own ntap ring
     escape_x = 0.85
     pair_x = 0.95
-    pair_right = pair_x + string_length(len(pair_gates))
+    tail_x = EDGE + b.RING + 0.45
+    tail_right = tail_x + string_length(len(tail_gates), TAIL_LENGTH)
+    head = Rppd(0.0, 0.0, resistor_width, resistor_length).head
+    resistor_x = b.snap(EDGE + RULES["Rppd.implant"] + head)
+    ntap_left = b.snap(resistor_x + resistor_length + head + RULES["Rppd.implant"] + RESISTOR_NWELL + b.NWELL_OVER_TAP)
     probe = MosString("p", 0.0, 0.0, load.finger, LENGTH, tuple(load_columns), tuple(load_gates))
-    load_x = b.snap(pair_right + 0.55 - probe.column_x(0))
+    load_x = b.snap(ntap_left + b.RING + 0.45)
     riser_y = load_x + probe.column_x(0)
     riser_yn = load_x + probe.column_x(2)
-    tail_x = riser_yn + 0.55
-    tail_right = tail_x + string_length(len(tail_gates), TAIL_LENGTH)
-    width = b.whole(tail_right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
-    resistor_x = b.snap(width - EDGE - 1.5 - resistor_length)
+    load_right = load_x + probe.right
+    width = b.whole(max(tail_right + 0.45 + b.RING + EDGE, load_right + 0.45 + b.RING + NWELL_EDGE), t.SITE_WIDTH)
 
-    # y plan; the tail's pads sit nearer its diffusion than the pair's, so its taller fingers fit the same rows
-    pair_y = EDGE + b.RING + RING_GAP + PAD + FAR_BAR
-    tail_y = EDGE + b.RING + RING_GAP + PAD + NEAR_BAR
-    ptap_top = max(pair_y + pair.finger + FAR_BAR, tail_y + tail.finger + NEAR_BAR) + PAD + RING_GAP + b.RING
+    # y plan: tail, its VBN bar, the pair's A_N bar, the pair, its A bar
+    tail_y = EDGE + b.RING + LONG_RING_GAP + PAD + NEAR_BAR
+    pair_y = tail_y + tail.finger + NEAR_BAR + PAD + BAR_SPACE + PAD + FAR_BAR
+    ptap_top = pair_y + pair.finger + FAR_BAR + PAD + RING_GAP + b.RING
     resistor_y = b.snap(ptap_top + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] + RULES["Rppd.salblock"])
     resistor_top = resistor_y + 2 * resistor_width + RESISTOR_GAP + RULES["Rppd.salblock"]
-    ntap_bottom = b.snap(resistor_top + RESISTOR_NWELL + b.NWELL_OVER_TAP)
+    ntap_bottom = ptap_top + NP_GAP
     load_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
     load_top = load_y + load.finger
-    height = b.whole(load_top + RULES["pmos.pSD.enclosure"] + RULES["tap.pSD.enclosure"] + b.RING + NWELL_EDGE, t.ROW_HEIGHT)
+    ntap_top = load_top + RULES["pmos.pSD.enclosure"] + RULES["tap.pSD.enclosure"] + b.RING
+    height = b.whole(max(ntap_top + NWELL_EDGE, resistor_top + EDGE), t.ROW_HEIGHT)
 
     ptap = b.tap_ring(canvas, "p", EDGE, EDGE, width - EDGE, ptap_top)
-    ntap = b.tap_ring(canvas, "n", NWELL_EDGE, ntap_bottom, width - NWELL_EDGE, height - NWELL_EDGE)
+    ntap = b.tap_ring(canvas, "n", ntap_left, ntap_bottom, width - NWELL_EDGE, ntap_top)
     b.nwell_over(canvas, ntap)
     vss_metal = ptap.metal("bottom")[1]
-    vdd_low = ntap.metal("bottom")[1]
+    vdd_y = ntap.centre("top")
 
     # pair, gate A above and A_N below
     pair_string = MosString("n", pair_x, pair_y, pair.finger, LENGTH, tuple(pair_columns), tuple(pair_gates))
@@ -193,7 +209,7 @@ def mcml_inv(canvas):
 
     # tail, gate VBN above and the dummies' pads below
     tail_string = MosString("n", tail_x, tail_y, tail.finger, TAIL_LENGTH, tuple(tail_columns), tuple(tail_gates))
-    column_bottom, _ = tail_string.draw(canvas)
+    column_bottom, column_top = tail_string.draw(canvas)
     bar_vbn = tail_string.gate_bar(canvas, "VBN", "top", NEAR_BAR)
     x, y = tail_string.gate_pad(canvas, 0, "bottom", NEAR_BAR)
     canvas.box("Metal1", tail_string.column_x(0) - COLUMN_METAL / 2, vss_metal - 0.01, tail_string.column_x(1) + COLUMN_METAL / 2, y + BAR_METAL / 2)
@@ -210,22 +226,26 @@ def mcml_inv(canvas):
     for index in load_string.columns_of("VDD"):
         load_string.column_metal(canvas, index, load_column_top - 0.01, ntap.metal("top")[0] + 0.01)
 
-    # load resistors, VDD heads joined up to the ntap ring
+    # load resistors, VDD heads on the left joined and taken up to the VDD stripe
     resistors = {}
     for index, net in enumerate(("Y", "Y_N")):
         resistors[net] = Rppd(resistor_x, resistor_y + index * (resistor_width + RESISTOR_GAP), resistor_width, resistor_length, horizontal=True)
     rppd_row(canvas, [resistors["Y"], resistors["Y_N"]])
-    head_x, _ = resistors["Y"].terminal(0)
-    low = resistors["Y"].terminal(0)[1] - resistor_width / 2 + 0.02
-    canvas.box("Metal1", head_x - 0.15, low, head_x + 0.15, vdd_low + 0.01)
+    (head_x, low), (_, high) = resistors["Y"].terminal(0), resistors["Y_N"].terminal(0)
+    canvas.box("Metal1", head_x - 0.15, low - 0.15, head_x + 0.15, high + 0.15)
+    riser(canvas, head_x, high, vdd_y, top="Via2")
 
-    # output buses on Metal2; Y_N runs under Y, so each riser meets only its own bus
+    # tail bus under the pair's outputs, stretched over the tail's drain risers; the last one ties the dummy
     yn_bus = pair_y + pair.finger / 2
     y_bus = yn_bus + 0.66
     tail_bus = yn_bus - 0.66
+    drains = [tail_string.column_x(index) for index in tail_string.columns_of("tail")]
     first, _ = vias_on(canvas, pair_string, "tail", tail_bus)
-    _, last = vias_on(canvas, tail_string, "tail", tail_bus)
-    b.wire(canvas, "Metal2", first, tail_bus, last, tail_bus)
+    b.wire(canvas, "Metal2", first, tail_bus, max(drains), tail_bus)
+    for x in drains:
+        riser(canvas, x, column_top - 0.3, tail_bus, top=None)
+
+    # output buses on Metal2; Y_N runs under Y, so each riser meets only its own bus
     first, _ = vias_on(canvas, pair_string, "Y", y_bus)
     b.wire(canvas, "Metal2", first, y_bus, riser_y, y_bus)
     first, _ = vias_on(canvas, pair_string, "Y_N", yn_bus)
@@ -245,19 +265,22 @@ def mcml_inv(canvas):
     track_an = b.nearest_track(bar_an.y + 0.2)
     canvas.box("Metal1", escape_x - b.PAD / 2, bar_an.metal_bottom, bar_an.first, bar_an.metal_top)
     b.via(canvas, "Via1", escape_x, bar_an.y)
-    b.wire(canvas, "Metal2", escape_x, bar_an.y, escape_x, track_an)
+    b.jog(canvas, "Metal2", escape_x, bar_an.y, track_an)
     pin_stub(canvas, "A_N", escape_x, track_an, "left", width)
 
-    # outputs to the right edge, over the resistors' heads
+    # outputs to the right edge from the resistors' heads, on tracks either side of the VBP stripe
+    clearance = 0.20 + KIT_RULES["M3.e"] + PIN_HEIGHT / 2
+    tracks = {"Y": b.track_below(bar_vbp.y - clearance), "Y_N": b.track_above(bar_vbp.y + clearance)}
     for net, riser_x in (("Y", riser_y), ("Y_N", riser_yn)):
         x, y = resistors[net].terminal(1)
-        track = b.nearest_track(y)
+        track = tracks[net]
         b.via(canvas, "Via1", x, y)
         b.jog(canvas, "Metal2", x, y, track)
         b.via(canvas, "Via2", x, track)
-        pin_stub(canvas, net, riser_x, track, "right", width)
+        b.via(canvas, "Via2", riser_x, track)
+        canvas.pin(net, min(x, riser_x) - b.WIRE_END, track - PIN_HEIGHT / 2, width, track + PIN_HEIGHT / 2, metal="Metal3")
 
-    # bias and supply stripes on Metal3; VBN drops from its bar to a track clear of the A pin
+    # bias and supply stripes on Metal3; VBN drops from its bar into the tail
     vbn_x = (bar_vbn.first + bar_vbn.last) / 2
     vbn_y = b.nearest_track(tail_y + tail.finger / 2)
     riser(canvas, vbn_x, bar_vbn.y, vbn_y, top="Via2")
@@ -266,8 +289,8 @@ def mcml_inv(canvas):
     stripe(canvas, "VBP", bar_vbp.y, width, 0.20)
     supply_stacks(canvas, ptap, "bottom", 2.0, width - 2.0, keep_out=(escape_x,))
     stripe(canvas, "VSS", ptap.centre("bottom"), width, 0.25)
-    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0)
-    stripe(canvas, "VDD", ntap.centre("top"), width, 0.25)
+    supply_stacks(canvas, ntap, "top", ntap.x0 + 0.8, ntap.x1 - 0.8)
+    stripe(canvas, "VDD", vdd_y, width, 0.25)
 
     b.outline(canvas, width, height)
     return width, height
@@ -312,7 +335,9 @@ def mcml_bias(canvas):
     unit, load, replica_on, tail = TAIL_UNIT, INV["load"], INV["pair"], INV["tail"]
     follower, cascode, iref_cap = BIAS["follower"], BIAS["cascode"], BIAS["iref_cap"]
     amp_in, amp_load = BIAS["amp_in"], BIAS["amp_load"]
-    amp_out, vbp_cap = BIAS["amp_out"], BIAS["vbp_cap"]
+    out_diode, out_mirror, vbp_cap = BIAS["out_diode"], BIAS["out_mirror"], BIAS["vbp_cap"]
+    if out_diode.fingers != out_mirror.fingers:
+        raise ValueError("the output stage's diode and mirror need as many fingers each")
     resistor_width, resistor_length = INV_RESISTOR
     swing_width, swing_segment, swing_count = SWING_RESISTOR
 
@@ -325,8 +350,8 @@ def mcml_bias(canvas):
         "iref_cap": (["VSS"] * (iref_cap.fingers + 1), ["IREF"] * iref_cap.fingers),
         "follower": with_dummies(unit_sequence(follower.fingers, "VBN", "VDD", "IREF")),
         "replica_on": with_dummies(unit_sequence(replica_on.fingers, "rtail", "rep", "VDD")),
-        "amp_in": with_dummies((["p1", "atail", "p2"], ["ISW", "rep"])),
-        "amp_out": (["n3", "VSS", "VBP"], ["n3", "n3"]),
+        "amp_in": with_dummies(quad_sequence(amp_in.fingers, "ISW", "rep", "p1", "p2", "atail")),
+        "amp_out": quad_sequence(out_diode.fingers, "n3", "n3", "n3", "VBP", "VSS"),
         "amp_load": (["VDD", "p1", "VDD", "p2", "VDD", "n3", "VDD", "VBP", "VDD"], ["p1", "p1", "p2", "p2", "p1", "p1", "p2", "p2"]),
         "replica_load": (["rep", "VDD", "VDD"], ["VBP", "VDD"]),
         "vbp_cap": (["VDD"] * (vbp_cap.fingers + 1), ["VBP"] * vbp_cap.fingers),
@@ -336,57 +361,67 @@ def mcml_bias(canvas):
     widths = {
         "mirror": unit.finger, "sink": unit.finger, "cascode": cascode.finger, "iref_cap": iref_cap.finger,
         "follower": follower.finger, "replica_on": replica_on.finger, "amp_in": amp_in.finger,
-        "amp_out": amp_out.finger, "amp_load": amp_load.finger, "replica_load": load.finger, "vbp_cap": vbp_cap.finger,
+        "amp_out": max(out_diode.finger, out_mirror.finger), "amp_load": amp_load.finger, "replica_load": load.finger, "vbp_cap": vbp_cap.finger,
     }
+    gate_widths = {"amp_out": (out_diode.finger, out_mirror.finger, out_mirror.finger, out_diode.finger)}
 
     def make(name, x, y):
         columns, gates = sequences[name]
-        return MosString(kinds.get(name, "n"), b.snap(x), b.snap(y), widths[name], lengths[name], tuple(columns), tuple(gates))
+        return MosString(kinds.get(name, "n"), b.snap(x), b.snap(y), widths[name], lengths[name], tuple(columns), tuple(gates), gate_widths.get(name, ()))
 
     def length_of(name):
         return make(name, 0.0, 0.0).right
 
-    # x plan: the lower row is packed from the left, and the VDD riser runs between the cascode and the mirror
-    # the mirror's rtail risers meet the replica's source bus, stretched right towards the amplifier
-    iref_cap_x = EDGE + b.RING + 0.45
-    cascode_x = b.snap(iref_cap_x + length_of("iref_cap") + 0.6)
-    mirror_x = b.snap(cascode_x + length_of("cascode") + 0.6)
-    sink_x = b.snap(mirror_x + length_of("mirror") + 0.6)
-    vdd_riser = b.snap(mirror_x - 0.35)
-    follower_x = b.snap(vdd_riser - 0.55 - length_of("follower"))
+    # x plan from the upper row: output stage, VBN riser, follower, VDD riser, replica, input pair
+    out_x = EDGE + b.RING + 0.45
+    vbn_x = b.snap(out_x + length_of("amp_out") + 0.5)
+    follower_x = b.snap(vbn_x + 0.45)
+    vdd_riser = b.snap(follower_x + length_of("follower") + 0.55)
     replica_x = b.snap(vdd_riser + 0.55)
     rep_riser = b.snap(replica_x + length_of("replica_on") + 0.55)
+
+    # lower row: the cascode's bar reaches the VDD riser just left of the mirror, the sink follows the mirror
+    mirror_x = b.snap(vdd_riser + 0.35)
+    cascode_x = b.snap(mirror_x - 0.6 - length_of("cascode"))
+    iref_cap_x = b.snap(cascode_x - 0.6 - length_of("iref_cap"))
+    sink_x = b.snap(mirror_x + length_of("mirror") + 0.6)
+
+    # the input pair starts past the mirror's rtail risers, whose bus runs under the replica
     probe_mirror = make("mirror", mirror_x, 0.0)
     rtail_columns = probe_mirror.columns_of("rtail")[:-1]
     rtail_reach = probe_mirror.column_x(rtail_columns[-1])
     probe_amp = make("amp_in", 0.0, 0.0)
-    amp_x = b.snap(max(replica_x + length_of("replica_on") + 1.10, rtail_reach + 0.55 - probe_amp.column_x(2)))
+    atail_first = probe_amp.columns_of("atail")[0]
+    amp_x = b.snap(max(replica_x + length_of("replica_on") + 1.10, rtail_reach + 0.55 - probe_amp.column_x(atail_first)))
     probe_amp = make("amp_in", amp_x, 0.0)
+
+    # PMOS row: p1 rises straight from the pair into its diode column
     probe_load = make("amp_load", 0.0, 0.0)
     load_x = b.snap(probe_amp.column_x(0) - probe_load.column_x(1))
-    out_x = b.snap(load_x + probe_load.column_x(5) - make("amp_out", 0.0, 0.0).column_x(0))
     replica_load_x = b.snap(load_x - PMOS_GAP - length_of("replica_load"))
     vbp_cap_x = b.snap(replica_load_x - PMOS_GAP - length_of("vbp_cap"))
-    right = max(out_x + length_of("amp_out"), load_x + length_of("amp_load"), sink_x + length_of("sink"))
+
+    right = max(amp_x + length_of("amp_in"), load_x + length_of("amp_load"), sink_x + length_of("sink"))
     width = b.whole(right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
     rows = (
         (("iref_cap", iref_cap_x), ("cascode", cascode_x), ("mirror", mirror_x), ("sink", sink_x)),
-        (("follower", follower_x), ("replica_on", replica_x), ("amp_in", amp_x), ("amp_out", out_x)),
+        (("amp_out", out_x), ("follower", follower_x), ("replica_on", replica_x), ("amp_in", amp_x)),
         (("vbp_cap", vbp_cap_x), ("replica_load", replica_load_x), ("amp_load", load_x)),
     )
     for row in rows:
         for (name, x), (after, next_x) in zip(row, row[1:]):
             if x + length_of(name) + 0.5 > next_x:
                 raise ValueError(f"{name} runs into {after}")
-    if follower_x < EDGE + b.RING + 0.9 or vbp_cap_x < NWELL_EDGE + b.RING + 0.45:
+    if iref_cap_x < EDGE + b.RING + 0.45 or vbp_cap_x < NWELL_EDGE + b.RING + 0.45:
         raise ValueError("the bias cell's left strings do not fit inside its rings")
 
-    # y plan
+    # y plan; the input pair's ISW bar passes over its rep bar
     lower_y = EDGE + b.RING + LONG_RING_GAP + PAD + 0.20
     lower_bars_top = lower_y + max(widths[name] for name in ("mirror", "sink", "cascode", "iref_cap")) + NEAR_BAR + PAD
     upper_y = b.snap(lower_bars_top + 0.20 + PAD + NEAR_BAR)
-    upper_top = upper_y + max(widths[name] for name in ("follower", "replica_on", "amp_in"))
-    ptap_top = upper_top + NEAR_BAR + PAD + RING_GAP + b.RING
+    upper_top = upper_y + max(widths[name] for name in ("amp_out", "follower", "replica_on", "amp_in"))
+    isw_gap = NEAR_BAR + PAD + BAR_SPACE
+    ptap_top = upper_top + isw_gap + PAD + RING_GAP + b.RING
     ntap_bottom = ptap_top + NP_GAP
     near_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
     load_y = ntap_bottom + b.RING + RING_GAP + PAD + FAR_BAR
@@ -395,7 +430,8 @@ def mcml_bias(canvas):
     ntap_top = b.snap(max(cap_top, load_bar_top) + b.RING)
     resistor_y = b.snap(ntap_top + b.NWELL_OVER_TAP + RESISTOR_NWELL + RULES["Rppd.salblock"])
     pitch = resistor_width + RESISTOR_GAP
-    resistor_top = resistor_y + 3 * pitch + resistor_width + RULES["Rppd.salblock"]
+    resistor_rows = REPLICA_RESISTOR[0] * REPLICA_RESISTOR[1] + swing_count
+    resistor_top = resistor_y + (resistor_rows - 1) * pitch + resistor_width + RULES["Rppd.salblock"]
     height = b.whole(resistor_top + EDGE, t.ROW_HEIGHT)
 
     ptap = b.tap_ring(canvas, "p", EDGE, EDGE, width - EDGE, ptap_top)
@@ -408,10 +444,10 @@ def mcml_bias(canvas):
         "cascode": make("cascode", cascode_x, lower_y),
         "mirror": make("mirror", mirror_x, lower_y),
         "sink": make("sink", sink_x, lower_y),
+        "amp_out": make("amp_out", out_x, upper_y),
         "follower": make("follower", follower_x, upper_y),
         "replica_on": make("replica_on", replica_x, upper_y),
         "amp_in": make("amp_in", amp_x, upper_y),
-        "amp_out": make("amp_out", out_x, upper_y),
         "amp_load": make("amp_load", load_x, load_y),
         "replica_load": make("replica_load", replica_load_x, near_y),
         "vbp_cap": make("vbp_cap", vbp_cap_x, near_y),
@@ -441,7 +477,7 @@ def mcml_bias(canvas):
     canvas.box("Metal1", sink.column_x(1) - COLUMN_METAL / 2, bars["sink"].metal_bottom, bars["sink"].first, bars["sink"].metal_top)
     sink.column_metal(canvas, 1, ends["sink"][1] - 0.01, bars["sink"].y)
 
-    # upper row: bars below, dummies tied above
+    # upper row: bars below, dummies tied above, but the input pair has both bars above
     for name in ("follower", "replica_on"):
         string = strings[name]
         last = len(string.gates) - 1
@@ -452,14 +488,19 @@ def mcml_bias(canvas):
     amp.tied_dummy(canvas, len(amp.gates) - 1, "bottom", NEAR_BAR, ends["amp_in"][0] + 0.01, both=True)
     bars["follower"] = strings["follower"].gate_bar(canvas, "IREF", "bottom", NEAR_BAR)
     bars["replica_on"] = strings["replica_on"].gate_bar(canvas, "VDD", "bottom", NEAR_BAR)
-    bars["isw"] = amp.gate_bar(canvas, "ISW", "top", NEAR_BAR)
     bars["rep"] = amp.gate_bar(canvas, "rep", "top", NEAR_BAR)
+    bars["isw"] = amp.gate_bar(canvas, "ISW", "top", isw_gap)
+
+    # output stage: the n3 bar joins both diode columns, so n3 needs no other strap
     out = strings["amp_out"]
     bars["n3"] = out.gate_bar(canvas, "n3", "top", NEAR_BAR)
-    canvas.box("Metal1", out.column_x(0) - COLUMN_METAL / 2, bars["n3"].metal_bottom, bars["n3"].first, bars["n3"].metal_top)
-    out.column_metal(canvas, 0, ends["amp_out"][1] - 0.01, bars["n3"].y)
-    # the sink string lies below, so the output stage's source reaches VSS through the ring above
-    riser(canvas, out.column_x(1), upper_y + amp_out.finger / 2, ptap.centre("top"))
+    for index in out.columns_of("n3"):
+        out.column_metal(canvas, index, ends["amp_out"][1] - 0.01, bars["n3"].y)
+        x = out.column_x(index)
+        canvas.box("Metal1", min(x, bars["n3"].first), bars["n3"].metal_bottom, max(x, bars["n3"].last), bars["n3"].metal_top)
+    # the iref capacitor lies below, so the sources reach VSS through the ring above
+    for index in out.columns_of("VSS"):
+        riser(canvas, out.column_x(index), upper_y + out_mirror.finger / 2, ptap.centre("top"))
 
     # amplifier loads: p1 bar above, p2 bar below, each diode's drain reaching its own bar
     loads = strings["amp_load"]
@@ -481,27 +522,35 @@ def mcml_bias(canvas):
     for index in strings["vbp_cap"].columns_of("VDD"):
         strings["vbp_cap"].column_metal(canvas, index, ends["vbp_cap"][1] - 0.01, ntap.metal("top")[0] + 0.01)
 
-    # resistors, VDD heads on the right; the left heads' risers then cross the VBP capacitor, which has no Metal2
+    # resistors, right-aligned: the replica's two by two first, then the swing segments
+    # every rmid head is on the left, the replica's VDD and rep heads on the right
     resistor_end = b.snap(width - 5.3)
-    resistors = [Rppd(b.snap(resistor_end - resistor_length), resistor_y, resistor_width, resistor_length, horizontal=True)]
+    series, parallel = REPLICA_RESISTOR
+    resistors = []
+    for index in range(series * parallel):
+        resistors.append(Rppd(b.snap(resistor_end - resistor_length), resistor_y + index * pitch, resistor_width, resistor_length, horizontal=True))
     for index in range(swing_count):
-        resistors.append(Rppd(b.snap(resistor_end - swing_segment), resistor_y + (index + 1) * pitch, swing_width, swing_segment, horizontal=True))
+        resistors.append(Rppd(b.snap(resistor_end - swing_segment), resistor_y + (series * parallel + index) * pitch, swing_width, swing_segment, horizontal=True))
     rppd_row(canvas, resistors)
-    replica_resistor, swing = resistors[0], resistors[1:]
+    replica_vdd, replica_rep = resistors[:parallel], resistors[parallel:series * parallel]
+    swing = resistors[series * parallel:]
 
     def link(lower, upper, end):
         (x, y0), (_, y1) = lower.terminal(end), upper.terminal(end)
         canvas.box("Metal1", x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
 
-    link(replica_resistor, swing[0], 1)
+    link(replica_vdd[0], replica_vdd[-1], 1)
+    link(replica_rep[0], replica_rep[-1], 1)
+    link(replica_vdd[0], replica_rep[-1], 0)
     link(swing[0], swing[1], 0)
     link(swing[1], swing[2], 1)
-    x, y = replica_resistor.terminal(1)
+    x, y = replica_vdd[0].terminal(1)
     canvas.box("Metal1", x - 0.15, ntap.metal("top")[0] + 0.01, x + 0.15, y)
 
     # metal2 and metal3 plan
     lower_via = lower_y + 0.5
     upper_low = upper_y + 0.5
+    upper_mid = upper_y + 1.0
     upper_high = upper_y + follower.finger - 0.5
     load_low = load_y + 0.5
     load_high = load_y + amp_load.finger - 0.5
@@ -510,10 +559,11 @@ def mcml_bias(canvas):
     vbn_y = b.nearest_track(vbn_bar - t.TRACK_Y / 2) + t.TRACK_Y / 2
     iref_y = vbn_y - 2.5 * t.TRACK_Y
     atail_y = b.snap(vbn_bar + b.PAD / 2 + 0.35)
-    isw_y = bars["isw"].y
+    isw_y = b.nearest_track(bars["isw"].y)
     rep_y = b.snap(isw_y + 0.47)
     jog_y = b.snap(rep_y + 0.47)
     vbp_y = bars["replica_load"].y
+    n3_y = b.snap(vbp_y + 0.47)
     vdd_y = ntap.centre("top")
 
     # ref between the cascode and the mirror
@@ -531,10 +581,9 @@ def mcml_bias(canvas):
     canvas.pin("IREF", 0, iref_y - PIN_HEIGHT / 2, x + b.WIRE_END, iref_y + PIN_HEIGHT / 2, metal="Metal3")
 
     # VBN: mirror and sink bars, follower source, stripe across the block
-    b.stack(canvas, strings["mirror"].gate_x(1), vbn_bar)
+    b.stack(canvas, mirror.gate_x(1), vbn_bar)
     b.stack(canvas, sink.gate_x(1), vbn_bar)
     follower_string = strings["follower"]
-    vbn_x = follower_x - 0.45
     bus(canvas, follower_string, "VBN", upper_low, reach=vbn_x)
     riser(canvas, vbn_x, vbn_y, upper_low, bottom="Via2", top=None)
     stripe(canvas, "VBN", vbn_y, width, 0.30)
@@ -554,33 +603,42 @@ def mcml_bias(canvas):
 
     # atail from the sink string across to the input pair, above the VBN stacks
     sink_atail = sink.column_x(sink.columns_of("atail")[0])
+    amp_atail = amp.column_x(amp.columns_of("atail")[-1])
     riser(canvas, sink_atail, lower_via, atail_y, top=None)
-    b.wire(canvas, "Metal2", amp.column_x(2), atail_y, sink_atail, atail_y)
-    riser(canvas, amp.column_x(2), atail_y, upper_low, bottom=None)
+    b.wire(canvas, "Metal2", amp_atail, atail_y, sink_atail, atail_y)
+    riser(canvas, amp_atail, atail_y, upper_low, bottom=None, top=None)
+    bus(canvas, amp, "atail", upper_low)
 
-    # rep: replica drain, input gate, replica load, replica resistor
+    # rep: replica drain, input gates, replica load, replica resistor
     bus(canvas, replica, "rep", upper_high, reach=rep_riser)
     riser(canvas, rep_riser, upper_high, rep_y, bottom=None, top="Via2")
-    drop(canvas, amp.gate_x(2), bars["rep"].y, rep_y)
+    rep_gate = amp.gate_x(amp.gates_of("rep")[0])
+    drop(canvas, rep_gate, bars["rep"].y, rep_y)
     x_rl = replica_load.column_x(0)
     riser(canvas, x_rl, ends["replica_load"][1] - 0.3, rep_y, top="Via2")
-    x, y = replica_resistor.terminal(0)
-    riser(canvas, x, y, rep_y, top="Via2")
-    track(canvas, rep_y, x, amp.gate_x(2))
+    x_rep, y = replica_rep[0].terminal(1)
+    riser(canvas, x_rep, y, rep_y, top="Via2")
+    track(canvas, rep_y, min(rep_riser, x_rl, rep_gate, x_rep), max(rep_riser, x_rl, rep_gate, x_rep))
 
-    # ISW: input gate, swing resistor, pin at the left edge
-    b.stack(canvas, amp.gate_x(1), isw_y)
-    x, y = swing[2].terminal(0)
-    riser(canvas, x, y, isw_y, top="Via2")
-    canvas.pin("ISW", 0, isw_y - PIN_HEIGHT / 2, amp.gate_x(1) + b.WIRE_END, isw_y + PIN_HEIGHT / 2, metal="Metal3")
+    # ISW: input gates, swing resistor, pin on a routing track at the left edge
+    isw_gate = amp.gate_x(amp.gates_of("ISW")[0])
+    drop(canvas, isw_gate, bars["isw"].y, isw_y)
+    x_isw, y = swing[-1].terminal(0)
+    riser(canvas, x_isw, y, isw_y, top="Via2")
+    canvas.pin("ISW", 0, isw_y - PIN_HEIGHT / 2, max(isw_gate, x_isw) + b.WIRE_END, isw_y + PIN_HEIGHT / 2, metal="Metal3")
 
-    # amplifier nodes up to the loads; p2 and VBP step sideways on Metal3
-    riser(canvas, amp.column_x(0), upper_y + 1.0, load_low)
-    riser(canvas, amp.column_x(4), upper_y + 1.0, jog_y, top="Via2")
+    # amplifier nodes up to the loads; p2 and n3 step sideways on Metal3, VBP through its stripe
+    bus(canvas, amp, "p1", upper_mid)
+    riser(canvas, amp.column_x(0), upper_mid, load_low, bottom=None)
+    p2 = amp.column_x(amp.columns_of("p2")[0])
+    riser(canvas, p2, upper_high, jog_y, top="Via2")
     riser(canvas, loads.column_x(3), jog_y, load_low, bottom="Via2")
-    track(canvas, jog_y, loads.column_x(3), amp.column_x(4))
-    riser(canvas, out.column_x(0), upper_y + amp_out.finger / 2, load_low)
-    riser(canvas, out.column_x(2), upper_y + amp_out.finger / 2, vbp_y, top="Via2")
+    track(canvas, jog_y, loads.column_x(3), p2)
+    n3 = out.column_x(0)
+    riser(canvas, n3, upper_y + out_mirror.finger / 2, n3_y, top="Via2")
+    riser(canvas, loads.column_x(5), n3_y, load_low, bottom="Via2")
+    track(canvas, n3_y, n3, loads.column_x(5))
+    riser(canvas, out.column_x(out.columns_of("VBP")[0]), upper_y + out_mirror.finger / 2, vbp_y, top="Via2")
     riser(canvas, loads.column_x(7), vbp_y, load_low, bottom="Via2")
 
     # VBP: replica load and capacitor bars, stripe across the block
@@ -593,10 +651,15 @@ def mcml_bias(canvas):
     bus(canvas, loads, "VDD", load_high, reach=vdd_load)
     riser(canvas, vdd_load, load_high, ntap.centre("top"), bottom=None)
 
+    # the swing resistor's VDD head sits above the replica's rep heads, so it drops to the VDD stripe on Metal3
+    x_swing, y = swing[0].terminal(1)
+    b.stack(canvas, x_swing, y)
+    b.wire(canvas, "Metal3", x_swing, vdd_y, x_swing, y)
+
     # supply stripes
     supply_stacks(canvas, ptap, "bottom", 2.0, width - 2.0)
     stripe(canvas, "VSS", ptap.centre("bottom"), width, 0.25)
-    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=[swing[2].terminal(0)[0], replica_resistor.terminal(0)[0], vdd_load])
+    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=[x_isw, x_rep, vdd_load])
     stripe(canvas, "VDD", vdd_y, width, 0.25)
 
     b.outline(canvas, width, height)
