@@ -15,8 +15,8 @@ CONFIG = ROOT / "signoff/goguard.toml"
 TYPICAL = "typ_1p20V_25C"
 VDD = 1.2
 SENTINEL = "built earlier\n"
-# the entry that the second method checks: a typical slew and a load of about one MCML input
-SLEW_NS, LOAD_PF = 0.2, 0.04
+# the entry that the second method checks, where rise and fall differ by some 40 ps, so a swapped edge shows
+SLEW_NS, LOAD_PF = 0.1, 0.16
 TOLERANCE_SHARE, TOLERANCE_S = 0.01, 1e-12
 
 
@@ -73,12 +73,12 @@ def crossing(times, volts, level, after):
 
 
 def test_delay_against_a_second_method(built, tmp_path):
-    """A deck written apart from the characteriser, sampled with wrdata, and read by interpolation: A falls at 1 ns and rises at 6 ns."""
+    """A deck written apart from the characteriser, sampled with wrdata, and read by interpolation: A falls at 1 ns and rises at 41 ns."""
     code, path = built
     assert code == 0
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
     ramp = SLEW_NS * 1e-9 / 0.6
-    fall_at, rise_at, stop = 1e-9, 6e-9, 11e-9
+    fall_at, rise_at, stop = 1e-9, 41e-9, 81e-9
     deck = "\n".join([
         "* MCML_INV, one falling and one rising input edge, read from sampled waveforms",
         f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",

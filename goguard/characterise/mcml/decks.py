@@ -9,7 +9,7 @@ from goguard.characterise.decks import OPTIONS as ROW_OPTIONS
 
 from . import grid
 
-SETTLE_BASE = 4e-9
+SETTLE_BASE = 24e-9
 SETTLE_PER_FARAD = 50e3
 STEP_LIMIT = 20e-12
 # operating points go straight to gmin stepping, because the plain Newton start meets a singular matrix at the
@@ -109,7 +109,8 @@ def static_deck(cell, corner, netlists, fixture):
 
 
 def hold_time(slew, load):
-    # long on purpose: the falling output approaches its level slowly, and each window is checked for a settled output
+    # long on purpose: each switching edge kicks VBP by about 0.3 mV, and the bias loop takes some 20 ns to pull the
+    # outputs back within 0.1% of the swing, which each window is checked for
     return SETTLE_BASE + 2 * grid.ramp(slew) + SETTLE_PER_FARAD * load
 
 
