@@ -623,4 +623,6 @@ The ISW source in the port table is part of the swing specification. A fixed ISW
 
 IREF needs a source that holds its current with 0.35 V across it. At fast_1p32V_m40C the tails are 7.3% high with the 8/1 um PMOS mirror, 5.6% of it from the mirror unit's drain sitting 0.19 V below the tails (Tail reference).
 
-VBN takes at most 0.9 pF beyond four MCML_INV (Margins), and MCML_BIAS must stay within 2 K and 0.5% of sheet of its cells for the three-sigma swing row (Gradients). At typ_1p20V_25C the three-sigma swing row has 4.2 mV to spare at its lower end.
+VBN takes at most 0.9 pF beyond four MCML_INV (Margins), and MCML_BIAS must stay within 2 K and 0.5% of sheet of its cells for the three-sigma swing row (Gradients).
+
+At typ_1p20V_25C the three-sigma swing row has 4.2 mV to spare at its lower end on the schematic. The sigma of 30 samples scatters by about 13% from one draw to the next, which moves each end of the row's range by about 3 mV, so any change of the netlist, extracted or not, can use up that margin. The load PMOS, which must stay at 0.26 um, sets most of the spread.
