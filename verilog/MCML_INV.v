@@ -14,8 +14,8 @@ module MCML_INV (A, A_N, Y, Y_N, VBN, VBP);
   assign Y_N = A;
 
   specify
-    (A => Y) = (0.2251, 0.2229);
-    (A => Y_N) = (0.2266, 0.2205);
+    (A => Y) = (0.2174, 0.2142);
+    (A => Y_N) = (0.2203, 0.2128);
   endspecify
 endmodule
 `endcelldefine
