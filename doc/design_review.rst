@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the architecture before any design work, worked from the requirements and the locked limits alone. Every fix changed the architecture and eased no requirement. The last column names the test or run that covers the row. A row whose cell or part is not built yet says so, and its case stands in ``signoff/pending`` until that work lands.
+Each row is a failing case found in the architecture or the design by a review that had no part in it, worked from the requirements, the locked limits and the design under review. Every fix changed the architecture and eased no requirement. The last column names the test or run that covers the row. A row whose cell or part is not built yet says so, and its case stands in ``signoff/pending`` until that work lands.
 
 First review
 ------------
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-The cases below were found by reading the architecture and the specification. None of their parts is built yet, so none has been simulated. Each stands in ``signoff/pending`` under ``review``, and the rule in its fix column binds the part when it is built.
+The cases below were found by reading the architecture and the specification, before their parts were built. A row whose rule is not met stands in ``signoff/pending`` under ``review``, and the rule in its fix column binds the part it names.
 
 .. list-table::
    :header-rows: 1
@@ -84,22 +84,22 @@ The cases below were found by reading the architecture and the specification. No
      - high
      - At typ_1p20V_25C the PMOS load runs with about 0.3 V of overdrive, close to the swing, so it sits at the edge of saturation. A tail current offset of 2% (a few mV on VBN, or ordinary mismatch) then moves the swing out of 0.27 to 0.33 V, while every bench passes with identical devices and ideal supplies.
      - The load must stay clearly in triode at 0.30 V swing. A bench must hold the swing limits with the cell's tail current offset by a stated mismatch (5%).
-     - Not covered yet. MCML_INV and MCML_BIAS are not built.
+     - The project's spec row mcml_inv_swing_offset (mcml_inv_dc.swing_offset_v, the tail 5% high and 5% low) at both corners. Each load is now an rppd in parallel with a PMOS, and the rppd carries about 70% of the current. The PMOS itself is not deep in triode (saturation voltage 0.28 V at typ_1p20V_25C and 0.33 V at slow_1p08V_125C against a 0.30 V drop, ``doc/mcml.rst``), so that part of the rule stays in ``signoff/pending``.
    * - S2
      - high
      - A strike on the VBN diode of MCML_BIAS turns off every tail current for several ns, and every latch on that bias loses its state. The upset criterion (an output that crosses mid-rail or a differential output that changes sign) cannot record it, because MCML_BIAS has no such output.
      - Inject pulses into MCML_BIAS with a holding MCML_DLAT connected and count a lost latch state as the upset. State a least critical charge for the bias nets and size their decoupling to meet it.
-     - Not covered yet. MCML_BIAS, MCML_DLAT and the upset study are not built.
+     - Not covered yet. MCML_DLAT and the upset study are not built.
    * - S3
      - medium
      - The start-up and step rows watch only VBN and VBP, so a VBP2 loop that starts in a wrong state or rings after a supply step passes every row.
      - settle_us, overshoot_pct and both dc error figures are the worst over the VBP and VBP2 loops, each with its smallest and largest load.
-     - Not covered yet. MCML_BIAS is not built.
+     - Not covered yet. MCML_BIAS has no VBP2 loop until the two-level cells are built.
    * - S4
      - high
      - The swing is ISW times an rppd resistance, so it follows the resistor's absolute value. The kit's rppd sheet resistance is 260 ohm/sq typical, 234 at res_bcs and 286 at res_wcs (cornerRES.lib), so a fixed 10 uA through a resistor 10% low gives 0.27 V, and the gain at slow_1p08V_125C falls to about 1.40. Each sign-off corner loads one resistor section, so slow transistors never meet both resistor extremes.
      - Run the swing and gain benches at each MOS corner with both res_bcs and res_wcs, and derive ISW from a matching rppd resistor so that the spread cancels.
-     - Not covered yet. MCML_BIAS is not built.
+     - The mcml_inv_dc and mcml_bias_dc benches run each corner at the three sheets (``alterparam rsh_rppd``) and report the worst, with ISW from 0.30 V over rppd segments equal to the swing resistor.
 
 Review after the first landing
 ------------------------------
@@ -140,3 +140,53 @@ After GR_TAP, GR_INV_X1 and GR_TIEHL landed, the planned work was read again aga
      - Interpolation measured only at the midpoints of table edges misses the centres of table cells, where the errors along both axes add.
      - Centres are measured against the same limit of 3% or 2 ps, and index points are added until they pass.
      - Not covered yet. The interpolation measurement is not built.
+
+Review of the changed MCML design
+---------------------------------
+
+The MCML circuit work changed the architecture in three places: each MCML_INV load became an rppd in parallel with a PMOS (for row S1), MCML_BIAS got no separate start-up device, and VBN came from a follower loop instead of a plain diode. The changed design was then reviewed from the requirements, the architecture, the locked limits and the schematics alone, at schematic level with the kit's mismatch sections. Each row below was fixed in the design and eased no requirement. Start-up with IREF and ISW in either order and late, 100 ns and 1 ms supply ramps, and the VBP loop with one and four cells held in every case the review tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - Ordinary mismatch moved the swing with a sigma of 19 to 27 mV over 500 samples, so 11 to 30% of outputs left 0.27 to 0.33 V. The cell tail against the replica tail gave most of it.
+     - Every current mirror at L = 2 um with its W/L kept, the amplifier pair at 4/1 um and its NMOS mirror at 4/3 um, and the replica resistor as four of the load's segments. The pair and the loads stay at 0.26 um.
+     - The project's spec row mcml_inv_swing_mismatch (mcml_inv_dc.swing_v, 30 samples, mean and three sigma within 0.27 to 0.33 V).
+   * - V2
+     - high
+     - Under mismatch the tail missed 5 x IREF by more than 10% in 24 to 40% of cells, from the single 0.64/0.26 um mirror unit.
+     - The same long mirrors.
+     - The project's spec row mcml_bias_tail_mismatch (mcml_bias_dc.tail_error_pct, 30 samples, mean and three sigma at most 10%, IREF source included).
+   * - V3
+     - medium
+     - The IREF pin sat 0.215 V below VDD at slow_1p08V_125C, too little for a PMOS mirror source, which then left the tail 13.5% low.
+     - The long mirrors lower VBN and leave at least 0.35 V. mcml_bias_dc drives IREF from an 8/1 um PMOS mirror, so the tail rows include the source.
+     - The project's spec row mcml_bias_iref_headroom (at least 0.35 V), and the tail rows on the mirror-fed IREF.
+   * - V4
+     - medium
+     - With a fixed 10 uA ISW the swing left 0.27 to 0.33 V at both corners (0.267 V at res_bcs), while every bench modelled a sheet-matched ISW.
+     - The ISW source (0.30 V over an on-die rppd of the swing resistor's segments) is part of the port description in ``doc/mcml.rst`` and the README. mcml_bias_dc prints the swing with a fixed 10 uA for the datasheet.
+     - The port table of ``doc/mcml.rst``, and the fixed-ISW figures of mcml_bias_dc.
+   * - V5
+     - low
+     - The VBN loop's phase margin fell to 56 degrees at 0.5 pF and 16 degrees at 10 pF on VBN, with no limit stated and no bench on VBN.
+     - A larger capacitor on the IREF node makes it the VBN loop's dominant pole. The largest VBN load is stated. mcml_bias_step adds a 5% IREF step with the block's four cells and VBN wiring.
+     - The project's spec row mcml_bias_vbn_step (VBN overshoot at most 10%), and the VBN limit in ``doc/mcml.rst``.
+   * - V6
+     - low
+     - The energy study's fixed-cell IREF sweep stays in range only for a tail of 40 to 75 uA at typ_1p20V_25C, and a width-scaled family cannot reach 5 uA.
+     - Stated in the limits of use of ``doc/mcml.rst``. The energy study must give family members below 50 uA their own replica or use whole multiples of the cell.
+     - Not covered yet. The energy study is not built, and its row stays in ``signoff/pending``.
+   * - V7
+     - low
+     - A temperature or sheet difference between the cells and MCML_BIAS moves the swing, which the replica cannot correct (25 K and 2% of sheet left the row at slow_1p08V_125C).
+     - A budget of 15 K and 3% for the nominal row and 2 K and 0.5% for the three-sigma row is stated, and MCML_BIAS is placed beside its cells in the routed block.
+     - The gradient section of ``doc/mcml.rst``, from a run outside signoff. No check measures the temperature or sheet difference in a block.

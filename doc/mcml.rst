@@ -269,7 +269,7 @@ At typ_1p20V_25C, at balance, each pair device carries 24.9 uA and its operating
 
   Av = gm / (1/R + gds,p + gds,n) = 520 / (121 + 52 + 35) = 2.50,
 
-against av_typ = 2.498 from mcml_inv_dc. The swing is set by the replica, dV = ISW x R(XRSW1 to XRSW3). With ISW = 0.30 V over an rppd matched to XRSW1 to XRSW3 this is 0.300 V (10 uA x 30.1 kOhm with a fixed source), against swing_typ_v = 0.300 V. At dV = 0.30 V the load resistor takes 0.300 / 8.26 kOhm = 36.3 uA of the 50 uA tail, and the operating point shows the PMOS carrying 14.4 uA.
+against av_typ = 2.498 from mcml_inv_dc on the extracted netlist at typ_1p20V_25C (``signoff run signoff/goguard.toml --only spec``, run of 2026-12-20). The swing is set by the replica, dV = ISW x R(XRSW1 to XRSW3). With ISW = 0.30 V over an rppd matched to XRSW1 to XRSW3 this is 0.300 V (10 uA x 30.1 kOhm with a fixed source), against swing_typ_v = 0.300 V from the same run. Both agree within 0.1%, far closer than the factor of 2 that a wrong definition of either figure would give. At dV = 0.30 V the load resistor takes 0.300 / 8.26 kOhm = 36.3 uA of the 50 uA tail, and the operating point shows the PMOS carrying 14.4 uA.
 
 Benches
 -------
@@ -551,66 +551,66 @@ The nominal swing row holds for cells up to 15 K warmer or cooler than MCML_BIAS
 Extracted netlists
 ~~~~~~~~~~~~~~~~~~
 
-.. note::
-
-   Reserved for the results of the full sign-off run on the extracted netlists of these sizes (``signoff run signoff/goguard.toml``). The layouts for these sizes are not yet extracted, so no figure is given here.
+The rows below come from ``signoff run signoff/goguard.toml --only spec`` on the netlists that ``signoff extract`` wrote from the layouts of these sizes, run of 2026-12-20. Every row is met. signoff draws mismatch samples at the typical corner only, so the three-sigma rows have no slow column.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 18 18 18
 
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
      - Limit
-   * - mcml_inv_dc.av
-     - pending
-     - pending
+   * - mcml_inv_dc.av (row mcml_inv_gain)
+     - 2.467
+     - 2.026
      - at least 1.4
-   * - mcml_inv_dc.vsr
-     - pending
-     - pending
+   * - mcml_inv_dc.vsr (row mcml_inv_vsr)
+     - 0.9995
+     - 0.9968
      - at least 0.95
-   * - mcml_inv_dc.swing_v (V)
-     - pending
-     - pending
+   * - mcml_inv_dc.swing_v (V, row mcml_inv_swing)
+     - 0.3009
+     - 0.3045
      - 0.27 to 0.33
-   * - mcml_inv_dc.swing_offset_v (V)
-     - pending
-     - pending
+   * - mcml_inv_dc.swing_offset_v (V, row mcml_inv_swing_offset)
+     - 0.3216
+     - 0.3246
      - 0.27 to 0.33
-   * - mcml_inv_swing_mismatch (V)
-     - pending
-     - pending
+   * - mcml_inv_dc.swing_v, mean and three sigma of 30 samples (V, row mcml_inv_swing_mismatch)
+     - 0.2716 to 0.3292
+     - not run
      - 0.27 to 0.33
-   * - mcml_bias_dc.tail_error_pct
-     - pending
-     - pending
+   * - mcml_bias_dc.tail_error_pct (row mcml_bias_tail)
+     - 1.65
+     - 0.48
      - at most 10
-   * - mcml_bias_tail_mismatch
-     - pending
-     - pending
+   * - mcml_bias_dc.tail_error_pct, mean and three sigma of 30 samples (row mcml_bias_tail_mismatch)
+     - -2.49 to 7.70
+     - not run
      - at most 10
-   * - mcml_bias_dc.swing_error_pct
-     - pending
-     - pending
+   * - mcml_bias_dc.swing_error_pct (row mcml_bias_swing)
+     - 0.41
+     - 2.11
      - at most 10
-   * - mcml_bias_dc.iref_headroom_v (V)
-     - pending
-     - pending
+   * - mcml_bias_dc.iref_headroom_v (V, row mcml_bias_iref_headroom)
+     - 0.515
+     - 0.406
      - at least 0.35
-   * - mcml_bias_startup.settle_us
-     - pending
-     - pending
+   * - mcml_bias_startup.settle_us (row mcml_bias_startup)
+     - 9.91
+     - 9.93
      - at most 20
-   * - mcml_bias_step.overshoot_pct
-     - pending
-     - pending
+   * - mcml_bias_step.overshoot_pct (row mcml_bias_step)
+     - 3.15
+     - 2.81
      - at most 10
-   * - mcml_bias_step.vbn_overshoot_pct
-     - pending
-     - pending
+   * - mcml_bias_step.vbn_overshoot_pct (row mcml_bias_vbn_step)
+     - 4.26
+     - 4.09
      - at most 10
+
+The three-sigma swing row has 1.6 mV to spare at its lower end and 0.8 mV at its upper end on the extracted netlists, less than on the schematic, which Limits of use explains.
 
 Limits of use
 -------------

@@ -29,22 +29,22 @@ Poly never crosses a ring strip. Each input has its own NMOS gate and PMOS gate,
 | GR_TAP | none (ring only, tap and endcap) | VDD, VSS | 1 | 0.48 by 5.04 |
 | GR_INV_X1 | Y = !A | A, Y, VDD, VSS | 4 | 1.92 by 5.04 |
 | GR_TIEHL | H = 1, L = 0 | H, L, VDD, VSS | 5 | 2.40 by 5.04 |
-| MCML_INV | Y = !A, Y_N = A, differential | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS | block | 21.12 by 10.08 |
-| MCML_BIAS | replica bias, no logic | IREF, ISW, VBN, VBP, VDD, VSS | block | 28.80 by 20.16 |
+| MCML_INV | Y = !A, Y_N = A, differential | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS | block | 21.60 by 15.12 |
+| MCML_BIAS | replica bias, no logic | IREF, ISW, VBN, VBP, VDD, VSS | block | 54.24 by 25.20 |
 
 GR_INV_X1 has a 0.74 um NMOS and a 1.06 um PMOS at L = 0.13 um. GR_TIEHL drives H from a PMOS whose gate sits on a diode-connected NMOS, and L from an NMOS whose gate sits on a diode-connected PMOS, so no gate is tied straight to a rail. The schematics in `cells/` are written apart from the layout.
 
 ## MCML blocks
 
-MCML_INV steers a tail of 5 x IREF (50 uA) between two loads, each an rppd resistor in parallel with a PMOS whose gate is VBP. MCML_BIAS mirrors IREF onto VBN and drives VBP from a replica half cell, so that the replica's low output sits ISW x 30.1 kOhm (0.30 V) below VDD. The design, the device sizes, the hand calculation and the bench results are in `doc/mcml.rst`. Both cells are LEF blocks (CLASS BLOCK, `row = false` in signoff) whose sizes are whole sites and rows. A ptap ring encloses the NMOS devices and an ntap ring in NWell the PMOS devices, each 0.36 um wide.
+MCML_INV steers a tail of 5 x IREF (50 uA) between two loads, each an rppd resistor in parallel with a PMOS whose gate is VBP. MCML_BIAS mirrors IREF onto VBN and drives VBP from a replica half cell, so that the replica's low output sits ISW x 30.1 kOhm (0.30 V) below VDD. The pair and the loads are at L = 0.26 um, and the current mirrors at L = 2 um for matching. The design, the device sizes, the hand calculation and the bench results are in `doc/mcml.rst`. Both cells are LEF blocks (CLASS BLOCK, `row = false` in signoff) whose sizes are whole sites and rows. A ptap ring encloses the NMOS devices and an ntap ring in NWell the PMOS devices, each 0.36 um wide.
 
 | pin | MCML_INV | MCML_BIAS |
 |---|---|---|
-| signal | A and A_N on Metal3 at the left edge, Y and Y_N on Metal3 to the right edge | IREF and ISW on Metal3 at the left edge |
+| signal | A and A_N on Metal3 at the left edge, Y and Y_N on Metal3 at the right edge | IREF and ISW on Metal3 from the left edge |
 | bias | VBN and VBP, Metal3 stripes across the block | VBN and VBP, Metal3 stripes across the block |
 | supply | VDD and VSS, Metal3 stripes across the block | VDD and VSS, Metal3 stripes across the block |
 
-Metal1 and Metal2 are obstructed over the whole block. Bias never enters on a supply rail. The benches behind the specification's MCML rows are in `benches/` and run inside `signoff run`, on the extracted netlists, at both corners. The ISW source is modelled as 0.30 V over three rppd segments equal to the swing resistor, because the user's ISW is taken to be a bandgap voltage over an on-die rppd, so the sheet spread cancels. A fixed 10 uA gives 0.27 V of swing at res_bcs.
+Metal1 and Metal2 are obstructed over the whole block. Bias never enters on a supply rail. The benches behind the specification's MCML rows are in `benches/` and run inside `signoff run`, on the extracted netlists, at both corners. Two bias sources are part of the specification of MCML_BIAS. ISW must be a reference voltage of 0.30 V over an on-die rppd of the swing resistor's segments (three of 0.5 by 19.48 um), mirrored into the pin, so that the sheet spread cancels. A fixed 10 uA gives 0.2715 V of swing at typ_1p20V_25C and res_bcs. IREF must hold its 10 uA with 0.35 V across it. VBN takes at most 0.9 pF beyond four MCML_INV, and MCML_BIAS must stay within 2 K and 0.5% of sheet resistance of its cells for the three-sigma swing row. `doc/mcml.rst` gives the numbers and the runs behind them.
 
 ## Route table
 
