@@ -131,9 +131,14 @@ Measured on a fresh clone of 2026-12-20 with `taskset -c 0,1 make STAGE` for eac
 
 ## Known misses
 
-These stand in `signoff/pending` with the rest of what is not built or not met.
+The first row and the MCML_INV load stand in `signoff/pending` (as `report:kit_liberty:fall_delay` and `review:S1`), and the interpolation rows under `review:T5`, with the rest of what is not built or not met. The others are weaknesses that no limit of the specification covers yet.
 
 | item | seen |
 |---|---|
 | sg13g2_inv_1 against the kit's Liberty | the fall delay at 0.0966 ns and 0.0234 pF measures 12.6% under the kit's table against a 10% limit of the comparison in `reports/gr_inv_x1_vs_kit.md` (run of 2026-12-20); the kit does not record its input waveform, and the straight ramp used here differs most where input and output edges take the same time |
 | interpolation between the kit's load points | the kit's load index is coarse at light loads, and delays interpolated between 1 fF and 23.4 fF came out about 14% fast against ngspice in a trial `signoff run` of 2026-12-20, outside CI, on a copy of the configuration set to kind models, whose arcs check also simulates between grid points; signoff's arcs check compares grid points only, so this does not fail, but a timing run between those points will read fast |
+| MCML_INV load PMOS not deep in triode | its saturation voltage at the ON output is 0.28 V at typ_1p20V_25C and 0.33 V at slow_1p08V_125C against a 0.30 V drop (`doc/mcml.rst`); the rppd beside it carries about 70% of the current, and the 5% tail offset row passes |
+| three-sigma swing margin | the row mcml_inv_swing_mismatch passes on the extracted netlists with 1.6 mV to spare at its lower end and 0.8 mV at its upper end (run of 2026-12-20); the sigma of 30 samples scatters by about 13% from one draw to another, so a netlist change can flip the row |
+| MCML interpolation between grid points | a trial outside CI on a copy of the configuration set to kind models, on the extracted netlists, read the MCML Liberty up to 4.1% off for slew (slow_1p08V_125C, 1.5 ns, 120 fF) and 3.07% for delay between grid points, under signoff's 5% but over the 3% that the row cells are held to; signoff's arcs check for this library compares grid points only |
+| MCML energy and power in Liberty | signoff's energy definition makes MCML_INV's internal energy about -C VDD^2 per rising output, and each output pin carries the whole cell's energy, so a power tool that sums Y and Y_N counts it twice; MCML_BIAS has no power in Liberty, so a block power report leaves out its 99 uA |
+| MCML tail at fast_1p32V_m40C | not a sign-off corner yet; the tails are 7.3% high there with the 8/1 um PMOS mirror on IREF (schematic), 5.6 points of it from the mirror unit's drain sitting 0.19 V below the tails |
