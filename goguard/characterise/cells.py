@@ -86,13 +86,18 @@ def gather(cell, corner, decks, found):
                 measures.complete(table, f"{cell.name} {arc.name} {kind} {edge}, {corner.name}")
         arcs.append((arc, timed))
 
-    capacitance = {}
+    return CellResult(cell, corner, leakage[0], capacitance(cell, corner, charges, corner.vdd), arcs)
+
+
+def capacitance(cell, corner, charges, swing):
+    """{pin: {edge: mean input charge over the input swing}}."""
+    found = {}
     for pin in cell.inputs:
         rise, fall = (charges.get((pin, edge)) for edge in ("rise", "fall"))
         if not rise or not fall:
             raise CellError(f"{cell.name}, {corner.name}: no charge was measured on {pin}")
-        capacitance[pin] = {"rise": sum(rise) / len(rise) / corner.vdd, "fall": sum(fall) / len(fall) / corner.vdd}
-    return CellResult(cell, corner, leakage[0], capacitance, arcs)
+        found[pin] = {"rise": sum(rise) / len(rise) / swing, "fall": sum(fall) / len(fall) / swing}
+    return found
 
 
 def characterise(cell_names, corner_names, folder, root, workers):

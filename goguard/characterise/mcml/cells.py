@@ -3,6 +3,7 @@ from pathlib import Path
 from goguard.cells.catalogue import MCML_CELLS
 from goguard.characterise import netlist, runner
 from goguard.characterise import measures as row_measures
+from goguard.characterise import cells as row_cells
 from goguard.characterise.cells import CellError, CellResult, functions
 from goguard.corners import corner as find_corner
 
@@ -92,13 +93,7 @@ def gather(cell, corner, decks, found, root):
         arcs.append((arc, timed))
 
     # input capacitance, charge over the input swing at the smallest load
-    capacitance = {}
-    for pin in cell.inputs:
-        rise, fall = (charges.get((pin, edge)) for edge in ("rise", "fall"))
-        if not rise or not fall:
-            raise CellError(f"{cell.name}, {corner.name}: no charge was measured on {pin}")
-        capacitance[pin] = {"rise": sum(rise) / len(rise) / grid.INPUT_SWING_V, "fall": sum(fall) / len(fall) / grid.INPUT_SWING_V}
-    return CellResult(cell, corner, power, capacitance, arcs)
+    return CellResult(cell, corner, power, row_cells.capacitance(cell, corner, charges, grid.INPUT_SWING_V), arcs)
 
 
 def characterise(cell_names, corner_names, folder, root, workers, config):
