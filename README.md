@@ -115,19 +115,19 @@ The MCML cells are placed as macros by `block/macros.tcl`, in bands along the to
 
 ## CI stage times
 
-Measured on a fresh clone of 2026-12-20 with `taskset -c 0,1 make STAGE` for each stage in turn, so on 2 cores, as the stages of `make check` run. `make check` as a whole (`.ci/run` under the same `taskset`) took 213 s the same day.
+Measured on a fresh clone of 2026-12-21 with `taskset -c 0,1 make JOBS=2 BLOCK_CORES=2 STAGE` for each stage in turn, so on 2 cores, as the stages of `make check` run. The Liberty stage was run a second time alone, because another job shared the cores during the first run (343 s), and its second time is given. `.ci/run` as a whole, on another fresh clone under the same `taskset` and with an empty HOME, took 1124 s the same day.
 
 | stage | time (s) |
 |---|---|
-| Python environment (`.venv`) | 52 |
-| GDS | 4 |
-| LEF | 4 |
+| Python environment (`.venv`) | 42 |
+| GDS | 3 |
+| LEF | 3 |
 | extraction (`signoff extract`) | 3 |
-| Liberty, both corners | 8 |
+| Liberty, both corners, row and MCML cells | 423 |
 | Verilog | 0.2 |
-| routed block | 70 |
-| unit tests | 34 |
-| `signoff run`, whole | 48 |
+| routed block | 59 |
+| unit tests | 116 |
+| `signoff run`, whole | 449 |
 
 ## Known misses
 
