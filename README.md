@@ -86,7 +86,7 @@ No package was substituted.
 
 ## Sign-off
 
-`signoff` is the project's sign-off. It is configured in `signoff/goguard.toml`, which includes the locked limits of the specification in `signoff/goguard.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet. No release is cut while that list holds a row.
+`signoff` is the project's sign-off. It is configured in `signoff/goguard.toml`, which includes the locked limits of the specification in `signoff/goguard.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet. No release is cut while that list holds a row. Beside the locked rows, `signoff/goguard.toml` holds the project's own spec rows for the MCML cells, which bind the design review's rows S1, V1, V2, V3 and V5 (`doc/design_review.rst`): the swing with a 5% tail offset, the swing and the tail current at three sigma of mismatch over 30 samples, the IREF pin's headroom, and the VBN overshoot after an IREF step.
 
 ## Views
 
