@@ -144,7 +144,7 @@ After GR_TAP, GR_INV_X1 and GR_TIEHL landed, the planned work was read again aga
 Review of the changed MCML design
 ---------------------------------
 
-The MCML circuit work changed the architecture in three places: each MCML_INV load became an rppd in parallel with a PMOS (for row S1), MCML_BIAS got no separate start-up device, and VBN came from a follower loop instead of a plain diode. The changed design was then reviewed from the requirements, the architecture, the first review, the locked limits, the schematics, the benches and ``doc/mcml.rst`` alone, in simulations of the schematics with the kit's mismatch sections. Each row below was fixed in the design and eased no requirement. Start-up with IREF and ISW in either order and late, 100 ns and 1 ms supply ramps, and the VBP loop with one and four cells held in every case the review tried.
+The MCML circuit work changed the architecture in three places: each MCML_INV load became an rppd in parallel with a PMOS (for row S1), MCML_BIAS got no separate start-up device, and VBN came from a follower loop instead of a plain diode. The changed design was then reviewed from the requirements, the architecture, the first review, the locked limits, the schematics, the benches and ``doc/mcml.rst`` alone, in simulations of the schematics with the kit's mismatch sections. The numbers in the failing cases come from the review's own ngspice decks on the schematics before the fixes, runs of 2026-12-20. Each row below was fixed in the design and eased no requirement. Start-up with IREF and ISW in either order and late, 100 ns and 1 ms supply ramps, and the VBP loop with one and four cells held in every case the review tried.
 
 .. list-table::
    :header-rows: 1

@@ -140,5 +140,5 @@ The first row and the MCML_INV load stand in `signoff/pending` (as `report:kit_l
 | MCML_INV load PMOS not deep in triode | its saturation voltage at the ON output is 0.28 V at typ_1p20V_25C and 0.33 V at slow_1p08V_125C against a 0.30 V drop (`doc/mcml.rst`); the rppd beside it carries about 70% of the current, and the 5% tail offset row passes |
 | three-sigma swing margin | the row mcml_inv_swing_mismatch passes on the extracted netlists with 1.6 mV to spare at its lower end and 0.8 mV at its upper end (run of 2026-12-20); the sigma of 30 samples scatters by about 13% from one draw to another, so a netlist change can flip the row |
 | MCML interpolation between grid points | a trial outside CI on a copy of the configuration set to kind models, on the extracted netlists, read the MCML Liberty up to 4.1% off for slew (slow_1p08V_125C, 1.5 ns, 120 fF) and 3.07% for delay between grid points, under signoff's 5% but over the 3% that the row cells are held to; signoff's arcs check for this library compares grid points only |
-| MCML energy and power in Liberty | signoff's energy definition makes MCML_INV's internal energy about -C VDD^2 per rising output, and each output pin carries the whole cell's energy, so a power tool that sums Y and Y_N counts it twice; MCML_BIAS has no power in Liberty, so a block power report leaves out its 99 uA |
-| MCML tail at fast_1p32V_m40C | not a sign-off corner yet; the tails are 7.3% high there with the 8/1 um PMOS mirror on IREF (schematic), 5.6 points of it from the mirror unit's drain sitting 0.19 V below the tails |
+| MCML energy and power in Liberty | signoff's energy definition makes MCML_INV's internal energy about -C VDD^2 per rising output, and each output pin carries the whole cell's energy, so a power tool that sums Y and Y_N counts it twice; MCML_BIAS has no power in Liberty, so a block power report leaves out its 99 uA (Liberty of `make lib` and the operating point in `doc/mcml.rst`, runs of 2026-12-20) |
+| MCML tail at fast_1p32V_m40C | not a sign-off corner yet; the tails are 7.3% high there with the 8/1 um PMOS mirror on IREF (`signoff sim ... --schematic` on a copy of the configuration whose only corner is fast_1p32V_m40C, run of 2026-12-20), 5.6 points of it from the mirror unit's drain sitting 0.19 V below the tails |
