@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all gds lef extract lib verilog views check test signoff pending report clean
+.PHONY: all gds lef extract lib verilog views guard check test signoff pending report clean
 
 all: views block
 
@@ -46,6 +46,11 @@ views: lef lib verilog
 
 include block/block.mk
 
+# own guard ring deck on every cell, abutted rows and the routed block
+GUARD_REPORT ?= build/guard/guard.txt
+guard: build/gds/.built block
+	$(PYTHON) -m goguard.guard --gds build/gds --block build/block/6_final.gds --out build/guard --report $(GUARD_REPORT) --jobs $(JOBS)
+
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
@@ -56,7 +61,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: all test signoff pending
+check: all guard test signoff pending
 
 # comparison with the kit's inverter, not part of check
 report: extract

@@ -54,7 +54,7 @@ First review
      - medium
      - One-site cells with two 0.15 um half bars leave a 0.18 um Activ gap under Act.b, so GR_TAP and GR_FILL1 fail the kit's DRC alone and abutted.
      - One-site cells draw solid tap Activ and implant.
-     - signoff's drc and abutment checks on GR_TAP. GR_FILL1 is not built yet. The own deck's ring rules, which must accept a solid tap, are not written yet.
+     - signoff's drc and abutment checks on GR_TAP, and the guard deck (``doc/guard.rst``) on GR_TAP alone, in the abutted rows and in the routed block, whose ring.closed and ring.width pass its solid tap (``make guard``, and ``test_solid_tap_is_accepted`` in ``tests/test_guard.py``). GR_FILL1 is not built yet.
    * - R9
      - medium
      - With the kit's 1.12 um PMOS finger the inner ntap strip falls 0.06 um inside NW.e, and a lone cell's half-bar pSD is 0.21 um wide against pSD.a (0.31 um).

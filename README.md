@@ -46,6 +46,10 @@ MCML_INV steers a tail of 5 x IREF (50 uA) between two loads, each an rppd resis
 
 Metal1 and Metal2 are obstructed over the whole block. Bias never enters on a supply rail. The benches behind the specification's MCML rows are in `benches/` and run inside `signoff run`, on the extracted netlists, at both corners. Two bias sources are part of the specification of MCML_BIAS. ISW must be a reference voltage of 0.30 V over an on-die rppd of the swing resistor's segments (three of 0.5 by 19.48 um), mirrored into the pin, so that the sheet spread cancels. A fixed 10 uA gives 0.2715 V of swing at typ_1p20V_25C and res_bcs. IREF must hold its 10 uA with 0.35 V across it. VBN takes at most 0.9 pF beyond four MCML_INV, and MCML_BIAS must stay within 2 K and 0.5% of sheet resistance of its cells for the three-sigma swing row. `doc/mcml.rst` gives the numbers and the runs behind them.
 
+## Guard ring rules
+
+The kit's DRC does not know the guard ring, so the project's own KLayout deck `rules/guard.drc` holds it. ring.closed asks that every NMOS diffusion lie inside a hole of the ptap ring and every PMOS diffusion inside a hole of the ntap ring, ring.width that ring Activ be at least 0.30 um wide, and ring.poly that no GatPoly cross ring Activ. `make check` runs the deck on every cell alone, on every pair of row cells abutted in both flips, on each MCML block and on the routed block, and fails on any violation. `doc/guard.rst` states the rules, the layouts they run on and the test cases, and `reports/guard.txt` holds the results of one run. signoff's faults item plants a one-site gap in GR_INV_X1's ptap ring (`tests/faults/ring_gap.patch`) and expects the deck to fail it under ring.closed. The node.space rule for critical pairs is not written yet.
+
 ## Route table
 
 Each row cell was first asked of c4m-flexcell (`python -m goguard.cells.flexcell_trial --out build/flexcell`, run of 2026-12-20 recorded in `reports/flexcell_trial.txt`). None of the three came out in the form this template needs, so all three are drawn with klayout.db in `goguard/cells/row.py`.
@@ -65,7 +69,8 @@ With c4m-flexcell's own 1.12 um rail its logic cells are clean in the kit's DRC,
 | command | does |
 |---|---|
 | `make` | installs the Python environment in `.venv` if it is missing, then builds GDS, LEF, extracted netlists, Liberty, Verilog and the routed block into `build/` |
-| `make check` | builds as `make` does, runs the unit tests, runs `signoff run signoff/goguard.toml` whole, fails when it fails, and prints `signoff/pending` |
+| `make check` | builds as `make` does, runs the guard deck, the unit tests and `signoff run signoff/goguard.toml` whole, fails when any of them fails, and prints `signoff/pending` |
+| `make guard` | runs the guard deck `rules/guard.drc` on every cell alone, on abutted rows and on the routed block, and writes `build/guard/guard.txt` |
 
 `.ci/run` calls `make check` on a fresh clone.
 
@@ -97,6 +102,8 @@ No package was substituted.
 | `lib/` | row cells in `goguard_typ_1p20V_25C.lib` and `goguard_slow_1p08V_125C.lib`, MCML cells in `goguard_mcml_typ_1p20V_25C.lib` and `goguard_mcml_slow_1p08V_125C.lib`, committed | `python -m goguard.characterise`, on `build/extracted/CELL.spice` |
 | `verilog/` | one model per cell with specify delays, committed | `python -m goguard.views.verilog`, from the typical Liberty of each library |
 | `benches/` | ngspice benches behind the specification's MCML rows | hand-written source, run by `signoff run` |
+| `rules/` | the guard deck `guard.drc` (KLayout Ruby) | hand-written source, run by `python -m goguard.guard` |
+| `reports/guard.txt` | each guard rule's result for every cell, the abutted rows and the routed block, from one named run | `make guard GUARD_REPORT=reports/guard.txt` |
 | `build/gds/` | layouts, never committed | `python -m goguard.build gds` |
 | `build/extracted/` | netlists with parasitics | `signoff extract signoff/goguard.toml` |
 | `build/block/` | routed block `6_final.odb` and `6_final.gds` | `make block`, through OpenROAD-flow-scripts with a platform built at run time in `build/platform/` |
