@@ -36,11 +36,11 @@ Rules
      - Value
      - Requirement
    * - ring.closed
-     -
-     - Every NMOS diffusion lies inside a hole of the ptap, and every PMOS diffusion inside a hole of the ntap. A one-site cell's solid tap holds no diffusion and passes.
+     - 0.005 um
+     - Every NMOS diffusion lies inside a hole of the ptap, and every PMOS diffusion inside a hole of the ntap and inside an NWell that holds an ntap ring. The holes are taken after the tap is shrunk by the value, so a ring that meets itself only at a point is open. A one-site cell's solid tap holds no diffusion and passes.
    * - ring.width
      - 0.30 um
-     - ptap and ntap Activ are at least 0.30 um wide, measured between facing edges (projection), on each cell alone and after abutment.
+     - ptap and ntap Activ are at least 0.30 um wide, measured between any two points of its edges (euclidian), so a diagonal neck counts, on each cell alone and after abutment. A butted tap, which lies inside a hole of its ring and touches a device diffusion, is not ring and is not measured.
    * - ring.poly
      -
      - No GatPoly over ptap or ntap Activ.
@@ -48,7 +48,7 @@ Rules
      -
      - Not written yet. The drain diffusions of each critical pair will be held apart by a spacing that the upset study sets. The row ``library:deck:node.space`` stands in ``signoff/pending``.
 
-A layout with no ptap or ntap Activ at all, a missing or unreadable GDS, a deck that exits with an error, and a report without a section for each rule all fail the run.
+A layout with no ptap or ntap Activ at all or with more than one top cell, a missing or unreadable GDS, a deck that exits with an error, and a report without a section for each rule all fail the run.
 
 Runs
 ----
@@ -91,14 +91,18 @@ Tests
      - ring.poly, at the overlap
    * - solid taps without devices
      - pass
-   * - no tap Activ, a missing GDS, an unreadable GDS, an unreadable row cell for the abutted rows
+   * - no tap Activ, two top cells, a missing GDS, an unreadable GDS, an unreadable row cell for the abutted rows
      - error, run fails
    * - a report that is missing, garbled, lacks a rule's section, names an unknown rule or holds a shape that is not read
      - error, run fails
+
+``tests/test_guard_probe.py`` holds cases drawn with ``tests/cases/guard/probe.py`` after a probe of the deck for misses and false alarms. Its cases pass a row cell with an inner bar between two device columns, a decap whose diffusions run into the side bars, an n+ diode inside the ptap ring, a 0.36 um ring of touching boxes at off-grid coordinates and a butted tap inside a whole ring, and they fail an n+ diode outside the ring, a one-site implant gap in the inner ptap strip, a ring 0.299 um wide, rings that meet at a corner point or across a 0.07 um diagonal neck, a PMOS without NWell, an NMOS inside NWell, and a PMOS in an NWell island of its own inside the ntap ring. A cell that takes its side bars from its neighbour fails alone and passes in abutment, so only the run on each cell alone holds every cell to its own ring. Four of these cases (the corner point, the neck, the NWell island and the butted tap) failed against the first form of the deck, which was changed to meet them.
 
 The fault ``ring_gap`` in ``signoff/goguard.toml`` leaves one site (0.48 um) of GR_INV_X1's inner ptap strip out in a copy of the project (``tests/faults/ring_gap.patch``), rebuilds the cell and runs the deck, which must fail the copy and name ring.closed. signoff's faults item runs it.
 
 Limits of use
 -------------
 
-The deck checks the ring's shape only. No rule of it checks that the ring is contacted to its rail or that the implant encloses the ring by the kit's margins. A ring whose pSD leaves a gap turns that stretch of Activ into NMOS diffusion outside the hole, so ring.closed fails it. The abutted rows pair row cells only, and a row cell beside an MCML block is checked in the routed block alone.
+The deck checks the ring's shape only. No rule of it checks that the ring is contacted to its rail or that the implant encloses the ring by the kit's margins. A ring whose pSD leaves a gap turns that stretch of Activ into NMOS diffusion outside the hole, so ring.closed fails it. A device in the wrong well is sorted as tap, so ring.poly fails it through its gate. An NMOS-type capacitor drawn inside NWell would fail the same way, and the kit's low-voltage devices have none.
+
+The deck reads the kit's drawing layers by number and datatype (Activ 1/0, GatPoly 5/0, pSD 14/0, NWell 31/0), so a shape on another datatype is not seen. The abutted rows pair row cells only and stack each cell above itself, and a row cell beside an MCML block or above another cell is checked in the routed block alone.

@@ -23,12 +23,19 @@ pmos = activ & psd & nwell
 
 raise "guard: #{$input}: no ptap or ntap Activ in #{source.cell_name}" if ptap.is_empty? && ntap.is_empty?
 
-# one category per rule
-open_nmos = nmos.not_inside(ptap.holes)
-open_pmos = pmos.not_inside(ntap.holes)
-(open_nmos + open_pmos).output("ring.closed", "NMOS diffusion outside every hole of the ptap ring, or PMOS diffusion outside every hole of the ntap ring")
+# a ring that meets itself only at a point keeps its hole as one polygon, but not once shrunk
+shrink = 0.005.um
+ptap_holes = ptap.sized(-shrink).holes
+ntap_holes = ntap.sized(-shrink).holes
+ring_wells = nwell.interacting(ntap.with_holes(1, nil))
+open_nmos = nmos.not_inside(ptap_holes)
+open_pmos = pmos.not_inside(ntap_holes) + pmos.not_inside(ring_wells)
+(open_nmos + open_pmos).output("ring.closed", "NMOS diffusion outside every hole of the ptap ring, or PMOS diffusion outside every hole of the ntap ring or outside that ring's NWell")
 
-narrow = ptap.width(ring_width.um, projection) + ntap.width(ring_width.um, projection)
+# a butted tap inside a ring's hole is not ring
+ptap_ring = ptap - ptap.inside(ptap.holes).interacting(nmos)
+ntap_ring = ntap - ntap.inside(ntap.holes).interacting(pmos)
+narrow = ptap_ring.width(ring_width.um) + ntap_ring.width(ring_width.um)
 narrow.output("ring.width", "ring Activ narrower than #{ring_width} um")
 
 (gatpoly & (ptap + ntap)).output("ring.poly", "GatPoly over ring Activ")

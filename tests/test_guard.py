@@ -75,6 +75,11 @@ def test_layout_without_taps_fails(tmp_path):
         deck(tmp_path, taps=False)
 
 
+def test_layout_with_two_top_cells_fails(tmp_path):
+    with pytest.raises(guard.GuardError, match="multiple top cells"):
+        deck(tmp_path, second_top=True)
+
+
 def test_missing_gds_fails(tmp_path, capsys):
     out = tmp_path / "out"
     assert guard.main(["--gds", str(tmp_path), "--cells", "MCML_INV", "--out", str(out)]) == 1

@@ -49,7 +49,6 @@ def test_mcml_ring_of_touching_boxes_off_grid_passes(tmp_path):
     assert deck(tmp_path, probe.rectangle_ring, origin=(10.0015, 7.0035)) == []
 
 
-@pytest.mark.xfail(strict=True, reason="false alarm: ring.width measures every ptap polygon, so a 0.22 um butted tap inside a whole ring fails")
 def test_butted_tap_inside_a_whole_ring_passes(tmp_path):
     assert deck(tmp_path, probe.butted_tap) == []
 
@@ -79,8 +78,8 @@ def test_ring_just_under_the_width_fails(tmp_path):
 @pytest.mark.parametrize(
     "overlap",
     [
-        pytest.param(0.0, marks=pytest.mark.xfail(strict=True, reason="miss: boxes that touch at one corner merge into one polygon, so the ring has a hole")),
-        pytest.param(0.05, marks=pytest.mark.xfail(strict=True, reason="miss: the projection width check finds no facing edges across a 0.07 um diagonal neck")),
+        0.0,
+        0.05,
     ],
 )
 def test_ring_pinched_at_a_corner_fails(tmp_path, overlap):
@@ -93,7 +92,7 @@ def test_ring_pinched_at_a_corner_fails(tmp_path, overlap):
     [
         ("p", "ring", ["ring.poly"]),
         ("n", "solid", ["ring.poly"]),
-        pytest.param("p", "island", ["ring.closed"], marks=pytest.mark.xfail(strict=True, reason="miss: a PMOS in a well island of its own inside the ntap ring's hole passes, although the ring does not tie its well")),
+        ("p", "island", ["ring.closed"]),
     ],
 )
 def test_device_in_the_wrong_well_fails(tmp_path, device, nwell, expected):

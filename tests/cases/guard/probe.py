@@ -2,7 +2,7 @@ import klayout.db as db
 
 from goguard import template as t
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), "Recog.diode": (99, 31)}
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), "Recog.dio": (99, 31)}
 SD_OVER = 0.03
 MCML_RING = 0.36
 NWELL_OVER = 0.31
@@ -139,7 +139,7 @@ def antenna(path, inside):
     x0 = (width - DIODE) / 2 if inside else -1.0 - DIODE
     y0 = t.NMOS_REGION[0]
     drawing.add("Activ", x0, y0, x0 + DIODE, y0 + DIODE)
-    drawing.add("Recog.diode", x0 - 0.1, y0 - 0.1, x0 + DIODE + 0.1, y0 + DIODE + 0.1)
+    drawing.add("Recog.dio", x0 - 0.1, y0 - 0.1, x0 + DIODE + 0.1, y0 + DIODE + 0.1)
     return drawing.write(path)
 
 

@@ -19,7 +19,7 @@ def ring(x0, y0, x1, y1, width):
     return db.Region(box(x0, y0, x1, y1)) - db.Region(box(x0 + width, y0 + width, x1 - width, y1 - width))
 
 
-def draw(path, width=0.30, gap=0.0, gap_on="p", poly_over_ring=False, solid=False, taps=True):
+def draw(path, width=0.30, gap=0.0, gap_on="p", poly_over_ring=False, solid=False, taps=True, second_top=False):
     """A ptap ring around an NMOS and, above it, an ntap ring in NWell around a PMOS."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -66,6 +66,9 @@ def draw(path, width=0.30, gap=0.0, gap_on="p", poly_over_ring=False, solid=Fals
     # gate run across the bottom ptap strip
     if poly_over_ring:
         shapes["GatPoly"].insert(box(0.6, y0 - 0.2, 0.73, y0 + width + 0.2))
+
+    if second_top:
+        layout.create_cell("GUARD_OTHER").shapes(layout.layer(*LAYERS["Metal1"])).insert(box(x0, y0, x1, y1))
 
     layout.write(str(path))
     return path
