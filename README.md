@@ -103,7 +103,7 @@ No package was substituted.
 | `verilog/` | one model per cell with specify delays, committed | `python -m goguard.views.verilog`, from the typical Liberty of each library |
 | `benches/` | ngspice benches behind the specification's MCML rows | hand-written source, run by `signoff run` |
 | `rules/` | the guard deck `guard.drc` (KLayout Ruby) | hand-written source, run by `python -m goguard.guard` |
-| `reports/guard.txt` | each guard rule's result for every cell, the abutted rows and the routed block, from one named run | `make guard GUARD_REPORT=reports/guard.txt` |
+| `reports/guard.txt` | each guard rule's result for every cell, the abutted rows and the routed block, from one named run | `make guard`, copied from `build/guard/guard.txt` |
 | `build/gds/` | layouts, never committed | `python -m goguard.build gds` |
 | `build/extracted/` | netlists with parasitics | `signoff extract signoff/goguard.toml` |
 | `build/block/` | routed block `6_final.odb` and `6_final.gds` | `make block`, through OpenROAD-flow-scripts with a platform built at run time in `build/platform/` |
@@ -122,7 +122,7 @@ The MCML cells are placed as macros by `block/macros.tcl`, in bands along the to
 
 ## CI stage times
 
-Measured on a fresh clone of 2026-12-21 with `taskset -c 0,1 make JOBS=2 BLOCK_CORES=2 STAGE` for each stage in turn, so on 2 cores, as the stages of `make check` run. The Liberty stage was run a second time alone, because another job shared the cores during the first run (343 s), and its second time is given. `.ci/run` as a whole, on another fresh clone under the same `taskset` and with an empty HOME, took 1124 s the same day.
+Measured on a fresh clone of 2026-12-21 with `taskset -c 0,1 make JOBS=2 BLOCK_CORES=2 STAGE` for each stage in turn, so on 2 cores, as the stages of `make check` run. The Liberty stage was run a second time alone, because another job shared the cores during the first run (343 s), and its second time is given. The guard deck, the unit tests and `signoff run` were measured again the same way on a fresh clone at commit 184b75e, after its `.ci/run` had built everything on 8 cores, and those times are given. The stages add up to 1360 s.
 
 | stage | time (s) |
 |---|---|
@@ -133,8 +133,9 @@ Measured on a fresh clone of 2026-12-21 with `taskset -c 0,1 make JOBS=2 BLOCK_C
 | Liberty, both corners, row and MCML cells | 423 |
 | Verilog | 0.2 |
 | routed block | 59 |
-| unit tests | 116 |
-| `signoff run`, whole | 449 |
+| guard deck | 18 |
+| unit tests | 212 |
+| `signoff run`, whole | 597 |
 
 ## Known misses
 
