@@ -48,7 +48,7 @@ Metal1 and Metal2 are obstructed over the whole block. Bias never enters on a su
 
 ## Guard ring rules
 
-The kit's DRC does not know the guard ring, so the project's own KLayout deck `rules/guard.drc` holds it. ring.closed asks that every NMOS diffusion lie inside a hole of the ptap ring and every PMOS diffusion inside a hole of the ntap ring, ring.width that ring Activ be at least 0.30 um wide, and ring.poly that no GatPoly cross ring Activ. `make check` runs the deck on every cell alone, on every pair of row cells abutted in both flips, on each MCML block and on the routed block, and fails on any violation. `doc/guard.rst` states the rules, the layouts they run on and the test cases, and `reports/guard.txt` holds the results of one run. signoff's faults item plants a one-site gap in GR_INV_X1's ptap ring (`tests/faults/ring_gap.patch`) and expects the deck to fail it under ring.closed. The node.space rule for critical pairs is not written yet.
+The kit's DRC does not know the guard ring, so the project's own KLayout deck `rules/guard.drc` holds it. ring.closed asks that every NMOS diffusion lie inside a hole of the ptap ring and every PMOS diffusion inside a hole of the ntap ring, ring.width that ring Activ keep the ring's least width, and ring.poly that no GatPoly cross ring Activ. `make check` runs the deck on every cell alone, on every pair of row cells abutted in both flips, on each MCML block and on the routed block, and fails on any violation. `doc/guard.rst` states the rules, the layouts they run on and the test cases, and `reports/guard.txt` holds the results of one run. signoff's faults item plants a one-site gap in GR_INV_X1's ptap ring (`tests/faults/ring_gap.patch`) and expects the deck to fail it under ring.closed. The node.space rule for critical pairs is not written yet.
 
 ## Route table
 
