@@ -13,6 +13,7 @@ import klayout.rdb as rdb
 from goguard import template as t
 from goguard.build import CELLS
 from goguard.cells.catalogue import ROW_CELLS
+from goguard.layout.canvas import DBU, LayoutError, read_cell
 
 DECK = Path(__file__).resolve().parent.parent / "rules" / "guard.drc"
 RULES = ("ring.closed", "ring.width", "ring.poly")
@@ -151,17 +152,13 @@ def placements(first, second, widths):
 def abutted_array(gds_dir, cells, path):
     """Every ordered pair of row cells, abutted in both flips; returns each group's box and name."""
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = DBU
     for name in cells:
-        source = Path(gds_dir) / f"{name}.gds"
-        if not source.is_file():
-            raise GuardError(f"{source}: layout not found")
         try:
-            layout.read(str(source))
-        except RuntimeError as error:
-            raise GuardError(f"{source}: unreadable layout ({error})") from None
-        if layout.cell(name) is None:
-            raise GuardError(f"{source}: no cell named {name}")
+            _, source = read_cell(Path(gds_dir) / f"{name}.gds", name)
+        except LayoutError as error:
+            raise GuardError(str(error)) from None
+        layout.create_cell(name).copy_tree(source)
 
     top = layout.create_cell(ARRAY)
     widths = {name: ROW_CELLS[name].sites * t.SITE_WIDTH for name in cells}
@@ -256,21 +253,26 @@ def main(argv=None):
         print(f"guard: unknown cell {', '.join(unknown)}", file=sys.stderr)
         return 1
     out = Path(args.out)
-    targets = [(name, Path(args.gds) / f"{name}.gds", None) for name in args.cells]
-    failed_array = []
+    targets = [Result(name, Path(args.gds) / f"{name}.gds") for name in args.cells]
+    groups = None
     rows = [name for name in args.cells if name in ROW_CELLS]
     if rows:
-        array = out / f"{ARRAY}.gds"
+        array = Result(ARRAY_TARGET, out / f"{ARRAY}.gds")
         try:
-            targets.append((ARRAY_TARGET, array, abutted_array(args.gds, rows, array)))
+            groups = abutted_array(args.gds, rows, array.gds)
         except GuardError as error:
-            failed_array.append(Result(ARRAY_TARGET, array, error=str(error)))
+            array.error = str(error)
+        targets.append(array)
     if args.block:
-        targets.append(("routed block", Path(args.block), None))
+        targets.append(Result("routed block", Path(args.block)))
+
+    def run(target):
+        if target.error:
+            return target
+        return check(target.target, target.gds, out, groups=groups if target.target == ARRAY_TARGET else None)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = list(pool.map(lambda target: check(*target[:2], out, groups=target[2]), targets))
-    results[len(args.cells):len(args.cells)] = failed_array
+        results = list(pool.map(run, targets))
 
     command = "python -m goguard.guard " + " ".join(argv if argv is not None else sys.argv[1:])
     report = Path(args.report) if args.report else out / "guard.txt"
