@@ -9,9 +9,12 @@ SCHEMATICS := $(wildcard cells/*.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all gds lef extract lib verilog views guard check test signoff pending report clean
+.PHONY: kit all gds lef extract lib verilog views guard check test signoff pending report clean
 
 all: views block
+
+kit:
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "no $(PDK) kit under $(PDK_ROOT)" >&2; exit 1; }
 
 $(STAMP): pyproject.toml
 	python3 -m venv .venv

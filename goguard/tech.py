@@ -2,8 +2,6 @@ from c4m.pdk import ihpsg13g2
 
 from pdkmaster.technology import primitive as prm
 
-KIT = "ihp-sg13g2"
-
 _gds = ihpsg13g2.gds_layers
 _text = ihpsg13g2.textgds_layers
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from goguard import kit
 from goguard.characterise.__main__ import main
 from goguard.characterise.mcml import grid
 from goguard.views import liberty
@@ -76,7 +77,7 @@ def test_delay_against_a_second_method(built, tmp_path):
     """A deck written apart from the characteriser, sampled with wrdata, and read by interpolation: A falls at 1 ns and rises at 41 ns."""
     code, path = built
     assert code == 0
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+    models = kit.folder() / "libs.tech/ngspice/models"
     ramp = SLEW_NS * 1e-9 / 0.6
     fall_at, rise_at, stop = 1e-9, 41e-9, 81e-9
     deck = "\n".join([

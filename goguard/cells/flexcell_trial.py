@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
+from goguard import kit
 from goguard import template as t
 from goguard.layout.canvas import LayoutError, read_cell
 from goguard.tech import LAYERS
@@ -159,10 +160,12 @@ def measure(path, name):
 
 def drc_command(gds, topcell, run_dir):
     python = os.environ.get("PYTHON_EXE")
-    root = os.environ.get("PDK_ROOT")
-    if not python or not root:
-        raise TrialError("PYTHON_EXE and PDK_ROOT must be set for the kit's DRC runner")
-    runner = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    if not python:
+        raise TrialError("PYTHON_EXE must be set for the kit's DRC runner")
+    try:
+        runner = kit.folder() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    except kit.KitError as error:
+        raise TrialError(str(error)) from None
     if not runner.is_file():
         raise TrialError(f"{runner}: DRC runner not found")
     # one part and one thread per run keeps each run on a single core

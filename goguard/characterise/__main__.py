@@ -5,6 +5,7 @@ import time
 
 from goguard.cells.catalogue import MCML_CELLS, ROW_CELLS
 from goguard.corners import CORNERS, UnknownCorner
+from goguard.kit import KitError
 from goguard.views import liberty, write_atomically
 
 from . import mcml
@@ -16,7 +17,7 @@ from .measures import MeasureError
 from .netlist import NetlistError
 from .runner import RunError
 
-FAILURES = (CellError, DeckError, FixtureError, LogicError, MeasureError, NetlistError, RunError, liberty.LibertyError)
+FAILURES = (KitError, CellError, DeckError, FixtureError, LogicError, MeasureError, NetlistError, RunError, liberty.LibertyError)
 
 
 def arguments(argv):

@@ -1,6 +1,7 @@
-import os
 from dataclasses import dataclass
 from pathlib import Path
+
+from goguard import kit
 
 from . import grid, logic
 
@@ -43,7 +44,7 @@ class Edge:
 
 
 def models_folder():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+    return kit.folder() / "libs.tech/ngspice/models"
 
 
 def model_lines(corner):

@@ -5,7 +5,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from goguard import kit
+
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"
                    r"could not find a valid modelname|^too (few|many) parameters for subcircuit|unknown subckt|"
@@ -18,14 +19,14 @@ class RunError(RuntimeError):
 
 
 def spiceinit():
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, "libs.tech/ngspice/.spiceinit")
+    source = kit.folder() / "libs.tech/ngspice/.spiceinit"
     if not source.is_file():
-        raise RunError(f"{source}: no such file; set PDK_ROOT to the folder that holds {KIT}")
+        raise RunError(f"{source}: no such file; set PDK_ROOT to the folder that holds {kit.NAME}")
     return source.read_text() + "\nset num_threads=1\n"
 
 
 def environment(folder):
-    return os.environ | {"PDK": KIT, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "OMP_NUM_THREADS": "1",
+    return os.environ | {"PDK": kit.NAME, "PDK_ROOT": str(kit.root()), "OMP_NUM_THREADS": "1",
                          "SPICE_USERINIT_DIR": str(folder)}
 
 

@@ -1,7 +1,6 @@
 import argparse
 import ast
 import math
-import os
 import re
 import shlex
 import sys
@@ -10,6 +9,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
+from goguard import kit
 from goguard.cells.catalogue import ROW_CELLS, SUPPLIES, Pin, RowCell
 from goguard.characterise import cells as characterised
 from goguard.characterise import decks as deckmaker
@@ -17,7 +17,6 @@ from goguard.characterise import grid, logic, measures, netlist, runner
 from goguard.corners import corner as find_corner
 from goguard.views import liberty, write_atomically
 
-KIT = "ihp-sg13g2"
 CORNER = "typ_1p20V_25C"
 SLEW_INDEX = 1
 LOAD_INDICES = (0, 1, 4)
@@ -50,7 +49,7 @@ class CompareError(ValueError):
 
 
 def kit_library():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, "libs.ref/sg13g2_stdcell")
+    return kit.folder() / "libs.ref/sg13g2_stdcell"
 
 
 def kit_lef():
@@ -604,7 +603,7 @@ def report(result):
         "on a rising output, less the load's own C VDD². Leakage is the supply current times VDD in each input state. Input "
         "capacitance is the charge that the source of A gives during an edge at the smallest load, over VDD. It is the same "
         "for a rising and a falling input, since the charge runs between the same two settled states. The ratio is GR_INV_X1 "
-        f"over sg13g2_inv_1. Areas are from the LEF views, `lef/{OURS.name}.lef` and `{kit_lef()}`.",
+        f"over sg13g2_inv_1. Areas are from the LEF views, `lef/{OURS.name}.lef` and `{kit.shown(kit_lef())}`.",
         "",
         *table(("figure", OURS.name, KIT_CELL.name, "ratio"), results_rows(result)),
         "",
@@ -639,8 +638,8 @@ def energy_section(result):
         "effective width W − 2 wot and the isolation edge as pd less that width, as swjuncap = 3 sets them. Each part's charge "
         "over a reverse bias from 0 V to VDD is C0 Vbi / (1 − P) ((1 + VDD / Vbi)^(1 − P) − 1), and the table lists that "
         "charge over VDD. The parameters cjorbot, cjorsti, cjorgat, vbirbot, vbirsti, vbirgat, pbot, psti and pgat of the "
-        f"models sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp are read from `{deckmaker.models_folder() / MODEL_FILE}`, with "
-        f"the factors of section mos_{result.corner.process} of `{deckmaker.models_folder() / CORNER_FILE}`. The gate-drain "
+        f"models sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp are read from `{kit.shown(deckmaker.models_folder() / MODEL_FILE)}`, with "
+        f"the factors of section mos_{result.corner.process} of `{kit.shown(deckmaker.models_folder() / CORNER_FILE)}`. The gate-drain "
         "overlap is ε0 epsroxo (W − 2 wot + dwq) lov / toxovo, with lov at pre_layout = 0 as the extracted instances set it, "
         "and the outer fringe is cfrw (W + dwq) / 1 um.",
         "",
@@ -674,7 +673,7 @@ def liberty_section(result):
     return [
         "## Kit cell against the kit's Liberty",
         "",
-        f"The kit cell's measured delays and input capacitance are set against `{result.liberty}` at the same slew and loads. "
+        f"The kit cell's measured delays and input capacitance are set against `{kit.shown(result.liberty)}` at the same slew and loads. "
         f"They are points of its index, so no table is interpolated. Delays must agree within {DELAY_LIMIT * 100:g} %. Input "
         f"capacitance must agree within {CAPACITANCE_LIMIT * 100:g} %, since the Liberty's own rise_capacitance_range and "
         "fall_capacitance_range reach about 12 % to either side of the listed value, and the measure here is one slew and one "
@@ -714,7 +713,7 @@ def arguments(argv):
     return options
 
 
-FAILURES = (CompareError, characterised.CellError, logic.LogicError, measures.MeasureError, netlist.NetlistError, runner.RunError)
+FAILURES = (kit.KitError, CompareError, characterised.CellError, logic.LogicError, measures.MeasureError, netlist.NetlistError, runner.RunError)
 
 
 def main(argv=None):

@@ -8,7 +8,7 @@ The figures on this page come from `python -m goguard.study.kit_compare --out re
 
 ## Results
 
-Delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 % of the output. Energy is the characteriser's internal energy, the charge the supply gives during an edge times VDD, less the standing current and, on a rising output, less the load's own C VDD². Leakage is the supply current times VDD in each input state. Input capacitance is the charge that the source of A gives during an edge at the smallest load, over VDD. It is the same for a rising and a falling input, since the charge runs between the same two settled states. The ratio is GR_INV_X1 over sg13g2_inv_1. Areas are from the LEF views, `lef/GR_INV_X1.lef` and `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`.
+Delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 80 % of the output. Energy is the characteriser's internal energy, the charge the supply gives during an edge times VDD, less the standing current and, on a rising output, less the load's own C VDD². Leakage is the supply current times VDD in each input state. Input capacitance is the charge that the source of A gives during an edge at the smallest load, over VDD. It is the same for a rising and a falling input, since the charge runs between the same two settled states. The ratio is GR_INV_X1 over sg13g2_inv_1. Areas are from the LEF views, `lef/GR_INV_X1.lef` and `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`.
 
 | figure | GR_INV_X1 | sg13g2_inv_1 | ratio |
 |---|---|---|---|
@@ -34,7 +34,7 @@ Delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 
 
 ## Energy against a hand calculation
 
-The hand calculation takes the capacitance on Y of `build/extracted/GR_INV_X1.spice` and charges it from the supply once per rise and fall pair, so E = C VDD². The wiring is the extraction's Cw capacitors on Y. The drain junction of each device has JUNCAP2's bottom, isolation edge and gate edge parts, from ad and pd, with the gate edge taken as the effective width W − 2 wot and the isolation edge as pd less that width, as swjuncap = 3 sets them. Each part's charge over a reverse bias from 0 V to VDD is C0 Vbi / (1 − P) ((1 + VDD / Vbi)^(1 − P) − 1), and the table lists that charge over VDD. The parameters cjorbot, cjorsti, cjorgat, vbirbot, vbirsti, vbirgat, pbot, psti and pgat of the models sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp are read from `/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib`, with the factors of section mos_tt of `/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib`. The gate-drain overlap is ε0 epsroxo (W − 2 wot + dwq) lov / toxovo, with lov at pre_layout = 0 as the extracted instances set it, and the outer fringe is cfrw (W + dwq) / 1 um.
+The hand calculation takes the capacitance on Y of `build/extracted/GR_INV_X1.spice` and charges it from the supply once per rise and fall pair, so E = C VDD². The wiring is the extraction's Cw capacitors on Y. The drain junction of each device has JUNCAP2's bottom, isolation edge and gate edge parts, from ad and pd, with the gate edge taken as the effective width W − 2 wot and the isolation edge as pd less that width, as swjuncap = 3 sets them. Each part's charge over a reverse bias from 0 V to VDD is C0 Vbi / (1 − P) ((1 + VDD / Vbi)^(1 − P) − 1), and the table lists that charge over VDD. The parameters cjorbot, cjorsti, cjorgat, vbirbot, vbirsti, vbirgat, pbot, psti and pgat of the models sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp are read from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib`, with the factors of section mos_tt of `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib`. The gate-drain overlap is ε0 epsroxo (W − 2 wot + dwq) lov / toxovo, with lov at pre_layout = 0 as the extracted instances set it, and the outer fringe is cfrw (W + dwq) / 1 um.
 
 The Y to A wiring, the overlap and the fringe lie between the input and the output, which move in opposite directions, so each takes a swing of 2 VDD and counts twice. The check is made at the smallest slew of the index, 0.0186 ns, and the smallest load, 0.001 pF, where the input edge is the fastest against the output's. Counting twice is exact only for a step at the input. During a ramp, the device that still holds the output passes part of the coupled charge to its own rail instead of the supply, which lowers the simulated figure, while short-circuit current and the channel charge of the switching devices raise it. The difference between the figures holds these. The simulated figure is the characteriser's rise energy plus fall energy at that point, and the check passes when the two agree within a factor of 1.5.
 
@@ -64,7 +64,7 @@ At VDD = 1.2 V the hand figure of GR_INV_X1 is 4.583 fJ and the simulated one 3.
 
 ## Kit cell against the kit's Liberty
 
-The kit cell's measured delays and input capacitance are set against `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` at the same slew and loads. They are points of its index, so no table is interpolated. Delays must agree within 10 %. Input capacitance must agree within 15 %, since the Liberty's own rise_capacitance_range and fall_capacitance_range reach about 12 % to either side of the listed value, and the measure here is one slew and one load of that range. The deviation is the measured figure over the listed one, less one.
+The kit cell's measured delays and input capacitance are set against `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` at the same slew and loads. They are points of its index, so no table is interpolated. Delays must agree within 10 %. Input capacitance must agree within 15 %, since the Liberty's own rise_capacitance_range and fall_capacitance_range reach about 12 % to either side of the listed value, and the measure here is one slew and one load of that range. The deviation is the measured figure over the listed one, less one.
 
 | figure | measured | Liberty | deviation | limit | verdict |
 |---|---|---|---|---|---|
