@@ -86,9 +86,9 @@ def hold_time(slew, load):
     return 1e-9 + 2 * grid.ramp(slew) + 40e3 * (load + 10e-15)
 
 
-def timing_deck(cell, corner, netlist, arc, side, slew_index):
-    """One input slew of one arc in one side state, both output edges, over every load."""
-    slew = grid.SLEWS_NS[slew_index] * 1e-9
+def timing_deck(cell, corner, netlist, arc, side, slew_index, slews=grid.SLEWS_NS, loads=grid.LOADS_PF, tag="s"):
+    """One input slew of one arc in one side state, both output edges, over every load (ns and pF, the index by default)."""
+    slew = slews[slew_index] * 1e-9
     vdd = corner.vdd
     pin, output = node(arc.pin), node(arc.output)
     state = dict(side)
@@ -104,7 +104,7 @@ def timing_deck(cell, corner, netlist, arc, side, slew_index):
     # one run per load, each with both output edges
     edges, names = [], []
     first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
-    for k, load in enumerate(grid.LOADS_PF):
+    for k, load in enumerate(loads):
         farads = load * 1e-12
         points, windows = waveform(slew, hold_time(slew, farads))
         pwl = " ".join(f"{time:.6g} {vdd * share:g}" for time, share in points)
@@ -134,8 +134,9 @@ def timing_deck(cell, corner, netlist, arc, side, slew_index):
             edges.append(edge)
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
-    plan = {"kind": "timing", "arc": arc, "side": side, "slew_index": slew_index, "edges": tuple(edges), "vdd": vdd}
-    name = f"{arc.name}" + (f"_{logic.when(side).replace('!', 'n').replace('&', '_')}" if side else "") + f"_s{slew_index}"
+    plan = {"kind": "timing", "arc": arc, "side": side, "slew_index": slew_index, "slew": slews[slew_index], "edges": tuple(edges),
+            "vdd": vdd}
+    name = f"{arc.name}" + (f"_{logic.when(side).replace('!', 'n').replace('&', '_')}" if side else "") + f"_{tag}{slew_index}"
     return Deck(corner.name, cell.name, name, "\n".join(lines), tuple(names), Path(netlist), plan)
 
 
