@@ -1,6 +1,5 @@
 import argparse
 import concurrent.futures
-import datetime
 import itertools
 import subprocess
 import sys
@@ -14,6 +13,7 @@ from goguard import template as t
 from goguard.build import CELLS
 from goguard.cells.catalogue import ROW_CELLS
 from goguard.layout.canvas import DBU, LayoutError, read_cell
+from goguard.views import run_line
 
 DECK = Path(__file__).resolve().parent.parent / "rules" / "guard.drc"
 RULES = ("ring.closed", "ring.width", "ring.poly")
@@ -201,16 +201,6 @@ def check(target, gds, out, deck=DECK, groups=None):
         violations = [Violation(v.rule, v.box, group_of(v.box, groups)) for v in violations]
     result.violations = violations
     return result
-
-
-def run_line():
-    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return f"{when}, no git commit"
-    return f"{when}, commit {commit}{' with local changes' if dirty else ''}"
 
 
 def report_text(results, command):

@@ -1,4 +1,6 @@
+import datetime
 import os
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -19,3 +21,14 @@ def write_atomically(path, text):
         Path(temporary).unlink(missing_ok=True)
         raise
     return path
+
+
+def run_line():
+    """The time of a run and the commit it ran on, for the head of a report."""
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"{when}, no git commit"
+    return f"{when}, commit {commit}{' with local changes' if dirty else ''}"

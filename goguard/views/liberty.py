@@ -339,6 +339,19 @@ def parse(text, path):
     return root.first("library")
 
 
+def table_index(table, templates, key):
+    """index_1 or index_2 of a table as floats: its own, or its template's."""
+    words = table.attributes.get(key)
+    if words is None and table.name in templates:
+        words = templates[table.name].attributes.get(key)
+    if not words:
+        raise LibertyError(f"{table.kind} ({table.name}) has no {key} of its own or from a template")
+    try:
+        return [float(word) for word in " ".join(words).replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"{table.kind} has an {key} that is no list of numbers") from None
+
+
 def values(group):
     """A table's values as rows of floats."""
     found = group.attributes.get("values")

@@ -42,17 +42,10 @@ def position(values, wanted, what):
 
 
 def index_values(found, templates, name):
-    """index_1 or index_2 of a table: its own, or its template's."""
-    words = found.attributes.get(name)
-    if words is None:
-        template = templates.get(found.name)
-        words = template.attributes.get(name) if template is not None else None
-    if not words:
-        raise VerilogError(f"{found.kind} ({found.name}) has no {name} of its own or from a template")
     try:
-        return [float(word) for word in " ".join(words).replace(",", " ").split()]
-    except ValueError:
-        raise VerilogError(f"{found.kind} has an {name} that is no list of numbers") from None
+        return liberty.table_index(found, templates, name)
+    except liberty.LibertyError as error:
+        raise VerilogError(str(error)) from None
 
 
 def specify_delay(group, kind, point, templates):
