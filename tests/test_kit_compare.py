@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from goguard.cells.catalogue import SUPPLIES, Pin, RowCell
-from goguard.characterise import decks, logic, netlist
+from goguard.characterise import grid, netlist
 from goguard.corners import corner
 from goguard.study import kit_compare
 from goguard.study.kit_compare import CompareError, Device
@@ -100,9 +100,8 @@ def test_kit_cell_runs_in_its_own_port_order(tmp_path):
     path = tmp_path / "sg13g2_inv_1.spice"
     path.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n")
     netlist.check(path, kit_compare.KIT_CELL)
-    (arc,) = logic.arcs(kit_compare.KIT_CELL)
-    deck = decks.timing_deck(kit_compare.KIT_CELL, TYPICAL, path, arc, (), kit_compare.SLEW_INDEX)
-    assert "xdut y a vdd vss sg13g2_inv_1" in deck.text
+    decks = kit_compare.cell_decks(kit_compare.KIT_CELL, TYPICAL, path)
+    assert all("xdut y a vdd vss sg13g2_inv_1" in deck.text for deck in decks)
 
 
 def test_kit_lef_of_a_missing_kit_fails(monkeypatch, tmp_path):
@@ -177,6 +176,128 @@ def test_energy_factor_in_both_directions(share, passed):
 def test_energy_below_zero_fails():
     with pytest.raises(CompareError, match="above zero"):
         kit_compare.energy_check("cell", -1e-15, 4e-15)
+
+
+class Stopped(Exception):
+    pass
+
+
+def stopped_study(monkeypatch, root):
+    """The slew and loads asked of the kit's Liberty and the decks built, from a study stopped before its runs."""
+    seen = {}
+    listed_figures = kit_compare.listed_figures
+
+    def listed(path, cell, slew, loads):
+        seen["listed"] = (slew, list(loads))
+        return listed_figures(path, cell, slew, loads)
+
+    def run_all(decks, root, jobs, read=None):
+        seen["decks"] = list(decks)
+        raise Stopped
+
+    monkeypatch.setattr(kit_compare, "listed_figures", listed)
+    monkeypatch.setattr(kit_compare.runner, "run_all", run_all)
+    with pytest.raises(Stopped):
+        kit_compare.study(CASES / "inverters", ROOT / "lef", root, 2, "test")
+    monkeypatch.setattr(kit_compare, "listed_figures", listed_figures)
+    return seen
+
+
+def deck_points(decks):
+    return sorted((deck.cell, deck.plan["slew"], tuple(sorted({edge.load for edge in deck.plan["edges"]})))
+                  for deck in decks if deck.plan["kind"] == "timing")
+
+
+def insert(monkeypatch, slew, load):
+    monkeypatch.setattr(grid, "SLEWS_NS", tuple(sorted(grid.SLEWS_NS + (slew,))))
+    monkeypatch.setattr(grid, "LOADS_PF", tuple(sorted(grid.LOADS_PF + (load,))))
+
+
+@pytest.mark.parametrize("slew, load", [(0.05, 0.005), (0.01, 0.0005), (3.0, 0.5)])
+def test_inserted_index_point_keeps_the_compared_points(monkeypatch, tmp_path, slew, load):
+    before = stopped_study(monkeypatch, tmp_path / "before")
+    insert(monkeypatch, slew, load)
+    after = stopped_study(monkeypatch, tmp_path / "after")
+
+    compared = [0.001e-12, 0.0234e-12, 0.108e-12]
+    assert after["listed"][0] == pytest.approx(0.0966e-9) and after["listed"][1] == pytest.approx(compared)
+    assert after["listed"] == before["listed"]
+
+    loads = pytest.approx(tuple(compared))
+    assert deck_points(after["decks"]) == [(cell, point, loads) for cell in ("GR_INV_X1", "sg13g2_inv_1") for point in (0.0186, 0.0966)]
+    assert [deck.text for deck in after["decks"]] == [deck.text for deck in before["decks"]]
+
+
+@pytest.mark.parametrize("index, point, unit", [("LOADS_PF", 0.108, "pF"), ("SLEWS_NS", 0.0966, "ns"), ("SLEWS_NS", 0.0186, "ns")])
+def test_compared_point_missing_from_the_index_fails(monkeypatch, tmp_path, capsys, index, point, unit):
+    monkeypatch.setattr(grid, index, tuple(value for value in getattr(grid, index) if value != point))
+    out = tmp_path / "report.md"
+    code = kit_compare.main(["--out", str(out), "--netlists", str(CASES / "inverters"), "--lef", str(ROOT / "lef"),
+                             "--runs", str(tmp_path / "runs")])
+    assert code == 1 and not out.exists() and not (tmp_path / "runs").exists()
+    assert f"grid.{index} holds the compared {point:g} {unit} 0 times, expected once" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("share, found", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_index_point_tolerance_in_both_directions(share, found, sign):
+    near = 0.0234 * (1 + sign * kit_compare.POINT_TOLERANCE * share)
+    points = (0.001, near, 0.039)
+    if found:
+        assert kit_compare.index_point(points, 0.0234, "pF", "the index") == 0.0234
+    else:
+        with pytest.raises(CompareError, match="the index holds the compared 0.0234 pF 0 times"):
+            kit_compare.index_point(points, 0.0234, "pF", "the index")
+
+
+def test_index_point_held_twice_fails():
+    with pytest.raises(CompareError, match="holds the compared 0.0234 pF 2 times"):
+        kit_compare.index_point((0.001, 0.0234, 0.0234 * (1 + 1e-9)), 0.0234, "pF", "the index")
+
+
+def test_empty_index_fails():
+    with pytest.raises(CompareError, match=r"0 times, expected once \(empty\)"):
+        kit_compare.index_point((), 0.0966, "ns", "the index")
+
+
+def made_up_results(decks):
+    """For each deck, figures that tell the slew and load they stand for: delay = slew in ps + load in pF."""
+    found = []
+    for deck in decks:
+        if deck.plan["kind"] == "static":
+            found.append({"made up": 1e-11})
+            continue
+        edges = []
+        for edge in deck.plan["edges"]:
+            code = deck.plan["slew"] * 1e3 + edge.load * 1e12 + (0.5 if edge.output_edge == "fall" else 0)
+            edges.append((edge, (code, 2 * code, code * 1e-15, -code * 1e-15)))
+        found.append(edges)
+    return found
+
+
+@pytest.mark.parametrize("loads", [(0.001, 0.0234, 0.108), (0.108, 0.0234, 0.001)])
+@pytest.mark.parametrize("inserted", [False, True])
+def test_figures_are_taken_by_value(monkeypatch, inserted, loads):
+    monkeypatch.setattr(kit_compare, "LOADS_PF", loads)
+    if inserted:
+        insert(monkeypatch, 0.05, 0.005)
+    decks = kit_compare.cell_decks(kit_compare.OURS, TYPICAL, CASES / "inverters/GR_INV_X1.spice")
+    figures = kit_compare.figures_of(kit_compare.OURS, "x.spice", (1, 1), TYPICAL, decks, made_up_results(decks))
+    assert figures.delay == {"rise": pytest.approx({0.001: 96.601, 0.0234: 96.6234, 0.108: 96.708}),
+                             "fall": pytest.approx({0.001: 97.101, 0.0234: 97.1234, 0.108: 97.208})}
+    assert figures.slew["fall"][0.108] == pytest.approx(2 * 97.208)
+    assert figures.energy[(0.0966, 0.0234)] == pytest.approx((96.6234 + 97.1234) * 1e-15)
+    assert figures.energy[kit_compare.ENERGY_POINT] == pytest.approx((18.601 + 19.101) * 1e-15)
+    assert figures.capacitance == pytest.approx({"fall": 96.601e-15 / TYPICAL.vdd, "rise": 97.101e-15 / TYPICAL.vdd})
+    assert figures.leakage == {"made up": 1e-11}
+
+
+def test_unmeasured_compared_edge_fails():
+    decks = kit_compare.cell_decks(kit_compare.OURS, TYPICAL, CASES / "inverters/GR_INV_X1.spice")
+    found = made_up_results(decks)
+    found[-1] = [(edge, figures) for edge, figures in found[-1] if not (edge.output_edge == "fall" and edge.load > 0.1e-12)]
+    with pytest.raises(CompareError, match="GR_INV_X1: no fall edge was measured at slew 0.0966 ns, load 0.108 pF"):
+        kit_compare.figures_of(kit_compare.OURS, "x.spice", (1, 1), TYPICAL, decks, found)
 
 
 @pytest.fixture(scope="module")

@@ -1,9 +1,12 @@
+import bisect
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from goguard.characterise import grid
 from goguard.characterise.logic import parse
 from goguard.views import liberty, verilog
 
@@ -105,3 +108,124 @@ def test_command_line(tmp_path, capsys):
     assert [path.name for path in tmp_path.iterdir()] == ["GR_NAND2.v"]
     assert verilog.main([str(tmp_path / "none.lib"), "--out", str(tmp_path)]) == 1
     assert "none.lib: no such Liberty file" in capsys.readouterr().err
+
+
+INDEX = re.compile(r'(index_[12])\s*\(\s*"([^"]*)"\s*\)')
+TABLE = re.compile(r"(\w+)\s*\((\w*)\)\s*\{([^{}]*)\}")
+FILLER = 9.876
+
+
+def numbers(words):
+    return [float(word) for word in words.replace(",", " ").split()]
+
+
+def joined(values):
+    return ", ".join(f"{value:g}" for value in values)
+
+
+def with_point(text, slew, load):
+    """Liberty text with slew in every index_1 and load in every index_2, and a row and a column of FILLER in every
+    table of at least two rows and two columns."""
+    text = re.sub(r"\\[ \t\r]*\n", " ", text)
+    points = {"index_1": slew, "index_2": load}
+    inserted = {}
+
+    def index(match):
+        values = numbers(match[2])
+        assert points[match[1]] not in values
+        return f'{match[1]} ("{joined(sorted(values + [points[match[1]]]))}")'
+
+    def group(match):
+        kind, name, body = match[1], match[2], match[3]
+        own = {key: numbers(words) for key, words in INDEX.findall(body)}
+        if kind == "lu_table_template":
+            inserted[name] = {key: bisect.bisect(values, points[key]) for key, values in own.items()}
+            return INDEX.sub(index, match[0])
+        rows = re.search(r"values\s*\(([^)]*)\)", body)
+        if rows is None:
+            return match[0]
+        rows = [numbers(row) for row in re.findall(r'"([^"]*)"', rows[1])]
+        if len(rows) < 2 or len(rows[0]) < 2:
+            return match[0]
+        at = dict(inserted.get(name, {}))
+        at |= {key: bisect.bisect(values, points[key]) for key, values in own.items()}
+        for row in rows:
+            row.insert(at["index_2"], FILLER)
+        rows.insert(at["index_1"], [FILLER] * len(rows[0]))
+        table = ", ".join(f'"{joined(row)}"' for row in rows)
+        return INDEX.sub(index, re.sub(r"values\s*\([^)]*\)", f"values ({table})", match[0]))
+
+    return TABLE.sub(group, text)
+
+
+def specify_lines(paths):
+    return [line for path in paths for line in path.read_text().split("\n") if "=>" in line]
+
+
+@pytest.mark.parametrize("slew, load", [(0.05, 0.005), (0.005, 0.0005), (3.0, 0.5)])
+def test_inserted_index_point_keeps_the_specify_delays(tmp_path, slew, load):
+    inserted = tmp_path / "inserted.lib"
+    inserted.write_text(with_point(SAMPLE.read_text(), slew, load))
+    nand = next(cell for cell in liberty.read(inserted).all("cell") if cell.name == "GR_NAND2")
+    output = next(pin for pin in nand.all("pin") if pin.name == "Y")
+    tables = [liberty.values(timing.first(kind)) for timing in output.all("timing") for kind in ("cell_rise", "cell_fall")]
+    assert len(tables) == 4 and all(len(rows) == 4 and all(len(row) == 4 for row in rows) for rows in tables)
+
+    before = verilog.write(SAMPLE, tmp_path / "before", GOOD)
+    after = verilog.write(inserted, tmp_path / "after", GOOD)
+    assert specify_lines(after) == specify_lines(before) == ["    (A => Y) = (0.0220, 0.1220);", "    (B => Y) = (0.2220, 0.3220);"]
+
+
+def test_inserted_point_in_a_library_of_the_liberty_writer(tmp_path):
+    rows = [[slew * 1e3 + load for load in grid.LOADS_PF] for slew in grid.SLEWS_NS]
+    table = "\n".join(liberty.table("cell_rise", "delay_template", rows, 1, 8)
+                      + liberty.table("cell_fall", "delay_template", [[value + 0.5 for value in row] for row in rows], 1, 8))
+    text = (f"library (goguard_typ_1p20V_25C) {{\n  time_unit : \"1ns\";\n  cell (GR_INV_X1) {{\n    pin (A) {{ direction : input; }}\n"
+            f"    pin (Y) {{\n      direction : output;\n      function : \"!A\";\n      timing () {{\n        related_pin : \"A\";\n"
+            f"{table}\n      }}\n    }}\n  }}\n}}\n")
+    written, inserted = tmp_path / "written.lib", tmp_path / "inserted.lib"
+    written.write_text(text)
+    inserted.write_text(with_point(text, 0.05, 0.005))
+    assert "9.876" in inserted.read_text()
+
+    expected = f"(A => Y) = ({grid.SPECIFY_SLEW_NS * 1e3 + grid.SPECIFY_LOAD_PF:.4f}, {grid.SPECIFY_SLEW_NS * 1e3 + grid.SPECIFY_LOAD_PF + 0.5:.4f});"
+    before = verilog.write(written, tmp_path / "before")
+    after = verilog.write(inserted, tmp_path / "after")
+    assert specify_lines(after) == specify_lines(before) == [f"    {expected}"]
+
+
+def own_index(text, kind, related, key, words):
+    """text with an index of its own, before the values, in one table of GR_NAND2."""
+    start = text.index(f'related_pin : "{related}";')
+    at = text.index(f"{kind} (delay_3x3) {{", start) + len(f"{kind} (delay_3x3) {{")
+    return text[:at] + f' {key} ("{words}");' + text[at:]
+
+
+@pytest.mark.parametrize("key, points, wanted", [("index_1", (0.01, 0.09, 1), 0.0966), ("index_2", (0.001, 0.03, 0.1), 0.0234)])
+def test_specify_point_missing_from_a_table_index_fails(tmp_path, key, points, wanted):
+    library = tmp_path / "missing.lib"
+    library.write_text(own_index(SAMPLE.read_text(), "cell_fall", "B", key, joined(points)))
+    with pytest.raises(verilog.VerilogError, match=f"{key} of cell_fall holds {wanted:g} 0 times, expected once"):
+        verilog.write(library, tmp_path / "out", GOOD)
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("share, passed", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_specify_point_tolerance_in_both_directions(tmp_path, share, passed, sign):
+    near = grid.SPECIFY_LOAD_PF + sign * verilog.TOLERANCE * share
+    library = tmp_path / "near.lib"
+    library.write_text(own_index(SAMPLE.read_text(), "cell_rise", "A", "index_2", f"0.001, {near!r}, 0.1"))
+    if passed:
+        (_, nand, _) = verilog.write(library, tmp_path / "out", GOOD)
+        assert "(A => Y) = (0.0220, 0.1220);" in nand.read_text()
+    else:
+        with pytest.raises(verilog.VerilogError, match="index_2 of cell_rise holds 0.0234 0 times"):
+            verilog.write(library, tmp_path / "out", GOOD)
+
+
+def test_garbled_inserted_index_fails(tmp_path):
+    library = tmp_path / "garbled.lib"
+    library.write_text(own_index(SAMPLE.read_text(), "cell_rise", "A", "index_1", "0.01, 0.0966, 1O"))
+    with pytest.raises(verilog.VerilogError, match="cell_rise has an index_1 that is no list of numbers"):
+        verilog.write(library, tmp_path / "out", GOOD)

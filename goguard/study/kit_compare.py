@@ -18,9 +18,14 @@ from goguard.corners import corner as find_corner
 from goguard.views import liberty, write_atomically
 
 CORNER = "typ_1p20V_25C"
-SLEW_INDEX = 1
-LOAD_INDICES = (0, 1, 4)
-ENERGY_POINT = (0, 0)
+
+# compared points in ns and pF, each a point of the characteriser's index and of the kit's delay tables
+SLEW_NS = 0.0966
+LOADS_PF = (0.001, 0.0234, 0.108)
+ENERGY_POINT = (0.0186, 0.001)
+POINT_TOLERANCE = 1e-6
+DECK_TAG = "c"
+
 ENERGY_FACTOR = 1.5
 DELAY_LIMIT = 0.10
 CAPACITANCE_LIMIT = 0.15
@@ -434,42 +439,66 @@ class Figures:
     def input_capacitance(self):
         return (self.capacitance["rise"] + self.capacitance["fall"]) / 2
 
-    def listed_keys(self, loads):
-        found = {("delay", edge, load): self.delay[edge][k] for edge in ("rise", "fall") for k, load in zip(LOAD_INDICES, loads)}
+    def listed_keys(self):
+        found = {("delay", edge, load * 1e-12): self.delay[edge][load] for edge in ("rise", "fall") for load in LOADS_PF}
         found[("rise_capacitance",)] = self.capacitance["rise"]
         found[("fall_capacitance",)] = self.capacitance["fall"]
         found[("capacitance",)] = self.input_capacitance
         return found
 
 
+def index_point(points, wanted, unit, what):
+    """wanted, once it is found exactly once among the points of an index."""
+    found = [point for point in points if math.isclose(point, wanted, rel_tol=POINT_TOLERANCE)]
+    if len(found) != 1:
+        shown = ", ".join(f"{point:g}" for point in points) or "empty"
+        raise CompareError(f"{what} holds the compared {wanted:g} {unit} {len(found)} times, expected once ({shown})")
+    return wanted
+
+
+def simulated_points():
+    """(slews in ns, loads in pF) of the timing decks: the compared ones and the energy point, and no others."""
+    slews = {index_point(grid.SLEWS_NS, slew, "ns", "grid.SLEWS_NS") for slew in (SLEW_NS, ENERGY_POINT[0])}
+    loads = {index_point(grid.LOADS_PF, load, "pF", "grid.LOADS_PF") for load in (*LOADS_PF, ENERGY_POINT[1])}
+    return tuple(sorted(slews)), tuple(sorted(loads))
+
+
 def cell_decks(cell, corner, path):
-    """The static deck, the timing deck at the compared slew, and the one at the energy point."""
+    """The static deck and a timing deck at each simulated slew, over the simulated loads."""
     (arc,) = logic.arcs(cell)
-    slews = sorted({SLEW_INDEX, ENERGY_POINT[0]})
-    return [deckmaker.static_deck(cell, corner, path)] + [deckmaker.timing_deck(cell, corner, path, arc, (), k) for k in slews]
+    slews, loads = simulated_points()
+    timing = [deckmaker.timing_deck(cell, corner, path, arc, (), k, slews, loads, DECK_TAG) for k in range(len(slews))]
+    return [deckmaker.static_deck(cell, corner, path)] + timing
 
 
 def figures_of(cell, path, size, corner, decks, found):
     leakage = next(result for deck, result in zip(decks, found) if deck.plan["kind"] == "static")
-    timed = [(deck, result) for deck, result in zip(decks, found) if deck.plan["kind"] == "timing"]
-    tables, _ = measures.timing([deck for deck, _ in timed], [result for _, result in timed])
-    ((_, timing),) = tables.items()
-    compared = [(deck, result) for deck, result in timed if deck.plan["slew_index"] == SLEW_INDEX]
-    _, charges = measures.timing([deck for deck, _ in compared], [result for _, result in compared])
-    (pin,) = cell.inputs
+    _, loads = simulated_points()
+
+    # each output edge by its slew and load
+    edges = {}
+    for deck, result in zip(decks, found):
+        if deck.plan["kind"] != "timing":
+            continue
+        for edge, (delay, slew, energy, charge) in result:
+            edges[(deck.plan["slew"], loads[edge.index], edge.output_edge)] = {
+                "delay": delay, "slew": slew, "energy": energy, "charge": charge, "input edge": edge.input_edge}
+
+    def measured(slew, load, output_edge):
+        if (slew, load, output_edge) not in edges:
+            raise CompareError(f"{cell.name}: no {output_edge} edge was measured at slew {slew:g} ns, load {load:g} pF")
+        return edges[(slew, load, output_edge)]
+
+    delay = {edge: {load: measured(SLEW_NS, load, edge)["delay"] for load in LOADS_PF} for edge in ("rise", "fall")}
+    slew = {edge: {load: measured(SLEW_NS, load, edge)["slew"] for load in LOADS_PF} for edge in ("rise", "fall")}
+    energy = {point: sum(measured(*point, edge)["energy"] for edge in ("rise", "fall"))
+              for point in [(SLEW_NS, load) for load in LOADS_PF] + [ENERGY_POINT]}
+
+    # input charge at the smallest compared load
     capacitance = {}
-    for edge in ("rise", "fall"):
-        (charge,) = charges[(pin, edge)]
-        capacitance[edge] = charge / corner.vdd
-    delay = {edge: {k: timing.delay[edge][SLEW_INDEX][k] for k in LOAD_INDICES} for edge in ("rise", "fall")}
-    slew = {edge: {k: timing.slew[edge][SLEW_INDEX][k] for k in LOAD_INDICES} for edge in ("rise", "fall")}
-    points = {(SLEW_INDEX, k) for k in LOAD_INDICES} | {ENERGY_POINT}
-    energy = {}
-    for i, j in points:
-        edges = [timing.energy[edge][i][j] for edge in ("rise", "fall")]
-        if None in edges:
-            raise CompareError(f"{cell.name}: no energy at slew {grid.SLEWS_NS[i]} ns, load {grid.LOADS_PF[j]} pF")
-        energy[(i, j)] = sum(edges)
+    for output_edge in ("rise", "fall"):
+        figures = measured(SLEW_NS, min(LOADS_PF), output_edge)
+        capacitance[figures["input edge"]] = abs(figures["charge"]) / corner.vdd
     return Figures(cell, Path(path), size, leakage, delay, slew, energy, capacitance)
 
 
@@ -517,20 +546,21 @@ class Study:
 def study(netlists, lef_folder, root, jobs, command):
     started, clock = datetime.now(timezone.utc), time.monotonic()
     corner = find_corner(CORNER)
-    loads = [grid.LOADS_PF[k] * 1e-12 for k in LOAD_INDICES]
-    slew = grid.SLEWS_NS[SLEW_INDEX] * 1e-9
+    loads = [load * 1e-12 for load in LOADS_PF]
+    slew = SLEW_NS * 1e-9
     paths = {cell.name: Path(netlists) / f"{cell.name}.spice" for cell in (OURS, KIT_CELL)}
 
     # everything read before anything runs
+    simulated_points()
     sizes = {OURS.name: lef_size(Path(lef_folder) / f"{OURS.name}.lef", OURS.name), KIT_CELL.name: lef_size(kit_lef(), KIT_CELL.name)}
     shares = {cell.name: hand_shares(cell, paths[cell.name], corner) for cell in (OURS, KIT_CELL)}
     listed = listed_figures(kit_liberty(corner), KIT_CELL, slew, loads)
 
-    ours, kit = measure([(cell, paths[cell.name], sizes[cell.name]) for cell in (OURS, KIT_CELL)], corner, root, jobs)
+    ours, theirs = measure([(cell, paths[cell.name], sizes[cell.name]) for cell in (OURS, KIT_CELL)], corner, root, jobs)
     energy = [energy_check(result.cell.name, result.energy[ENERGY_POINT], hand_energy(shares[result.cell.name], corner.vdd))
-              for result in (ours, kit)]
-    agreements = liberty_agreements(kit.listed_keys(loads), listed)
-    return Study(corner, ours, kit, shares, energy, agreements, kit_liberty(corner), command, started, time.monotonic() - clock, jobs)
+              for result in (ours, theirs)]
+    agreements = liberty_agreements(theirs.listed_keys(), listed)
+    return Study(corner, ours, theirs, shares, energy, agreements, kit_liberty(corner), command, started, time.monotonic() - clock, jobs)
 
 
 def number(value, digits=4):
@@ -538,19 +568,19 @@ def number(value, digits=4):
 
 
 def results_rows(result):
-    ours, kit = result.ours, result.kit
-    rows = [("area (um²)", ours.area, kit.area, 1)]
+    ours, theirs = result.ours, result.kit
+    rows = [("area (um²)", ours.area, theirs.area, 1)]
     for quantity, table, unit in (("delay", "delay", "ps"), ("output slew", "slew", "ps")):
         for edge in ("rise", "fall"):
-            for k in LOAD_INDICES:
-                rows.append((f"{edge} {quantity} at {grid.LOADS_PF[k]:g} pF ({unit})", getattr(ours, table)[edge][k],
-                             getattr(kit, table)[edge][k], PICO))
-    for k in LOAD_INDICES:
-        rows.append((f"energy, rise plus fall, at {grid.LOADS_PF[k]:g} pF (fJ)", ours.energy[(SLEW_INDEX, k)],
-                     kit.energy[(SLEW_INDEX, k)], FEMTO))
+            for load in LOADS_PF:
+                rows.append((f"{edge} {quantity} at {load:g} pF ({unit})", getattr(ours, table)[edge][load],
+                             getattr(theirs, table)[edge][load], PICO))
+    for load in LOADS_PF:
+        rows.append((f"energy, rise plus fall, at {load:g} pF (fJ)", ours.energy[(SLEW_NS, load)], theirs.energy[(SLEW_NS, load)],
+                     FEMTO))
     for state in ours.leakage:
-        rows.append((f"leakage with {logic.when(state)} (pW)", ours.leakage[state], kit.leakage[state], PICO))
-    rows.append(("input capacitance of A (fF)", ours.input_capacitance, kit.input_capacitance, FEMTO))
+        rows.append((f"leakage with {logic.when(state)} (pW)", ours.leakage[state], theirs.leakage[state], PICO))
+    rows.append(("input capacitance of A (fF)", ours.input_capacitance, theirs.input_capacitance, FEMTO))
     return [(label, number(a * scale), number(b * scale), number(a / b, 3) if b else "none") for label, a, b, scale in rows]
 
 
@@ -577,8 +607,8 @@ def verdicts(result):
 
 
 def report(result):
-    corner, ours, kit = result.corner, result.ours, result.kit
-    loads = listing([f"{grid.LOADS_PF[k]:g}" for k in LOAD_INDICES])
+    corner, ours, theirs = result.corner, result.ours, result.kit
+    loads = listing([f"{load:g}" for load in LOADS_PF])
     when = result.started.strftime("%Y-%m-%d %H:%M UTC")
     lines = [
         "# GR_INV_X1 against sg13g2_inv_1",
@@ -590,10 +620,10 @@ def report(result):
         "## Run",
         "",
         f"The figures on this page come from `{result.command}`, run on {when} in {result.seconds:.1f} s with "
-        f"{result.jobs} ngspice jobs of one thread each. It read `{ours.netlist}` and `{kit.netlist}`, which "
+        f"{result.jobs} ngspice jobs of one thread each. It read `{ours.netlist}` and `{theirs.netlist}`, which "
         "`signoff extract signoff/goguard.toml` and `signoff extract signoff/goguard.toml sg13g2_inv_1` write. "
         f"The corner is {corner.name}, at {corner.vdd:g} V and {corner.temp:g} °C with the {corner.process} models. "
-        f"The input slew is {grid.SLEWS_NS[SLEW_INDEX]:g} ns and the loads are {loads} pF, all points of the index of "
+        f"The input slew is {SLEW_NS:g} ns and the loads are {loads} pF, all points of the index of "
         f"the kit's delay tables. {verdicts(result)}",
         "",
         "## Results",
@@ -618,7 +648,7 @@ def energy_section(result):
     vdd = result.corner.vdd
     shares = result.shares[OURS.name]
     check = next(check for check in result.energy if check.cell == OURS.name)
-    point_slew, point_load = grid.SLEWS_NS[ENERGY_POINT[0]], grid.LOADS_PF[ENERGY_POINT[1]]
+    point_slew, point_load = ENERGY_POINT
     rows = [(share.label, number(share.farads * FEMTO), share.weight, number(share.counted * FEMTO)) for share in shares]
     rows.append(("total", "", "", number(sum(share.counted for share in shares) * FEMTO)))
     if check.simulated < check.hand:
@@ -644,7 +674,7 @@ def energy_section(result):
         "and the outer fringe is cfrw (W + dwq) / 1 um.",
         "",
         "The Y to A wiring, the overlap and the fringe lie between the input and the output, which move in opposite directions, "
-        f"so each takes a swing of 2 VDD and counts twice. The check is made at the smallest slew of the index, {point_slew:g} ns, "
+        f"so each takes a swing of 2 VDD and counts twice. The check is made at the smallest slew of the kit's index, {point_slew:g} ns, "
         f"and the smallest load, {point_load:g} pF, where the input edge is the fastest against the output's. Counting twice is "
         "exact only for a step at the input. During a ramp, the device that still holds the output passes part of the coupled "
         "charge to its own rail instead of the supply, which lowers the simulated figure, while short-circuit current and the "
