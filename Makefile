@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.spice)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: kit all gds lef extract lib verilog views guard check test signoff pending report clean
+.PHONY: kit all gds lef extract lib verilog views guard interpolation energy check test signoff pending report clean
 
 all: views block
 
@@ -54,6 +54,15 @@ GUARD_REPORT ?= build/guard/guard.txt
 guard: build/gds/.built block
 	$(PYTHON) -m goguard.guard --gds build/gds --block build/block/6_final.gds --out build/guard --report $(GUARD_REPORT) --jobs $(JOBS)
 
+# row Liberty between its index points, and each edge's energy against its own bench
+INTERPOLATION_REPORT ?= build/interpolation/interpolation.txt
+interpolation: lib
+	$(PYTHON) -m goguard.characterise.interpolation --lib build/lib --netlists build/extracted --runs build/interpolation --report $(INTERPOLATION_REPORT) --pending signoff/pending --jobs $(JOBS)
+
+energy: lib
+	$(PYTHON) -m goguard.characterise.edge_energy --liberty build/lib/goguard_typ_1p20V_25C.lib --netlists build/extracted --runs build/edge_energy/typ_1p20V_25C --jobs $(JOBS)
+	$(PYTHON) -m goguard.characterise.edge_energy --liberty build/lib/goguard_slow_1p08V_125C.lib --netlists build/extracted --runs build/edge_energy/slow_1p08V_125C --jobs $(JOBS)
+
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
@@ -64,7 +73,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: all guard test signoff pending
+check: all guard interpolation energy test signoff pending
 
 # comparison with the kit's inverter, not part of check
 report: extract

@@ -124,7 +124,7 @@ After GR_TAP, GR_INV_X1 and GR_TIEHL landed, the planned work was read again aga
      - medium
      - The Verilog generator took its specify delays from table entry (1, 1), and the kit comparison takes its loads from positions (0, 1, 4). A new index point would halve every Verilog delay and ask the kit's Liberty for a load it lacks, and no check fails.
      - Table points are chosen by value.
-     - The Verilog generator chooses its point by value, and ``tests/test_views_mcml.py`` inserts an index point and expects the same delays. The kit comparison still chooses by position and stays in ``signoff/pending``.
+     - The Verilog generator and the kit comparison choose their points by value. ``tests/test_verilog.py`` and ``tests/test_views_mcml.py`` insert an index point into a Liberty file and expect the same specify delays, and ``tests/test_kit_compare.py`` inserts a slew and a load into the row index and expects the same points asked of the kit's Liberty and the same decks. The row index grew from 7 by 7 to 13 by 12 points, and ``make verilog`` wrote the same specify delays before and after (run of 2026-12-21).
    * - T3
      - medium
      - The flow's remove_buffers deletes a GR_BUF_X4 whose nets are not both ports, so the block loses a row cell.
@@ -139,7 +139,7 @@ After GR_TAP, GR_INV_X1 and GR_TIEHL landed, the planned work was read again aga
      - medium
      - Interpolation measured only at the midpoints of table edges misses the centres of table cells, where the errors along both axes add.
      - Centres are measured against the same limit of 3% or 2 ps, and index points are added until they pass.
-     - Not covered yet. The interpolation measurement is not built.
+     - ``make interpolation`` (``python -m goguard.characterise.interpolation``) measures every load midpoint, slew midpoint and table-cell centre of each row cell arc at both corners, and ``reports/interpolation.txt`` holds one run with no point past the limit. ``tests/test_interpolation.py`` tests the limit, the choice of the worst point and the unusable inputs.
 
 Review of the changed MCML design
 ---------------------------------

@@ -125,7 +125,7 @@ def test_incomplete_table_fails():
     for row in table:
         row[:] = [1.0] * len(row)
     measures.complete(table, "ok")
-    table[6][0] = None
+    table[-1][0] = None
     with pytest.raises(measures.MeasureError, match="1 entries were not measured, first at slew 2.5074 ns, load 0.001 pF"):
         measures.complete(table, "table")
 

@@ -4,6 +4,7 @@ import subprocess
 
 import pytest
 
+from goguard import kit
 from goguard.cells.catalogue import ROW_CELLS, SUPPLIES, Pin, RowCell
 from goguard.characterise import grid, logic
 from goguard.characterise.cells import CellResult
@@ -62,8 +63,8 @@ def test_header_follows_the_corner(written):
         assert library.attributes[f"slew_upper_threshold_pct_{edge}"] == "80"
     for kind in ("lu_table_template", "power_lut_template"):
         template = library.first(kind)
-        assert template.attributes["index_1"] == ["0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074"]
-        assert template.attributes["index_2"] == ["0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3"]
+        assert template.attributes["index_1"] == [", ".join(f"{value:g}" for value in grid.SLEWS_NS)]
+        assert template.attributes["index_2"] == [", ".join(f"{value:g}" for value in grid.LOADS_PF)]
 
 
 def test_cells(written):
@@ -174,3 +175,14 @@ def test_table_with_a_word_fails(tmp_path):
     group = liberty.read(path).first("cell").first("pin").first("timing").first("cell_rise")
     with pytest.raises(liberty.LibertyError, match="no number"):
         liberty.values(group)
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_index_holds_the_kit_points(corner):
+    path = kit.folder() / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+    templates = {group.name: group for group in liberty.read(path).all("lu_table_template")}
+    template = templates["TIMING_DELAY_7x7ds1"]
+    for key, points in (("index_1", grid.SLEWS_NS), ("index_2", grid.LOADS_PF)):
+        kit_points = liberty.table_index(template, {}, key)
+        assert len(kit_points) == 7 and set(kit_points) <= set(points), key
+    assert list(grid.SLEWS_NS) == sorted(grid.SLEWS_NS) and list(grid.LOADS_PF) == sorted(grid.LOADS_PF)

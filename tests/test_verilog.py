@@ -185,7 +185,7 @@ def test_inserted_point_in_a_library_of_the_liberty_writer(tmp_path):
             f"{table}\n      }}\n    }}\n  }}\n}}\n")
     written, inserted = tmp_path / "written.lib", tmp_path / "inserted.lib"
     written.write_text(text)
-    inserted.write_text(with_point(text, 0.05, 0.005))
+    inserted.write_text(with_point(text, 0.06, 0.005))
     assert "9.876" in inserted.read_text()
 
     expected = f"(A => Y) = ({grid.SPECIFY_SLEW_NS * 1e3 + grid.SPECIFY_LOAD_PF:.4f}, {grid.SPECIFY_SLEW_NS * 1e3 + grid.SPECIFY_LOAD_PF + 0.5:.4f});"

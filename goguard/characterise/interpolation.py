@@ -20,6 +20,7 @@ LIMIT_SECONDS = 2e-12
 TABLES = (("delay", "rise", "cell_rise"), ("delay", "fall", "cell_fall"), ("slew", "rise", "rise_transition"),
           ("slew", "fall", "fall_transition"))
 PLACES = ("load", "slew", "centre")
+PLACE_NAMES = {"load": "load midpoints", "slew": "slew midpoints", "centre": "centres"}
 PENDING = "report:interpolation:"
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
 LOAD_UNITS = {("1", "pf"): 1.0, ("1", "ff"): 1e-3}
@@ -284,20 +285,23 @@ def report_text(results, command, seconds, jobs, listed):
     lines = ["written by goguard.characterise.interpolation", f"run: {command}", f"at: {run_line()}, {seconds:.0f} s with {jobs} jobs",
              "limit: 3% of ngspice or 2 ps, whichever is larger, for delay and output slew",
              "points: each load midpoint at every index slew, each slew midpoint at every index load, each table-cell centre",
+             "each row: the worst point of its kind, by its share of the limit",
              ""]
-    header = ("cell", "arc", "corner", "table", "worst at", "slew (ns)", "load (pF)", "ngspice (ps)", "Liberty (ps)", "error",
-              "points", "past")
+    header = ("cell", "arc", "corner", "table", "points", "slew (ns)", "load (pF)", "ngspice (ps)", "Liberty (ps)", "error",
+              "of limit", "count", "past")
     rows = []
     for result in results:
         if not result.arcs:
-            rows.append((result.cell.name, "-", result.corner.name, "no timing arc", "", "", "", "", "", "", "0", "0"))
+            rows.append((result.cell.name, "-", result.corner.name, "no timing arc", "", "", "", "", "", "", "", "0", "0"))
         for arc, errors in result.arcs.items():
             for _, _, name in TABLES:
-                found = [error for error in errors if error.table == name]
-                top = worst(found)
-                rows.append((result.cell.name, arc, result.corner.name, name, top.point.place, f"{top.point.slew:g}",
-                             f"{top.point.load:g}", picoseconds(top.measured), picoseconds(top.listed), f"{top.share * 100:+.2f}%",
-                             str(len(found)), str(sum(not error.passed for error in found))))
+                for place in PLACES:
+                    found = [error for error in errors if error.table == name and error.point.place == place]
+                    top = worst(found)
+                    rows.append((result.cell.name, arc, result.corner.name, name, PLACE_NAMES[place], f"{top.point.slew:g}",
+                                 f"{top.point.load:g}", picoseconds(top.measured), picoseconds(top.listed),
+                                 f"{top.share * 100:+.2f}%", f"{top.score * 100:.0f}%", str(len(found)),
+                                 str(sum(not error.passed for error in found))))
     widths = [max(len(row[k]) for row in [header, *rows]) for k in range(len(header))]
     lines += ["  ".join(word.ljust(width) for word, width in zip(row, widths)).rstrip() for row in [header, *rows]]
     errors = [error for result in results for error in result.errors]

@@ -69,8 +69,11 @@ With c4m-flexcell's own 1.12 um rail its logic cells are clean in the kit's DRC,
 | command | does |
 |---|---|
 | `make` | installs the Python environment in `.venv` if it is missing, then builds GDS, LEF, extracted netlists, Liberty, Verilog and the routed block into `build/` |
-| `make check` | builds as `make` does, runs the guard deck, the unit tests and `signoff run signoff/goguard.toml` whole, fails when any of them fails, and prints `signoff/pending` |
+| `make check` | builds as `make` does, runs the guard deck, the interpolation and energy checks, the unit tests and `signoff run signoff/goguard.toml` whole, fails when any of them fails, and prints `signoff/pending` |
 | `make guard` | runs the guard deck `rules/guard.drc` on every cell alone, on abutted rows and on the routed block, and writes `build/guard/guard.txt` |
+| `make interpolation` | compares the row Liberty of both corners with ngspice between its index points, and writes `build/interpolation/interpolation.txt` |
+| `make energy` | compares GR_INV_X1's rise and fall energy in the row Liberty of each corner with a bench per output edge |
+| `make report` | compares GR_INV_X1 with the kit's sg13g2_inv_1 and writes `reports/gr_inv_x1_vs_kit.md`; not part of `make check` |
 
 `.ci/run` calls `make check` on a fresh clone.
 
@@ -104,13 +107,36 @@ No package was substituted.
 | `benches/` | ngspice benches behind the specification's MCML rows | hand-written source, run by `signoff run` |
 | `rules/` | the guard deck `guard.drc` (KLayout Ruby) | hand-written source, run by `python -m goguard.guard` |
 | `reports/guard.txt` | each guard rule's result for every cell, the abutted rows and the routed block, from one named run | `make guard`, copied from `build/guard/guard.txt` |
+| `reports/interpolation.txt` | the worst point between index points of every row cell arc, table and corner, from one named run | `make interpolation`, copied from `build/interpolation/interpolation.txt` |
 | `build/gds/` | layouts, never committed | `python -m goguard.build gds` |
 | `build/extracted/` | netlists with parasitics | `signoff extract signoff/goguard.toml` |
 | `build/block/` | routed block `6_final.odb` and `6_final.gds` | `make block`, through OpenROAD-flow-scripts with a platform built at run time in `build/platform/` |
 
 signoff's rebuilt check holds the committed `lef/`, `lib/` and `verilog/` equal to the ones just built. After a change that moves them, copy `build/lef`, `build/lib` and `build/verilog` over the committed folders.
 
-The characteriser loads the same model sections as signoff for each corner and drives a straight input ramp. Row cells use the kit's 7 by 7 slew and load indices, delay at 50% and slew at 20% and 80% of the rail. MCML_INV uses 8 slews (0.01 to 2 ns) by 7 loads (1 to 160 fF), the same load on Y and Y_N, complementary input ramps from VDD - 0.3 V to VDD, and every deck carries the MCML_BIAS fixture of its signoff entry. Its thresholds are 50%, 20% and 80% of each signal's own swing, from the signal's start and end values in each window, which is how signoff reads them, and each window must end within 0.1% of the swing from its settled value. Every run is an ngspice deck in its own folder under `build/char/`, one thread each, one worker per core, and every value is read from a named measure. A missing or unparsed measure stops the cell.
+The characteriser loads the same model sections as signoff for each corner and drives a straight input ramp. Row cells use 13 slews (0.0186 to 2.5074 ns) by 12 loads (0.001 to 0.3 pF), delay at 50% and slew at 20% and 80% of the rail. The index holds the kit's seven slews and seven loads, so tables meet the kit's at shared points, and adds points where linear interpolation of the kit's index read more than 3% or 2 ps off (see Liberty accuracy below). MCML_INV uses 8 slews (0.01 to 2 ns) by 7 loads (1 to 160 fF), the same load on Y and Y_N, complementary input ramps from VDD - 0.3 V to VDD, and every deck carries the MCML_BIAS fixture of its signoff entry. Its thresholds are 50%, 20% and 80% of each signal's own swing, from the signal's start and end values in each window, which is how signoff reads them, and each window must end within 0.1% of the swing from its settled value. Every run is an ngspice deck in its own folder under `build/char/`, one thread each, one worker per core, and every value is read from a named measure. A missing or unparsed measure stops the cell.
+
+## Liberty accuracy
+
+A timing run reads the row Liberty between its index points by linear interpolation in slew and load. `make interpolation` runs `python -m goguard.characterise.interpolation` on the built Liberty of both corners and the extracted netlists. For each row cell arc it simulates, in the characteriser's own decks, the midpoint of each pair of adjacent loads at every index slew, the midpoint of each pair of adjacent slews at every index load, and the centre of each table cell, and sets delay and output slew against bilinear interpolation of the tables. The limit is 3% of the ngspice figure or 2 ps, whichever is larger. A point past the limit must stand in `signoff/pending` as `report:interpolation:CELL/ARC/CORNER/TABLE/PLACE/sSLEW/lLOAD` with its error, and the run fails on such a point without its row and on a row whose point is within the limit. `reports/interpolation.txt` holds the worst point of each table from one run.
+
+| index | points past the limit | worst delay | worst output slew |
+|---|---|---|---|
+| kit's 7 by 7, Liberty committed at 4213150 | 93 of 960 | -13.3% (cell_rise, slow_1p08V_125C, 0.9519 ns, 12.2 fF) | -10.8% (rise_transition, typ_1p20V_25C, 0.4851 ns, 12.2 fF) |
+| 13 by 12, this Liberty | 0 of 3352 | -1.51% (cell_rise, typ_1p20V_25C, 1.5815 ns, 51.9 fF) | +5.85%, 1.08 ps (fall_transition, slow_1p08V_125C, 0.0343 ns, 1.5 fF) |
+
+Both rows come from `python -m goguard.characterise.interpolation` on the extracted netlists, run on 2026-12-21: the first on `lib/` as committed at 4213150, the second from `make interpolation`. The worst delay errors with the kit's index lay at the centres of the first load interval (1 to 23.4 fF), where delay bends most. The slew error at 1.5 fF is inside the 2 ps floor.
+
+`make energy` runs `python -m goguard.characterise.edge_energy` on each corner's row Liberty. It compares the rise_power and fall_power of GR_INV_X1 at the smallest slew and load of the index with a second bench, one ngspice run per output edge from the settled operating point, with the load's charge measured through a 0 V source and the standing current from the operating point after the edge. Either edge more than 0.05 fJ off fails. The two benches agree within 0.006 fJ, and a doubled fall edge would be off by 0.3 fJ or more.
+
+| corner | edge | Liberty (fJ) | second bench (fJ) | difference (fJ) |
+|---|---|---|---|---|
+| typ_1p20V_25C | rise | 4.2973 | 4.3026 | -0.0054 |
+| typ_1p20V_25C | fall | -0.6133 | -0.6126 | -0.0007 |
+| slow_1p08V_125C | rise | 3.5213 | 3.5262 | -0.0049 |
+| slow_1p08V_125C | fall | -0.3181 | -0.3178 | -0.0003 |
+
+The figures are from `make energy` of 2026-12-21. `tests/test_edge_energy.py` applies two deliberate test-bug patches from `tests/cases/characterise/energy/` to a copy of the package, one doubling the fall energy and one swapping rise and fall, characterises the row cells with the copy, and expects the check to fail each. The sum of rise and fall, which signoff's arcs check judges, does not change under the swap.
 
 ## Routed block
 
@@ -139,12 +165,12 @@ Measured on a fresh clone of 2026-12-21 with `taskset -c 0,1 make JOBS=2 BLOCK_C
 
 ## Known misses
 
-The first row and the MCML_INV load stand in `signoff/pending` (as `report:kit_liberty:fall_delay` and `review:S1`), and the interpolation rows under `review:T5`, with the rest of what is not built or not met. The others are weaknesses that no limit of the specification covers yet.
+The first row and the MCML_INV load stand in `signoff/pending` (as `report:kit_liberty:fall_delay` and `review:S1`), with the rest of what is not built or not met. The others are weaknesses that no limit of the specification covers yet.
 
 | item | seen |
 |---|---|
 | sg13g2_inv_1 against the kit's Liberty | the fall delay at 0.0966 ns and 0.0234 pF measures 12.6% under the kit's table against a 10% limit of the comparison in `reports/gr_inv_x1_vs_kit.md` (run of 2026-12-20); the kit does not record its input waveform, and the straight ramp used here differs most where input and output edges take the same time |
-| interpolation between the kit's load points | the kit's load index is coarse at light loads, and delays interpolated between 1 fF and 23.4 fF came out about 14% fast against ngspice in a trial `signoff run` of 2026-12-20, outside CI, on a copy of the configuration set to kind models, whose arcs check also simulates between grid points; signoff's arcs check compares grid points only, so this does not fail, but a timing run between those points will read fast |
+| row Liberty checks | the interpolation measurement uses the characteriser's own decks and measures, and only one centre point (0.0966 ns, 9.5 fF, schematic inverter) is set against a second method, a sampled waveform, in `tests/test_interpolation.py`; the per-edge energy check reads one point, the smallest slew and load, shares the measure reader and the energy definition with the characteriser, and handles only a cell with one input and one arc |
 | MCML_INV load PMOS not deep in triode | its saturation voltage at the ON output is 0.28 V at typ_1p20V_25C and 0.33 V at slow_1p08V_125C against a 0.30 V drop (`doc/mcml.rst`); the rppd beside it carries about 70% of the current, and the 5% tail offset row passes |
 | three-sigma swing margin | the row mcml_inv_swing_mismatch passes on the extracted netlists with 1.6 mV to spare at its lower end and 0.8 mV at its upper end (run of 2026-12-20); the sigma of 30 samples scatters by about 13% from one draw to another, so a netlist change can flip the row |
 | MCML interpolation between grid points | a trial outside CI on a copy of the configuration set to kind models, on the extracted netlists, read the MCML Liberty up to 4.1% off for slew (slow_1p08V_125C, 1.5 ns, 120 fF) and 3.07% for delay between grid points, under signoff's 5% but over the 3% that the row cells are held to; signoff's arcs check for this library compares grid points only |

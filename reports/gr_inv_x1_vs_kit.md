@@ -4,7 +4,7 @@ GR_INV_X1 is the ringed inverter of goguard, and sg13g2_inv_1 is the smallest in
 
 ## Run
 
-The figures on this page come from `python -m goguard.study.kit_compare --out reports/gr_inv_x1_vs_kit.md`, run on 2026-12-20 19:16 UTC in 4.2 s with 2 ngspice jobs of one thread each. It read `build/extracted/GR_INV_X1.spice` and `build/extracted/sg13g2_inv_1.spice`, which `signoff extract signoff/goguard.toml` and `signoff extract signoff/goguard.toml sg13g2_inv_1` write. The corner is typ_1p20V_25C, at 1.2 V and 25 °C with the tt models. The input slew is 0.0966 ns and the loads are 0.001, 0.0234 and 0.108 pF, all points of the index of the kit's delay tables. The energy check passes for both cells. Of the 9 figures set against the kit's Liberty, 8 are within their limits, and the fall delay at 0.0234 pF is not.
+The figures on this page come from `python -m goguard.study.kit_compare --out reports/gr_inv_x1_vs_kit.md`, run on 2026-12-21 03:37 UTC in 2.1 s with 2 ngspice jobs of one thread each. It read `build/extracted/GR_INV_X1.spice` and `build/extracted/sg13g2_inv_1.spice`, which `signoff extract signoff/goguard.toml` and `signoff extract signoff/goguard.toml sg13g2_inv_1` write. The corner is typ_1p20V_25C, at 1.2 V and 25 °C with the tt models. The input slew is 0.0966 ns and the loads are 0.001, 0.0234 and 0.108 pF, all points of the index of the kit's delay tables. The energy check passes for both cells. Of the 9 figures set against the kit's Liberty, 8 are within their limits, and the fall delay at 0.0234 pF is not.
 
 ## Results
 
@@ -36,7 +36,7 @@ Delays run from 50 % of the input to 50 % of the output, and slews from 20 % to 
 
 The hand calculation takes the capacitance on Y of `build/extracted/GR_INV_X1.spice` and charges it from the supply once per rise and fall pair, so E = C VDD². The wiring is the extraction's Cw capacitors on Y. The drain junction of each device has JUNCAP2's bottom, isolation edge and gate edge parts, from ad and pd, with the gate edge taken as the effective width W − 2 wot and the isolation edge as pd less that width, as swjuncap = 3 sets them. Each part's charge over a reverse bias from 0 V to VDD is C0 Vbi / (1 − P) ((1 + VDD / Vbi)^(1 − P) − 1), and the table lists that charge over VDD. The parameters cjorbot, cjorsti, cjorgat, vbirbot, vbirsti, vbirgat, pbot, psti and pgat of the models sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp are read from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib`, with the factors of section mos_tt of `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib`. The gate-drain overlap is ε0 epsroxo (W − 2 wot + dwq) lov / toxovo, with lov at pre_layout = 0 as the extracted instances set it, and the outer fringe is cfrw (W + dwq) / 1 um.
 
-The Y to A wiring, the overlap and the fringe lie between the input and the output, which move in opposite directions, so each takes a swing of 2 VDD and counts twice. The check is made at the smallest slew of the index, 0.0186 ns, and the smallest load, 0.001 pF, where the input edge is the fastest against the output's. Counting twice is exact only for a step at the input. During a ramp, the device that still holds the output passes part of the coupled charge to its own rail instead of the supply, which lowers the simulated figure, while short-circuit current and the channel charge of the switching devices raise it. The difference between the figures holds these. The simulated figure is the characteriser's rise energy plus fall energy at that point, and the check passes when the two agree within a factor of 1.5.
+The Y to A wiring, the overlap and the fringe lie between the input and the output, which move in opposite directions, so each takes a swing of 2 VDD and counts twice. The check is made at the smallest slew of the kit's index, 0.0186 ns, and the smallest load, 0.001 pF, where the input edge is the fastest against the output's. Counting twice is exact only for a step at the input. During a ramp, the device that still holds the output passes part of the coupled charge to its own rail instead of the supply, which lowers the simulated figure, while short-circuit current and the channel charge of the switching devices raise it. The difference between the figures holds these. The simulated figure is the characteriser's rise energy plus fall energy at that point, and the check passes when the two agree within a factor of 1.5.
 
 | part on Y | C (fF) | counted | counted C (fF) |
 |---|---|---|---|
