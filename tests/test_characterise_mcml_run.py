@@ -1,15 +1,14 @@
-import os
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from goguard import kit
 from goguard.characterise.__main__ import main
 from goguard.characterise.mcml import grid
 from goguard.views import liberty
+
+import sampled
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff/goguard.toml"
@@ -65,25 +64,15 @@ def fixture_lines():
     raise AssertionError(f"{CONFIG} has no MCML_INV entry")
 
 
-def crossing(times, volts, level, after):
-    """The first time after the given one at which the waveform crosses level, by linear interpolation."""
-    for k in range(1, len(times)):
-        if times[k] > after and (volts[k - 1] - level) * (volts[k] - level) <= 0 and volts[k] != volts[k - 1]:
-            return times[k - 1] + (level - volts[k - 1]) * (times[k] - times[k - 1]) / (volts[k] - volts[k - 1])
-    raise AssertionError(f"no crossing of {level} V after {after} s")
-
-
 def test_delay_against_a_second_method(built, tmp_path):
     """A deck written apart from the characteriser, sampled with wrdata, and read by interpolation: A falls at 1 ns and rises at 41 ns."""
     code, path = built
     assert code == 0
-    models = kit.folder() / "libs.tech/ngspice/models"
     ramp = SLEW_NS * 1e-9 / 0.6
     fall_at, rise_at, stop = 1e-9, 41e-9, 81e-9
     deck = "\n".join([
         "* MCML_INV, one falling and one rising input edge, read from sampled waveforms",
-        f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerDIO.lib dio_tt",
+        *sampled.model_lines(),
         ".temp 25", f".param vdd={VDD}",
         f'.include "{ROOT}/cells/MCML_INV.spice"', f'.include "{ROOT}/cells/MCML_BIAS.spice"',
         "xdut a a_n y y_n vbn vbp vdd vss MCML_INV", f"vvdd vdd 0 {VDD}", "vvss vss 0 0", fixture_lines(),
@@ -93,13 +82,7 @@ def test_delay_against_a_second_method(built, tmp_path):
         ".option klu method=gear reltol=1e-5 noopiter",
         f".tran 0.2p {stop} 0 2p",
         ".control", "set wr_singlescale", "run", "wrdata waves.txt v(y) v(y_n)", "quit", ".endc", ".end", ""])
-    (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(Path(models.parent, ".spiceinit").read_text() + "\nset num_threads=1\n")
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(tmp_path), "OMP_NUM_THREADS": "1"})
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    rows = [[float(word) for word in line.split()] for line in (tmp_path / "waves.txt").read_text().split("\n") if line.strip()]
+    rows = sampled.run(deck, tmp_path)
     times, waves = [row[0] for row in rows], {"Y": [row[1] for row in rows], "Y_N": [row[2] for row in rows]}
 
     def level_at(volts, when):
@@ -112,7 +95,7 @@ def test_delay_against_a_second_method(built, tmp_path):
         for output, edge in output_edges.items():
             first, last = level_at(waves[output], start), level_at(waves[output], end)
             assert (last > first) == (edge == "rise")
-            found[output, edge] = crossing(times, waves[output], (first + last) / 2, start) - input_middle
+            found[output, edge] = sampled.crossing(times, waves[output], (first + last) / 2, start) - input_middle
 
     i, j = grid.SLEWS_NS.index(SLEW_NS), grid.LOADS_PF.index(LOAD_PF)
     for (output, edge), delay in found.items():

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -91,7 +92,7 @@ def test_unknown_corner_stops_the_run(capsys, tmp_path):
 
 def test_failed_measure_stops_the_run(capsys, tmp_path):
     message = run_failing(capsys, tmp_path / "build", "--netlists", str(CASES / "sluggish"), "--corner", TYPICAL)
-    assert "GR_INV_X1/A_Y_s0/ngspice.log: measure delay_fall_1 failed" in message
+    assert re.search(r"GR_INV_X1/A_Y_s0/ngspice.log: measure delay_fall_\d+ failed", message)
 
 
 def test_output_that_never_falls_stops_the_run(capsys, tmp_path):

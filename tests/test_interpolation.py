@@ -1,16 +1,14 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from goguard import kit
 from goguard.cells.catalogue import ROW_CELLS
 from goguard.characterise import cells as characterised
 from goguard.characterise import interpolation as ip
 from goguard.characterise import logic, measures, runner
 from goguard.corners import corner as find_corner
+
+import sampled
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/characterise/interpolation"
@@ -183,13 +181,6 @@ def test_command_without_a_liberty_fails(tmp_path, capsys):
 
 # second method
 
-def crossing(times, volts, level, after):
-    for k in range(1, len(times)):
-        if times[k] > after and (volts[k - 1] - level) * (volts[k] - level) <= 0 and volts[k] != volts[k - 1]:
-            return times[k - 1] + (level - volts[k - 1]) * (times[k] - times[k - 1]) / (volts[k] - volts[k - 1])
-    raise AssertionError(f"no crossing of {level} V after {after} s")
-
-
 def test_midpoint_delay_against_a_second_method(tmp_path):
     """A centre point (0.0966 ns, 9.5 fF) of the schematic inverter, measured by the module and by a sampled waveform."""
     decks = small_decks()
@@ -197,28 +188,20 @@ def test_midpoint_delay_against_a_second_method(tmp_path):
     measured = ip.measured_points(decks, found)
     slew, load, vdd = ip.midpoints([0.0186, 0.1746])[0], round(ip.midpoints([0.007, 0.012])[0], 12), TYPICAL.vdd
 
-    models = kit.folder() / "libs.tech/ngspice/models"
     ramp = slew * 1e-9 / 0.6
     fall_at, rise_at, stop = 1e-9, 6e-9, 11e-9
     deck = "\n".join([
         "* GR_INV_X1, one falling and one rising input edge, read from sampled waveforms",
-        f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerDIO.lib dio_tt",
+        *sampled.model_lines(),
         ".temp 25", f'.include "{ROOT}/cells/GR_INV_X1.spice"', "xdut a y vdd vss GR_INV_X1", f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
         f"va a 0 pwl(0 {vdd} {fall_at} {vdd} {fall_at + ramp} 0 {rise_at} 0 {rise_at + ramp} {vdd})", f"cy y 0 {load}p",
         ".option klu method=gear reltol=1e-5", f".tran 0.1p {stop} 0 1p",
         ".control", "set wr_singlescale", "run", "wrdata waves.txt v(y)", "quit", ".endc", ".end", ""])
-    (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(Path(models.parent, ".spiceinit").read_text() + "\nset num_threads=1\n")
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(tmp_path), "OMP_NUM_THREADS": "1"})
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    rows = [[float(word) for word in line.split()] for line in (tmp_path / "waves.txt").read_text().split("\n") if line.strip()]
+    rows = sampled.run(deck, tmp_path)
     times, volts = [row[0] for row in rows], [row[1] for row in rows]
 
-    second = {"rise": crossing(times, volts, vdd / 2, fall_at) - (fall_at + ramp / 2),
-              "fall": crossing(times, volts, vdd / 2, rise_at) - (rise_at + ramp / 2)}
+    second = {"rise": sampled.crossing(times, volts, vdd / 2, fall_at) - (fall_at + ramp / 2),
+              "fall": sampled.crossing(times, volts, vdd / 2, rise_at) - (rise_at + ramp / 2)}
     for edge, delay in second.items():
         ours = measured[edge, slew, load][0]
         other = measured["fall" if edge == "rise" else "rise", slew, load][0]

@@ -186,3 +186,11 @@ def test_index_holds_the_kit_points(corner):
         kit_points = liberty.table_index(template, {}, key)
         assert len(kit_points) == 7 and set(kit_points) <= set(points), key
     assert list(grid.SLEWS_NS) == sorted(grid.SLEWS_NS) and list(grid.LOADS_PF) == sorted(grid.LOADS_PF)
+
+
+def test_unit_attributes():
+    assert liberty.unit_scale('"1ns"', {"ns": 1e-9}, "time_unit") == 1e-9
+    assert liberty.unit_scale(["1", "pf"], {"pf": 1e-12, "ff": 1e-15}, "capacitive_load_unit") == 1e-12
+    for word in ("1furlong", "", ["pf"], None):
+        with pytest.raises(liberty.LibertyError, match="is not one of"):
+            liberty.unit_scale(word, {"pf": 1e-12}, "capacitive_load_unit")

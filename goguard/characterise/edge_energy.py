@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -69,13 +68,6 @@ class Verdict:
     @property
     def passed(self):
         return abs(self.difference) <= self.limit
-
-
-def unit(word, units, where):
-    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([a-z]+)\s*", word or "", re.I)
-    if not match or match[2].lower() not in units:
-        raise EnergyError(f"{where}: unit {word!r} is not one of {', '.join(units)}")
-    return float(match[1]) * units[match[2].lower()]
 
 
 def text_of(value):
@@ -175,10 +167,10 @@ def listing(path, cell=CELL):
         raise EnergyError(str(error)) from None
     where = str(path)
     corner = corner_of(library, where)
-    time_scale = unit(text_of(library.attributes.get("time_unit", "")), TIME_UNITS, f"{where}: time_unit")
-    load_scale = unit(text_of(library.attributes.get("capacitive_load_unit", "")).replace(" ", ""), LOAD_UNITS,
-                      f"{where}: capacitive_load_unit")
-    voltage_scale = unit(text_of(library.attributes.get("voltage_unit", "")), VOLTAGE_UNITS, f"{where}: voltage_unit")
+    time_scale = liberty.unit_scale(library.attributes.get("time_unit"), TIME_UNITS, f"{where}: time_unit", EnergyError)
+    load_scale = liberty.unit_scale(library.attributes.get("capacitive_load_unit"), LOAD_UNITS, f"{where}: capacitive_load_unit",
+                                    EnergyError)
+    voltage_scale = liberty.unit_scale(library.attributes.get("voltage_unit"), VOLTAGE_UNITS, f"{where}: voltage_unit", EnergyError)
 
     # the cell, its supplies and its one arc
     group = next((each for each in library.all("cell") if each.name == cell), None)

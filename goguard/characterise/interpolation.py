@@ -22,8 +22,8 @@ TABLES = (("delay", "rise", "cell_rise"), ("delay", "fall", "cell_fall"), ("slew
 PLACES = ("load", "slew", "centre")
 PLACE_NAMES = {"load": "load midpoints", "slew": "slew midpoints", "centre": "centres"}
 PENDING = "report:interpolation:"
-TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
-LOAD_UNITS = {("1", "pf"): 1.0, ("1", "ff"): 1e-3}
+TIME_UNITS = {"ns": 1e-9, "ps": 1e-12}
+LOAD_UNITS = {"pf": 1.0, "ff": 1e-3}
 
 
 class InterpolationError(ValueError):
@@ -123,13 +123,10 @@ class Table:
 
 
 def library_scales(library, path):
-    time_unit = library.attributes.get("time_unit", "").strip('"').replace(" ", "").lower()
-    load_unit = tuple(word.lower() for word in library.attributes.get("capacitive_load_unit", []))
-    if time_unit not in TIME_UNITS:
-        raise InterpolationError(f"{path}: time_unit {time_unit or '(none)'} is not one of {', '.join(TIME_UNITS)}")
-    if load_unit not in LOAD_UNITS:
-        raise InterpolationError(f"{path}: capacitive_load_unit ({', '.join(load_unit)}) is not (1, pf) or (1, ff)")
-    return TIME_UNITS[time_unit], LOAD_UNITS[load_unit]
+    time_scale = liberty.unit_scale(library.attributes.get("time_unit"), TIME_UNITS, f"{path}: time_unit", InterpolationError)
+    load_scale = liberty.unit_scale(library.attributes.get("capacitive_load_unit"), LOAD_UNITS, f"{path}: capacitive_load_unit",
+                                    InterpolationError)
+    return time_scale, load_scale
 
 
 def arc_tables(path, cell, arc):

@@ -336,13 +336,6 @@ class Agreement:
         return abs(self.deviation) <= self.limit
 
 
-def unit_scale(word, units, where):
-    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([a-z]+)\s*", word or "", re.I)
-    if not match or match[2].lower() not in units:
-        raise CompareError(f"{where}: unit {word!r} is not one of {', '.join(units)}")
-    return float(match[1]) * units[match[2].lower()]
-
-
 def table_entry(group, slew, load, where):
     """The value of a Liberty table at a slew and a load that are points of its index."""
     indices = []
@@ -371,10 +364,9 @@ def listed_figures(path, cell, slew, loads):
         library = liberty.read(path)
     except liberty.LibertyError as error:
         raise CompareError(str(error)) from None
-    time_scale = unit_scale(library.attributes.get("time_unit", "").strip('"'), {"ns": 1e-9, "ps": 1e-12}, f"{path}: time_unit")
-    load_unit = library.attributes.get("capacitive_load_unit", [])
-    load_scale = unit_scale(" ".join(load_unit) if isinstance(load_unit, list) else load_unit, {"pf": 1e-12, "ff": 1e-15},
-                            f"{path}: capacitive_load_unit")
+    time_scale = liberty.unit_scale(library.attributes.get("time_unit"), {"ns": 1e-9, "ps": 1e-12}, f"{path}: time_unit", CompareError)
+    load_scale = liberty.unit_scale(library.attributes.get("capacitive_load_unit"), {"pf": 1e-12, "ff": 1e-15},
+                                    f"{path}: capacitive_load_unit", CompareError)
     group = next((each for each in library.all("cell") if each.name == cell.name), None)
     if group is None:
         raise CompareError(f"{path}: no cell {cell.name}")

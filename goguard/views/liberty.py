@@ -339,6 +339,15 @@ def parse(text, path):
     return root.first("library")
 
 
+def unit_scale(word, units, where, error=LibertyError):
+    """The value of a unit attribute such as "1ns" or (1, pf), with units {name: scale}."""
+    text = " ".join(word) if isinstance(word, list) else (word or "")
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([a-z]+)\s*", text.replace('"', "").replace(",", " ").replace(" ", ""), re.I)
+    if not match or match[2].lower() not in units:
+        raise error(f"{where}: unit {text!r} is not one of {', '.join(units)}")
+    return float(match[1]) * units[match[2].lower()]
+
+
 def table_index(table, templates, key):
     """index_1 or index_2 of a table as floats: its own, or its template's."""
     words = table.attributes.get(key)
