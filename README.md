@@ -123,9 +123,9 @@ A timing run reads the row Liberty between its index points by linear interpolat
 | index | points past the limit | worst delay | worst output slew |
 |---|---|---|---|
 | kit's 7 by 7, Liberty committed at 4213150 | 93 of 960 | -13.3% (cell_rise, slow_1p08V_125C, 0.9519 ns, 12.2 fF) | -10.8% (rise_transition, typ_1p20V_25C, 0.4851 ns, 12.2 fF) |
-| 13 by 12, this Liberty | 0 of 3352 | -1.51% (cell_rise, typ_1p20V_25C, 1.5815 ns, 51.9 fF) | +5.85%, 1.08 ps (fall_transition, slow_1p08V_125C, 0.0343 ns, 1.5 fF) |
+| 13 by 12, Liberty of `.ci/run` at 19a7646 | 0 of 3352 | -1.51% (cell_rise, typ_1p20V_25C, 1.5815 ns, 51.9 fF) | +5.85%, 1.08 ps (fall_transition, slow_1p08V_125C, 0.0343 ns, 1.5 fF) |
 
-Both rows come from `python -m goguard.characterise.interpolation` on the extracted netlists, run on 2026-12-21: the first on `lib/` as committed at 4213150, the second from `make interpolation`. The worst delay errors with the kit's index lay at the centres of the first load interval (1 to 23.4 fF), where delay bends most. The slew error at 1.5 fF is inside the 2 ps floor.
+Both rows come from `python -m goguard.characterise.interpolation` on the extracted netlists, run on 2026-12-21: the first on `lib/` as committed at 4213150, the second inside `.ci/run` on a clean clone at 19a7646, whose report is `reports/interpolation.txt`. The worst delay errors with the kit's index lay at the centres of the first load interval (1 to 23.4 fF), where delay bends most. The slew error at 1.5 fF is inside the 2 ps floor.
 
 `make energy` runs `python -m goguard.characterise.edge_energy` on each corner's row Liberty. It compares the rise_power and fall_power of GR_INV_X1 at the smallest slew and load of the index with a second bench, one ngspice run per output edge from the settled operating point, with the load's charge measured through a 0 V source and the standing current from the operating point after the edge. Either edge more than 0.05 fJ off fails. The two benches agree within 0.006 fJ, and a doubled fall edge would be off by 0.3 fJ or more.
 
@@ -136,7 +136,7 @@ Both rows come from `python -m goguard.characterise.interpolation` on the extrac
 | slow_1p08V_125C | rise | 3.5213 | 3.5262 | -0.0049 |
 | slow_1p08V_125C | fall | -0.3181 | -0.3178 | -0.0003 |
 
-The figures are from `make energy` of 2026-12-21. `tests/test_edge_energy.py` applies two deliberate test-bug patches from `tests/cases/characterise/energy/` to a copy of the package, one doubling the fall energy and one swapping rise and fall, characterises the row cells with the copy, and expects the check to fail each. The sum of rise and fall, which signoff's arcs check judges, does not change under the swap.
+The figures are from `make energy` inside the same `.ci/run` at 19a7646. `tests/test_edge_energy.py` applies two deliberate test-bug patches from `tests/cases/characterise/energy/` to a copy of the package, one doubling the fall energy and one swapping rise and fall, characterises the row cells with the copy, and expects the check to fail each. The sum of rise and fall, which signoff's arcs check judges, does not change under the swap.
 
 ## Routed block
 
@@ -148,7 +148,7 @@ The MCML cells are placed as macros by `block/macros.tcl`, in bands along the to
 
 ## CI stage times
 
-Measured on a fresh clone of 2026-12-21 with `taskset -c 0,1 make JOBS=2 BLOCK_CORES=2 STAGE` for each stage in turn, so on 2 cores, as the stages of `make check` run. The Liberty stage was run a second time alone, because another job shared the cores during the first run (343 s), and its second time is given. The guard deck, the unit tests and `signoff run` were measured again the same way on a fresh clone at commit 184b75e, after its `.ci/run` had built everything on 8 cores, and those times are given. The stages add up to 1360 s.
+Measured with `taskset -c 0,1 make JOBS=2 BLOCK_CORES=2 STAGE` for each stage in turn, so on 2 cores, as the stages of `make check` run. The Liberty, interpolation, energy, unit test and `signoff run` stages were measured on 2026-12-21 on a fresh clone at commit 19a7646, after its `.ci/run` had built everything on 8 cores (the Liberty after its row library was removed). The guard deck is from a fresh clone at commit 184b75e, and the other stages from an earlier fresh clone of the same day. The stages add up to 1398 s. The whole `.ci/run` at 19a7646 took 13.8 min on 8 cores.
 
 | stage | time (s) |
 |---|---|
@@ -156,12 +156,14 @@ Measured on a fresh clone of 2026-12-21 with `taskset -c 0,1 make JOBS=2 BLOCK_C
 | GDS | 3 |
 | LEF | 3 |
 | extraction (`signoff extract`) | 3 |
-| Liberty, both corners, row and MCML cells | 423 |
+| Liberty, both corners, row and MCML cells | 315 |
 | Verilog | 0.2 |
 | routed block | 59 |
 | guard deck | 18 |
-| unit tests | 212 |
-| `signoff run`, whole | 597 |
+| interpolation, both corners | 27 |
+| edge energy, both corners | 2 |
+| unit tests | 305 |
+| `signoff run`, whole | 621 |
 
 ## Known misses
 
