@@ -4,6 +4,7 @@ import pytest
 
 from goguard.cells.catalogue import ROW_CELLS
 from goguard.characterise import cells as characterised
+from goguard.characterise import decks as deckmaker
 from goguard.characterise import interpolation as ip
 from goguard.characterise import logic, measures, runner
 from goguard.corners import corner as find_corner
@@ -222,3 +223,16 @@ def test_report_names_every_cell_table_and_place():
             assert any(name in line and ip.PLACE_NAMES[place] in line for line in text.split("\n")), (name, place)
     assert "points past the limit: 9 of 12" in text
     assert text.count("(not in signoff/pending)") == 9
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_side_state_in_either_order(order):
+    class Deck:
+        plan = {"slew": 0.05}
+
+    def figures(delay, slew):
+        return [(deckmaker.Edge("rise", "fall", 0, 1e-9, 0.002e-12, 0), (delay, slew, 0.0, 0.0))]
+
+    fast, slow = figures(40e-12, 30e-12), figures(50e-12, 20e-12)
+    found = ip.measured_points([Deck(), Deck()], [fast, slow][::order])
+    assert found["rise", 0.05, 0.002] == (50e-12, 20e-12)
