@@ -79,7 +79,7 @@ With c4m-flexcell's own 1.12 um rail its logic cells are clean in the kit's DRC,
 
 ## Tools
 
-The project needs these tools on PATH, as the machine image has them: `signoff`, `ngspice` (45), `magic`, `netgen`, `klayout`, `openroad` with OpenROAD-flow-scripts in `$FLOW_HOME`, `yosys` and `sta`. The kit is `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs `make`, `patch` and `git` from Debian's packages where they are missing, and the Python packages from PyPI into `.venv`:
+The project needs these tools on PATH, as the machine image has them: `signoff`, `ngspice` (45), `magic`, `netgen`, `klayout`, `openroad` with OpenROAD-flow-scripts in `$FLOW_HOME`, `yosys` and `sta`. The kit is `$PDK_ROOT/ihp-sg13g2`. The package reads PDK_ROOT in `goguard/kit.py` alone and stops with a message when it is unset. The Makefile gives it a default, and `.ci/run` checks the kit through `make kit`. `.ci/run` installs `make`, `patch` and `git` from Debian's packages where they are missing, and the Python packages from PyPI into `.venv`:
 
 | package | version |
 |---|---|
