@@ -155,7 +155,7 @@ def test_point_missing_from_the_fall_index_fails(tmp_path, capsys):
     path = tmp_path / "variant.lib"
     path.write_text(text[:at] + text[at:].replace('index_2 ("0.001, ', 'index_2 ("0.002, ', 1))
     code, _, err = run(capsys, path)
-    assert code == 1 and "fall_power: 0.001 is not a point of index_2 (0.002, 0.0234, 0.039)" in err
+    assert code == 1 and "fall_power index_2 holds 0.001 0 times, expected once (0.002, 0.0234, 0.039)" in err
 
 
 def test_values_fewer_than_the_index_fail(tmp_path, capsys):

@@ -146,7 +146,7 @@ def test_missing_liberty_fails(tmp_path):
 
 
 def test_slew_off_the_index_fails():
-    with pytest.raises(CompareError, match="0.174 is not a point of index_1"):
+    with pytest.raises(CompareError, match="index_1 holds 0.174 0 times, expected once"):
         kit_compare.listed_figures(CASES / "small.lib", kit_compare.KIT_CELL, 0.174e-9, [0.0234e-12])
 
 

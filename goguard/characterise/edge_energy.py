@@ -14,7 +14,7 @@ from . import decks, measures, netlist, runner
 CELL = "GR_INV_X1"
 EDGES = ("rise", "fall")
 
-# the two benches agree within 0.006 fJ at both corners, and a doubled fall edge is off by 0.3 fJ or more
+# the two benches agree within 0.006 fJ at both corners, and a doubled fall edge is off by 0.3 fJ or more (make energy, 2026-12-21)
 LIMIT_J = 0.05e-15
 
 LEAD = 50e-12
@@ -88,13 +88,10 @@ def number(group, key, where):
 
 
 def points(group, key, where):
-    words = text_of(group.attributes.get(key, "")).replace(",", " ").split()
-    if not words:
-        raise EnergyError(f"{where} has no {key}")
     try:
-        return [float(word) for word in words]
-    except ValueError:
-        raise EnergyError(f"{where}: {key} holds a value that is no number") from None
+        return liberty.table_index(group, {}, key)
+    except liberty.LibertyError as error:
+        raise EnergyError(f"{where}: {error}") from None
 
 
 def only(groups, what, where):
@@ -111,25 +108,6 @@ def template_variables(library, table, where):
     if found != ("input_transition_time", "total_output_net_capacitance"):
         raise EnergyError(f"{where}: template {table.name} has variables {found[0]} and {found[1]}, expected "
                           "input_transition_time and total_output_net_capacitance")
-
-
-def entry(table, slew, load, where):
-    """A table's value at a slew and a load that are points of its own index."""
-    at = []
-    for key, wanted in (("index_1", slew), ("index_2", load)):
-        found = points(table, key, where)
-        place = [k for k, point in enumerate(found) if math.isclose(point, wanted, rel_tol=1e-9)]
-        if not place:
-            raise EnergyError(f"{where}: {wanted:g} is not a point of {key} ({', '.join(f'{point:g}' for point in found)})")
-        at.append((place[0], len(found)))
-    try:
-        rows = liberty.values(table)
-    except liberty.LibertyError as error:
-        raise EnergyError(f"{where}: {error}") from None
-    (row, rows_wanted), (column, columns_wanted) = at
-    if len(rows) != rows_wanted or any(len(each) != columns_wanted for each in rows):
-        raise EnergyError(f"{where}: the values are not {rows_wanted} rows of {columns_wanted}, as the index has it")
-    return rows[row][column]
 
 
 def ramp_share(library, input_edge, where):
@@ -206,7 +184,8 @@ def listing(path, cell=CELL):
     if slew <= 0 or load < 0:
         raise EnergyError(f"{where}: the smallest point of the rise_power index is slew {slew:g}, load {load:g}")
     energy_scale = load_scale * voltage_scale ** 2
-    energy = {edge: entry(table, slew, load, f"{where}: {edge}_power") * energy_scale for edge, table in tables.items()}
+    energy = {edge: liberty.table_entry(table, slew, load, f"{where}: {edge}_power", EnergyError, rel_tol=1e-9) * energy_scale
+              for edge, table in tables.items()}
     inputs = {edge: input_edge(edge, sense) for edge in EDGES}
     ramps = {edge: slew * time_scale / ramp_share(library, inputs[edge], where) for edge in EDGES}
 

@@ -76,7 +76,11 @@ class Error:
 
     def reason(self):
         return (f"{self.share * 100:+.2f}% ({self.difference * 1e12:+.2f} ps) against ngspice at slew {self.point.slew:g} ns "
-                f"and load {self.point.load:g} pF, past 3% or 2 ps")
+                f"and load {self.point.load:g} pF, past {limit_text()}")
+
+
+def limit_text():
+    return f"{LIMIT_SHARE * 100:g}% or {LIMIT_SECONDS * 1e12:g} ps"
 
 
 def midpoints(values):
@@ -280,7 +284,7 @@ def picoseconds(value):
 
 def report_text(results, command, seconds, jobs, listed):
     lines = ["written by goguard.characterise.interpolation", f"run: {command}", f"at: {run_line()}, {seconds:.0f} s with {jobs} jobs",
-             "limit: 3% of ngspice or 2 ps, whichever is larger, for delay and output slew",
+             f"limit: {LIMIT_SHARE * 100:g}% of ngspice or {LIMIT_SECONDS * 1e12:g} ps, whichever is larger, for delay and output slew",
              "points: each load midpoint at every index slew, each slew midpoint at every index load, each table-cell centre",
              "each row: the worst point of its kind, by its share of the limit",
              ""]

@@ -336,27 +336,6 @@ class Agreement:
         return abs(self.deviation) <= self.limit
 
 
-def table_entry(group, slew, load, where):
-    """The value of a Liberty table at a slew and a load that are points of its index."""
-    indices = []
-    for key, wanted in (("index_1", slew), ("index_2", load)):
-        try:
-            points = [float(word) for word in " ".join(group.attributes.get(key, [])).replace(",", " ").split()]
-        except ValueError:
-            raise CompareError(f"{where}: {key} holds a value that is no number") from None
-        at = next((k for k, point in enumerate(points) if math.isclose(point, wanted, rel_tol=1e-6)), None)
-        if at is None:
-            raise CompareError(f"{where}: {wanted:g} is not a point of {key} ({', '.join(f'{point:g}' for point in points) or 'empty'})")
-        indices.append(at)
-    try:
-        rows = liberty.values(group)
-    except liberty.LibertyError as error:
-        raise CompareError(f"{where}: {error}") from None
-    if len(rows) <= indices[0] or len(rows[indices[0]]) <= indices[1]:
-        raise CompareError(f"{where}: the values are fewer than the index points")
-    return rows[indices[0]][indices[1]]
-
-
 def listed_figures(path, cell, slew, loads):
     """{figure: value in s or F} from the kit's Liberty: delays at (slew, load) and the input capacitances."""
     path = Path(path)
@@ -367,6 +346,7 @@ def listed_figures(path, cell, slew, loads):
     time_scale = liberty.unit_scale(library.attributes.get("time_unit"), {"ns": 1e-9, "ps": 1e-12}, f"{path}: time_unit", CompareError)
     load_scale = liberty.unit_scale(library.attributes.get("capacitive_load_unit"), {"pf": 1e-12, "ff": 1e-15},
                                     f"{path}: capacitive_load_unit", CompareError)
+    templates = {each.name: each for each in library.all("lu_table_template")}
     group = next((each for each in library.all("cell") if each.name == cell.name), None)
     if group is None:
         raise CompareError(f"{path}: no cell {cell.name}")
@@ -384,7 +364,8 @@ def listed_figures(path, cell, slew, loads):
             raise CompareError(f"{path}: cell {cell.name} has no cell_{edge} table from {pin} to {output}")
         for load in loads:
             where = f"{path}: cell_{edge} of {cell.name}"
-            found[("delay", edge, load)] = table_entry(table, slew / time_scale, load / load_scale, where) * time_scale
+            value = liberty.table_entry(table, slew / time_scale, load / load_scale, where, CompareError, templates)
+            found[("delay", edge, load)] = value * time_scale
     for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
         word = pins[pin].attributes.get(key)
         if word is None:
@@ -441,10 +422,7 @@ class Figures:
 
 def index_point(points, wanted, unit, what):
     """wanted, once it is found exactly once among the points of an index."""
-    found = [point for point in points if math.isclose(point, wanted, rel_tol=POINT_TOLERANCE)]
-    if len(found) != 1:
-        shown = ", ".join(f"{point:g}" for point in points) or "empty"
-        raise CompareError(f"{what} holds the compared {wanted:g} {unit} {len(found)} times, expected once ({shown})")
+    liberty.index_position(points, wanted, what, CompareError, rel_tol=POINT_TOLERANCE, label=f"the compared {wanted:g} {unit}")
     return wanted
 
 

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -362,6 +363,29 @@ def table_index(table, templates, key):
         return [float(word) for word in " ".join(words).replace(",", " ").split()]
     except ValueError:
         raise LibertyError(f"{table.kind} has an {key} that is no list of numbers") from None
+
+
+def index_position(points, wanted, what, error=LibertyError, rel_tol=0.0, abs_tol=0.0, label=None):
+    """The position of wanted among the points of an index, which must hold it exactly once."""
+    found = [k for k, point in enumerate(points) if math.isclose(point, wanted, rel_tol=rel_tol, abs_tol=abs_tol)]
+    if len(found) != 1:
+        shown = ", ".join(f"{point:g}" for point in points) or "empty"
+        raise error(f"{what} holds {label or f'{wanted:g}'} {len(found)} times, expected once ({shown})")
+    return found[0]
+
+
+def table_entry(table, slew, load, where, error=LibertyError, templates=None, rel_tol=1e-6):
+    """The value of a table at a slew and a load that are points of its index."""
+    try:
+        indices = [table_index(table, templates or {}, key) for key in ("index_1", "index_2")]
+        rows = values(table)
+    except LibertyError as found:
+        raise error(f"{where}: {found}") from None
+    row, column = (index_position(points, wanted, f"{where} {key}", error, rel_tol=rel_tol)
+                   for points, wanted, key in zip(indices, (slew, load), ("index_1", "index_2")))
+    if len(rows) != len(indices[0]) or any(len(each) != len(indices[1]) for each in rows):
+        raise error(f"{where}: the values are not {len(indices[0])} rows of {len(indices[1])}, as the index has it")
+    return rows[row][column]
 
 
 def values(group):

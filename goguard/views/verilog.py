@@ -35,10 +35,7 @@ def strip(text):
 
 
 def position(values, wanted, what):
-    found = [k for k, value in enumerate(values) if abs(value - wanted) <= TOLERANCE * max(1.0, abs(wanted))]
-    if len(found) != 1:
-        raise VerilogError(f"{what} holds {wanted:g} {len(found)} times, expected once")
-    return found[0]
+    return liberty.index_position(values, wanted, what, VerilogError, abs_tol=TOLERANCE * max(1.0, abs(wanted)))
 
 
 def index_values(found, templates, name):
