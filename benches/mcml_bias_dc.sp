@@ -16,7 +16,7 @@ xswres3 swsense_2 swsense 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense swsense 0 0
 fisw isw 0 vswsense 1
 iswfixed isw 0 0
-xbias iref isw vbn vbp vbias 0 MCML_BIAS
+xbias iref isw vbn vbp vbp2 vbias 0 MCML_BIAS
 
 * four cells, each on its own supply, in both input states
 vhigh high 0 {vdd}

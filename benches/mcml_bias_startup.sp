@@ -13,7 +13,7 @@ xswres2 swsense_1 swsense_2 0 rppd w=0.5u l=19.48u b=0 m=1
 xswres3 swsense_2 swsense 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense swsense 0 0
 bsw isw 0 i = i(vswsense) * (1 - exp(-max(v(isw), 0) / 0.02))
-xbias iref isw vbn vbp vsupply 0 MCML_BIAS
+xbias iref isw vbn vbp vbp2 vsupply 0 MCML_BIAS
 
 * the block's cells, one input high
 elow low vsupply vlow_drop 0 -1

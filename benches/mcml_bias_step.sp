@@ -14,7 +14,7 @@ xswres_one2 swsense_one_1 swsense_one_2 0 rppd w=0.5u l=19.48u b=0 m=1
 xswres_one3 swsense_one_2 swsense_one 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense_one swsense_one 0 0
 fisw_one isw_one 0 vswsense_one 1
-xbias_one iref_one isw_one vbn_one vbp_one vsupply 0 MCML_BIAS
+xbias_one iref_one isw_one vbn_one vbp_one vbp2_one vsupply 0 MCML_BIAS
 * the block's IREF steps by 5% with 10 ns edges at 5 us (up) and 7 us (down)
 iref_block vsupply iref_block pwl(0 10u 5u 10u 5.01u 10.5u 7u 10.5u 7.01u 10u)
 xswres_block1 swref swsense_block_1 0 rppd w=0.5u l=19.48u b=0 m=1
@@ -22,7 +22,7 @@ xswres_block2 swsense_block_1 swsense_block_2 0 rppd w=0.5u l=19.48u b=0 m=1
 xswres_block3 swsense_block_2 swsense_block 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense_block swsense_block 0 0
 fisw_block isw_block 0 vswsense_block 1
-xbias_block iref_block isw_block vbn_block vbp_block vsupply 0 MCML_BIAS
+xbias_block iref_block isw_block vbn_block vbp_block vbp2_block vsupply 0 MCML_BIAS
 cvbnwire vbn_block 0 {vbn_wire}
 vwire wire 0 {vbn_wire * 1e15}
 

@@ -9,7 +9,7 @@ xswres2 swsense_1 swsense_2 0 rppd w=0.5u l=19.48u b=0 m=1
 xswres3 swsense_2 swsense 0 rppd w=0.5u l=19.48u b=0 m=1
 vswsense swsense 0 0
 fisw isw 0 vswsense 1
-xbias iref isw vbn vbp vbias 0 MCML_BIAS
+xbias iref isw vbn vbp vbp2 vbias 0 MCML_BIAS
 
 * cell under test on its own supply, VBN through an offset source
 vcell vcell 0 {vdd}

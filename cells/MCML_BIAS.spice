@@ -1,5 +1,5 @@
-* MCML_BIAS: tail reference on VBN, replica loop on VBP
-.subckt MCML_BIAS IREF ISW VBN VBP VDD VSS
+* MCML_BIAS: tail reference on VBN, replica loops on VBP and, for two-level cells, VBP2
+.subckt MCML_BIAS IREF ISW VBN VBP VBP2 VDD VSS
 * tail reference
 XMREF ref VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 XMCAS IREF VDD ref VSS sg13_lv_nmos w=3.2u l=0.26u ng=2 m=1
@@ -32,4 +32,28 @@ XP4 VBP p2 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XN3 n3 n3 VSS VSS sg13_lv_nmos w=4u l=3u ng=2 m=1
 XN4 VBP n3 VSS VSS sg13_lv_nmos w=3.8u l=3u ng=2 m=1
 XCVBP VDD VBP VDD VDD sg13_lv_pmos w=10u l=4u ng=5 m=1
+
+* stacked replica: load, upper ON device, lower ON device on a shifted gate, tail
+XSLOAD rep2 VBP2 VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 m=1
+XSRES1 VDD smid VSS rppd w=0.5u l=16u b=0 m=1
+XSRES2 VDD smid VSS rppd w=0.5u l=16u b=0 m=1
+XSRES3 smid rep2 VSS rppd w=0.5u l=16u b=0 m=1
+XSRES4 smid rep2 VSS rppd w=0.5u l=16u b=0 m=1
+XSUP rep2 VDD sup VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
+XSLOW sup sfol stail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
+XSTAIL stail VBN VSS VSS sg13_lv_nmos w=24.6u l=2u ng=5 m=1
+XSFOL VDD VDD sfol VSS sg13_lv_nmos w=40u l=0.26u ng=10 m=1
+XSSINK sfol VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
+
+* amplifier of the stacked replica
+XBTAIL btail VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+XBREF p5 ISW btail VSS sg13_lv_nmos w=4u l=1u ng=2 m=1
+XBREP p6 rep2 btail VSS sg13_lv_nmos w=4u l=1u ng=2 m=1
+XP5 p5 p5 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
+XP6 p6 p6 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
+XP7 n7 p5 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
+XP8 VBP2 p6 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
+XN7 n7 n7 VSS VSS sg13_lv_nmos w=4u l=3u ng=2 m=1
+XN8 VBP2 n7 VSS VSS sg13_lv_nmos w=3.8u l=3u ng=2 m=1
+XCVBP2 VDD VBP2 VDD VDD sg13_lv_pmos w=10u l=4u ng=5 m=1
 .ends MCML_BIAS
