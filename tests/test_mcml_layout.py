@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from goguard import build, template
-from goguard.cells import mcml
+from goguard.cells import mcml, mcml_stacked
 from goguard.cells.catalogue import MCML_CELLS
 from goguard.layout import block
 from goguard.layout.analog import MosString, Rppd, rppd_row
@@ -11,6 +11,7 @@ from goguard.tech import LAYERS
 from goguard.views import lef
 
 CELLS = list(MCML_CELLS)
+STRIPES = ("VDD", "VSS", "VBN", "VBP", "VBP2")
 
 
 @pytest.fixture(scope="module")
@@ -67,29 +68,29 @@ def test_ports_are_labelled_metal3_pins_on_an_edge(drawn, name):
         assert len(shape) == 1, port
         box = shape[0].bbox()
         assert box.left == 0 or box.right == um(width), port
-        if port in ("VDD", "VSS", "VBN", "VBP"):
+        if port in STRIPES:
             assert (box.left, box.right) == (0, um(width)), port
     supplies = [pin for pin in pins.each() if pin.inside(labels["VDD"]) or pin.inside(labels["VSS"])]
-    for bias in ("VBN", "VBP"):
-        assert not any(pin.inside(labels[bias]) for pin in supplies)
+    for bias in (port for port in STRIPES[2:] if port in labels):
+        assert not any(pin.inside(labels[bias]) for pin in supplies), bias
 
 
-def test_block_lef_follows_the_outline_and_catalogue(drawn, tmp_path):
-    build.build_gds(CELLS, tmp_path)
-    build.build_lef(CELLS, tmp_path, tmp_path / "lef")
-    for name in CELLS:
-        text = (tmp_path / "lef" / f"{name}.lef").read_text()
-        width, height = outline(drawn[name])
-        assert "CLASS BLOCK ;" in text
-        assert f"SIZE {width:.3f} BY {height:.3f} ;" in text
-        assert "SITE" not in text
-        for pin in MCML_CELLS[name].pins:
-            block_text = text.split(f"  PIN {pin.name}\n")[1].split(f"  END {pin.name}\n")[0]
-            assert f"USE {pin.use} ;" in block_text
-            assert "LAYER Metal3 ;" in block_text
-        obstruction = text.split("  OBS\n")[1]
-        for metal in ("Metal1", "Metal2"):
-            assert f"LAYER {metal} ;\n      RECT 0.000 0.000 {width:.3f} {height:.3f} ;" in obstruction
+@pytest.mark.parametrize("name", CELLS)
+def test_block_lef_follows_the_outline_and_catalogue(drawn, tmp_path, name):
+    build.build_gds([name], tmp_path)
+    build.build_lef([name], tmp_path, tmp_path / "lef")
+    text = (tmp_path / "lef" / f"{name}.lef").read_text()
+    width, height = outline(drawn[name])
+    assert "CLASS BLOCK ;" in text
+    assert f"SIZE {width:.3f} BY {height:.3f} ;" in text
+    assert "SITE" not in text
+    for pin in MCML_CELLS[name].pins:
+        block_text = text.split(f"  PIN {pin.name}\n")[1].split(f"  END {pin.name}\n")[0]
+        assert f"USE {pin.use} ;" in block_text
+        assert "LAYER Metal3 ;" in block_text
+    obstruction = text.split("  OBS\n")[1]
+    for metal in ("Metal1", "Metal2"):
+        assert f"LAYER {metal} ;\n      RECT 0.000 0.000 {width:.3f} {height:.3f} ;" in obstruction
 
 
 def test_bias_pins_are_analog_and_supplies_power():
@@ -126,7 +127,7 @@ def test_block_pin_without_label_fails():
 
 def test_block_missing_a_port_fails():
     canvas = mcml.draw("MCML_INV")
-    with pytest.raises(ValueError, match=r"missing \['IREF', 'ISW'\]"):
+    with pytest.raises(ValueError, match=r"missing \['IREF', 'ISW', 'VBP2'\]"):
         lef.block_lef(canvas.cell, MCML_CELLS["MCML_BIAS"])
 
 
@@ -150,14 +151,102 @@ def test_tail_units_are_one_device(drawn):
     for name in CELLS:
         gates = (region(drawn[name], "GatPoly") & region(drawn[name], "Activ")).each()
         counts[name] = sum((gate.bbox().width(), gate.bbox().height()) == unit for gate in gates)
-    # MCML_INV: five tail units and two dummies; MCML_BIAS: reference, five replica tail units, sink, amplifier tail, four dummies
-    assert counts == {"MCML_INV": 7, "MCML_BIAS": 12}
+    # MCML_INV, MCML_AND2 and MCML_DLAT: five tail units and two dummies
+    # MCML_BIAS: reference, five replica tail units, sink, amplifier tail, four dummies
+    assert counts == {"MCML_INV": 7, "MCML_AND2": 7, "MCML_DLAT": 7, "MCML_BIAS": 12}
 
 
-def test_tail_off_the_unit_fails(monkeypatch):
+@pytest.mark.parametrize("name", ["MCML_INV", "MCML_AND2", "MCML_DLAT"])
+def test_tail_off_the_unit_fails(monkeypatch, name):
     monkeypatch.setitem(mcml.INV, "tail", mcml.Device(5 * mcml.TAIL_UNIT.finger + 0.05, 5))
     with pytest.raises(ValueError, match=f"is not the {mcml.TAIL_UNIT.finger} um unit"):
-        mcml.draw("MCML_INV")
+        mcml.draw(name)
+
+
+def gate_sizes(canvas):
+    sizes = {}
+    for gate in (region(canvas, "GatPoly") & region(canvas, "Activ")).each():
+        size = (gate.bbox().width(), gate.bbox().height())
+        sizes[size] = sizes.get(size, 0) + 1
+    return sizes
+
+
+@pytest.mark.parametrize("name", ["MCML_AND2", "MCML_DLAT"])
+def test_two_level_devices_are_drawn_to_size(drawn, name):
+    sizes = gate_sizes(drawn[name])
+    follower = mcml_stacked.FOLLOWER
+    # followers: ten fingers a side and two dummies; sinks: one finger a side and two dummies
+    assert sizes[(um(mcml.LENGTH), um(follower.finger))] == 2 * follower.fingers + 2
+    assert sizes[(um(mcml.TAIL_LENGTH), um(mcml_stacked.SINK.finger))] == 4
+    # pairs: eight fingers a side and two dummies, two pairs in MCML_AND2 and three in MCML_DLAT
+    pairs = {"MCML_AND2": 2, "MCML_DLAT": 3}[name]
+    assert sizes[(um(mcml.LENGTH), um(mcml.INV["pair"].finger))] == pairs * 18
+    # loads as MCML_INV's
+    assert sizes[(um(mcml.LENGTH), um(mcml.INV["load"].finger))] == 2
+
+
+def test_follower_sequence_is_common_centroid():
+    columns, gates = mcml_stacked.follower_sequence(10, "s", "t", "A", "B", "d")
+    positions = {net: [index for index, gate in enumerate(gates) if gate == net] for net in "AB"}
+    assert len(positions["A"]) == len(positions["B"]) == 10
+    assert sum(positions["A"]) == sum(positions["B"])
+    assert columns[1::2] == ["d"] * 10
+    for index, gate in enumerate(gates):
+        sources = {columns[index], columns[index + 1]} - {"d"}
+        assert sources == ({"s"} if gate == "A" else {"t"})
+
+
+def test_follower_sequence_needs_whole_groups():
+    with pytest.raises(ValueError, match="whole"):
+        mcml_stacked.follower_sequence(9, "s", "t", "A", "B", "d")
+    mcml_stacked.follower_sequence(2, "s", "t", "A", "B", "d")
+
+
+def test_sinks_other_than_one_finger_a_side_fail(monkeypatch):
+    monkeypatch.setattr(mcml_stacked, "SINK", mcml.Device(4.92, 2))
+    with pytest.raises(ValueError, match="one finger"):
+        mcml.draw("MCML_AND2")
+
+
+def test_lower_pair_just_clear_of_the_tail_drains(monkeypatch):
+    # the pair's left end lands on the first tail drain's riser when the riser gap is 2.0 um
+    monkeypatch.setattr(mcml_stacked, "RISER_GAP", 2.0)
+    mcml.draw("MCML_DLAT")
+    monkeypatch.setattr(mcml_stacked, "RISER_GAP", 2.005)
+    with pytest.raises(ValueError, match="tail's drains reach past"):
+        mcml.draw("MCML_DLAT")
+
+
+def test_two_level_plans_of_both_cells_hold():
+    mcml_stacked.check_plan(mcml_stacked.AND2, MCML_CELLS["MCML_AND2"].outputs)
+    mcml_stacked.check_plan(mcml_stacked.DLAT, MCML_CELLS["MCML_DLAT"].outputs)
+
+
+def replaced(plan, **changes):
+    return mcml_stacked.TwoLevel(**{**plan.__dict__, **changes})
+
+
+@pytest.mark.parametrize(
+    "changes, message",
+    [
+        ({"middle": "Y_N", "high": "Q"}, "are not the cell's"),
+        ({"upper": mcml_stacked.DLAT.upper + mcml_stacked.DLAT.upper[1:]}, "3 upper pairs"),
+        ({"upper": ()}, "0 upper pairs"),
+        ({"drains": ("hsrc", "dsrc")}, "the left riser carries hsrc"),
+        ({"upper": mcml_stacked.DLAT.upper[::-1]}, "the left riser carries dsrc"),
+        ({"upper": (mcml_stacked.DLAT.upper[0], mcml_stacked.UpperPair("Q_N", "Q", "Q", "Q_N", "hsrc"))}, "gated by Q above"),
+        ({"drains": ("dsrc", "tail")}, "lands on no upper bus"),
+    ],
+)
+def test_two_level_plan_out_of_order_fails(changes, message):
+    with pytest.raises(ValueError, match=message):
+        mcml_stacked.check_plan(replaced(mcml_stacked.DLAT, **changes), ["Q", "Q_N"])
+
+
+def test_first_upper_pair_on_the_outputs_fails():
+    first = mcml_stacked.UpperPair("Y", "A_N", "Y_N", "Y", "up")
+    with pytest.raises(ValueError, match="from the left edge"):
+        mcml_stacked.check_plan(replaced(mcml_stacked.AND2, upper=(first,)), ["Y", "Y_N"])
 
 
 def test_pair_sequence_is_common_centroid():

@@ -678,3 +678,7 @@ def draw(name, layout=None):
     canvas = Canvas(name, layout)
     GENERATORS[name](canvas)
     return canvas
+
+
+# the two-level cells reuse this module's helpers and add themselves to GENERATORS on import
+from goguard.cells import mcml_stacked  # noqa: E402,F401
