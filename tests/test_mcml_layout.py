@@ -67,11 +67,11 @@ def test_ports_are_labelled_metal3_pins_on_an_edge(drawn, name):
         assert len(shape) == 1, port
         box = shape[0].bbox()
         assert box.left == 0 or box.right == um(width), port
-        if port in ("VDD", "VSS", "VBN", "VBP"):
+        if port in ("VDD", "VSS", "VBN", "VBP", "VBP2"):
             assert (box.left, box.right) == (0, um(width)), port
     supplies = [pin for pin in pins.each() if pin.inside(labels["VDD"]) or pin.inside(labels["VSS"])]
-    for bias in ("VBN", "VBP"):
-        assert not any(pin.inside(labels[bias]) for pin in supplies)
+    for bias in MCML_CELLS[name].bias:
+        assert not any(pin.inside(labels[bias]) for pin in supplies), bias
 
 
 def test_block_lef_follows_the_outline_and_catalogue(drawn, tmp_path):
@@ -126,7 +126,7 @@ def test_block_pin_without_label_fails():
 
 def test_block_missing_a_port_fails():
     canvas = mcml.draw("MCML_INV")
-    with pytest.raises(ValueError, match=r"missing \['IREF', 'ISW'\]"):
+    with pytest.raises(ValueError, match=r"missing \['IREF', 'ISW', 'VBP2'\]"):
         lef.block_lef(canvas.cell, MCML_CELLS["MCML_BIAS"])
 
 
@@ -150,8 +150,9 @@ def test_tail_units_are_one_device(drawn):
     for name in CELLS:
         gates = (region(drawn[name], "GatPoly") & region(drawn[name], "Activ")).each()
         counts[name] = sum((gate.bbox().width(), gate.bbox().height()) == unit for gate in gates)
-    # MCML_INV: five tail units and two dummies; MCML_BIAS: reference, five replica tail units, sink, amplifier tail, four dummies
-    assert counts == {"MCML_INV": 7, "MCML_BIAS": 12}
+    # MCML_INV: five tail units and two dummies; MCML_BIAS: reference, five replica tail units, sink, amplifier tail, four dummies,
+    # and for the stacked loop five tail units, its amplifier tail and two dummies
+    assert counts == {"MCML_INV": 7, "MCML_BIAS": 20}
 
 
 def test_tail_off_the_unit_fails(monkeypatch):
@@ -248,6 +249,31 @@ def test_string_fingers_take_their_own_widths(widths):
 def test_output_stage_fingers_must_pair(monkeypatch):
     monkeypatch.setitem(mcml.BIAS, "out_mirror", mcml.Device(5.7, 3))
     with pytest.raises(ValueError, match="as many fingers"):
+        mcml.draw("MCML_BIAS")
+
+
+def test_stacked_sink_must_be_one_finger(monkeypatch):
+    monkeypatch.setitem(mcml.STACKED, "sink", mcml.Device(4.92, 2))
+    with pytest.raises(ValueError, match="drawn as one finger"):
+        mcml.draw("MCML_BIAS")
+
+
+@pytest.mark.parametrize("follower", [mcml.Device(8.0, 2), mcml.Device(80.0, 20)])
+def test_stacked_follower_that_moves_the_mirror_fails(monkeypatch, follower):
+    monkeypatch.setitem(mcml.STACKED, "follower", follower)
+    with pytest.raises(ValueError, match="stail riser misses"):
+        mcml.draw("MCML_BIAS")
+
+
+def test_stacked_follower_bar_into_its_sink_fails(monkeypatch):
+    monkeypatch.setitem(mcml.STACKED, "follower", mcml.Device(24.0, 6))
+    with pytest.raises(ValueError, match="runs into its sink"):
+        mcml.draw("MCML_BIAS")
+
+
+def test_short_vbp_capacitor_misses_the_vbp2_riser(monkeypatch):
+    monkeypatch.setitem(mcml.BIAS, "vbp_cap", mcml.Device(6.0, 3))
+    with pytest.raises(ValueError, match="misses the capacitor's bar"):
         mcml.draw("MCML_BIAS")
 
 

@@ -61,11 +61,30 @@ BIAS = {
     "out_mirror": Device(3.8, 2),
     "vbp_cap": Device(10.0, 5),
 }
-BIAS_LENGTH = {"mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "iref_cap": 4.0, "amp_in": 1.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0}
+BIAS_LENGTH = {"mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "stacked_sink": TAIL_LENGTH, "iref_cap": 4.0, "amp_in": 1.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0}
 # replica resistor: the load segment two in series by two in parallel
 REPLICA_RESISTOR = (2, 2)
 # swing reference: three straight segments in series, as the schematic has them
 SWING_RESISTOR = (0.5, 19.48, 3)
+
+# stacked replica on VBP2: the replica with a second ON device under the first, whose gate a follower shifts down
+STACKED = {
+    "follower": Device(40.0, 10),
+    "sink": Device(2.46, 1),
+}
+# the stacked loop's amplifier, load and capacitor are the first loop's under these net names
+SECOND_LOOP = {"p1": "p5", "p2": "p6", "n3": "n7", "VBP": "VBP2", "rep": "rep2", "atail": "btail"}
+# strings of the stacked loop drawn as the first loop's, and the string each one copies
+COPIES = {
+    "stacked_mirror": "mirror",
+    "stacked_upper": "replica_on",
+    "stacked_lower": "replica_on",
+    "stacked_out": "amp_out",
+    "stacked_amp_in": "amp_in",
+    "stacked_amp_load": "amp_load",
+    "stacked_load": "replica_load",
+    "vbp2_cap": "vbp_cap",
+}
 
 
 def pair_sequence(fingers, left, right, drain_left, drain_right, common):
@@ -338,6 +357,8 @@ def mcml_bias(canvas):
     out_diode, out_mirror, vbp_cap = BIAS["out_diode"], BIAS["out_mirror"], BIAS["vbp_cap"]
     if out_diode.fingers != out_mirror.fingers:
         raise ValueError("the output stage's diode and mirror need as many fingers each")
+    if STACKED["sink"].fingers != 1:
+        raise ValueError("the stacked follower's sink is drawn as one finger")
     resistor_width, resistor_length = INV_RESISTOR
     swing_width, swing_segment, swing_count = SWING_RESISTOR
 
@@ -356,14 +377,34 @@ def mcml_bias(canvas):
         "replica_load": (["rep", "VDD", "VDD"], ["VBP", "VDD"]),
         "vbp_cap": (["VDD"] * (vbp_cap.fingers + 1), ["VBP"] * vbp_cap.fingers),
     }
-    kinds = {"amp_load": "p", "replica_load": "p", "vbp_cap": "p"}
+
+    # the stacked loop: its mirror holds the stacked tail and the amplifier's tail unit, as the first mirror holds ref
+    stacked_tail, _ = unit_sequence(tail.fingers, "stail", "VSS", "VBN")
+    sequences.update({
+        "stacked_mirror": with_dummies((stacked_tail + ["btail"], ["VBN"] * (tail.fingers + 1))),
+        "stacked_sink": with_dummies((["sfol", "VSS"], ["VBN"])),
+        "stacked_follower": with_dummies(unit_sequence(STACKED["follower"].fingers, "sfol", "VDD", "VDD")),
+        "stacked_upper": with_dummies(unit_sequence(replica_on.fingers, "sup", "rep2", "VDD")),
+        "stacked_lower": with_dummies(unit_sequence(replica_on.fingers, "stail", "sup", "sfol")),
+    })
+    for name in ("stacked_out", "stacked_amp_in", "stacked_amp_load", "stacked_load", "vbp2_cap"):
+        columns, gates = sequences[COPIES[name]]
+        sequences[name] = ([SECOND_LOOP.get(net, net) for net in columns], [SECOND_LOOP.get(net, net) for net in gates])
+
+    kinds = {name: "p" for name in ("amp_load", "replica_load", "vbp_cap", "stacked_amp_load", "stacked_load", "vbp2_cap")}
     lengths = {name: BIAS_LENGTH.get(name, LENGTH) for name in sequences}
     widths = {
         "mirror": unit.finger, "sink": unit.finger, "cascode": cascode.finger, "iref_cap": iref_cap.finger,
         "follower": follower.finger, "replica_on": replica_on.finger, "amp_in": amp_in.finger,
         "amp_out": max(out_diode.finger, out_mirror.finger), "amp_load": amp_load.finger, "replica_load": load.finger, "vbp_cap": vbp_cap.finger,
+        "stacked_sink": STACKED["sink"].finger, "stacked_follower": STACKED["follower"].finger,
     }
     gate_widths = {"amp_out": (out_diode.finger, out_mirror.finger, out_mirror.finger, out_diode.finger)}
+    for name, first in COPIES.items():
+        lengths[name] = lengths[first]
+        widths[name] = widths[first]
+        if first in gate_widths:
+            gate_widths[name] = gate_widths[first]
 
     def make(name, x, y):
         columns, gates = sequences[name]
@@ -401,12 +442,45 @@ def mcml_bias(canvas):
     replica_load_x = b.snap(load_x - PMOS_GAP - length_of("replica_load"))
     vbp_cap_x = b.snap(replica_load_x - PMOS_GAP - length_of("vbp_cap"))
 
-    right = max(amp_x + length_of("amp_in"), load_x + length_of("amp_load"), sink_x + length_of("sink"))
+    # the first loop's resistors keep the place they had in a block of the first loop alone
+    first_right = max(amp_x + length_of("amp_in"), load_x + length_of("amp_load"), sink_x + length_of("sink"))
+    resistor_end = b.snap(b.whole(first_right + 0.45 + b.RING + EDGE, t.SITE_WIDTH) - 5.3)
+
+    # stacked loop, upper row: output stage, VDD riser, upper ON device, sfol riser, lower ON device, input pair
+    stacked_out_x = b.snap(amp_x + length_of("amp_in") + 0.6)
+    stacked_vdd = b.snap(stacked_out_x + length_of("stacked_out") + 0.5)
+    upper_x = b.snap(stacked_vdd + 0.55)
+    sfol_riser = b.snap(upper_x + length_of("stacked_upper") + 0.55)
+    lower_x = b.snap(sfol_riser + 0.55)
+    stacked_amp_x = b.snap(lower_x + length_of("stacked_lower") + 1.10)
+
+    # stacked loop, lower row after the first sink: follower, its sink, then the mirror; one stail riser reaches the lower ON device
+    stacked_follower_x = b.snap(sink_x + length_of("sink") + 0.6)
+    stacked_sink_x = b.snap(stacked_follower_x + length_of("stacked_follower") + 0.6)
+    stacked_mirror_x = b.snap(stacked_sink_x + length_of("stacked_sink") + 0.6)
+    probe_mirror = make("stacked_mirror", stacked_mirror_x, 0.0)
+    stail_riser = probe_mirror.column_x(probe_mirror.columns_of("stail")[1])
+    probe_lower = make("stacked_lower", lower_x, 0.0)
+    if not probe_lower.column_x(0) < stail_riser < probe_lower.column_x(len(probe_lower.gates)):
+        raise ValueError("the stacked mirror's stail riser misses the lower ON device")
+    if stacked_vdd + 0.5 > stacked_sink_x:
+        raise ValueError("the stacked follower's VDD bar runs into its sink")
+
+    # stacked loop, PMOS row: p5 rises straight from the second pair into its diode column
+    probe_load = make("stacked_amp_load", 0.0, 0.0)
+    second_loads_x = b.snap(make("stacked_amp_in", stacked_amp_x, 0.0).column_x(0) - probe_load.column_x(1))
+    stacked_load_x = b.snap(second_loads_x - PMOS_GAP - length_of("stacked_load"))
+    vbp2_cap_x = b.snap(stacked_load_x - PMOS_GAP - length_of("vbp2_cap"))
+
+    right = max(stacked_amp_x + length_of("stacked_amp_in"), second_loads_x + length_of("stacked_amp_load"), stacked_mirror_x + length_of("stacked_mirror"))
     width = b.whole(right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
     rows = (
-        (("iref_cap", iref_cap_x), ("cascode", cascode_x), ("mirror", mirror_x), ("sink", sink_x)),
-        (("amp_out", out_x), ("follower", follower_x), ("replica_on", replica_x), ("amp_in", amp_x)),
-        (("vbp_cap", vbp_cap_x), ("replica_load", replica_load_x), ("amp_load", load_x)),
+        (("iref_cap", iref_cap_x), ("cascode", cascode_x), ("mirror", mirror_x), ("sink", sink_x),
+         ("stacked_follower", stacked_follower_x), ("stacked_sink", stacked_sink_x), ("stacked_mirror", stacked_mirror_x)),
+        (("amp_out", out_x), ("follower", follower_x), ("replica_on", replica_x), ("amp_in", amp_x),
+         ("stacked_out", stacked_out_x), ("stacked_upper", upper_x), ("stacked_lower", lower_x), ("stacked_amp_in", stacked_amp_x)),
+        (("vbp_cap", vbp_cap_x), ("replica_load", replica_load_x), ("amp_load", load_x),
+         ("vbp2_cap", vbp2_cap_x), ("stacked_load", stacked_load_x), ("stacked_amp_load", second_loads_x)),
     )
     for row in rows:
         for (name, x), (after, next_x) in zip(row, row[1:]):
@@ -417,9 +491,11 @@ def mcml_bias(canvas):
 
     # y plan; the input pair's ISW bar passes over its rep bar
     lower_y = EDGE + b.RING + LONG_RING_GAP + PAD + 0.20
-    lower_bars_top = lower_y + max(widths[name] for name in ("mirror", "sink", "cascode", "iref_cap")) + NEAR_BAR + PAD
+    lower_row = ("iref_cap", "cascode", "mirror", "sink", "stacked_follower", "stacked_sink", "stacked_mirror")
+    upper_row = ("amp_out", "follower", "replica_on", "amp_in", "stacked_out", "stacked_upper", "stacked_lower", "stacked_amp_in")
+    lower_bars_top = lower_y + max(widths[name] for name in lower_row) + NEAR_BAR + PAD
     upper_y = b.snap(lower_bars_top + 0.20 + PAD + NEAR_BAR)
-    upper_top = upper_y + max(widths[name] for name in ("amp_out", "follower", "replica_on", "amp_in"))
+    upper_top = upper_y + max(widths[name] for name in upper_row)
     isw_gap = NEAR_BAR + PAD + BAR_SPACE
     ptap_top = upper_top + isw_gap + PAD + RING_GAP + b.RING
     ntap_bottom = ptap_top + NP_GAP
@@ -451,13 +527,23 @@ def mcml_bias(canvas):
         "amp_load": make("amp_load", load_x, load_y),
         "replica_load": make("replica_load", replica_load_x, near_y),
         "vbp_cap": make("vbp_cap", vbp_cap_x, near_y),
+        "stacked_follower": make("stacked_follower", stacked_follower_x, lower_y),
+        "stacked_sink": make("stacked_sink", stacked_sink_x, lower_y),
+        "stacked_mirror": make("stacked_mirror", stacked_mirror_x, lower_y),
+        "stacked_out": make("stacked_out", stacked_out_x, upper_y),
+        "stacked_upper": make("stacked_upper", upper_x, upper_y),
+        "stacked_lower": make("stacked_lower", lower_x, upper_y),
+        "stacked_amp_in": make("stacked_amp_in", stacked_amp_x, upper_y),
+        "stacked_amp_load": make("stacked_amp_load", second_loads_x, load_y),
+        "stacked_load": make("stacked_load", stacked_load_x, near_y),
+        "vbp2_cap": make("vbp2_cap", vbp2_cap_x, near_y),
     }
     ends = {name: string.draw(canvas) for name, string in strings.items()}
-    for name in ("amp_load", "replica_load", "vbp_cap"):
+    for name in kinds:
         pmos_implant(canvas, strings[name], RULES["pmos.pSD.enclosure"], RULES["pmos.pSD.enclosure"])
 
     # lower row: VSS columns down to the ring, dummies tied below, gate bars above
-    for name in ("iref_cap", "cascode", "mirror", "sink"):
+    for name in lower_row:
         string = strings[name]
         for index in string.columns_of("VSS"):
             string.column_metal(canvas, index, vss_metal - 0.01, ends[name][0])
@@ -478,7 +564,7 @@ def mcml_bias(canvas):
     sink.column_metal(canvas, 1, ends["sink"][1] - 0.01, bars["sink"].y)
 
     # upper row: bars below, dummies tied above, but the input pair has both bars above
-    for name in ("follower", "replica_on"):
+    for name in ("follower", "replica_on", "stacked_upper", "stacked_lower"):
         string = strings[name]
         last = len(string.gates) - 1
         string.tied_dummy(canvas, 0, "top", NEAR_BAR, ends[name][1] - 0.01, both=True)
@@ -522,9 +608,55 @@ def mcml_bias(canvas):
     for index in strings["vbp_cap"].columns_of("VDD"):
         strings["vbp_cap"].column_metal(canvas, index, ends["vbp_cap"][1] - 0.01, ntap.metal("top")[0] + 0.01)
 
+    # stacked loop, lower row: the follower's drains rise into its VDD bar
+    stacked_follower = strings["stacked_follower"]
+    bars["stacked_follower"] = stacked_follower.gate_bar(canvas, "VDD", "top", NEAR_BAR)
+    for index in stacked_follower.columns_of("VDD"):
+        stacked_follower.column_metal(canvas, index, ends["stacked_follower"][1] - 0.01, bars["stacked_follower"].y)
+    bars["stacked_sink"] = strings["stacked_sink"].gate_bar(canvas, "VBN", "top", NEAR_BAR)
+    bars["stacked_mirror"] = strings["stacked_mirror"].gate_bar(canvas, "VBN", "top", NEAR_BAR)
+
+    # stacked loop, upper row: the ON devices' bars below, the input pair as the first
+    bars["stacked_upper"] = strings["stacked_upper"].gate_bar(canvas, "VDD", "bottom", NEAR_BAR)
+    bars["stacked_lower"] = strings["stacked_lower"].gate_bar(canvas, "sfol", "bottom", NEAR_BAR)
+    second_amp = strings["stacked_amp_in"]
+    second_amp.tied_dummy(canvas, 0, "bottom", NEAR_BAR, ends["stacked_amp_in"][0] + 0.01, both=True)
+    second_amp.tied_dummy(canvas, len(second_amp.gates) - 1, "bottom", NEAR_BAR, ends["stacked_amp_in"][0] + 0.01, both=True)
+    bars["rep2"] = second_amp.gate_bar(canvas, "rep2", "top", NEAR_BAR)
+    bars["isw2"] = second_amp.gate_bar(canvas, "ISW", "top", isw_gap)
+
+    # second output stage
+    second_out = strings["stacked_out"]
+    bars["n7"] = second_out.gate_bar(canvas, "n7", "top", NEAR_BAR)
+    for index in second_out.columns_of("n7"):
+        second_out.column_metal(canvas, index, ends["stacked_out"][1] - 0.01, bars["n7"].y)
+        x = second_out.column_x(index)
+        canvas.box("Metal1", min(x, bars["n7"].first), bars["n7"].metal_bottom, max(x, bars["n7"].last), bars["n7"].metal_top)
+    for index in second_out.columns_of("VSS"):
+        riser(canvas, second_out.column_x(index), upper_y + out_mirror.finger / 2, ptap.centre("top"))
+
+    # second amplifier loads
+    second_loads = strings["stacked_amp_load"]
+    bars["p5"] = second_loads.gate_bar(canvas, "p5", "top", FAR_BAR)
+    bars["p6"] = second_loads.gate_bar(canvas, "p6", "bottom", FAR_BAR)
+    second_loads.column_metal(canvas, 1, ends["stacked_amp_load"][1] - 0.01, bars["p5"].y)
+    second_loads.column_metal(canvas, 3, bars["p6"].y, ends["stacked_amp_load"][0] + 0.01)
+
+    # stacked replica load, drawn as the first
+    stacked_load = strings["stacked_load"]
+    bars["stacked_load"] = stacked_load.gate_bar(canvas, "VBP2", "bottom", NEAR_BAR)
+    vbp2_stack = stacked_load.column_x(1) + 0.10
+    canvas.box("Metal1", bars["stacked_load"].last, bars["stacked_load"].metal_bottom, vbp2_stack + b.PAD / 2, bars["stacked_load"].metal_top)
+    stacked_load.gate_pad(canvas, 1, "top", NEAR_BAR)
+    strap(canvas, stacked_load, 1, 2, ends["stacked_load"][1] - 0.01, ntap.metal("top")[0] + 0.01)
+
+    # VBP2 capacitor
+    bars["vbp2_cap"] = strings["vbp2_cap"].gate_bar(canvas, "VBP2", "bottom", NEAR_BAR)
+    for index in strings["vbp2_cap"].columns_of("VDD"):
+        strings["vbp2_cap"].column_metal(canvas, index, ends["vbp2_cap"][1] - 0.01, ntap.metal("top")[0] + 0.01)
+
     # resistors, right-aligned: the replica's two by two first, then the swing segments
     # every rmid head is on the left, the replica's VDD and rep heads on the right
-    resistor_end = b.snap(width - 5.3)
     series, parallel = REPLICA_RESISTOR
     resistors = []
     for index in range(series * parallel):
@@ -545,6 +677,23 @@ def mcml_bias(canvas):
     link(swing[0], swing[1], 0)
     link(swing[1], swing[2], 1)
     x, y = replica_vdd[0].terminal(1)
+    canvas.box("Metal1", x - 0.15, ntap.metal("top")[0] + 0.01, x + 0.15, y)
+
+    # stacked replica resistors in the same rows, their rep2 heads over the stacked replica load's drain
+    x_rep2 = stacked_load.column_x(0)
+    head = Rppd(0.0, 0.0, resistor_width, resistor_length, horizontal=True).terminal(1)[0]
+    stacked_resistors = [
+        Rppd(b.snap(x_rep2 - head), resistor_y + index * pitch, resistor_width, resistor_length, horizontal=True)
+        for index in range(series * parallel)
+    ]
+    rppd_row(canvas, stacked_resistors)
+    stacked_vdd_heads, stacked_rep = stacked_resistors[:parallel], stacked_resistors[parallel:]
+    link(stacked_vdd_heads[0], stacked_vdd_heads[-1], 1)
+    link(stacked_rep[0], stacked_rep[-1], 1)
+    link(stacked_vdd_heads[0], stacked_rep[-1], 0)
+    x, y = stacked_vdd_heads[0].terminal(1)
+    if abs(x - x_rep2) > 1e-6:
+        raise ValueError(f"the stacked replica's rep2 head at {x} um misses its load's drain at {x_rep2} um")
     canvas.box("Metal1", x - 0.15, ntap.metal("top")[0] + 0.01, x + 0.15, y)
 
     # metal2 and metal3 plan
@@ -625,7 +774,9 @@ def mcml_bias(canvas):
     drop(canvas, isw_gate, bars["isw"].y, isw_y)
     x_isw, y = swing[-1].terminal(0)
     riser(canvas, x_isw, y, isw_y, top="Via2")
-    canvas.pin("ISW", 0, isw_y - PIN_HEIGHT / 2, max(isw_gate, x_isw) + b.WIRE_END, isw_y + PIN_HEIGHT / 2, metal="Metal3")
+    isw_gate2 = second_amp.gate_x(second_amp.gates_of("ISW")[0])
+    drop(canvas, isw_gate2, bars["isw2"].y, isw_y)
+    canvas.pin("ISW", 0, isw_y - PIN_HEIGHT / 2, max(isw_gate, x_isw, isw_gate2) + b.WIRE_END, isw_y + PIN_HEIGHT / 2, metal="Metal3")
 
     # amplifier nodes up to the loads; p2 and n3 step sideways on Metal3, VBP through its stripe
     bus(canvas, amp, "p1", upper_mid)
@@ -656,10 +807,82 @@ def mcml_bias(canvas):
     b.stack(canvas, x_swing, y)
     b.wire(canvas, "Metal3", x_swing, vdd_y, x_swing, y)
 
+    # stacked loop: VBN from the mirror's bar and, through a riser, from the sink's lower bar
+    stacked_mirror, stacked_sink = strings["stacked_mirror"], strings["stacked_sink"]
+    b.stack(canvas, stacked_mirror.gate_x(1), vbn_bar)
+    riser(canvas, stacked_sink.gate_x(1), bars["stacked_sink"].y, vbn_y, top="Via2")
+
+    # VDD for the follower and the upper ON device's gate, up to the ntap ring
+    canvas.box("Metal1", bars["stacked_follower"].last, bars["stacked_follower"].metal_bottom, stacked_vdd + 0.15, bars["stacked_follower"].metal_top)
+    canvas.box("Metal1", stacked_vdd - 0.15, bars["stacked_upper"].metal_bottom, bars["stacked_upper"].first, bars["stacked_upper"].metal_top)
+    riser(canvas, stacked_vdd, bars["stacked_follower"].y, ntap.centre("bottom"))
+    b.via(canvas, "Via1", stacked_vdd, bars["stacked_upper"].y)
+
+    # sfol: follower sources and sink drain, up into the lower ON device's bar
+    bus(canvas, stacked_follower, "sfol", lower_via, reach=sfol_riser)
+    bus(canvas, stacked_sink, "sfol", lower_via)
+    canvas.box("Metal1", sfol_riser - 0.15, bars["stacked_lower"].metal_bottom, bars["stacked_lower"].first, bars["stacked_lower"].metal_top)
+    riser(canvas, sfol_riser, lower_via, bars["stacked_lower"].y, bottom=None)
+
+    # stail from the mirror up into the lower ON device's sources, sup between the two ON devices
+    stacked_upper, stacked_lower = strings["stacked_upper"], strings["stacked_lower"]
+    bus(canvas, stacked_mirror, "stail", lower_via)
+    riser(canvas, stail_riser, lower_via, upper_low, bottom=None, top=None)
+    bus(canvas, stacked_lower, "stail", upper_low)
+    bus(canvas, stacked_upper, "sup", upper_mid, reach=stacked_lower.column_x(stacked_lower.columns_of("sup")[-1]))
+    bus(canvas, stacked_lower, "sup", upper_mid)
+
+    # btail from the mirror across to the second input pair, as atail
+    mirror_btail = stacked_mirror.column_x(stacked_mirror.columns_of("btail")[0])
+    amp_btail = second_amp.column_x(second_amp.columns_of("btail")[-1])
+    riser(canvas, mirror_btail, lower_via, atail_y, top=None)
+    b.wire(canvas, "Metal2", amp_btail, atail_y, mirror_btail, atail_y)
+    riser(canvas, amp_btail, atail_y, upper_low, bottom=None, top=None)
+    bus(canvas, second_amp, "btail", upper_low)
+
+    # rep2: upper ON device's drains, input gates, stacked replica load and resistor on one riser
+    bus(canvas, stacked_upper, "rep2", upper_high)
+    rep2_riser = stacked_upper.column_x(stacked_upper.columns_of("rep2")[-1])
+    riser(canvas, rep2_riser, upper_high, rep_y, bottom=None, top="Via2")
+    rep2_gate = second_amp.gate_x(second_amp.gates_of("rep2")[0])
+    drop(canvas, rep2_gate, bars["rep2"].y, rep_y)
+    _, y = stacked_rep[0].terminal(1)
+    riser(canvas, x_rep2, y, rep_y, top="Via2")
+    b.via(canvas, "Via1", x_rep2, ends["stacked_load"][1] - 0.3)
+    track(canvas, rep_y, min(rep2_riser, rep2_gate, x_rep2), max(rep2_riser, rep2_gate, x_rep2))
+
+    # second amplifier's nodes up to its loads
+    bus(canvas, second_amp, "p5", upper_mid)
+    riser(canvas, second_amp.column_x(0), upper_mid, load_low, bottom=None)
+    p6 = second_amp.column_x(second_amp.columns_of("p6")[0])
+    riser(canvas, p6, upper_high, jog_y, top="Via2")
+    riser(canvas, second_loads.column_x(3), jog_y, load_low, bottom="Via2")
+    track(canvas, jog_y, second_loads.column_x(3), p6)
+    n7 = second_out.column_x(0)
+    riser(canvas, n7, upper_y + out_mirror.finger / 2, n3_y, top="Via2")
+    riser(canvas, second_loads.column_x(5), n3_y, load_low, bottom="Via2")
+    track(canvas, n3_y, n7, second_loads.column_x(5))
+
+    # VBP2: the output drain rises through the capacitor's bar to a stripe across the block at the loads' lower via row
+    vbp2_y = load_low
+    x = second_out.column_x(second_out.columns_of("VBP2")[0])
+    if not bars["vbp2_cap"].first <= x <= bars["vbp2_cap"].last:
+        raise ValueError("the VBP2 riser misses the capacitor's bar")
+    riser(canvas, x, upper_y + out_mirror.finger / 2, vbp2_y, top="Via2")
+    b.via(canvas, "Via1", x, bars["vbp2_cap"].y)
+    riser(canvas, vbp2_stack, bars["stacked_load"].y, vbp2_y, top="Via2")
+    b.stack(canvas, second_loads.column_x(7), vbp2_y)
+    stripe(canvas, "VBP2", vbp2_y, width, PIN_HEIGHT / 2)
+
+    # second amplifier loads' sources up to the ntap ring
+    second_vdd_load = b.snap(second_loads_x - 0.5)
+    bus(canvas, second_loads, "VDD", load_high, reach=second_vdd_load)
+    riser(canvas, second_vdd_load, load_high, ntap.centre("top"), bottom=None)
+
     # supply stripes
     supply_stacks(canvas, ptap, "bottom", 2.0, width - 2.0)
     stripe(canvas, "VSS", ptap.centre("bottom"), width, 0.25)
-    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=[x_isw, x_rep, vdd_load])
+    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=[x_isw, x_rep, vdd_load, x_rep2, second_vdd_load])
     stripe(canvas, "VDD", vdd_y, width, 0.25)
 
     b.outline(canvas, width, height)

@@ -41,7 +41,7 @@ MCML_INV steers a tail of 5 x IREF (50 uA) between two loads, each an rppd resis
 | pin | MCML_INV | MCML_BIAS |
 |---|---|---|
 | signal | A and A_N on Metal3 at the left edge, Y and Y_N on Metal3 at the right edge | IREF and ISW on Metal3 from the left edge |
-| bias | VBN and VBP, Metal3 stripes across the block | VBN and VBP, Metal3 stripes across the block |
+| bias | VBN and VBP, Metal3 stripes across the block | VBN, VBP and VBP2, Metal3 stripes across the block |
 | supply | VDD and VSS, Metal3 stripes across the block | VDD and VSS, Metal3 stripes across the block |
 
 Metal1 and Metal2 are obstructed over the whole block. Bias never enters on a supply rail. The benches behind the specification's MCML rows are in `benches/` and run inside `signoff run`, on the extracted netlists, at both corners. Two bias sources are part of the specification of MCML_BIAS. ISW must be a reference voltage of 0.30 V over an on-die rppd of the swing resistor's segments (three of 0.5 by 19.48 um), mirrored into the pin, so that the sheet spread cancels. A fixed 10 uA gives 0.2715 V of swing at typ_1p20V_25C and res_bcs. IREF must hold its 10 uA with 0.35 V across it. VBN takes at most 0.9 pF beyond four MCML_INV, and MCML_BIAS must stay within 2 K and 0.5% of sheet resistance of its cells for the three-sigma swing row. `doc/mcml.rst` gives the numbers and the runs behind them.
