@@ -1,6 +1,8 @@
-MCML_BIAS step: VBP overshoot after a 5% supply step up and down, with one cell and with the block's cells on VBP, and VBN overshoot after a 5% IREF step
+MCML_BIAS step: VBP and VBP2 overshoot after a 5% supply step up and down, with one cell and with the block's cells on each, and VBN overshoot after a 5% IREF step
 
 .param block_cells = 4
+.param and2_cells = 1
+.param dlat_cells = 1
 .param vbn_wire = 50f
 
 * 5% steps with 10 ns edges at 1 us (up) and 3 us (down)
@@ -26,75 +28,94 @@ xbias_block iref_block isw_block vbn_block vbp_block vbp2_block vsupply 0 MCML_B
 cvbnwire vbn_block 0 {vbn_wire}
 vwire wire 0 {vbn_wire * 1e15}
 
-* loads, one input high
+* loads, every input high: one cell on each of VBP and VBP2, or the block's cells
 elow low vsupply vlow_drop 0 -1
 vlow_drop vlow_drop 0 0.3
 vcount count 0 {block_cells}
+vcount_and2 count_and2 0 {and2_cells}
+vcount_dlat count_dlat 0 {dlat_cells}
 xone vsupply low y_one y_n_one vbn_one vbp_one vsupply 0 MCML_INV
+xone_and2 vsupply low vsupply low y2_one y2_n_one vbn_one vbp2_one vsupply 0 MCML_AND2
 xblock vsupply low y_block y_n_block vbn_block vbp_block vsupply 0 MCML_INV m={block_cells}
+xblock_and2 vsupply low vsupply low y2_block y2_n_block vbn_block vbp2_block vsupply 0 MCML_AND2 m={and2_cells}
+xblock_dlat vsupply low vsupply low q_block q_n_block vbn_block vbp2_block vsupply 0 MCML_DLAT m={dlat_cells}
 
 .control
 let block_cells = 0
+let and2_cells = 0
+let dlat_cells = 0
 let step = 0
 let up = 0
 let down = 0
-let overshoot_one = -1
-let overshoot_block = -1
+let overshoot_vbp_one = -1
+let overshoot_vbp_block = -1
+let overshoot_vbp2_one = -1
+let overshoot_vbp2_block = -1
 let overshoot_pct = -1
 let vbn_overshoot_pct = -1
 let vbn_wire_ff = 0
 op
 let block_cells = v(count)
+let and2_cells = v(count_and2)
+let dlat_cells = v(count_dlat)
 let vbn_wire_ff = v(wire)
 
 tran 0.5n 9u 0 2n
-foreach load one block
-  meas tran before_$load find v(vbp_$load) at=0.99u
-  meas tran high_$load find v(vbp_$load) at=2.99u
-  meas tran high_early_$load find v(vbp_$load) at=2.5u
-  meas tran low_$load find v(vbp_$load) at=4.99u
-  meas tran low_early_$load find v(vbp_$load) at=4.5u
-  meas tran max_up_$load max v(vbp_$load) from=1u to=2.99u
-  meas tran min_up_$load min v(vbp_$load) from=1u to=2.99u
-  meas tran max_down_$load max v(vbp_$load) from=3u to=4.99u
-  meas tran min_down_$load min v(vbp_$load) from=3u to=4.99u
+foreach node vbp_one vbp_block vbp2_one vbp2_block
+  meas tran before_$node find v($node) at=0.99u
+  meas tran high_$node find v($node) at=2.99u
+  meas tran high_early_$node find v($node) at=2.5u
+  meas tran low_$node find v($node) at=4.99u
+  meas tran low_early_$node find v($node) at=4.5u
+  meas tran max_up_$node max v($node) from=1u to=2.99u
+  meas tran min_up_$node min v($node) from=1u to=2.99u
+  meas tran max_down_$node max v($node) from=3u to=4.99u
+  meas tran min_down_$node min v($node) from=3u to=4.99u
 
   * each window must end settled, to 1% of the step
-  let step = high_$load - before_$load
-  if abs(high_$load - high_early_$load) gt 0.01 * abs(step)
-    echo "Error: VBP of $load has not settled before the step down"
+  let step = high_$node - before_$node
+  if abs(high_$node - high_early_$node) gt 0.01 * abs(step)
+    echo "Error: mcml_bias_step: $node has not settled before the step down"
   end
-  if abs(low_$load - low_early_$load) gt 0.01 * abs(step)
-    echo "Error: VBP of $load has not settled at the end of the run"
+  if abs(low_$node - low_early_$node) gt 0.01 * abs(step)
+    echo "Error: mcml_bias_step: $node has not settled at the end of the run"
   end
 
   * overshoot past the final value, in the direction of each step
   if step gt 0
-    let up = (max_up_$load - high_$load) / step * 100
+    let up = (max_up_$node - high_$node) / step * 100
   else
-    let up = (high_$load - min_up_$load) / -step * 100
+    let up = (high_$node - min_up_$node) / -step * 100
   end
-  let step = high_$load - low_$load
+  let step = high_$node - low_$node
   if step gt 0
-    let down = (low_$load - min_down_$load) / step * 100
+    let down = (low_$node - min_down_$node) / step * 100
   else
-    let down = (max_down_$load - low_$load) / -step * 100
+    let down = (max_down_$node - low_$node) / -step * 100
   end
   if up gt down
-    let overshoot_$load = up
+    let overshoot_$node = up
   else
-    let overshoot_$load = down
+    let overshoot_$node = down
   end
 end
-if overshoot_one lt 0 or overshoot_block lt 0
-  echo "Error: an overshoot was not taken"
+foreach node vbp_one vbp_block vbp2_one vbp2_block
+  if overshoot_$node lt 0
+    echo "Error: mcml_bias_step: the overshoot of $node was not taken"
+  end
 end
-let overshoot_pct = overshoot_one
-if overshoot_block gt overshoot_pct
-  let overshoot_pct = overshoot_block
+
+* worst of both loops and both loads
+let overshoot_pct = overshoot_vbp_one
+foreach node vbp_block vbp2_one vbp2_block
+  if overshoot_$node gt overshoot_pct
+    let overshoot_pct = overshoot_$node
+  end
 end
-let overshoot_one_pct = overshoot_one
-let overshoot_block_pct = overshoot_block
+let overshoot_one_pct = overshoot_vbp_one
+let overshoot_block_pct = overshoot_vbp_block
+let vbp2_overshoot_one_pct = overshoot_vbp2_one
+let vbp2_overshoot_block_pct = overshoot_vbp2_block
 
 * VBN of the block after the IREF steps, settled to 1% of its step before each edge
 meas tran vbn_before find v(vbn_block) at=4.99u
@@ -107,13 +128,13 @@ meas tran vbn_min_down min v(vbn_block) from=7u to=8.99u
 let step = vbn_high - vbn_before
 let down = vbn_high - vbn_low
 if step le 0 or down le 0
-  echo "Error: VBN did not follow the IREF steps"
+  echo "Error: mcml_bias_step: VBN did not follow the IREF steps"
 else
   if abs(vbn_high - vbn_high_early) gt 0.01 * step
-    echo "Error: VBN has not settled before the IREF step down"
+    echo "Error: mcml_bias_step: VBN has not settled before the IREF step down"
   end
   if abs(vbn_low - vbn_low_early) gt 0.01 * down
-    echo "Error: VBN has not settled at the end of the run"
+    echo "Error: mcml_bias_step: VBN has not settled at the end of the run"
   end
   let up = (vbn_max_up - vbn_high) / step * 100
   let down = (vbn_low - vbn_min_down) / down * 100
@@ -122,6 +143,10 @@ else
     let vbn_overshoot_pct = down
   end
 end
-print overshoot_pct overshoot_one_pct overshoot_block_pct block_cells
+if vbn_overshoot_pct lt 0
+  echo "Error: mcml_bias_step: the VBN overshoot was not taken"
+end
+print overshoot_pct overshoot_one_pct overshoot_block_pct vbp2_overshoot_one_pct vbp2_overshoot_block_pct
+print block_cells and2_cells dlat_cells
 print vbn_overshoot_pct vbn_wire_ff
 .endc

@@ -274,7 +274,7 @@ against av_typ = 2.498 from mcml_inv_dc on the extracted netlist at typ_1p20V_25
 Benches
 -------
 
-Every bench is a plain ngspice deck in ``benches/`` that signoff runs. Figures come from port currents, port voltages and the named net ``rep``, so the decks serve for extracted netlists too. A measure that cannot be taken, or a net that is missing, stops the run with an ngspice error or an ``Error:`` line. The dc and step benches start each figure from -1 and check that it was replaced. ``tests/test_bench_mcml.py`` runs the decks' arithmetic on behavioural stand-ins.
+Every bench is a plain ngspice deck in ``benches/`` that signoff runs. Figures come from port currents, port voltages, named nets and copies of devices in the bench (Two-level cells), so the decks serve for extracted netlists too, whose nets keep their names. A measure that cannot be taken, or a net that is missing, stops the run with an ngspice error or an ``Error:`` line. The dc and step benches start each figure from -1 and check that it was replaced. ``tests/test_bench_mcml.py`` runs the decks' arithmetic on behavioural stand-ins.
 
 ISW is modelled in every bench and in the MCML_INV fixture as a reference voltage of 0.30 V over three rppd segments of the same size as XRSW1 to XRSW3, mirrored into the ISW pin, as the port table requires. mcml_bias_dc also runs each sheet with a fixed 10 uA ISW and prints that swing for the datasheet. In mcml_bias_dc IREF comes from an 8/1 um PMOS mirror on its own supply, whose diode takes an ideal 10 uA, so the tail figures include the source's own error and, under mismatch, its own spread. The other benches and the fixture drive IREF with an ideal 10 uA.
 
@@ -297,32 +297,192 @@ ISW is modelled in every bench and in the MCML_INV fixture as a reference voltag
    * -
      - swing_offset_v
      - swing_v with the cell's tail current moved by +5% and by -5% (a source in series with the cell's VBN, found by secant steps to within 0.1%); farthest from 0.30 V
+   * - mcml_and2_dc
+     - av
+     - The gain through A at balance with B high and through B at balance with A high, each from a dc sweep of that input's differential about VDD - 0.15 V, printed as av_a and av_b. The lesser of the two, least of three sheets.
+   * -
+     - swing_v
+     - V(Y) with A and B high less V(Y) in each of the other three input states, and V(Y_N) in each of those states less V(Y_N) with A and B high. The value farthest from 0.30 V over the six and three sheets.
+   * -
+     - vsr
+     - 1 - I_off / I_tail as in mcml_inv_dc, in all four input states. I_tail is the cell's supply current less its followers' current, which copies of XSB and XSBN give. Least over states and sheets.
+   * -
+     - headroom_v
+     - Vds - Vdsat of the tail and of whichever lower device (XMB, XMBN) carries more current, at every point of a dc sweep of B through its crossing with A high and with A low, whose ends are the four static states. Least over both devices and three sheets, printed also as headroom_tail_v and headroom_pair_v, and at A and B high on the typical sheet as headroom_tail_high_v and headroom_pair_high_v.
+   * -
+     -
+     - The run fails if Y is not A AND B in a static state.
+   * - mcml_dlat_dc
+     - av
+     - abs(d(V(Q) - V(Q_N)) / d(V(D) - V(D_N))) at balance with CLK high, least of three sheets
+   * -
+     - swing_v
+     - V(Q) with D high less V(Q) with D low, and the same for Q_N, transparent (CLK high) and holding (CLK low after the latch took each level of D). The value farthest from 0.30 V over both outputs, both modes and three sheets, printed also as swing_transparent_v and swing_hold_v.
+   * -
+     - vsr
+     - As in mcml_and2_dc, with copies of XSC and XSCN, in the two transparent and the two holding states, printed also as vsr_transparent and vsr_hold.
+   * -
+     - headroom_v
+     - Vds - Vdsat of the tail and of whichever device of the clock pair (XMC, XMCN) carries more current, at every point of the dc sweeps of CLK from high to low with D high and with D low, and in the transparent states. Least over both devices and three sheets, printed also as headroom_tail_v and headroom_clock_v.
+   * -
+     -
+     - A fresh operating point with CLK low may settle in either state, so each holding state is the last point of a dc sweep of CLK from high to low, where each point starts from the one before. The run fails unless Q follows D while transparent and the held Q - Q_N keeps at least half of the one taken at the start of the sweep, with its sign.
    * - mcml_bias_dc
      - tail_error_pct
-     - abs(I_tail / (5 x 10 uA) - 1) x 100 with IREF from the PMOS mirror, worst of four MCML_INV on their own supplies, two with A high and two with A low, over three sheets
+     - abs(I_tail / (5 x 10 uA) - 1) x 100 with IREF from the PMOS mirror, worst over three sheets of six cells on their own supplies. They are four MCML_INV (two with A high, two with A low), one MCML_AND2 with A and B high and one MCML_DLAT transparent with D high. A two-level cell's I_tail is its supply current less its followers' current, which copies of their sinks give.
    * -
      - swing_error_pct
-     - abs(swing / 0.30 - 1) x 100, worst of the replica (VDD - V(rep)) and the four cells, over three sheets
+     - abs(swing / 0.30 - 1) x 100, worst of the replica (VDD - V(rep)), the stacked replica (VDD - V(rep2)) and the six cells, over three sheets
+   * -
+     - stacked_swing_v
+     - VDD - V(rep2) at the typical sheet, beside replica_swing_v
    * -
      - iref_headroom_v
      - VDD - V(IREF) at the typical sheet, with IREF from the PMOS mirror
    * -
      - swing_fixed_isw_typ_v, _bcs_v, _wcs_v
-     - abs(V(Y) - V(Y_N)) with a fixed 10 uA ISW, farthest from 0.30 V over the four cells, at each sheet
+     - abs(V(Y) - V(Y_N)) with a fixed 10 uA ISW, farthest from 0.30 V over the six cells, at each sheet
    * - mcml_bias_startup
      - settle_us
-     - time from the start of a 10 us supply ramp until VBN and VBP stay within 2% of their operating-point values at full supply; block_cells MCML_INV on the bias
+     - time from the start of a 10 us supply ramp until VBN, VBP and VBP2 stay within 2% of their operating-point values at full supply, with the block's cells on the bias (block_cells MCML_INV, and2_cells MCML_AND2 and dlat_cells MCML_DLAT)
    * - mcml_bias_step
      - overshoot_pct
-     - VBP's excursion past its settled value after a 5% supply step up and down (10 ns edges), over the VBP step; worst of one MCML_INV and block_cells MCML_INV on their own bias
+     - The excursion of VBP and of VBP2 past its settled value after a 5% supply step up and down (10 ns edges), over that line's step. Worst of both lines, each with one cell (an MCML_INV on VBP, an MCML_AND2 on VBP2) and with the block's cells (block_cells MCML_INV on VBP, and2_cells MCML_AND2 and dlat_cells MCML_DLAT on VBP2), each load on its own bias. Printed also as overshoot_one_pct and overshoot_block_pct for VBP and vbp2_overshoot_one_pct and vbp2_overshoot_block_pct for VBP2.
    * -
      - vbn_overshoot_pct
-     - VBN's excursion past its settled value after a 5% step of IREF up and down (10 ns edges), over the VBN step, with block_cells MCML_INV and vbn_wire (50 fF, printed as vbn_wire_ff) on VBN; worse of the two edges
+     - VBN's excursion past its settled value after a 5% step of IREF up and down (10 ns edges), over the VBN step, with every cell of the block and vbn_wire (50 fF, printed as vbn_wire_ff) on VBN; worse of the two edges
    * -
      -
      - each window must end settled to 1% of its step, or the run fails
 
-The three sheets are 260, 234 and 286 ohm/sq, the ``rsh_rppd`` of ``res_typ``, ``res_bcs`` and ``res_wcs`` in ``cornerRES.lib``. Each dc bench sets them with ``alterparam rsh_rppd`` and ``reset`` and prints the per-sheet values as ``*_typ``, ``*_bcs`` and ``*_wcs``. The routed block holds four MCML_INV on one MCML_BIAS, so ``block_cells = 4`` is a parameter of the start-up and step benches (one instance with ``m = block_cells``) and is printed. Its VBN net runs about 150 um on Metal3, about 27 fF at the 0.18 fF/um of ``setRC.tcl`` in the flow's ihp-sg13g2 platform, and ``vbn_wire`` allows for about twice that. In the start-up bench IREF and ISW lose their current as their headroom closes, as a transistor source does, so that an ideal source does not force a node above a supply that is still ramping.
+The three sheets are 260, 234 and 286 ohm/sq, the ``rsh_rppd`` of ``res_typ``, ``res_bcs`` and ``res_wcs`` in ``cornerRES.lib``. Each dc bench sets them with ``alterparam rsh_rppd`` and ``reset`` and prints the per-sheet values as ``*_typ``, ``*_bcs`` and ``*_wcs``. The routed block holds four MCML_INV on one MCML_BIAS, so ``block_cells = 4`` is a parameter of the start-up and step benches (one instance with ``m = block_cells``) and is printed. Its VBN net runs about 150 um on Metal3, about 27 fF at the 0.18 fF/um of ``setRC.tcl`` in the flow's ihp-sg13g2 platform, and ``vbn_wire`` allows for about twice that. In the start-up bench IREF and ISW lose their current as their headroom closes, as a transistor source does, so that an ideal source does not force a node above a supply that is still ramping. The block's two-level cells on VBP2, one MCML_AND2 and one MCML_DLAT, are the parameters ``and2_cells = 1`` and ``dlat_cells = 1`` in the same way.
+
+Two-level cells
+---------------
+
+MCML_AND2 and MCML_DLAT stack a second pair on a lower pair whose gates are shifted down by NMOS source followers, and their loads take VBP2 from the stacked replica of MCML_BIAS. Extraction renumbers a cell's devices but keeps its net names, so the benches read Vds, Vdsat and drain current from copies of the tail, the lower pair and the followers' sinks placed in the bench. Each copy is a kit device of the same W, L and fingers, and voltage-controlled sources drive its terminals from the cell's nets (``tail``, ``bs``, ``bsn``, ``up``, ``cs``, ``csn``, ``dsrc``, ``hsrc``, VBN and the output), so it draws nothing from the cell. The layouts must carry these net labels, and ``rep2`` in MCML_BIAS. A net that is missing reads 0 V through a 1 TOhm resistor in the bench, and the run stops with an ``Error:`` line that names the bench and the net.
+
+On the schematics, where the cell's devices keep their names, the copies' Vds, Vdsat and drain current equal those of XMT, XMB, XMBN, XSB and XSBN in MCML_AND2 and of XMT, XMC, XMCN, XSC and XSCN in MCML_DLAT to within 2e-14 of the largest value over each sweep, at both corners. ``test_copies_match_the_cells_own_devices`` in ``tests/test_bench_mcml.py`` makes this comparison (``.venv/bin/python -m pytest tests/test_bench_mcml.py``, run of 2026-12-21). On the same comparison a copy of XMB 15 um wide in place of 16 um differed by 7.8% in drain current (run of 2026-12-21).
+
+Results
+~~~~~~~
+
+Schematic level, ``signoff sim signoff/goguard.toml BENCH --corner CORNER --schematic``, run of 2026-12-21. The mismatch row comes from the same command with ``--samples 30`` at typ_1p20V_25C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 28
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - Limit
+   * - mcml_and2_dc.av
+     - 2.369
+     - 1.852
+     - at least 1.4
+   * - mcml_and2_dc.vsr
+     - 0.9979
+     - 0.9868
+     - at least 0.95
+   * - mcml_and2_dc.swing_v (V)
+     - 0.2972
+     - 0.3037
+     - 0.27 to 0.33
+   * - mcml_and2_dc.headroom_v (V)
+     - 0.162
+     - 0.077
+     - at least 0
+   * - mcml_dlat_dc.av
+     - 2.598
+     - 2.123
+     - at least 1.4
+   * - mcml_dlat_dc.vsr
+     - 0.9995
+     - 0.9969
+     - at least 0.95
+   * - mcml_dlat_dc.swing_v (V)
+     - 0.2978
+     - 0.3036
+     - 0.27 to 0.33
+   * - mcml_dlat_dc.headroom_v (V)
+     - 0.162
+     - 0.072
+     - at least 0
+   * - mcml_bias_dc.tail_error_pct
+     - 6.68
+     - 6.93
+     - at most 10
+   * - mcml_bias_dc.tail_error_pct, mean and three sigma of 30 samples
+     - 4.12 to 10.61
+     - not run
+     - at most 10, missed
+   * - mcml_bias_dc.swing_error_pct
+     - 1.03
+     - 2.10
+     - at most 10
+   * - mcml_bias_dc.stacked_swing_v (V)
+     - 0.2993
+     - 0.3037
+     -
+   * - mcml_bias_startup.settle_us
+     - 9.91
+     - 9.93
+     - at most 20
+   * - mcml_bias_step.overshoot_pct
+     - 13.27
+     - 11.34
+     - at most 10, missed
+   * - mcml_bias_step.vbn_overshoot_pct
+     - 11.78
+     - 11.39
+     - at most 10, missed
+
+With an ideal 10 uA IREF the two-level tails carry 46.6 uA at typ_1p20V_25C and 47.0 uA at slow_1p08V_125C (tail_ua of mcml_and2_dc), 6.7% and 6.0% under 5 x IREF. Their tail nodes sit at 0.43 V and 0.36 V, about 0.23 V below the drain of the mirror unit in MCML_BIAS, while an MCML_INV tail sits 0.06 V and 0.02 V above it. The two-level cells set tail_error_pct at both corners, and under mismatch they take its upper end past 10%.
+
+VBP2 overshoots by 13.2% with one MCML_AND2 and 13.3% with the block's two two-level cells at typ_1p20V_25C, against 8.8% and 8.9% on VBP. With the two two-level cells on VBN as well as the four MCML_INV, VBN overshoots by 11.8%, where the four MCML_INV alone give 6.9% on the same MCML_BIAS.
+
+Hand calculation of the headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The operating point of mcml_and2_dc at slow_1p08V_125C on the typical sheet, with A and B high, gives the quantities below (run of 2026-12-21 above). Voltages are node voltages, and Vdsat comes from the copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Quantity
+     - Value
+   * - VDD, and B and A at VDD (V)
+     - 1.080
+   * - shift of the follower XFB at its sink's 4.7 uA (V)
+     - 0.291
+   * - Vgs of XMB at 46.5 uA (V)
+     - 0.428
+   * - Vdsat of the tail XMT (V)
+     - 0.225
+   * - Vgs of XMA (V)
+     - 0.467
+   * - Vdsat of XMB (V)
+     - 0.165
+
+The tail node sits at 1.080 - 0.291 - 0.428 = 0.361 V, so the tail keeps 0.361 - 0.225 = 0.136 V. The node ``up`` sits at 1.080 - 0.467 = 0.613 V, so XMB has Vds = 0.613 - 0.361 = 0.252 V and keeps 0.252 - 0.165 = 0.087 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Vds - Vdsat
+     - hand (V)
+     - bench (V)
+   * - tail XMT
+     - 0.136
+     - 0.1357 (headroom_tail_high_v)
+   * - lower device XMB
+     - 0.087
+     - 0.0874 (headroom_pair_high_v)
+
+Both agree to within 1 mV. A Vdsat taken twice or a Vds read the wrong way round would move either figure by more than 0.08 V. The least values lie elsewhere in the sweep. The tail's least, 0.077 V (headroom_tail_v), falls with B 20 mV above B_N and A low, where the tail node has dropped to 0.301 V. The lower pair's least, 0.087 V (headroom_pair_v), is this state with B high at res_wcs.
 
 Results
 -------
