@@ -1,5 +1,5 @@
-# the bias cell first, then the inverters in chain order, in bands filled from
-# the left and stacked from the top of the core down
+# the bias cell first, then the other macros by name, in bands filled from the
+# left and stacked from the top of the core down
 set block [ord::get_db_block]
 set core [$block getCoreArea]
 set site [[lindex [$block getRows] 0] getSite]
@@ -14,19 +14,21 @@ set gap_x [round_up [expr { round($::env(MCML_HALO) * $micron) }] $site_width]
 set gap_y [round_up [expr { round($::env(MCML_HALO) * $micron) }] $row_height]
 
 set bias {}
-set inverters {}
+set logic {}
 foreach inst [$block getInsts] {
-  switch [[$inst getMaster] getName] {
-    MCML_BIAS { lappend bias $inst }
-    MCML_INV { dict set inverters [$inst getName] $inst }
+  set master [[$inst getMaster] getName]
+  if { $master eq "MCML_BIAS" } {
+    lappend bias $inst
+  } elseif { [string match MCML_* $master] } {
+    dict set logic [$inst getName] $inst
   }
 }
-if { [llength $bias] != 1 || [dict size $inverters] == 0 } {
-  error "expected one MCML_BIAS and some MCML_INV, found [llength $bias] and [dict size $inverters]"
+if { [llength $bias] != 1 || [dict size $logic] == 0 } {
+  error "expected one MCML_BIAS and some MCML logic cells, found [llength $bias] and [dict size $logic]"
 }
 set ordered $bias
-foreach name [lsort -dictionary [dict keys $inverters]] {
-  lappend ordered [dict get $inverters $name]
+foreach name [lsort -dictionary [dict keys $logic]] {
+  lappend ordered [dict get $logic $name]
 }
 
 set x [$core xMin]

@@ -47,7 +47,7 @@ dict for {band_top band_bottom} $bands {
 # the Metal3 supply stripes of the macros reach the TopMetal2 pair through Metal4
 # stripes. A stack from Metal3 straight to TopMetal1 got no via (PDN-0110) where
 # a TopMetal2 stripe lay over the same spot.
-define_pdn_grid -name {mcml} -voltage_domains {CORE} -macro -cells {MCML_INV MCML_BIAS} \
+define_pdn_grid -name {mcml} -voltage_domains {CORE} -macro -cells {MCML_INV MCML_AND2 MCML_DLAT MCML_BIAS} \
   -grid_over_boundary -halo [lrepeat 4 $::env(MCML_HALO)]
 add_pdn_stripe -grid {mcml} -layer {Metal4} -width {2.200} -spacing {2.000} -pitch {9.6} -offset {1.2}
 add_pdn_connect -grid {mcml} -layers {Metal3 Metal4}

@@ -234,10 +234,11 @@ def test_mcml_nets_carry_only_mcml_pins_and_ports(block_nets):
 
 
 def test_every_mcml_instance_is_in_the_block(block_masters):
-    assert block_masters.get("MCML_BIAS") == 1 and block_masters.get("MCML_INV") == 4, block_masters
+    wanted = {"MCML_BIAS": 1, "MCML_INV": 4, "MCML_AND2": 1, "MCML_DLAT": 1}
+    assert {name: block_masters.get(name) for name in wanted} == wanted, block_masters
 
 
-@pytest.mark.parametrize("net", ["d2", "mcml_y", "vbn", "iref"])
+@pytest.mark.parametrize("net", ["d2", "mcml_y", "vbn", "iref", "vbp2", "g", "mcml_q_n"])
 def test_row_cell_on_an_mcml_net_fails(block_nets, tmp_path, net):
     connections = nets(edited(tmp_path, "attach", net))
     assert ("added", "GR_INV_X1", "A") in connections[net]["pins"]
