@@ -8,7 +8,7 @@ XMB up bs tail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMBN Y bsn tail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMA Y_N A up VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMAN Y A_N up VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
-XMT tail VBN VSS VSS sg13_lv_nmos w=24.6u l=2u ng=5 m=1
+XMT tail VBN VSS VSS sg13_lv_nmos w=26.25u l=2u ng=5 m=1
 XMLY Y VBP2 VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 m=1
 XMLYN Y_N VBP2 VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 m=1
 XRY VDD Y VSS rppd w=0.5u l=16u b=0 m=1

@@ -5,7 +5,7 @@ XMREF ref VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 XMCAS IREF VDD ref VSS sg13_lv_nmos w=3.2u l=0.26u ng=2 m=1
 XMFOL VDD IREF VBN VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMSINK VBN VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
-XCREF VSS IREF VSS VSS sg13_lv_nmos w=16u l=4u ng=4 m=1
+XCREF VSS IREF VSS VSS sg13_lv_nmos w=32u l=4u ng=8 m=1
 
 * swing reference
 XRSW1 VDD sw1 VSS rppd w=0.5u l=19.48u b=0 m=1
@@ -41,7 +41,7 @@ XSRES3 smid rep2 VSS rppd w=0.5u l=16u b=0 m=1
 XSRES4 smid rep2 VSS rppd w=0.5u l=16u b=0 m=1
 XSUP rep2 VDD sup VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XSLOW sup sfol stail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
-XSTAIL stail VBN VSS VSS sg13_lv_nmos w=24.6u l=2u ng=5 m=1
+XSTAIL stail VBN VSS VSS sg13_lv_nmos w=26.25u l=2u ng=5 m=1
 XSFOL VDD VDD sfol VSS sg13_lv_nmos w=40u l=0.26u ng=10 m=1
 XSSINK sfol VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
 
@@ -56,4 +56,5 @@ XP8 VBP2 p6 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XN7 n7 n7 VSS VSS sg13_lv_nmos w=4u l=3u ng=2 m=1
 XN8 VBP2 n7 VSS VSS sg13_lv_nmos w=3.8u l=3u ng=2 m=1
 XCVBP2 VDD VBP2 VDD VDD sg13_lv_pmos w=10u l=4u ng=5 m=1
+XCVBP2N VSS VBP2 VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
 .ends MCML_BIAS

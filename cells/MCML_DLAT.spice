@@ -10,7 +10,7 @@ XMD Q_N D dsrc VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMDN Q D_N dsrc VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMH Q_N Q hsrc VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMHN Q Q_N hsrc VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
-XMT tail VBN VSS VSS sg13_lv_nmos w=24.6u l=2u ng=5 m=1
+XMT tail VBN VSS VSS sg13_lv_nmos w=26.25u l=2u ng=5 m=1
 XMLQ Q VBP2 VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 m=1
 XMLQN Q_N VBP2 VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 m=1
 XRQ VDD Q VSS rppd w=0.5u l=16u b=0 m=1
