@@ -147,29 +147,99 @@ def test_rebuilt_blocks_are_identical(tmp_path):
 
 def test_tail_units_are_one_device(drawn):
     unit = (um(mcml.TAIL_LENGTH), um(mcml.TAIL_UNIT.finger))
-    counts = {}
+    stacked = (um(mcml.TAIL_LENGTH), um(mcml.STACKED["tail"].finger))
+    assert mcml.STACKED["tail"].finger == pytest.approx(5.25)
+    units, fingers = {}, {}
     for name in CELLS:
-        gates = (region(drawn[name], "GatPoly") & region(drawn[name], "Activ")).each()
-        counts[name] = sum((gate.bbox().width(), gate.bbox().height()) == unit for gate in gates)
-    # MCML_INV, MCML_AND2 and MCML_DLAT: five tail units and two dummies
-    # MCML_BIAS: reference, five replica tail units, sink, amplifier tail, four dummies, and for the stacked loop five
-    # tail units, its amplifier tail and two dummies
-    assert counts == {"MCML_INV": 7, "MCML_AND2": 7, "MCML_DLAT": 7, "MCML_BIAS": 20}
+        sizes = gate_sizes(drawn[name])
+        units[name], fingers[name] = sizes.get(unit, 0), sizes.get(stacked, 0)
+    # MCML_INV: five tail units and two dummies
+    # MCML_BIAS: reference, five replica tail units, sink, amplifier tail and four dummies, and in the stacked loop's
+    # mirror the amplifier tail and its dummy
+    assert units == {"MCML_INV": 7, "MCML_AND2": 0, "MCML_DLAT": 0, "MCML_BIAS": 14}
+    # MCML_AND2 and MCML_DLAT: five 5.25 um tail fingers and two dummies; MCML_BIAS: the stacked tail and its dummy
+    assert fingers == {"MCML_INV": 0, "MCML_AND2": 7, "MCML_DLAT": 7, "MCML_BIAS": 6}
 
 
-@pytest.mark.parametrize("name", ["MCML_INV", "MCML_AND2", "MCML_DLAT"])
-def test_tail_off_the_unit_fails(monkeypatch, name):
+def test_tail_off_the_unit_fails(monkeypatch):
     monkeypatch.setitem(mcml.INV, "tail", mcml.Device(5 * mcml.TAIL_UNIT.finger + 0.05, 5))
     with pytest.raises(ValueError, match=f"is not the {mcml.TAIL_UNIT.finger} um unit"):
+        mcml.draw("MCML_INV")
+
+
+@pytest.mark.parametrize("name", ["MCML_AND2", "MCML_DLAT"])
+@pytest.mark.parametrize("width, fingers", [(26.275, 5), (26.225, 5), (31.5, 6)])
+@pytest.mark.parametrize("changed", ["cell", "replica"])
+def test_two_level_tail_off_the_stacked_replica_fails(monkeypatch, name, width, fingers, changed):
+    # 26.275 and 26.225 um put each finger 5 nm either side of the replica's 5.25 um
+    if changed == "cell":
+        monkeypatch.setattr(mcml_stacked, "TAIL", mcml.Device(width, fingers))
+    else:
+        monkeypatch.setitem(mcml.STACKED, "tail", mcml.Device(width, fingers))
+    with pytest.raises(ValueError, match="is not the stacked replica's"):
         mcml.draw(name)
 
 
-def gate_sizes(canvas):
+def gate_sizes(canvas, kind=None):
+    gates = region(canvas, "GatPoly") & region(canvas, "Activ")
+    if kind == "n":
+        gates -= region(canvas, "pSD")
+    elif kind == "p":
+        gates &= region(canvas, "pSD")
     sizes = {}
-    for gate in (region(canvas, "GatPoly") & region(canvas, "Activ")).each():
+    for gate in gates.each():
         size = (gate.bbox().width(), gate.bbox().height())
         sizes[size] = sizes.get(size, 0) + 1
     return sizes
+
+
+def test_bias_capacitors_are_drawn_to_size(drawn):
+    nmos, pmos = gate_sizes(drawn["MCML_BIAS"], "n"), gate_sizes(drawn["MCML_BIAS"], "p")
+    iref_cap, vbp_cap, vbp2_ncap = mcml.BIAS["iref_cap"], mcml.BIAS["vbp_cap"], mcml.STACKED["vbp2_ncap"]
+    assert (iref_cap.width, iref_cap.fingers, vbp2_ncap.width, vbp2_ncap.fingers) == (32.0, 8, 2.0, 1)
+    # XCREF: eight 4 um fingers, half in the lower row and half in the top ring
+    assert nmos[(um(mcml.BIAS_LENGTH["iref_cap"]), um(iref_cap.finger))] == iref_cap.fingers
+    assert mcml.BIAS_LENGTH["iref_cap_top"] == mcml.BIAS_LENGTH["iref_cap"]
+    # XCVBP2N beside the five fingers each of XCVBP and XCVBP2
+    assert nmos[(um(mcml.BIAS_LENGTH["vbp2_ncap"]), um(vbp2_ncap.finger))] == vbp2_ncap.fingers
+    assert pmos[(um(mcml.BIAS_LENGTH["vbp_cap"]), um(vbp_cap.finger))] == 2 * vbp_cap.fingers
+
+
+def test_iref_capacitor_of_odd_fingers_fails(monkeypatch):
+    monkeypatch.setitem(mcml.BIAS, "iref_cap", mcml.Device(36.0, 9))
+    with pytest.raises(ValueError, match="do not split into two equal strings"):
+        mcml.draw("MCML_BIAS")
+
+
+def test_top_ring_just_clear_of_the_resistors(monkeypatch):
+    # a swing segment of 23.12 um brings the resistors' EXTBlock to its least space from the top ring's pSD
+    monkeypatch.setattr(mcml, "SWING_RESISTOR", (0.5, 23.115, 3))
+    mcml.draw("MCML_BIAS")
+    monkeypatch.setattr(mcml, "SWING_RESISTOR", (0.5, 23.125, 3))
+    with pytest.raises(ValueError, match="top ptap ring runs into the resistors"):
+        mcml.draw("MCML_BIAS")
+
+
+def test_top_ring_vss_link_clear_of_the_iref_wire(monkeypatch):
+    # the IREF wire's via comes within 0.6 um of the link at a 5.18 um top capacitor length; two fingers a half
+    # keep the longer gates clear of the resistors
+    monkeypatch.setitem(mcml.BIAS, "iref_cap", mcml.Device(16.0, 4))
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "iref_cap_top", 5.175)
+    mcml.draw("MCML_BIAS")
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "iref_cap_top", 5.185)
+    with pytest.raises(ValueError, match="VSS link"):
+        mcml.draw("MCML_BIAS")
+
+
+def test_top_ring_vss_link_on_its_bottom_side(monkeypatch):
+    # one-finger capacitors of short gates pull the top ring's right side in past the link at 0.92 um
+    monkeypatch.setitem(mcml.BIAS, "iref_cap", mcml.Device(8.0, 2))
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "iref_cap_top", 0.5)
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp2_ncap", 0.925)
+    mcml.draw("MCML_BIAS")
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp2_ncap", 0.915)
+    with pytest.raises(ValueError, match="VSS link"):
+        mcml.draw("MCML_BIAS")
 
 
 @pytest.mark.parametrize("name", ["MCML_AND2", "MCML_DLAT"])

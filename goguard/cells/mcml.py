@@ -53,7 +53,7 @@ RESISTOR_GAP = 0.40
 BIAS = {
     "follower": Device(16.0, 8),
     "cascode": Device(3.2, 2),
-    "iref_cap": Device(16.0, 4),
+    "iref_cap": Device(32.0, 8),
     "amp_in": Device(4.0, 2),
     "amp_load": Device(8.0, 2),
     # the output stage's diode and mirror share one A B B A string, the mirror's fingers narrower
@@ -61,7 +61,10 @@ BIAS = {
     "out_mirror": Device(3.8, 2),
     "vbp_cap": Device(10.0, 5),
 }
-BIAS_LENGTH = {"mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "stacked_sink": TAIL_LENGTH, "iref_cap": 4.0, "amp_in": 1.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0}
+BIAS_LENGTH = {
+    "mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "stacked_sink": TAIL_LENGTH, "iref_cap": 4.0, "iref_cap_top": 4.0,
+    "amp_in": 1.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0, "vbp2_ncap": 4.0,
+}
 # replica resistor: the load segment two in series by two in parallel
 REPLICA_RESISTOR = (2, 2)
 # swing reference: three straight segments in series, as the schematic has them
@@ -71,6 +74,9 @@ SWING_RESISTOR = (0.5, 19.48, 3)
 STACKED = {
     "follower": Device(40.0, 10),
     "sink": Device(2.46, 1),
+    # 6.7% wider than five mirror units, since a two-level tail's drain sits 0.23 V below the unit's
+    "tail": Device(26.25, 5),
+    "vbp2_ncap": Device(2.0, 1),
 }
 # the stacked loop's amplifier, load and capacitor are the first loop's under these net names
 SECOND_LOOP = {"p1": "p5", "p2": "p6", "n3": "n7", "VBP": "VBP2", "rep": "rep2", "atail": "btail"}
@@ -359,6 +365,9 @@ def mcml_bias(canvas):
         raise ValueError("the output stage's diode and mirror need as many fingers each")
     if STACKED["sink"].fingers != 1:
         raise ValueError("the stacked follower's sink is drawn as one finger")
+    if iref_cap.fingers % 2:
+        raise ValueError(f"{iref_cap.fingers} IREF capacitor fingers do not split into two equal strings")
+    stacked_tail_device, vbp2_ncap = STACKED["tail"], STACKED["vbp2_ncap"]
     resistor_width, resistor_length = INV_RESISTOR
     swing_width, swing_segment, swing_count = SWING_RESISTOR
 
@@ -368,7 +377,8 @@ def mcml_bias(canvas):
         "mirror": with_dummies((["ref"] + replica_tail, ["VBN"] * (tail.fingers + 1))),
         "sink": with_dummies((["VBN", "VSS", "atail"], ["VBN", "VBN"])),
         "cascode": with_dummies(unit_sequence(cascode.fingers, "ref", "IREF", "VDD")),
-        "iref_cap": (["VSS"] * (iref_cap.fingers + 1), ["IREF"] * iref_cap.fingers),
+        "iref_cap": (["VSS"] * (iref_cap.fingers // 2 + 1), ["IREF"] * (iref_cap.fingers // 2)),
+        "iref_cap_top": (["VSS"] * (iref_cap.fingers // 2 + 1), ["IREF"] * (iref_cap.fingers // 2)),
         "follower": with_dummies(unit_sequence(follower.fingers, "VBN", "VDD", "IREF")),
         "replica_on": with_dummies(unit_sequence(replica_on.fingers, "rtail", "rep", "VDD")),
         "amp_in": with_dummies(quad_sequence(amp_in.fingers, "ISW", "rep", "p1", "p2", "atail")),
@@ -379,13 +389,14 @@ def mcml_bias(canvas):
     }
 
     # the stacked loop: its mirror holds the stacked tail and the amplifier's tail unit, as the first mirror holds ref
-    stacked_tail, _ = unit_sequence(tail.fingers, "stail", "VSS", "VBN")
+    stacked_tail, _ = unit_sequence(stacked_tail_device.fingers, "stail", "VSS", "VBN")
     sequences.update({
-        "stacked_mirror": with_dummies((stacked_tail + ["btail"], ["VBN"] * (tail.fingers + 1))),
+        "stacked_mirror": with_dummies((stacked_tail + ["btail"], ["VBN"] * (stacked_tail_device.fingers + 1))),
         "stacked_sink": with_dummies((["sfol", "VSS"], ["VBN"])),
         "stacked_follower": with_dummies(unit_sequence(STACKED["follower"].fingers, "sfol", "VDD", "VDD")),
         "stacked_upper": with_dummies(unit_sequence(replica_on.fingers, "sup", "rep2", "VDD")),
         "stacked_lower": with_dummies(unit_sequence(replica_on.fingers, "stail", "sup", "sfol")),
+        "vbp2_ncap": (["VSS"] * (vbp2_ncap.fingers + 1), ["VBP2"] * vbp2_ncap.fingers),
     })
     for name in ("stacked_out", "stacked_amp_in", "stacked_amp_load", "stacked_load", "vbp2_cap"):
         columns, gates = sequences[COPIES[name]]
@@ -398,6 +409,7 @@ def mcml_bias(canvas):
         "follower": follower.finger, "replica_on": replica_on.finger, "amp_in": amp_in.finger,
         "amp_out": max(out_diode.finger, out_mirror.finger), "amp_load": amp_load.finger, "replica_load": load.finger, "vbp_cap": vbp_cap.finger,
         "stacked_sink": STACKED["sink"].finger, "stacked_follower": STACKED["follower"].finger,
+        "iref_cap_top": iref_cap.finger, "vbp2_ncap": vbp2_ncap.finger,
     }
     gate_widths = {"amp_out": (out_diode.finger, out_mirror.finger, out_mirror.finger, out_diode.finger)}
     for name, first in COPIES.items():
@@ -405,6 +417,9 @@ def mcml_bias(canvas):
         widths[name] = widths[first]
         if first in gate_widths:
             gate_widths[name] = gate_widths[first]
+    # the stacked mirror's tail fingers are wider than the amplifier's tail unit beside them; each dummy takes its neighbour's width
+    widths["stacked_mirror"] = max(stacked_tail_device.finger, unit.finger)
+    gate_widths["stacked_mirror"] = (stacked_tail_device.finger,) * (stacked_tail_device.fingers + 1) + (unit.finger,) * 2
 
     def make(name, x, y):
         columns, gates = sequences[name]
@@ -489,6 +504,16 @@ def mcml_bias(canvas):
     if iref_cap_x < EDGE + b.RING + 0.45 or vbp_cap_x < NWELL_EDGE + b.RING + 0.45:
         raise ValueError("the bias cell's left strings do not fit inside its rings")
 
+    # top ring: the IREF capacitor's second half and the VBP2 NMOS capacitor in a ptap ring of their own above the
+    # ntap ring, left of the resistors, in room the block has anyway
+    top_cap_x = EDGE + b.RING + 0.45
+    vbp2_ncap_x = b.snap(top_cap_x + length_of("iref_cap_top") + 0.6)
+    top_ring_right = b.snap(vbp2_ncap_x + length_of("vbp2_ncap") + 0.45 + b.RING)
+    resistor_head = Rppd(0.0, 0.0, resistor_width, resistor_length).head
+    resistor_left = b.snap(resistor_end - max(resistor_length, swing_segment)) - resistor_head - RULES["Rppd.implant"]
+    if top_ring_right + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] > resistor_left:
+        raise ValueError("the top ptap ring runs into the resistors")
+
     # y plan; the input pair's ISW bar passes over its rep bar
     lower_y = EDGE + b.RING + LONG_RING_GAP + PAD + 0.20
     lower_row = ("iref_cap", "cascode", "mirror", "sink", "stacked_follower", "stacked_sink", "stacked_mirror")
@@ -508,11 +533,15 @@ def mcml_bias(canvas):
     pitch = resistor_width + RESISTOR_GAP
     resistor_rows = REPLICA_RESISTOR[0] * REPLICA_RESISTOR[1] + swing_count
     resistor_top = resistor_y + (resistor_rows - 1) * pitch + resistor_width + RULES["Rppd.salblock"]
-    height = b.whole(resistor_top + EDGE, t.ROW_HEIGHT)
+    top_ring_bottom = ntap_top + NP_GAP
+    top_y = top_ring_bottom + b.RING + LONG_RING_GAP + PAD + NEAR_BAR
+    top_ring_top = top_y + max(widths["iref_cap_top"], widths["vbp2_ncap"]) + RULES["nmos.pSD.space"] + b.TAP_IMPLANT + b.RING
+    height = b.whole(max(resistor_top, top_ring_top) + EDGE, t.ROW_HEIGHT)
 
     ptap = b.tap_ring(canvas, "p", EDGE, EDGE, width - EDGE, ptap_top)
     ntap = b.tap_ring(canvas, "n", NWELL_EDGE, ntap_bottom, width - NWELL_EDGE, ntap_top)
     b.nwell_over(canvas, ntap)
+    top_ring = b.tap_ring(canvas, "p", EDGE, top_ring_bottom, top_ring_right, top_ring_top)
     vss_metal = ptap.metal("bottom")[1]
 
     strings = {
@@ -537,6 +566,8 @@ def mcml_bias(canvas):
         "stacked_amp_load": make("stacked_amp_load", second_loads_x, load_y),
         "stacked_load": make("stacked_load", stacked_load_x, near_y),
         "vbp2_cap": make("vbp2_cap", vbp2_cap_x, near_y),
+        "iref_cap_top": make("iref_cap_top", top_cap_x, top_y),
+        "vbp2_ncap": make("vbp2_ncap", vbp2_ncap_x, top_y),
     }
     ends = {name: string.draw(canvas) for name, string in strings.items()}
     for name in kinds:
@@ -545,8 +576,9 @@ def mcml_bias(canvas):
     # lower row: VSS columns down to the ring, dummies tied below, gate bars above
     for name in lower_row:
         string = strings[name]
+        # each VSS column's metal is drawn over its whole length, since a column beside a narrower finger starts higher
         for index in string.columns_of("VSS"):
-            string.column_metal(canvas, index, vss_metal - 0.01, ends[name][0])
+            string.column_metal(canvas, index, vss_metal - 0.01, ends[name][1])
         if name != "iref_cap":
             last = len(string.gates) - 1
             string.tied_dummy(canvas, 0, "bottom", 0.20, ends[name][0] + 0.01, both=True)
@@ -607,6 +639,13 @@ def mcml_bias(canvas):
     bars["vbp_cap"] = strings["vbp_cap"].gate_bar(canvas, "VBP", "bottom", NEAR_BAR)
     for index in strings["vbp_cap"].columns_of("VDD"):
         strings["vbp_cap"].column_metal(canvas, index, ends["vbp_cap"][1] - 0.01, ntap.metal("top")[0] + 0.01)
+
+    # top ring: bars below, VSS columns up to the ring
+    for name, net in (("iref_cap_top", "IREF"), ("vbp2_ncap", "VBP2")):
+        string = strings[name]
+        bars[name] = string.gate_bar(canvas, net, "bottom", NEAR_BAR)
+        for index in string.columns_of("VSS"):
+            string.column_metal(canvas, index, ends[name][1] - 0.01, top_ring.metal("top")[0] + 0.01)
 
     # stacked loop, lower row: the follower's drains rise into its VDD bar
     stacked_follower = strings["stacked_follower"]
@@ -729,6 +768,19 @@ def mcml_bias(canvas):
     drop(canvas, strings["follower"].gate_x(1), bars["follower"].y, iref_y)
     canvas.pin("IREF", 0, iref_y - PIN_HEIGHT / 2, x + b.WIRE_END, iref_y + PIN_HEIGHT / 2, metal="Metal3")
 
+    # the top half's IREF comes down the left edge, left of every string, onto the pin
+    iref_edge = top_ring.centre("left")
+    top_bar = bars["iref_cap_top"]
+    riser(canvas, iref_edge, iref_y, top_bar.y, bottom="Via2", top=None)
+    b.wire(canvas, "Metal2", iref_edge, top_bar.y, top_bar.first, top_bar.y)
+    b.via(canvas, "Via1", top_bar.first, top_bar.y)
+
+    # the top ring reaches VSS through the output stage's first VSS riser, carried on up
+    vss_link = out.column_x(out.columns_of("VSS")[0])
+    if not top_bar.first + 0.6 < vss_link < top_ring_right - b.RING - 0.3:
+        raise ValueError(f"the top ring's VSS link at {vss_link} um misses its bottom side or meets the IREF wire")
+    riser(canvas, vss_link, ptap.centre("top"), top_ring.centre("bottom"))
+
     # VBN: mirror and sink bars, follower source, stripe across the block
     b.stack(canvas, mirror.gate_x(1), vbn_bar)
     b.stack(canvas, sink.gate_x(1), vbn_bar)
@@ -809,7 +861,7 @@ def mcml_bias(canvas):
 
     # stacked loop: VBN from the mirror's bar and, through a riser, from the sink's lower bar
     stacked_mirror, stacked_sink = strings["stacked_mirror"], strings["stacked_sink"]
-    b.stack(canvas, stacked_mirror.gate_x(1), vbn_bar)
+    drop(canvas, stacked_mirror.gate_x(1), bars["stacked_mirror"].y, vbn_y)
     riser(canvas, stacked_sink.gate_x(1), bars["stacked_sink"].y, vbn_y, top="Via2")
 
     # VDD for the follower and the upper ON device's gate, up to the ntap ring
@@ -874,6 +926,10 @@ def mcml_bias(canvas):
     b.stack(canvas, second_loads.column_x(7), vbp2_y)
     stripe(canvas, "VBP2", vbp2_y, width, PIN_HEIGHT / 2)
 
+    # VBP2 up to the NMOS capacitor in the top ring
+    vbp2_ncap_riser = strings["vbp2_ncap"].gate_x(0)
+    riser(canvas, vbp2_ncap_riser, vbp2_y, bars["vbp2_ncap"].y, bottom="Via2")
+
     # second amplifier loads' sources up to the ntap ring
     second_vdd_load = b.snap(second_loads_x - 0.5)
     bus(canvas, second_loads, "VDD", load_high, reach=second_vdd_load)
@@ -882,7 +938,7 @@ def mcml_bias(canvas):
     # supply stripes
     supply_stacks(canvas, ptap, "bottom", 2.0, width - 2.0)
     stripe(canvas, "VSS", ptap.centre("bottom"), width, 0.25)
-    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=[x_isw, x_rep, vdd_load, x_rep2, second_vdd_load])
+    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=[x_isw, x_rep, vdd_load, x_rep2, second_vdd_load, vss_link, vbp2_ncap_riser])
     stripe(canvas, "VDD", vdd_y, width, 0.25)
 
     b.outline(canvas, width, height)

@@ -18,8 +18,8 @@ from goguard.cells.mcml import (
     RESISTOR_GAP,
     RESISTOR_NWELL,
     RING_GAP,
+    STACKED,
     TAIL_LENGTH,
-    TAIL_UNIT,
     Device,
     bus,
     load_sequence,
@@ -39,6 +39,7 @@ from goguard.tech import KIT_RULES, RULES
 # sizes of cells/MCML_AND2.spice and cells/MCML_DLAT.spice beside those of MCML_INV
 FOLLOWER = Device(40.0, 10)
 SINK = Device(2.46, 1)
+TAIL = Device(26.25, 5)
 
 # string ends to the risers and links beside them
 RISER_GAP = 0.45
@@ -119,11 +120,11 @@ def check_plan(cell, outputs):
 
 
 def two_level(canvas, cell):
-    pair, load, tail = INV["pair"], INV["load"], INV["tail"]
+    pair, load, tail, replica = INV["pair"], INV["load"], TAIL, STACKED["tail"]
     if SINK.fingers != 1:
         raise ValueError("each sink is one finger, either side of a shared VSS column")
-    if abs(tail.finger - TAIL_UNIT.finger) > 1e-9:
-        raise ValueError(f"tail finger {tail.finger} um is not the {TAIL_UNIT.finger} um unit")
+    if abs(tail.finger - replica.finger) > 1e-9 or tail.fingers != replica.fingers:
+        raise ValueError(f"tail of {tail.fingers} x {tail.finger} um is not the stacked replica's {replica.fingers} x {replica.finger} um")
     if load.fingers != 1:
         raise ValueError("the risers land on the loads' drain columns, which needs one finger a side")
     resistor_width, resistor_length = INV_RESISTOR
@@ -377,7 +378,7 @@ def two_level(canvas, cell):
         b.via(canvas, "Via1", x, y)
         b.jog(canvas, "Metal2", x, y, track)
         b.via(canvas, "Via2", x, track)
-        b.via(canvas, "Via2", risers[net], track)
+        riser(canvas, risers[net], land, track, bottom=None, top="Via2")
         canvas.pin(net, min(x, risers[net]) - b.WIRE_END, track - PIN_HEIGHT / 2, width, track + PIN_HEIGHT / 2, metal="Metal3")
 
     # bias and supply stripes on Metal3; VBN drops from the tail's and the sinks' bars
