@@ -32,7 +32,7 @@ ecopy_bs copy_bs 0 xdut.bs 0 1
 ecopy_bsn copy_bsn 0 xdut.bsn 0 1
 ecopy_up copy_up 0 xdut.up 0 1
 ecopy_y copy_y 0 y 0 1
-xcopy_tail copy_tail copy_vbn 0 0 sg13_lv_nmos w=24.6u l=2u ng=5 m=1
+xcopy_tail copy_tail copy_vbn 0 0 sg13_lv_nmos w=26.25u l=2u ng=5 m=1
 xcopy_b copy_up copy_bs copy_tail 0 sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 xcopy_b_n copy_y copy_bsn copy_tail 0 sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 xcopy_sink copy_bs copy_vbn 0 0 sg13_lv_nmos w=2.46u l=2u ng=1 m=1

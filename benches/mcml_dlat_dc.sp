@@ -32,7 +32,7 @@ ecopy_cs copy_cs 0 xdut.cs 0 1
 ecopy_csn copy_csn 0 xdut.csn 0 1
 ecopy_dsrc copy_dsrc 0 xdut.dsrc 0 1
 ecopy_hsrc copy_hsrc 0 xdut.hsrc 0 1
-xcopy_tail copy_tail copy_vbn 0 0 sg13_lv_nmos w=24.6u l=2u ng=5 m=1
+xcopy_tail copy_tail copy_vbn 0 0 sg13_lv_nmos w=26.25u l=2u ng=5 m=1
 xcopy_clk copy_dsrc copy_cs copy_tail 0 sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 xcopy_clk_n copy_hsrc copy_csn copy_tail 0 sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 xcopy_sink copy_cs copy_vbn 0 0 sg13_lv_nmos w=2.46u l=2u ng=1 m=1
