@@ -35,8 +35,8 @@ ecopy_y copy_y 0 y 0 1
 xcopy_tail copy_tail copy_vbn 0 0 sg13_lv_nmos w=26.25u l=2u ng=5 m=1
 xcopy_b copy_up copy_bs copy_tail 0 sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 xcopy_b_n copy_y copy_bsn copy_tail 0 sg13_lv_nmos w=16u l=0.26u ng=8 m=1
-xcopy_sink copy_bs copy_vbn 0 0 sg13_lv_nmos w=2.46u l=2u ng=1 m=1
-xcopy_sink_n copy_bsn copy_vbn 0 0 sg13_lv_nmos w=2.46u l=2u ng=1 m=1
+xcopy_sink copy_bs copy_vbn 0 0 sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+xcopy_sink_n copy_bsn copy_vbn 0 0 sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 
 * a net missing from the cell would float and stop the operating point; through these it reads 0 V and is named
 rnet_tail xdut.tail 0 1e12

@@ -44,10 +44,10 @@ ecopy_bs5 copy_bs5 0 x5.bs 0 1
 ecopy_bsn5 copy_bsn5 0 x5.bsn 0 1
 ecopy_cs6 copy_cs6 0 x6.cs 0 1
 ecopy_csn6 copy_csn6 0 x6.csn 0 1
-xcopy_sink5 copy_bs5 copy_vbn 0 0 sg13_lv_nmos w=2.46u l=2u ng=1 m=1
-xcopy_sink_n5 copy_bsn5 copy_vbn 0 0 sg13_lv_nmos w=2.46u l=2u ng=1 m=1
-xcopy_sink6 copy_cs6 copy_vbn 0 0 sg13_lv_nmos w=2.46u l=2u ng=1 m=1
-xcopy_sink_n6 copy_csn6 copy_vbn 0 0 sg13_lv_nmos w=2.46u l=2u ng=1 m=1
+xcopy_sink5 copy_bs5 copy_vbn 0 0 sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+xcopy_sink_n5 copy_bsn5 copy_vbn 0 0 sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+xcopy_sink6 copy_cs6 copy_vbn 0 0 sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+xcopy_sink_n6 copy_csn6 copy_vbn 0 0 sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 
 * a net missing from a cell would float and stop the operating point; through these it reads 0 V and is named
 rnet_rep xbias.rep 0 1e12

@@ -35,8 +35,8 @@ ecopy_hsrc copy_hsrc 0 xdut.hsrc 0 1
 xcopy_tail copy_tail copy_vbn 0 0 sg13_lv_nmos w=26.25u l=2u ng=5 m=1
 xcopy_clk copy_dsrc copy_cs copy_tail 0 sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 xcopy_clk_n copy_hsrc copy_csn copy_tail 0 sg13_lv_nmos w=16u l=0.26u ng=8 m=1
-xcopy_sink copy_cs copy_vbn 0 0 sg13_lv_nmos w=2.46u l=2u ng=1 m=1
-xcopy_sink_n copy_csn copy_vbn 0 0 sg13_lv_nmos w=2.46u l=2u ng=1 m=1
+xcopy_sink copy_cs copy_vbn 0 0 sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+xcopy_sink_n copy_csn copy_vbn 0 0 sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 
 * a net missing from the cell would float and stop the operating point; through these it reads 0 V and is named
 rnet_tail xdut.tail 0 1e12

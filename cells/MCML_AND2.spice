@@ -2,8 +2,8 @@
 .subckt MCML_AND2 A A_N B B_N Y Y_N VBN VBP2 VDD VSS
 XFB VDD B bs VSS sg13_lv_nmos w=40u l=0.26u ng=10 m=1
 XFBN VDD B_N bsn VSS sg13_lv_nmos w=40u l=0.26u ng=10 m=1
-XSB bs VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
-XSBN bsn VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
+XSB bs VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+XSBN bsn VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 XMB up bs tail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMBN Y bsn tail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMA Y_N A up VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1

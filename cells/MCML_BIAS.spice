@@ -32,6 +32,7 @@ XP4 VBP p2 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XN3 n3 n3 VSS VSS sg13_lv_nmos w=4u l=3u ng=2 m=1
 XN4 VBP n3 VSS VSS sg13_lv_nmos w=3.8u l=3u ng=2 m=1
 XCVBP VDD VBP VDD VDD sg13_lv_pmos w=10u l=4u ng=5 m=1
+XCVBPN VSS VBP VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
 
 * stacked replica: load, upper ON device, lower ON device on a shifted gate, tail
 XSLOAD rep2 VBP2 VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 m=1
@@ -43,7 +44,7 @@ XSUP rep2 VDD sup VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XSLOW sup sfol stail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XSTAIL stail VBN VSS VSS sg13_lv_nmos w=26.25u l=2u ng=5 m=1
 XSFOL VDD VDD sfol VSS sg13_lv_nmos w=40u l=0.26u ng=10 m=1
-XSSINK sfol VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
+XSSINK sfol VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 
 * amplifier of the stacked replica
 XBTAIL btail VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1

@@ -2,8 +2,8 @@
 .subckt MCML_DLAT D D_N CLK CLK_N Q Q_N VBN VBP2 VDD VSS
 XFC VDD CLK cs VSS sg13_lv_nmos w=40u l=0.26u ng=10 m=1
 XFCN VDD CLK_N csn VSS sg13_lv_nmos w=40u l=0.26u ng=10 m=1
-XSC cs VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
-XSCN csn VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
+XSC cs VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+XSCN csn VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 XMC dsrc cs tail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMCN hsrc csn tail VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
 XMD Q_N D dsrc VSS sg13_lv_nmos w=16u l=0.26u ng=8 m=1
