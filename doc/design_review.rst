@@ -24,7 +24,7 @@ First review
      - high
      - In two-level cells the tail node drops with the level shift. At slow_1p08V_125C the window is 0.20 to 0.35 V in the static states and about 0.34 V at the balanced clock crossing, and an NMOS follower at normal current density (0.45 to 0.5 V) puts the tail in triode.
      - Stacked replica for two-level cells (VBP2), and a low-density NMOS follower (W = 20 um, 5 uA per side) whose shift of 0.26 to 0.37 V lies inside the window at every corner.
-     - Not covered yet. The mcml_and2_dc and mcml_dlat_dc headroom benches, which sweep the lower input through its crossing at every corner, will cover it when MCML_AND2 and MCML_DLAT are built.
+     - The rows mcml_and2_headroom and mcml_dlat_headroom (mcml_and2_dc.headroom_v and mcml_dlat_dc.headroom_v) on the extracted netlists at both corners, taken over the whole plane of both inputs at 0.30 V and 0.33 V of input swing (row W5). MCML_BIAS carries the stacked replica, and both two-level cells take their load bias from VBP2. The follower is 40 um wide, not 20 um, because at 20 um the tail kept only 0.051 V at the balanced lower crossing at slow_1p08V_125C in a schematic run of 2026-12-21, and its sink is one 10 uA unit (row W5).
    * - R3
      - medium
      - A PMOS-input bias amplifier sees its input common mode 0.30 V below VDD, which leaves no room for Vsg and the tail's Vsd, so the loop has no gain.
@@ -94,12 +94,12 @@ The cases below were found by reading the architecture and the specification, be
      - medium
      - The start-up and step rows watch only VBN and VBP, so a VBP2 loop that starts in a wrong state or rings after a supply step passes every row.
      - settle_us, overshoot_pct and both dc error figures are the worst over the VBP and VBP2 loops, each with its smallest and largest load.
-     - Not covered yet. MCML_BIAS has no VBP2 loop until the two-level cells are built.
+     - The mcml_bias_startup, mcml_bias_step and mcml_bias_dc benches on the extracted netlists at both corners. settle_us watches VBN, VBP and VBP2. overshoot_pct is the worst of the VBP and VBP2 loops, each with one cell and with the block's cells (four MCML_INV on VBP, one MCML_AND2 and one MCML_DLAT on VBP2), at the three rppd sheets. tail_error_pct and swing_error_pct take the stacked replica and both two-level cells.
    * - S4
      - high
      - The swing is ISW times an rppd resistance, so it follows the resistor's absolute value. The kit's rppd sheet resistance is 260 ohm/sq typical, 234 at res_bcs and 286 at res_wcs (cornerRES.lib), so a fixed 10 uA through a resistor 10% low gives 0.27 V, and the gain at slow_1p08V_125C falls to about 1.40. Each sign-off corner loads one resistor section, so slow transistors never meet both resistor extremes.
      - Run the swing and gain benches at each MOS corner with both res_bcs and res_wcs, and derive ISW from a matching rppd resistor so that the spread cancels.
-     - The mcml_inv_dc and mcml_bias_dc benches run each corner at the three sheets (``alterparam rsh_rppd``) and report the worst, with ISW from 0.30 V over rppd segments equal to the swing resistor.
+     - The mcml_inv_dc, mcml_and2_dc, mcml_dlat_dc and mcml_bias_dc benches run each corner at the three sheets (``alterparam rsh_rppd``) and report the worst, with ISW from 0.30 V over rppd segments equal to the swing resistor. mcml_bias_step does the same for its overshoot figures (row W2).
 
 Review after the first landing
 ------------------------------
@@ -190,3 +190,50 @@ The MCML circuit work changed the architecture in three places: each MCML_INV lo
      - A temperature or sheet difference between the cells and MCML_BIAS moves the swing, which the replica cannot correct (25 K and 2% of sheet left the row at slow_1p08V_125C).
      - A budget of 15 K and 3% for the nominal row and 2 K and 0.5% for the three-sigma row is stated, and MCML_BIAS is placed beside its cells in the routed block.
      - The gradient section of ``doc/mcml.rst``, from a run outside signoff. No check measures the temperature or sheet difference in a block.
+
+Review of the two-level design
+------------------------------
+
+MCML_AND2, MCML_DLAT and the VBP2 loop of MCML_BIAS were reviewed from their schematics, before any layout, by a review that had no part in them. It read the requirements, the architecture, the earlier reviews, the locked limits, the schematics, ``doc/mcml.rst``, the sign-off configuration and the benches, and worked each case in its own ngspice decks on the schematics, with the block's load on the bias (four MCML_INV on VBP, one MCML_AND2 and one MCML_DLAT on VBP2, 50 fF of wire on VBN), runs of 2026-12-21. W1, W3 and W4 were also seen on the benches' first runs. Every fix changed the design and eased no requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - A 5% supply step with 10 ns edges lifted VBP2 through XCVBP2 further than the loop leaves it (49.4 mV settled for a 60 mV step), so VBP2 overshot by 12.8 to 13.3% at typ_1p20V_25C, 11.1 to 11.3% at slow_1p08V_125C and 19.6% at typ_1p20V_25C with res_bcs. The loop itself kept 68 to 79 degrees of phase margin.
+     - An NMOS capacitor of 2/4 um (XCVBP2N) from VBP2 to VSS, so that the step moves VBP2 at once by about the share that the loop settles it at.
+     - The row mcml_bias_step (overshoot_pct, the VBP2 loop with one MCML_AND2 and with the block's two two-level cells, three sheets).
+   * - W2
+     - medium
+     - The same step lifted VBP by 11.1 to 11.5% at typ_1p20V_25C with res_bcs, against 9.55 to 9.93% before the stacked replica, whose amplifier gate loads the ISW node. mcml_bias_step ran only at the typical sheet, where it read 8.9%.
+     - The same 2/4 um NMOS capacitor on VBP (XCVBPN), and mcml_bias_step at the three sheets.
+     - The row mcml_bias_step at the three sheets.
+   * - W3
+     - medium
+     - With the block's six cells and 50 fF of wire on VBN, a 5% IREF step made VBN overshoot by 10.6 to 12.2% against the project's row of 10%, with 57.5 degrees of phase margin. The load beyond four MCML_INV was 1.29 pF, against the 0.9 pF that ``doc/mcml.rst`` allowed.
+     - XCREF doubled to 128 um\ :sup:`2`, which gave 1.2 to 2.3% and 70 degrees. The VBN load limit in ``doc/mcml.rst`` is restated for the new capacitor.
+     - The project's row mcml_bias_vbn_step, with every cell of the block on VBN.
+   * - W4
+     - medium
+     - The two-level tails and XSTAIL ran 6.0 to 6.7% under 5 x IREF at the sign-off corners, because their drains sit about 0.23 V below that of the 4.92/2 um reference unit. Under mismatch (100 samples) the VBP2 replica tail reached -13.3% at mean minus three sigma against the 10% of row mcml_bias_tail_mismatch.
+     - The two-level tails and XSTAIL 6.7% wider (five fingers of 5.25/2 um).
+     - The rows mcml_bias_tail and mcml_bias_tail_mismatch, whose figure takes the two-level cells' tails.
+   * - W5
+     - medium
+     - The lower pair's ON device keeps least Vds - Vdsat where the upper pair crosses, not where the lower one does. At slow_1p08V_125C, with B high and A crossing, it kept 0.019 V, and 0.007 V at 0.33 V of input swing, while a bench that swept only the lower input read 0.075 to 0.082 V. Under mismatch the mean minus three sigma was 0.000 V.
+     - Each follower sink is one 4.92/2 um unit (about 10 uA), which gave 0.043 V at 0.30 V of swing and 0.031 V at 0.33 V in the review's decks. The headroom benches take the whole plane of both inputs at 0.30 V and 0.33 V of swing.
+     - The rows mcml_and2_headroom and mcml_dlat_headroom.
+   * - W6
+     - low
+     - With 5 uA sinks the follower's falling output slewed at about 0.1 V/ns, so the delay through B at slow_1p08V_125C was 501 to 664 ps against 237 to 247 ps through A, and after a 1 ns pulse it varied from 362 to 541 ps.
+     - The 10 uA sinks of W5, which gave 421 to 542 ps. The cost of the lower input is stated in ``doc/mcml.rst``.
+     - The B arcs of MCML_AND2 in the MCML Liberty, which signoff's arcs check simulates again. The rate through B belongs to the MCML table of the study, which is not built, and a delay that depends on the preceding pattern is not in the Liberty tables.
+
+The review also tried, and found holding: the gain of MCML_AND2 through B at slow_1p08V_125C (1.81 to 1.90), the swing of both cells with every tail 5% off at three corners and three sheets (0.2765 to 0.3232 V) and under mismatch, the hold loop gain of MCML_DLAT (2.08 at slow_1p08V_125C), the latch holding while D toggles at 2.5 GHz, D changing near a 30 ps and a 1 ns clock edge, a divide-by-two at 0.5 to 3 ns clock edges, start-up of all three loops from 10 ns to 1 ms ramps with IREF or ISW late and from forced wrong states, and the VBP2 output stage at slow_1p08V_125C with res_wcs. It did not run extracted netlists, the sf and fs corners, a supply network, a strike on the bias nets (row S2) or a wire on VBP2.
