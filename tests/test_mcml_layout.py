@@ -153,10 +153,10 @@ def test_tail_units_are_one_device(drawn):
     for name in CELLS:
         sizes = gate_sizes(drawn[name])
         units[name], fingers[name] = sizes.get(unit, 0), sizes.get(stacked, 0)
-    # MCML_INV: five tail units and two dummies
-    # MCML_BIAS: reference, five replica tail units, sink, amplifier tail and four dummies, and in the stacked loop's
-    # mirror the amplifier tail and its dummy
-    assert units == {"MCML_INV": 7, "MCML_AND2": 0, "MCML_DLAT": 0, "MCML_BIAS": 14}
+    # MCML_INV: five tail units and two dummies; MCML_AND2 and MCML_DLAT: two follower sinks and two dummies
+    # MCML_BIAS: reference, five replica tail units, sink, amplifier tail and four dummies, in the stacked loop's
+    # mirror the amplifier tail and its dummy, and the stacked follower's sink and its two dummies
+    assert units == {"MCML_INV": 7, "MCML_AND2": 4, "MCML_DLAT": 4, "MCML_BIAS": 17}
     # MCML_AND2 and MCML_DLAT: five 5.25 um tail fingers and two dummies; MCML_BIAS: the stacked tail and its dummy
     assert fingers == {"MCML_INV": 0, "MCML_AND2": 7, "MCML_DLAT": 7, "MCML_BIAS": 6}
 
@@ -165,6 +165,22 @@ def test_tail_off_the_unit_fails(monkeypatch):
     monkeypatch.setitem(mcml.INV, "tail", mcml.Device(5 * mcml.TAIL_UNIT.finger + 0.05, 5))
     with pytest.raises(ValueError, match=f"is not the {mcml.TAIL_UNIT.finger} um unit"):
         mcml.draw("MCML_INV")
+
+
+@pytest.mark.parametrize("name", ["MCML_AND2", "MCML_DLAT"])
+@pytest.mark.parametrize("width", [4.925, 4.915])
+def test_sink_off_the_unit_fails(monkeypatch, name, width):
+    # 5 nm either side of the 4.92 um unit
+    monkeypatch.setattr(mcml_stacked, "SINK", mcml.Device(width, 1))
+    with pytest.raises(ValueError, match=f"sink finger {width} um is not the {mcml.TAIL_UNIT.finger} um unit"):
+        mcml.draw(name)
+
+
+@pytest.mark.parametrize("width", [4.925, 4.915])
+def test_stacked_sink_off_the_unit_fails(monkeypatch, width):
+    monkeypatch.setitem(mcml.STACKED, "sink", mcml.Device(width, 1))
+    with pytest.raises(ValueError, match=f"stacked sink finger {width} um is not the {mcml.TAIL_UNIT.finger} um unit"):
+        mcml.draw("MCML_BIAS")
 
 
 @pytest.mark.parametrize("name", ["MCML_AND2", "MCML_DLAT"])
@@ -195,13 +211,16 @@ def gate_sizes(canvas, kind=None):
 
 def test_bias_capacitors_are_drawn_to_size(drawn):
     nmos, pmos = gate_sizes(drawn["MCML_BIAS"], "n"), gate_sizes(drawn["MCML_BIAS"], "p")
-    iref_cap, vbp_cap, vbp2_ncap = mcml.BIAS["iref_cap"], mcml.BIAS["vbp_cap"], mcml.STACKED["vbp2_ncap"]
-    assert (iref_cap.width, iref_cap.fingers, vbp2_ncap.width, vbp2_ncap.fingers) == (32.0, 8, 2.0, 1)
+    iref_cap, vbp_cap = mcml.BIAS["iref_cap"], mcml.BIAS["vbp_cap"]
+    vbp_ncap, vbp2_ncap = mcml.BIAS["vbp_ncap"], mcml.STACKED["vbp2_ncap"]
+    assert (iref_cap.width, iref_cap.fingers) == (32.0, 8)
+    assert (vbp_ncap.width, vbp_ncap.fingers, vbp2_ncap.width, vbp2_ncap.fingers) == (2.0, 1, 2.0, 1)
     # XCREF: eight 4 um fingers, half in the lower row and half in the top ring
     assert nmos[(um(mcml.BIAS_LENGTH["iref_cap"]), um(iref_cap.finger))] == iref_cap.fingers
     assert mcml.BIAS_LENGTH["iref_cap_top"] == mcml.BIAS_LENGTH["iref_cap"]
-    # XCVBP2N beside the five fingers each of XCVBP and XCVBP2
-    assert nmos[(um(mcml.BIAS_LENGTH["vbp2_ncap"]), um(vbp2_ncap.finger))] == vbp2_ncap.fingers
+    # XCVBPN and XCVBP2N, one 2 um by 4 um finger each, beside the five fingers each of XCVBP and XCVBP2
+    assert mcml.BIAS_LENGTH["vbp_ncap"] == mcml.BIAS_LENGTH["vbp2_ncap"] == 4.0
+    assert nmos[(um(4.0), um(2.0))] == vbp_ncap.fingers + vbp2_ncap.fingers
     assert pmos[(um(mcml.BIAS_LENGTH["vbp_cap"]), um(vbp_cap.finger))] == 2 * vbp_cap.fingers
 
 
@@ -242,12 +261,41 @@ def test_top_ring_vss_link_on_its_bottom_side(monkeypatch):
         mcml.draw("MCML_BIAS")
 
 
+def test_right_ring_just_clear_of_the_stacked_resistors(monkeypatch):
+    # a 13.78 um capacitor gate brings the right ring's pSD to its least space from the stacked resistors' EXTBlock
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 13.78)
+    mcml.draw("MCML_BIAS")
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 13.785)
+    with pytest.raises(ValueError, match="right ptap ring runs into the stacked resistors"):
+        mcml.draw("MCML_BIAS")
+
+
+def test_right_ring_vss_link_clear_of_the_vbp_via(monkeypatch):
+    # a 0.52 um capacitor gate puts the bar's VBP via, right of the riser, 0.6 um from the VSS link
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 0.52)
+    mcml.draw("MCML_BIAS")
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 0.515)
+    with pytest.raises(ValueError, match="VSS link at 89.76 um meets the VBP wire"):
+        mcml.draw("MCML_BIAS")
+
+
+def test_right_ring_vss_link_clear_of_the_vbp_riser(monkeypatch):
+    # amplifier loads of 1.185 um gates move the second loads' right end, and the VBP riser beside it, right of the
+    # bar's via to 0.625 um from the VSS link; 1.19 um gates bring it to 0.59 um
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "amp_load", 1.185)
+    mcml.draw("MCML_BIAS")
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "amp_load", 1.19)
+    with pytest.raises(ValueError, match="VSS link at 89.76 um meets the VBP wire"):
+        mcml.draw("MCML_BIAS")
+
+
 @pytest.mark.parametrize("name", ["MCML_AND2", "MCML_DLAT"])
 def test_two_level_devices_are_drawn_to_size(drawn, name):
     sizes = gate_sizes(drawn[name])
     follower = mcml_stacked.FOLLOWER
-    # followers: ten fingers a side and two dummies; sinks: one finger a side and two dummies
+    # followers: ten fingers a side and two dummies; sinks: one 4.92 um finger a side and two dummies
     assert sizes[(um(mcml.LENGTH), um(follower.finger))] == 2 * follower.fingers + 2
+    assert (mcml_stacked.SINK.width, mcml_stacked.SINK.fingers) == (4.92, 1)
     assert sizes[(um(mcml.TAIL_LENGTH), um(mcml_stacked.SINK.finger))] == 4
     # pairs: eight fingers a side and two dummies, two pairs in MCML_AND2 and three in MCML_DLAT
     pairs = {"MCML_AND2": 2, "MCML_DLAT": 3}[name]

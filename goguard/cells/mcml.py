@@ -60,10 +60,11 @@ BIAS = {
     "out_diode": Device(4.0, 2),
     "out_mirror": Device(3.8, 2),
     "vbp_cap": Device(10.0, 5),
+    "vbp_ncap": Device(2.0, 1),
 }
 BIAS_LENGTH = {
     "mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "stacked_sink": TAIL_LENGTH, "iref_cap": 4.0, "iref_cap_top": 4.0,
-    "amp_in": 1.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0, "vbp2_ncap": 4.0,
+    "amp_in": 1.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0, "vbp_ncap": 4.0, "vbp2_ncap": 4.0,
 }
 # replica resistor: the load segment two in series by two in parallel
 REPLICA_RESISTOR = (2, 2)
@@ -73,7 +74,7 @@ SWING_RESISTOR = (0.5, 19.48, 3)
 # stacked replica on VBP2: the replica with a second ON device under the first, whose gate a follower shifts down
 STACKED = {
     "follower": Device(40.0, 10),
-    "sink": Device(2.46, 1),
+    "sink": Device(4.92, 1),
     # 6.7% wider than five mirror units, since a two-level tail's drain sits 0.23 V below the unit's
     "tail": Device(26.25, 5),
     "vbp2_ncap": Device(2.0, 1),
@@ -365,9 +366,11 @@ def mcml_bias(canvas):
         raise ValueError("the output stage's diode and mirror need as many fingers each")
     if STACKED["sink"].fingers != 1:
         raise ValueError("the stacked follower's sink is drawn as one finger")
+    if abs(STACKED["sink"].finger - unit.finger) > 1e-9:
+        raise ValueError(f"stacked sink finger {STACKED['sink'].finger} um is not the {unit.finger} um unit")
     if iref_cap.fingers % 2:
         raise ValueError(f"{iref_cap.fingers} IREF capacitor fingers do not split into two equal strings")
-    stacked_tail_device, vbp2_ncap = STACKED["tail"], STACKED["vbp2_ncap"]
+    stacked_tail_device, vbp_ncap, vbp2_ncap = STACKED["tail"], BIAS["vbp_ncap"], STACKED["vbp2_ncap"]
     resistor_width, resistor_length = INV_RESISTOR
     swing_width, swing_segment, swing_count = SWING_RESISTOR
 
@@ -386,6 +389,7 @@ def mcml_bias(canvas):
         "amp_load": (["VDD", "p1", "VDD", "p2", "VDD", "n3", "VDD", "VBP", "VDD"], ["p1", "p1", "p2", "p2", "p1", "p1", "p2", "p2"]),
         "replica_load": (["rep", "VDD", "VDD"], ["VBP", "VDD"]),
         "vbp_cap": (["VDD"] * (vbp_cap.fingers + 1), ["VBP"] * vbp_cap.fingers),
+        "vbp_ncap": (["VSS"] * (vbp_ncap.fingers + 1), ["VBP"] * vbp_ncap.fingers),
     }
 
     # the stacked loop: its mirror holds the stacked tail and the amplifier's tail unit, as the first mirror holds ref
@@ -409,7 +413,7 @@ def mcml_bias(canvas):
         "follower": follower.finger, "replica_on": replica_on.finger, "amp_in": amp_in.finger,
         "amp_out": max(out_diode.finger, out_mirror.finger), "amp_load": amp_load.finger, "replica_load": load.finger, "vbp_cap": vbp_cap.finger,
         "stacked_sink": STACKED["sink"].finger, "stacked_follower": STACKED["follower"].finger,
-        "iref_cap_top": iref_cap.finger, "vbp2_ncap": vbp2_ncap.finger,
+        "iref_cap_top": iref_cap.finger, "vbp_ncap": vbp_ncap.finger, "vbp2_ncap": vbp2_ncap.finger,
     }
     gate_widths = {"amp_out": (out_diode.finger, out_mirror.finger, out_mirror.finger, out_diode.finger)}
     for name, first in COPIES.items():
@@ -514,6 +518,23 @@ def mcml_bias(canvas):
     if top_ring_right + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] > resistor_left:
         raise ValueError("the top ptap ring runs into the resistors")
 
+    # right ring: the VBP NMOS capacitor in a ptap ring of its own at the block's right edge, right of the stacked
+    # resistors; VBP and the ring's VSS link rise past the second loads' right end, the only Metal2 way across the
+    # ntap ring there, and VBP turns left under the capacitor to its bar, short of the link
+    right_ring_right = width - EDGE
+    vbp_ncap_x = b.snap(right_ring_right - b.RING - 0.45 - length_of("vbp_ncap"))
+    right_ring_left = b.snap(vbp_ncap_x - 0.45 - b.RING)
+    x_rep2 = make("stacked_load", stacked_load_x, 0.0).column_x(0)
+    rep2_head = Rppd(0.0, 0.0, resistor_width, resistor_length, horizontal=True).terminal(1)[0]
+    stacked_resistor_right = b.snap(x_rep2 - rep2_head) + resistor_length + resistor_head + RULES["Rppd.implant"]
+    if right_ring_left - b.TAP_IMPLANT - RULES["EXTBlock.pSD.space"] < stacked_resistor_right - 1e-9:
+        raise ValueError("the right ptap ring runs into the stacked resistors")
+    vbp_ncap_riser = b.snap(make("stacked_amp_load", second_loads_x, 0.0).right + 0.45)
+    right_vss_link = b.snap(right_ring_right - b.RING - 0.45)
+    vbp_ncap_gate = make("vbp_ncap", vbp_ncap_x, 0.0).gate_x(0)
+    if max(vbp_ncap_gate, vbp_ncap_riser) + 0.6 > right_vss_link + 1e-9:
+        raise ValueError(f"the right ring's VSS link at {right_vss_link} um meets the VBP wire")
+
     # y plan; the input pair's ISW bar passes over its rep bar
     lower_y = EDGE + b.RING + LONG_RING_GAP + PAD + 0.20
     lower_row = ("iref_cap", "cascode", "mirror", "sink", "stacked_follower", "stacked_sink", "stacked_mirror")
@@ -536,12 +557,14 @@ def mcml_bias(canvas):
     top_ring_bottom = ntap_top + NP_GAP
     top_y = top_ring_bottom + b.RING + LONG_RING_GAP + PAD + NEAR_BAR
     top_ring_top = top_y + max(widths["iref_cap_top"], widths["vbp2_ncap"]) + RULES["nmos.pSD.space"] + b.TAP_IMPLANT + b.RING
-    height = b.whole(max(resistor_top, top_ring_top) + EDGE, t.ROW_HEIGHT)
+    right_ring_top = top_y + widths["vbp_ncap"] + RULES["nmos.pSD.space"] + b.TAP_IMPLANT + b.RING
+    height = b.whole(max(resistor_top, top_ring_top, right_ring_top) + EDGE, t.ROW_HEIGHT)
 
     ptap = b.tap_ring(canvas, "p", EDGE, EDGE, width - EDGE, ptap_top)
     ntap = b.tap_ring(canvas, "n", NWELL_EDGE, ntap_bottom, width - NWELL_EDGE, ntap_top)
     b.nwell_over(canvas, ntap)
     top_ring = b.tap_ring(canvas, "p", EDGE, top_ring_bottom, top_ring_right, top_ring_top)
+    right_ring = b.tap_ring(canvas, "p", right_ring_left, top_ring_bottom, right_ring_right, right_ring_top)
     vss_metal = ptap.metal("bottom")[1]
 
     strings = {
@@ -568,6 +591,7 @@ def mcml_bias(canvas):
         "vbp2_cap": make("vbp2_cap", vbp2_cap_x, near_y),
         "iref_cap_top": make("iref_cap_top", top_cap_x, top_y),
         "vbp2_ncap": make("vbp2_ncap", vbp2_ncap_x, top_y),
+        "vbp_ncap": make("vbp_ncap", vbp_ncap_x, top_y),
     }
     ends = {name: string.draw(canvas) for name, string in strings.items()}
     for name in kinds:
@@ -640,12 +664,12 @@ def mcml_bias(canvas):
     for index in strings["vbp_cap"].columns_of("VDD"):
         strings["vbp_cap"].column_metal(canvas, index, ends["vbp_cap"][1] - 0.01, ntap.metal("top")[0] + 0.01)
 
-    # top ring: bars below, VSS columns up to the ring
-    for name, net in (("iref_cap_top", "IREF"), ("vbp2_ncap", "VBP2")):
+    # top and right rings: bars below, VSS columns up to the ring
+    for name, net, ring in (("iref_cap_top", "IREF", top_ring), ("vbp2_ncap", "VBP2", top_ring), ("vbp_ncap", "VBP", right_ring)):
         string = strings[name]
         bars[name] = string.gate_bar(canvas, net, "bottom", NEAR_BAR)
         for index in string.columns_of("VSS"):
-            string.column_metal(canvas, index, ends[name][1] - 0.01, top_ring.metal("top")[0] + 0.01)
+            string.column_metal(canvas, index, ends[name][1] - 0.01, ring.metal("top")[0] + 0.01)
 
     # stacked loop, lower row: the follower's drains rise into its VDD bar
     stacked_follower = strings["stacked_follower"]
@@ -719,10 +743,8 @@ def mcml_bias(canvas):
     canvas.box("Metal1", x - 0.15, ntap.metal("top")[0] + 0.01, x + 0.15, y)
 
     # stacked replica resistors in the same rows, their rep2 heads over the stacked replica load's drain
-    x_rep2 = stacked_load.column_x(0)
-    head = Rppd(0.0, 0.0, resistor_width, resistor_length, horizontal=True).terminal(1)[0]
     stacked_resistors = [
-        Rppd(b.snap(x_rep2 - head), resistor_y + index * pitch, resistor_width, resistor_length, horizontal=True)
+        Rppd(b.snap(x_rep2 - rep2_head), resistor_y + index * pitch, resistor_width, resistor_length, horizontal=True)
         for index in range(series * parallel)
     ]
     rppd_row(canvas, stacked_resistors)
@@ -849,6 +871,13 @@ def mcml_bias(canvas):
     b.stack(canvas, bars["vbp_cap"].first, vbp_y)
     stripe(canvas, "VBP", vbp_y, width, PIN_HEIGHT / 2)
 
+    # VBP up to the NMOS capacitor in the right ring, which reaches VSS through a link from the ptap ring
+    vbp_ncap_bar = bars["vbp_ncap"]
+    riser(canvas, vbp_ncap_riser, vbp_y, vbp_ncap_bar.y, bottom="Via2", top=None)
+    b.wire(canvas, "Metal2", vbp_ncap_riser, vbp_ncap_bar.y, vbp_ncap_bar.first, vbp_ncap_bar.y)
+    b.via(canvas, "Via1", vbp_ncap_bar.first, vbp_ncap_bar.y)
+    riser(canvas, right_vss_link, ptap.centre("top"), right_ring.centre("bottom"))
+
     # amplifier loads' sources up to the ntap ring
     vdd_load = b.snap(load_x - 0.5)
     bus(canvas, loads, "VDD", load_high, reach=vdd_load)
@@ -859,10 +888,10 @@ def mcml_bias(canvas):
     b.stack(canvas, x_swing, y)
     b.wire(canvas, "Metal3", x_swing, vdd_y, x_swing, y)
 
-    # stacked loop: VBN from the mirror's bar and, through a riser, from the sink's lower bar
+    # stacked loop: VBN drops from the mirror's and the sink's bars
     stacked_mirror, stacked_sink = strings["stacked_mirror"], strings["stacked_sink"]
     drop(canvas, stacked_mirror.gate_x(1), bars["stacked_mirror"].y, vbn_y)
-    riser(canvas, stacked_sink.gate_x(1), bars["stacked_sink"].y, vbn_y, top="Via2")
+    drop(canvas, stacked_sink.gate_x(1), bars["stacked_sink"].y, vbn_y)
 
     # VDD for the follower and the upper ON device's gate, up to the ntap ring
     canvas.box("Metal1", bars["stacked_follower"].last, bars["stacked_follower"].metal_bottom, stacked_vdd + 0.15, bars["stacked_follower"].metal_top)
@@ -938,7 +967,8 @@ def mcml_bias(canvas):
     # supply stripes
     supply_stacks(canvas, ptap, "bottom", 2.0, width - 2.0)
     stripe(canvas, "VSS", ptap.centre("bottom"), width, 0.25)
-    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=[x_isw, x_rep, vdd_load, x_rep2, second_vdd_load, vss_link, vbp2_ncap_riser])
+    risers = [x_isw, x_rep, vdd_load, x_rep2, second_vdd_load, vss_link, vbp2_ncap_riser, vbp_ncap_riser, right_vss_link]
+    supply_stacks(canvas, ntap, "top", 2.0, width - 2.0, keep_out=risers)
     stripe(canvas, "VDD", vdd_y, width, 0.25)
 
     b.outline(canvas, width, height)

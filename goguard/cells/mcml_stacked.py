@@ -20,6 +20,7 @@ from goguard.cells.mcml import (
     RING_GAP,
     STACKED,
     TAIL_LENGTH,
+    TAIL_UNIT,
     Device,
     bus,
     load_sequence,
@@ -38,7 +39,7 @@ from goguard.tech import KIT_RULES, RULES
 
 # sizes of cells/MCML_AND2.spice and cells/MCML_DLAT.spice beside those of MCML_INV
 FOLLOWER = Device(40.0, 10)
-SINK = Device(2.46, 1)
+SINK = Device(4.92, 1)
 TAIL = Device(26.25, 5)
 
 # string ends to the risers and links beside them
@@ -123,6 +124,8 @@ def two_level(canvas, cell):
     pair, load, tail, replica = INV["pair"], INV["load"], TAIL, STACKED["tail"]
     if SINK.fingers != 1:
         raise ValueError("each sink is one finger, either side of a shared VSS column")
+    if abs(SINK.finger - TAIL_UNIT.finger) > 1e-9:
+        raise ValueError(f"sink finger {SINK.finger} um is not the {TAIL_UNIT.finger} um unit")
     if abs(tail.finger - replica.finger) > 1e-9 or tail.fingers != replica.fingers:
         raise ValueError(f"tail of {tail.fingers} x {tail.finger} um is not the stacked replica's {replica.fingers} x {replica.finger} um")
     if load.fingers != 1:
