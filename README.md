@@ -30,21 +30,23 @@ Poly never crosses a ring strip. Each input has its own NMOS gate and PMOS gate,
 | GR_INV_X1 | Y = !A | A, Y, VDD, VSS | 4 | 1.92 by 5.04 |
 | GR_TIEHL | H = 1, L = 0 | H, L, VDD, VSS | 5 | 2.40 by 5.04 |
 | MCML_INV | Y = !A, Y_N = A, differential | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS | block | 21.60 by 15.12 |
-| MCML_BIAS | replica bias, no logic | IREF, ISW, VBN, VBP, VDD, VSS | block | 54.24 by 25.20 |
+| MCML_AND2 | Y = A & B, Y_N = !(A & B), differential | A, A_N, B, B_N, Y, Y_N, VBN, VBP2, VDD, VSS | block | 33.60 by 20.16 |
+| MCML_DLAT | D-latch, transparent while CLK is high, Q and Q_N | D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP2, VDD, VSS | block | 33.60 by 20.16 |
+| MCML_BIAS | replica bias, no logic | IREF, ISW, VBN, VBP, VBP2, VDD, VSS | block | 90.72 by 25.20 |
 
 GR_INV_X1 has a 0.74 um NMOS and a 1.06 um PMOS at L = 0.13 um. GR_TIEHL drives H from a PMOS whose gate sits on a diode-connected NMOS, and L from an NMOS whose gate sits on a diode-connected PMOS, so no gate is tied straight to a rail. The schematics in `cells/` are written apart from the layout.
 
 ## MCML blocks
 
-MCML_INV steers a tail of 5 x IREF (50 uA) between two loads, each an rppd resistor in parallel with a PMOS whose gate is VBP. MCML_BIAS mirrors IREF onto VBN and drives VBP from a replica half cell, so that the replica's low output sits ISW x 30.1 kOhm (0.30 V) below VDD. The pair and the loads are at L = 0.26 um, and the current mirrors at L = 2 um for matching. The design, the device sizes, the hand calculation and the bench results are in `doc/mcml.rst`. Both cells are LEF blocks (CLASS BLOCK, `row = false` in signoff) whose sizes are whole sites and rows. A ptap ring encloses the NMOS devices and an ntap ring in NWell the PMOS devices, each 0.36 um wide.
+MCML_INV steers a tail of 5 x IREF (50 uA) between two loads, each an rppd resistor in parallel with a PMOS whose gate is VBP. MCML_AND2 and MCML_DLAT stack two pairs on one tail. Their lower pair (B, or CLK) is fed through low-density NMOS source followers inside the cell (40 um wide, 10 uA each), which shift it down by 0.27 to 0.37 V so that the tail and the lower pair both stay in saturation, and their loads take VBP2. In MCML_DLAT the CLK pair steers the tail to the D pair while CLK is high and to a cross-coupled hold pair while it is low. MCML_BIAS mirrors IREF onto VBN and drives VBP from a replica half cell and VBP2 from a stacked replica, so that each replica's low output sits ISW x 30.1 kOhm (0.30 V) below VDD. The pairs and the loads are at L = 0.26 um, and the current mirrors at L = 2 um for matching. The design, the device sizes, the hand calculations and the bench results are in `doc/mcml.rst`. Every MCML cell is a LEF block (CLASS BLOCK, `row = false` in signoff) whose size is whole sites and rows. A ptap ring encloses the NMOS devices and an ntap ring in NWell the PMOS devices, each 0.36 um wide.
 
-| pin | MCML_INV | MCML_BIAS |
-|---|---|---|
-| signal | A and A_N on Metal3 at the left edge, Y and Y_N on Metal3 at the right edge | IREF and ISW on Metal3 from the left edge |
-| bias | VBN and VBP, Metal3 stripes across the block | VBN, VBP and VBP2, Metal3 stripes across the block |
-| supply | VDD and VSS, Metal3 stripes across the block | VDD and VSS, Metal3 stripes across the block |
+| pin | MCML_INV | MCML_AND2, MCML_DLAT | MCML_BIAS |
+|---|---|---|---|
+| signal | A and A_N on Metal3 at the left edge, Y and Y_N on Metal3 at the right edge | inputs on Metal3 at the left edge, Y and Y_N or Q and Q_N on Metal3 at the right edge | IREF and ISW on Metal3 from the left edge |
+| bias | VBN and VBP, Metal3 stripes across the block | VBN and VBP2, Metal3 stripes across the block | VBN, VBP and VBP2, Metal3 stripes across the block |
+| supply | VDD and VSS, Metal3 stripes across the block | VDD and VSS, Metal3 stripes across the block | VDD and VSS, Metal3 stripes across the block |
 
-Metal1 and Metal2 are obstructed over the whole block. Bias never enters on a supply rail. The benches behind the specification's MCML rows are in `benches/` and run inside `signoff run`, on the extracted netlists, at both corners. Two bias sources are part of the specification of MCML_BIAS. ISW must be a reference voltage of 0.30 V over an on-die rppd of the swing resistor's segments (three of 0.5 by 19.48 um), mirrored into the pin, so that the sheet spread cancels. A fixed 10 uA gives 0.2715 V of swing at typ_1p20V_25C and res_bcs. IREF must hold its 10 uA with 0.35 V across it. VBN takes at most 0.9 pF beyond four MCML_INV, and MCML_BIAS must stay within 2 K and 0.5% of sheet resistance of its cells for the three-sigma swing row. `doc/mcml.rst` gives the numbers and the runs behind them.
+Metal1 and Metal2 are obstructed over the whole block. Bias never enters on a supply rail. The benches behind the specification's MCML rows are in `benches/` and run inside `signoff run`, on the extracted netlists, at both corners. Two bias sources are part of the specification of MCML_BIAS. ISW must be a reference voltage of 0.30 V over an on-die rppd of the swing resistor's segments (three of 0.5 by 19.48 um), mirrored into the pin, so that the sheet spread cancels. A fixed 10 uA gives 0.2715 V of swing at typ_1p20V_25C and res_bcs. IREF must hold its 10 uA with 0.35 V across it. VBN takes at most the routed block's load (four MCML_INV, one MCML_AND2, one MCML_DLAT and 50 fF of wire), and MCML_BIAS must stay within 2 K and 0.5% of sheet resistance of its cells for the three-sigma swing row. `doc/mcml.rst` gives the numbers and the runs behind them.
 
 ## Guard ring rules
 
@@ -61,6 +63,8 @@ Each row cell was first asked of c4m-flexcell (`python -m goguard.cells.flexcell
 | GR_TIEHL | klayout.db | c4m-flexcell's `zeroone_x1` has no ring, and with a 0.44 um rail it gives 24 DRC markers |
 | MCML_INV | klayout.db | PDKMaster's circuit layouter, tried once on the cell's transistors, gave bare transistor strings with no ring, gate joins, wiring or pins, clean in the kit's DRC but for LU.a and LU.b |
 | MCML_BIAS | klayout.db | drawn with MCML_INV's device generators in `goguard/layout/analog.py`; each rppd follows the layers of the kit's own device, and the swing resistor is three straight segments |
+| MCML_AND2 | klayout.db | drawn by one two-level generator in `goguard/cells/mcml_stacked.py` on MCML_INV's device generators; PDKMaster's circuit layouter was not tried on these cells, because they hold the same kinds of device as MCML_INV, for which it drew no ring, joins, wiring or pins |
+| MCML_DLAT | klayout.db | as MCML_AND2, from the same generator |
 
 With c4m-flexcell's own 1.12 um rail its logic cells are clean in the kit's DRC, but its canvas has no setting for side bars, inner strips or split gates.
 
@@ -79,7 +83,7 @@ With c4m-flexcell's own 1.12 um rail its logic cells are clean in the kit's DRC,
 
 ## Tools
 
-The project needs these tools on PATH, as the machine image has them: `signoff`, `ngspice` (45), `magic`, `netgen`, `klayout`, `openroad` with OpenROAD-flow-scripts in `$FLOW_HOME`, `yosys` and `sta`. The kit is `$PDK_ROOT/ihp-sg13g2`. The package reads PDK_ROOT in `goguard/kit.py` alone and stops with a message when it is unset. The Makefile gives it a default, and `.ci/run` checks the kit through `make kit`. `.ci/run` installs `make`, `patch` and `git` from Debian's packages where they are missing, and the Python packages from PyPI into `.venv`:
+The project needs these tools on PATH, as the machine image has them: `signoff`, `ngspice` (45), `openvaf` (for the benches' behavioural test device), `magic`, `netgen`, `klayout`, `openroad` with OpenROAD-flow-scripts in `$FLOW_HOME`, `yosys` and `sta`. The kit is `$PDK_ROOT/ihp-sg13g2`. The package reads PDK_ROOT in `goguard/kit.py` alone and stops with a message when it is unset. The Makefile gives it a default, and `.ci/run` checks the kit through `make kit`. `.ci/run` installs `make`, `patch` and `git` from Debian's packages where they are missing, and the Python packages from PyPI into `.venv`:
 
 | package | version |
 |---|---|
@@ -140,9 +144,9 @@ The figures are from `make energy` inside the same `.ci/run` at 19a7646. `tests/
 
 ## Routed block
 
-`block/` holds a structural netlist (a chain of ten GR_INV_X1 and a GR_TIEHL, and a chain of four MCML_INV biased by one MCML_BIAS, on block ports) that goes to the flow without Yosys. The core is ten rows of 5.04 um, 100.8 um wide. GR_TAP is the endcap, tap and fill cell, and GR_TIEHL the tie cell. Port buffering, the repair steps and clock-tree synthesis are off, because the library has no buffer yet.
+`block/` holds a structural netlist that goes to the flow without Yosys: a chain of ten GR_INV_X1 and a GR_TIEHL, and a chain of four MCML_INV, the second of which also drives A of an MCML_AND2 (B from block ports) whose output is D of an MCML_DLAT (CLK from block ports), all biased by one MCML_BIAS, with the MCML outputs on block ports. The core is eighteen rows of 5.04 um, 100.8 um wide. GR_TAP is the endcap, tap and fill cell, and GR_TIEHL the tie cell. Port buffering, the repair steps and clock-tree synthesis are off, because the library has no buffer yet.
 
-The MCML cells are placed as macros by `block/macros.tcl`, in bands along the top of the core on the site and row grid with a 2.4 um halo. VBN and VBP are routed from the Metal3 pins of MCML_BIAS as signal nets, IREF and ISW are block ports, and every net on an MCML pin is dont_touch from the end of synthesis (`block/dont_touch.tcl`). A TopMetal2 pair across each band and Metal4 stripes over each macro feed the MCML supply stripes, and the flow stops if `check_power_grid` finds a floating supply pin (`block/pdn_check.tcl`).
+The MCML cells are placed as macros by `block/macros.tcl`, in bands along the top of the core on the site and row grid with a 2.4 um halo. MCML_BIAS comes first and the other macros follow by instance name. VBN, VBP and VBP2 are routed from the Metal3 pins of MCML_BIAS as signal nets, IREF and ISW are block ports, and every net on an MCML pin is dont_touch from the end of synthesis (`block/dont_touch.tcl`). A TopMetal2 pair across each band and Metal4 stripes over each macro feed the MCML supply stripes, and the flow stops if `check_power_grid` finds a floating supply pin (`block/pdn_check.tcl`).
 
 `tests/test_block.py` reads the final database and fails if a library row cell is missing from it, a kit cell is in it, a net on an MCML pin carries anything but MCML pins and block ports, or such a net is not dont_touch.
 
