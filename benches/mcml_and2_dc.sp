@@ -1,4 +1,4 @@
-MCML_AND2 dc: gain through each input, swing, VSR and the headroom of the tail and the lower pair at each rppd sheet extreme
+MCML_AND2 dc: gain through each input, swing, VSR and the headroom of the tail and the lower pair over the plane of both inputs at each rppd sheet extreme
 
 * bias; ISW is 0.30 V over an rppd of the swing resistor's size, so the sheet spread cancels
 vbias vbias 0 {vdd}
@@ -79,6 +79,8 @@ let high_tail_286 = 1e3
 let high_pair_260 = 1e3
 let high_pair_234 = 1e3
 let high_pair_286 = 1e3
+let head_plane_030 = 1e3
+let head_plane_033 = 1e3
 
 let y_11 = 0
 let y_10 = 0
@@ -100,13 +102,19 @@ let sw = 0
 let least = 0
 let on_b = 0
 let head = 0
-let head_on = 0
 let gain = 0
 let gain_a = -1
 let gain_b = -1
+let vdd_level = 0
+let half = 0
+let low_level = 0
+let step = 0
+let points = 0
+let corners = 0
 
 * every probed net of the cell must be there
 op
+let vdd_level = v(vcell)
 foreach net tail bs bsn up
   if abs(v(xdut.$net)) lt 1e-3
     echo "Error: mcml_and2_dc: net xdut.$net is missing from MCML_AND2"
@@ -142,19 +150,11 @@ foreach rsh 260 234 286
       let y_n_$in_a$in_b = v(y_n)
       let itail = -i(vcell) - @n.xcopy_sink.nsg13_lv_nmos[ids] - @n.xcopy_sink_n.nsg13_lv_nmos[ids]
 
-      let head = @n.xcopy_tail.nsg13_lv_nmos[vds] - @n.xcopy_tail.nsg13_lv_nmos[vdss]
-      if head lt head_tail_$rsh
-        let head_tail_$rsh = head
-      end
-      let on_b = @n.xcopy_b.nsg13_lv_nmos[ids] ge @n.xcopy_b_n.nsg13_lv_nmos[ids]
-      let head_on = on_b * (@n.xcopy_b.nsg13_lv_nmos[vds] - @n.xcopy_b.nsg13_lv_nmos[vdss]) + (1 - on_b) * (@n.xcopy_b_n.nsg13_lv_nmos[vds] - @n.xcopy_b_n.nsg13_lv_nmos[vdss])
-      if head_on lt head_pair_$rsh
-        let head_pair_$rsh = head_on
-      end
       if $in_a * $in_b eq 1
         let tail_$rsh = itail
-        let high_tail_$rsh = head
-        let high_pair_$rsh = head_on
+        let on_b = @n.xcopy_b.nsg13_lv_nmos[ids] ge @n.xcopy_b_n.nsg13_lv_nmos[ids]
+        let high_tail_$rsh = @n.xcopy_tail.nsg13_lv_nmos[vds] - @n.xcopy_tail.nsg13_lv_nmos[vdss]
+        let high_pair_$rsh = on_b * (@n.xcopy_b.nsg13_lv_nmos[vds] - @n.xcopy_b.nsg13_lv_nmos[vdss]) + (1 - on_b) * (@n.xcopy_b_n.nsg13_lv_nmos[vds] - @n.xcopy_b_n.nsg13_lv_nmos[vdss])
       end
 
       * VSR of the OFF output from a second operating point with 1 uA drawn from it
@@ -199,33 +199,59 @@ foreach rsh 260 234 286
   meas dc gain_a find gain at=0
   let av_a_$rsh = gain_a
 
-  * B through its crossing with A high, which also gives the gain through B, and with A low
-  foreach in_a 1 0
-    let va = 0.3 * $in_a - 0.15
-    alter vdiffa dc = va
-    dc vdiffb -0.15 0.15 0.001
-    if $in_a eq 1
-      let gain = abs(deriv(v(y) - v(y_n)) / deriv(v(b) - v(b_n)))
-      let gain_b = -1
-      meas dc gain_b find gain at=0
-      let av_b_$rsh = gain_b
-    end
-    let head = @n.xcopy_tail.nsg13_lv_nmos[vds] - @n.xcopy_tail.nsg13_lv_nmos[vdss]
-    if length(head) ne length(v(y))
-      echo "Error: mcml_and2_dc: the copies' operating points were not saved over the sweep of B"
-    end
-    let least = vecmin(head)
-    if least lt head_tail_$rsh
-      let head_tail_$rsh = least
-    end
-    let on_b = @n.xcopy_b.nsg13_lv_nmos[ids] ge @n.xcopy_b_n.nsg13_lv_nmos[ids]
-    let head = on_b * (@n.xcopy_b.nsg13_lv_nmos[vds] - @n.xcopy_b.nsg13_lv_nmos[vdss]) + (1 - on_b) * (@n.xcopy_b_n.nsg13_lv_nmos[vds] - @n.xcopy_b_n.nsg13_lv_nmos[vdss])
-    if length(head) ne length(v(y))
-      echo "Error: mcml_and2_dc: the copies' operating points were not saved over the sweep of B"
-    end
-    let least = vecmin(head)
-    if least lt head_pair_$rsh
-      let head_pair_$rsh = least
+  * gain through B at balance, A high
+  alter vdiffa dc = 0.15
+  dc vdiffb -0.15 0.15 0.001
+  let gain = abs(deriv(v(y) - v(y_n)) / deriv(v(b) - v(b_n)))
+  let gain_b = -1
+  meas dc gain_b find gain at=0
+  let av_b_$rsh = gain_b
+
+  * headroom over the plane of both inputs, at the nominal swing and at 0.33 V, the top of the swing row, each
+  * with its high level at VDD. A takes 61 levels inside each of B's 61, so both crossings are points of the grid.
+  foreach swing 030 033
+    let half = $swing / 200
+    let low_level = -half
+    let step = half / 30
+    alter vcm dc = vdd_level - half
+
+    * a failed sweep leaves an earlier plot current, so the plane is known by its points and its corners
+    let points = 0
+    let corners = 1
+    dc vdiffa $&low_level $&half $&step vdiffb $&low_level $&half $&step
+    let points = length(v(y))
+    let corners = abs(vecmin(v(a) - v(a_n)) + 2 * half) + abs(vecmax(v(a) - v(a_n)) - 2 * half) + abs(vecmin(v(b) - v(b_n)) + 2 * half) + abs(vecmax(v(b) - v(b_n)) - 2 * half)
+    if points ne 61 * 61 or corners gt 1e-6
+      echo "Error: mcml_and2_dc: the plane of swing $swing did not give its 3721 points at sheet $rsh"
+    else
+      let head = 0
+      let head = @n.xcopy_tail.nsg13_lv_nmos[vds] - @n.xcopy_tail.nsg13_lv_nmos[vdss]
+      if length(head) ne 61 * 61
+        echo "Error: mcml_and2_dc: the copies' operating points were not saved over the plane of swing $swing"
+      else
+        let least = vecmin(head)
+        if least lt head_tail_$rsh
+          let head_tail_$rsh = least
+        end
+        if least lt head_plane_$swing
+          let head_plane_$swing = least
+        end
+      end
+
+      let head = 0
+      let on_b = @n.xcopy_b.nsg13_lv_nmos[ids] ge @n.xcopy_b_n.nsg13_lv_nmos[ids]
+      let head = on_b * (@n.xcopy_b.nsg13_lv_nmos[vds] - @n.xcopy_b.nsg13_lv_nmos[vdss]) + (1 - on_b) * (@n.xcopy_b_n.nsg13_lv_nmos[vds] - @n.xcopy_b_n.nsg13_lv_nmos[vdss])
+      if length(head) ne 61 * 61
+        echo "Error: mcml_and2_dc: the copies' operating points were not saved over the plane of swing $swing"
+      else
+        let least = vecmin(head)
+        if least lt head_pair_$rsh
+          let head_pair_$rsh = least
+        end
+        if least lt head_plane_$swing
+          let head_plane_$swing = least
+        end
+      end
     end
   end
 end
@@ -235,7 +261,7 @@ foreach value av_a_260 av_a_234 av_a_286 av_b_260 av_b_234 av_b_286 vsr_260 vsr_
     echo "Error: mcml_and2_dc: $value was not taken"
   end
 end
-foreach value head_tail_260 head_tail_234 head_tail_286 head_pair_260 head_pair_234 head_pair_286 high_tail_260 high_pair_260
+foreach value head_tail_260 head_tail_234 head_tail_286 head_pair_260 head_pair_234 head_pair_286 high_tail_260 high_pair_260 head_plane_030 head_plane_033
   if $value ge 1e3
     echo "Error: mcml_and2_dc: $value was not taken"
   end
@@ -304,9 +330,11 @@ let headroom_wcs_v = head_286
 let tail_ua = tail_260 * 1e6
 let headroom_tail_high_v = high_tail_260
 let headroom_pair_high_v = high_pair_260
+let headroom_030_v = head_plane_030
+let headroom_033_v = head_plane_033
 print av vsr swing_v headroom_v
 print av_typ av_bcs av_wcs av_a av_b
 print swing_typ_v swing_bcs_v swing_wcs_v vsr_typ vsr_bcs vsr_wcs
 print headroom_typ_v headroom_bcs_v headroom_wcs_v headroom_tail_v headroom_pair_v tail_ua
-print headroom_tail_high_v headroom_pair_high_v
+print headroom_030_v headroom_033_v headroom_tail_high_v headroom_pair_high_v
 .endc

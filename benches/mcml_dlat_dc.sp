@@ -1,4 +1,4 @@
-MCML_DLAT dc: gain from D while transparent, swing and VSR transparent and holding, and the headroom of the tail and the clock pair at each rppd sheet extreme
+MCML_DLAT dc: gain from D while transparent, swing and VSR transparent and holding, and the headroom of the tail and the clock pair over the plane of D and CLK at each rppd sheet extreme
 
 * bias; ISW is 0.30 V over an rppd of the swing resistor's size, so the sheet spread cancels
 vbias vbias 0 {vdd}
@@ -80,6 +80,8 @@ let head_clock_286 = 1e3
 let head_260 = 1e3
 let head_234 = 1e3
 let head_286 = 1e3
+let head_plane_030 = 1e3
+let head_plane_033 = 1e3
 
 let q_transparent_1 = 0
 let q_transparent_0 = 0
@@ -105,9 +107,19 @@ let on_clk = 0
 let head = 0
 let gain = 0
 let gain_d = -1
+let vdd_level = 0
+let half = 0
+let low_level = 0
+let step_down = 0
+let step_d = 0
+let column = 0
+let first = 0
+let points = 0
+let corners = 0
 
 * every probed net of the cell must be there
 op
+let vdd_level = v(vcell)
 foreach net tail cs csn dsrc hsrc
   if abs(v(xdut.$net)) lt 1e-3
     echo "Error: mcml_dlat_dc: net xdut.$net is missing from MCML_DLAT"
@@ -141,16 +153,6 @@ foreach rsh 260 234 286
     let itail = -i(vcell) - @n.xcopy_sink.nsg13_lv_nmos[ids] - @n.xcopy_sink_n.nsg13_lv_nmos[ids]
     if $in_d eq 1
       let tail_$rsh = itail
-    end
-
-    let head = @n.xcopy_tail.nsg13_lv_nmos[vds] - @n.xcopy_tail.nsg13_lv_nmos[vdss]
-    if head lt head_tail_$rsh
-      let head_tail_$rsh = head
-    end
-    let on_clk = @n.xcopy_clk.nsg13_lv_nmos[ids] ge @n.xcopy_clk_n.nsg13_lv_nmos[ids]
-    let head = on_clk * (@n.xcopy_clk.nsg13_lv_nmos[vds] - @n.xcopy_clk.nsg13_lv_nmos[vdss]) + (1 - on_clk) * (@n.xcopy_clk_n.nsg13_lv_nmos[vds] - @n.xcopy_clk_n.nsg13_lv_nmos[vdss])
-    if head lt head_clock_$rsh
-      let head_clock_$rsh = head
     end
 
     * VSR of the OFF output from a second operating point with 1 uA drawn from it
@@ -194,24 +196,6 @@ foreach rsh 260 234 286
     let q_hold_$in_d = v(q)[last]
     let q_n_hold_$in_d = v(q_n)[last]
 
-    let head = @n.xcopy_tail.nsg13_lv_nmos[vds] - @n.xcopy_tail.nsg13_lv_nmos[vdss]
-    if length(head) ne length(v(q))
-      echo "Error: mcml_dlat_dc: the copies' operating points were not saved over the sweep of CLK"
-    end
-    let least = vecmin(head)
-    if least lt head_tail_$rsh
-      let head_tail_$rsh = least
-    end
-    let on_clk = @n.xcopy_clk.nsg13_lv_nmos[ids] ge @n.xcopy_clk_n.nsg13_lv_nmos[ids]
-    let head = on_clk * (@n.xcopy_clk.nsg13_lv_nmos[vds] - @n.xcopy_clk.nsg13_lv_nmos[vdss]) + (1 - on_clk) * (@n.xcopy_clk_n.nsg13_lv_nmos[vds] - @n.xcopy_clk_n.nsg13_lv_nmos[vdss])
-    if length(head) ne length(v(q))
-      echo "Error: mcml_dlat_dc: the copies' operating points were not saved over the sweep of CLK"
-    end
-    let least = vecmin(head)
-    if least lt head_clock_$rsh
-      let head_clock_$rsh = least
-    end
-
     let supply = -i(vcell) - @n.xcopy_sink.nsg13_lv_nmos[ids] - @n.xcopy_sink_n.nsg13_lv_nmos[ids]
     let itail = supply[last]
     let drop_off = v(vcell)[last] - v($off)[last]
@@ -253,6 +237,70 @@ foreach rsh 260 234 286
   let gain_d = -1
   meas dc gain_d find gain at=0
   let av_$rsh = gain_d
+
+  * headroom over the plane of D and CLK, at the nominal swing and at 0.33 V, the top of the swing row, each with
+  * its high level at VDD. CLK steps from high to low inside each level of D, so that every point starts from the
+  * one before and the latch holds what it took. D takes 75 steps, an odd count, because with D at its crossing
+  * the latch would take no level and the held state would be either.
+  foreach swing 030 033
+    let half = $swing / 200
+    let low_level = -half
+    let step_down = -half / 30
+    let step_d = half / 37.5
+    alter vcm dc = vdd_level - half
+
+    * a failed sweep leaves an earlier plot current, so the plane is known by its points and its corners
+    let points = 0
+    let corners = 1
+    dc vdiffclk $&half $&low_level $&step_down vdiffd $&low_level $&half $&step_d
+    let points = length(v(q))
+    let corners = abs(vecmin(v(d) - v(d_n)) + 2 * half) + abs(vecmax(v(d) - v(d_n)) - 2 * half) + abs(vecmin(v(clk) - v(clk_n)) + 2 * half) + abs(vecmax(v(clk) - v(clk_n)) - 2 * half)
+    if points ne 61 * 76 or corners gt 1e-6
+      echo "Error: mcml_dlat_dc: the plane of swing $swing did not give its 4636 points at sheet $rsh"
+    else
+      let column = 0
+      while column lt 76
+        let first = column * 61
+        let last = first + 60
+        let taken = v(q)[first] - v(q_n)[first]
+        let held = v(q)[last] - v(q_n)[last]
+        if held / taken lt 0.5
+          let vd = v(d)[first] - v(d_n)[first]
+          echo "Error: mcml_dlat_dc: the latch did not hold the level it took with D - D_N = $&vd V on the plane of swing $swing at sheet $rsh"
+        end
+        let column = column + 1
+      end
+
+      let head = 0
+      let head = @n.xcopy_tail.nsg13_lv_nmos[vds] - @n.xcopy_tail.nsg13_lv_nmos[vdss]
+      if length(head) ne 61 * 76
+        echo "Error: mcml_dlat_dc: the copies' operating points were not saved over the plane of swing $swing"
+      else
+        let least = vecmin(head)
+        if least lt head_tail_$rsh
+          let head_tail_$rsh = least
+        end
+        if least lt head_plane_$swing
+          let head_plane_$swing = least
+        end
+      end
+
+      let head = 0
+      let on_clk = @n.xcopy_clk.nsg13_lv_nmos[ids] ge @n.xcopy_clk_n.nsg13_lv_nmos[ids]
+      let head = on_clk * (@n.xcopy_clk.nsg13_lv_nmos[vds] - @n.xcopy_clk.nsg13_lv_nmos[vdss]) + (1 - on_clk) * (@n.xcopy_clk_n.nsg13_lv_nmos[vds] - @n.xcopy_clk_n.nsg13_lv_nmos[vdss])
+      if length(head) ne 61 * 76
+        echo "Error: mcml_dlat_dc: the copies' operating points were not saved over the plane of swing $swing"
+      else
+        let least = vecmin(head)
+        if least lt head_clock_$rsh
+          let head_clock_$rsh = least
+        end
+        if least lt head_plane_$swing
+          let head_plane_$swing = least
+        end
+      end
+    end
+  end
 end
 
 foreach value av_260 av_234 av_286 vsr_transparent_260 vsr_transparent_234 vsr_transparent_286 vsr_hold_260 vsr_hold_234 vsr_hold_286 swing_transparent_260 swing_transparent_234 swing_transparent_286 swing_hold_260 swing_hold_234 swing_hold_286 tail_260
@@ -260,7 +308,7 @@ foreach value av_260 av_234 av_286 vsr_transparent_260 vsr_transparent_234 vsr_t
     echo "Error: mcml_dlat_dc: $value was not taken"
   end
 end
-foreach value head_tail_260 head_tail_234 head_tail_286 head_clock_260 head_clock_234 head_clock_286
+foreach value head_tail_260 head_tail_234 head_tail_286 head_clock_260 head_clock_234 head_clock_286 head_plane_030 head_plane_033
   if $value ge 1e3
     echo "Error: mcml_dlat_dc: $value was not taken"
   end
@@ -339,8 +387,11 @@ let headroom_typ_v = head_260
 let headroom_bcs_v = head_234
 let headroom_wcs_v = head_286
 let tail_ua = tail_260 * 1e6
+let headroom_030_v = head_plane_030
+let headroom_033_v = head_plane_033
 print av vsr swing_v headroom_v
 print av_typ av_bcs av_wcs swing_typ_v swing_bcs_v swing_wcs_v
 print vsr_typ vsr_bcs vsr_wcs vsr_transparent vsr_hold swing_transparent_v swing_hold_v
 print headroom_typ_v headroom_bcs_v headroom_wcs_v headroom_tail_v headroom_clock_v tail_ua
+print headroom_030_v headroom_033_v
 .endc

@@ -308,10 +308,10 @@ ISW is modelled in every bench and in the MCML_INV fixture as a reference voltag
      - 1 - I_off / I_tail as in mcml_inv_dc, in all four input states. I_tail is the cell's supply current less its followers' current, which copies of XSB and XSBN give. Least over states and sheets.
    * -
      - headroom_v
-     - Vds - Vdsat of the tail and of whichever lower device (XMB, XMBN) carries more current, at every point of a dc sweep of B through its crossing with A high and with A low, whose ends are the four static states. Least over both devices and three sheets, printed also as headroom_tail_v and headroom_pair_v, and at A and B high on the typical sheet as headroom_tail_high_v and headroom_pair_high_v.
+     - Vds - Vdsat of the tail and of whichever lower device (XMB, XMBN) carries more current, at every point of the plane of both inputs. The plane is a nested dc sweep of A inside B, each through its crossing in 60 steps, at the nominal swing of 0.30 V and at 0.33 V, the top of the swing row. Each swing keeps its high level at VDD, so the wider one has its common mode 15 mV lower. Least over both devices, both swings and three sheets, printed also per swing as headroom_030_v and headroom_033_v, per device as headroom_tail_v and headroom_pair_v, and at A and B high on the typical sheet as headroom_tail_high_v and headroom_pair_high_v.
    * -
      -
-     - The run fails if Y is not A AND B in a static state.
+     - The run fails if Y is not A AND B in a static state. It also fails if a plane lacks any of its points or its corners are not those of its swing, since a sweep that fails leaves an earlier plot in its place.
    * - mcml_dlat_dc
      - av
      - abs(d(V(Q) - V(Q_N)) / d(V(D) - V(D_N))) at balance with CLK high, least of three sheets
@@ -323,10 +323,10 @@ ISW is modelled in every bench and in the MCML_INV fixture as a reference voltag
      - As in mcml_and2_dc, with copies of XSC and XSCN, in the two transparent and the two holding states, printed also as vsr_transparent and vsr_hold.
    * -
      - headroom_v
-     - Vds - Vdsat of the tail and of whichever device of the clock pair (XMC, XMCN) carries more current, at every point of the dc sweeps of CLK from high to low with D high and with D low, and in the transparent states. Least over both devices and three sheets, printed also as headroom_tail_v and headroom_clock_v.
+     - Vds - Vdsat of the tail and of whichever device of the clock pair (XMC, XMCN) carries more current, at every point of the plane of D and CLK at 0.30 V and 0.33 V, as in mcml_and2_dc. CLK steps from high to low in 60 steps inside each of 76 levels of D, so every point starts from the one before and the latch holds what it took. D takes 75 steps, an odd count, so that no level sits at its crossing, where the latch would take no level. The nearest has D - D_N at 4 mV (4.4 mV at 0.33 V). Least over both devices, both swings and three sheets, printed also as headroom_030_v, headroom_033_v, headroom_tail_v and headroom_clock_v.
    * -
      -
-     - A fresh operating point with CLK low may settle in either state, so each holding state is the last point of a dc sweep of CLK from high to low, where each point starts from the one before. The run fails unless Q follows D while transparent and the held Q - Q_N keeps at least half of the one taken at the start of the sweep, with its sign.
+     - A fresh operating point with CLK low may settle in either state, so each holding state is the last point of a dc sweep of CLK from high to low, where each point starts from the one before. The run fails unless Q follows D while transparent and the held Q - Q_N keeps at least half of the one taken at the start of the sweep, with its sign. The same holds for every level of D on both planes, and a plane fails the run as in mcml_and2_dc.
    * - mcml_bias_dc
      - tail_error_pct
      - abs(I_tail / (5 x 10 uA) - 1) x 100 with IREF from the PMOS mirror, worst over three sheets of six cells on their own supplies. They are four MCML_INV (two with A high, two with A low), one MCML_AND2 with A and B high and one MCML_DLAT transparent with D high. A two-level cell's I_tail is its supply current less its followers' current, which copies of their sinks give.
@@ -347,15 +347,15 @@ ISW is modelled in every bench and in the MCML_INV fixture as a reference voltag
      - time from the start of a 10 us supply ramp until VBN, VBP and VBP2 stay within 2% of their operating-point values at full supply, with the block's cells on the bias (block_cells MCML_INV, and2_cells MCML_AND2 and dlat_cells MCML_DLAT)
    * - mcml_bias_step
      - overshoot_pct
-     - The excursion of VBP and of VBP2 past its settled value after a 5% supply step up and down (10 ns edges), over that line's step. Worst of both lines, each with one cell (an MCML_INV on VBP, an MCML_AND2 on VBP2) and with the block's cells (block_cells MCML_INV on VBP, and2_cells MCML_AND2 and dlat_cells MCML_DLAT on VBP2), each load on its own bias. Printed also as overshoot_one_pct and overshoot_block_pct for VBP and vbp2_overshoot_one_pct and vbp2_overshoot_block_pct for VBP2.
+     - The excursion of VBP and of VBP2 past its settled value after a 5% supply step up and down (10 ns edges), over that line's step. Worst of both lines and three sheets, each line with one cell (an MCML_INV on VBP, an MCML_AND2 on VBP2) and with the block's cells (block_cells MCML_INV on VBP, and2_cells MCML_AND2 and dlat_cells MCML_DLAT on VBP2), each load on its own bias. Printed also per sheet as overshoot_typ_pct, overshoot_bcs_pct and overshoot_wcs_pct, and worst over the sheets as overshoot_one_pct and overshoot_block_pct for VBP and vbp2_overshoot_one_pct and vbp2_overshoot_block_pct for VBP2.
    * -
      - vbn_overshoot_pct
-     - VBN's excursion past its settled value after a 5% step of IREF up and down (10 ns edges), over the VBN step, with every cell of the block and vbn_wire (50 fF, printed as vbn_wire_ff) on VBN; worse of the two edges
+     - VBN's excursion past its settled value after a 5% step of IREF up and down (10 ns edges), over the VBN step, with every cell of the block and vbn_wire (50 fF, printed as vbn_wire_ff) on VBN. Worse of the two edges and worst of three sheets, printed also per sheet as vbn_overshoot_typ_pct, vbn_overshoot_bcs_pct and vbn_overshoot_wcs_pct.
    * -
      -
-     - each window must end settled to 1% of its step, or the run fails
+     - Each window must end settled to 1% of its step, and each sheet's run must reach its end at 9 us, or the run fails. A sheet's plot is dropped once it is measured, so that a run that fails cannot be measured in its place.
 
-The three sheets are 260, 234 and 286 ohm/sq, the ``rsh_rppd`` of ``res_typ``, ``res_bcs`` and ``res_wcs`` in ``cornerRES.lib``. Each dc bench sets them with ``alterparam rsh_rppd`` and ``reset`` and prints the per-sheet values as ``*_typ``, ``*_bcs`` and ``*_wcs``. The routed block holds four MCML_INV on one MCML_BIAS, so ``block_cells = 4`` is a parameter of the start-up and step benches (one instance with ``m = block_cells``) and is printed. Its VBN net runs about 150 um on Metal3, about 27 fF at the 0.18 fF/um of ``setRC.tcl`` in the flow's ihp-sg13g2 platform, and ``vbn_wire`` allows for about twice that. In the start-up bench IREF and ISW lose their current as their headroom closes, as a transistor source does, so that an ideal source does not force a node above a supply that is still ramping. The block's two-level cells on VBP2, one MCML_AND2 and one MCML_DLAT, are the parameters ``and2_cells = 1`` and ``dlat_cells = 1`` in the same way.
+The three sheets are 260, 234 and 286 ohm/sq, the ``rsh_rppd`` of ``res_typ``, ``res_bcs`` and ``res_wcs`` in ``cornerRES.lib``. The dc benches and mcml_bias_step set them with ``alterparam rsh_rppd`` and ``reset`` and print the per-sheet values as ``*_typ``, ``*_bcs`` and ``*_wcs``. The routed block holds four MCML_INV on one MCML_BIAS, so ``block_cells = 4`` is a parameter of the start-up and step benches (one instance with ``m = block_cells``) and is printed. Its VBN net runs about 150 um on Metal3, about 27 fF at the 0.18 fF/um of ``setRC.tcl`` in the flow's ihp-sg13g2 platform, and ``vbn_wire`` allows for about twice that. In the start-up bench IREF and ISW lose their current as their headroom closes, as a transistor source does, so that an ideal source does not force a node above a supply that is still ramping. The block's two-level cells on VBP2, one MCML_AND2 and one MCML_DLAT, are the parameters ``and2_cells = 1`` and ``dlat_cells = 1`` in the same way.
 
 Two-level cells
 ---------------

@@ -37,11 +37,13 @@ cvbp VBP VSS 200f
 """
 
 # stand-in bias with VBN, VBP and VBP2 behind second-order filters and replica nodes off by replica_error and
-# replica2_error; every tail follows the IREF current (iref_track) and, with isw_track, the ISW drop
+# replica2_error; every tail follows the IREF current (iref_track) and, with isw_track, the ISW drop. The filters'
+# capacitors move by cap_share and vbn_cap_share per 10% of sheet, and drift_wcs drifts VBP at res_wcs alone.
 BIAS = """
 .param replica_error = 0 vbp_share = 0.42 drift = 0 iref_track = 1 isw_track = 0 vbn_drift = 0
 .param replica2_error = 0 vbp2_share = 0.46 drift2 = 0
 .param vbn_damping = 100k vbn_damping_down = 100k
+.param cap_share = 0 vbn_cap_share = 0 drift_wcs = 0
 .subckt MCML_BIAS IREF ISW VBN VBP VBP2 VDD VSS
 rref IREF VSS 50k
 xsw1 VDD sw1 VSS rppd w=0.5u l=19.48u b=0 m=1
@@ -51,23 +53,25 @@ bvbn vbndrive VSS v = 0.5 * min(v(VDD) / 1.2, 1) + vbn_drift * time +
 + (iref_track * ln(max(v(IREF), 1e-3) / 0.5) + isw_track * ln(max(v(VDD) - v(ISW), 1e-3) / 0.3)) / {max(vbn_gain, 1)}
 bvbndamp vbndrive vbnmid i = v(vbndrive, vbnmid) / (time < 7u ? {vbn_damping} : {vbn_damping_down})
 lvbn vbnmid VBN 1m
-cvbn VBN VSS 1p
-bdrive drive VSS v = {vbp_share} * v(VDD) + {drift} * time
+cvbn VBN VSS {1p * (1 + vbn_cap_share * (rsh_rppd - 260) / 26)}
+bdrive drive VSS v = {vbp_share} * v(VDD) + (drift + drift_wcs * max(rsh_rppd - 280, 0) / 6) * time
 rdamp drive mid {damping}
 ltune mid VBP 1m
-cvbp VBP VSS 1p
+cvbp VBP VSS {1p * (1 + cap_share * (rsh_rppd - 260) / 26)}
 brep rep VSS v = v(VDD) - (v(VDD) - v(ISW)) * (1 + replica_error)
 bdrive2 drive2 VSS v = {vbp2_share} * v(VDD) + {drift2} * time
 rdamp2 drive2 mid2 {damping2}
 ltune2 mid2 VBP2 1m
-cvbp2 VBP2 VSS 1p
+cvbp2 VBP2 VSS {1p * (1 + cap_share * (rsh_rppd - 260) / 26)}
 brep2 rep2 VSS v = v(VDD) - (v(VDD) - v(ISW)) * (1 + replica2_error)
 .ends MCML_BIAS
 """
 
 # stand-in two-level cells with 6 kOhm loads and a 50 uA tail. A lower device's drain sits only up_off or src_off
 # above the tail while it is off, so a bench that read the OFF copy would report that small Vds. The 0.5 mV on one
-# follower keeps the lower pair from an exact tie at the sweep's zero.
+# follower keeps the lower pair from an exact tie at the sweep's zero. While the lower pair is fully steered, the
+# upper pair's common source dips by up_dip or dsrc_dip at the upper crossing, and it follows the upper input's
+# common mode by up_cm or src_cm.
 STEER = """
 .func steer(x, width) {0.5 * (1 + tanh(x / width))}
 .param two_level_extra = 0
@@ -75,14 +79,15 @@ STEER = """
 
 AND2 = """
 .param a_width = 0.02 b_width = 0.15 a_offset = 0 and2_shift = 0.25 and2_vgs = 0.6 up_on = 0.6 up_off = 0.05 up_share = 0
-.param and2_leak = 0 leak_share = 0 and2_y_n_scale = 1
+.param and2_leak = 0 leak_share = 0 and2_y_n_scale = 1 up_dip = 0 up_cm = 0
 .subckt MCML_AND2 A A_N B B_N Y Y_N VBN VBP2 VDD VSS
-xsb bs VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
-xsbn bsn VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
+xsb bs VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+xsbn bsn VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 bfb VDD bs i = v(B) - and2_shift + 0.0005 - v(bs)
 bfbn VDD bsn i = v(B_N) - and2_shift - v(bsn)
 btail tail VSS v = max(v(bs), v(bsn)) - and2_vgs
 bup up VSS v = v(tail) + up_on * (1 + up_share * (rsh_rppd - 260) / 26) * steer(v(B) - v(B_N), b_width) + up_off * (1 - steer(v(B) - v(B_N), b_width))
++ - up_dip * steer(v(B) - v(B_N) - 0.2, 0.01) * (1 - tanh((v(A) - v(A_N) + a_offset) / a_width) ^ 2) + up_cm * ((v(A) + v(A_N)) / 2 - vdd + 0.15)
 rly VDD Y {6k * (1 + sheet_share * (rsh_rppd - 260) / 26)}
 rlyn VDD Y_N {6k * and2_y_n_scale * (1 + sheet_share * (rsh_rppd - 260) / 26)}
 bony Y VSS i = 50u * exp(vbn_gain * (v(VBN) - 0.5)) * (1 + two_level_extra) * (1 - steer(v(A) - v(A_N) + a_offset, a_width) * steer(v(B) - v(B_N), b_width))
@@ -92,22 +97,24 @@ cvbp2 VBP2 VSS 400f
 .ends MCML_AND2
 """
 
-# in hold the stand-in latch steers its tail by tanh of its own output, scaled by hold_level
+# in hold the stand-in latch steers its tail by tanh of its own output, scaled by hold_level and by hold_cm per volt
+# of CLK's common mode below VDD - 0.15 V
 DLAT = """
 .param clk_width = 0.02 d_width = 0.15 d_offset = 0 hold_level = 1 dlat_shift = 0.25 dlat_vgs = 0.6
-.param dsrc_on = 0.6 hsrc_on = 0.6 src_off = 0.05 dlat_q_n_scale = 1
+.param dsrc_on = 0.6 hsrc_on = 0.6 src_off = 0.05 dlat_q_n_scale = 1 dsrc_dip = 0 src_cm = 0 hold_cm = 0
 .subckt MCML_DLAT D D_N CLK CLK_N Q Q_N VBN VBP2 VDD VSS
-xsc cs VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
-xscn csn VBN VSS VSS sg13_lv_nmos w=2.46u l=2u ng=1 m=1
+xsc cs VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
+xscn csn VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 bfc VDD cs i = v(CLK) - dlat_shift + 0.0005 - v(cs)
 bfcn VDD csn i = v(CLK_N) - dlat_shift - v(csn)
 btail tail VSS v = max(v(cs), v(csn)) - dlat_vgs
 bdsrc dsrc VSS v = v(tail) + dsrc_on * steer(v(CLK) - v(CLK_N), clk_width) + src_off * (1 - steer(v(CLK) - v(CLK_N), clk_width))
++ - dsrc_dip * steer(v(CLK) - v(CLK_N) - 0.2, 0.01) * (1 - tanh((v(D) - v(D_N) + d_offset) / d_width) ^ 2) + src_cm * ((v(D) + v(D_N)) / 2 - vdd + 0.15)
 bhsrc hsrc VSS v = v(tail) + hsrc_on * (1 - steer(v(CLK) - v(CLK_N), clk_width)) + src_off * steer(v(CLK) - v(CLK_N), clk_width)
 rlq VDD Q {6k * (1 + sheet_share * (rsh_rppd - 260) / 26)}
 rlqn VDD Q_N {6k * dlat_q_n_scale * (1 + sheet_share * (rsh_rppd - 260) / 26)}
-bonqn Q_N VSS i = 50u * exp(vbn_gain * (v(VBN) - 0.5)) * (1 + two_level_extra) * (steer(v(CLK) - v(CLK_N), clk_width) * steer(v(D) - v(D_N) + d_offset, d_width) + (1 - steer(v(CLK) - v(CLK_N), clk_width)) * (0.5 + 0.5 * hold_level * tanh((v(Q) - v(Q_N)) / 0.01)))
-bonq Q VSS i = 50u * exp(vbn_gain * (v(VBN) - 0.5)) * (1 + two_level_extra) * (1 - steer(v(CLK) - v(CLK_N), clk_width) * steer(v(D) - v(D_N) + d_offset, d_width) - (1 - steer(v(CLK) - v(CLK_N), clk_width)) * (0.5 + 0.5 * hold_level * tanh((v(Q) - v(Q_N)) / 0.01)))
+bonqn Q_N VSS i = 50u * exp(vbn_gain * (v(VBN) - 0.5)) * (1 + two_level_extra) * (steer(v(CLK) - v(CLK_N), clk_width) * steer(v(D) - v(D_N) + d_offset, d_width) + (1 - steer(v(CLK) - v(CLK_N), clk_width)) * (0.5 + 0.5 * hold_level * (1 + hold_cm * ((v(CLK) + v(CLK_N)) / 2 - vdd + 0.15)) * tanh((v(Q) - v(Q_N)) / 0.01)))
+bonq Q VSS i = 50u * exp(vbn_gain * (v(VBN) - 0.5)) * (1 + two_level_extra) * (1 - steer(v(CLK) - v(CLK_N), clk_width) * steer(v(D) - v(D_N) + d_offset, d_width) - (1 - steer(v(CLK) - v(CLK_N), clk_width)) * (0.5 + 0.5 * hold_level * (1 + hold_cm * ((v(CLK) + v(CLK_N)) / 2 - vdd + 0.15)) * tanh((v(Q) - v(Q_N)) / 0.01)))
 cvbp2 VBP2 VSS 400f
 .ends MCML_DLAT
 """
@@ -208,8 +215,13 @@ def test_inv_dc_fails_when_the_off_output_ignores_the_probe():
 # the stand-in two-level cells and NMOS, worked out by hand
 
 SHEETS = (("typ", 260), ("bcs", 234), ("wcs", 286))
-SWEEP = [-0.15 + 0.001 * step for step in range(301)]
+SWINGS = (0.30, 0.33)
 TAIL = 50e-6
+
+
+def levels(swing, steps):
+    """Half-differential levels of one input over a plane, from low to high with both ends."""
+    return [swing * (step / steps - 0.5) for step in range(steps + 1)]
 
 
 def steer(x, width):
@@ -244,7 +256,7 @@ def on_headroom(gate, gate_n, tail, drain, drain_n):
 
 
 AND2_DEFAULTS = dict(a_width=0.02, b_width=0.15, a_offset=0.0, and2_shift=0.25, and2_vgs=0.6, up_on=0.6, up_off=0.05,
-                     up_share=0.0, and2_leak=0.0, leak_share=0.0, and2_y_n_scale=1.0, sheet_share=0.0)
+                     up_share=0.0, and2_leak=0.0, leak_share=0.0, and2_y_n_scale=1.0, sheet_share=0.0, up_dip=0.0, up_cm=0.0)
 
 
 def and2_state(p, rsh, a, b):
@@ -257,19 +269,27 @@ def and2_state(p, rsh, a, b):
     return y, y_n, off, TAIL + leak
 
 
-def and2_headroom(p, rsh):
-    tail_least = pair_least = math.inf
+def and2_plane(p, rsh, swing):
+    """{(a, b): (tail, pair)} over the plane of A and B at one swing, 60 steps a side, high levels at VDD."""
+    common = VDD - swing / 2
     up_on = p["up_on"] * (1 + p["up_share"] * (rsh - 260) / 26)
-    for a in (0.15, -0.15):
-        for b in SWEEP:
-            bs = VDD - 0.15 + b - p["and2_shift"] + 0.0005
-            bsn = VDD - 0.15 - b - p["and2_shift"]
+    plane = {}
+    for a in levels(swing, 60):
+        dip = p["up_dip"] * (1 - math.tanh((2 * a + p["a_offset"]) / p["a_width"]) ** 2)
+        for b in levels(swing, 60):
+            bs = common + b - p["and2_shift"] + 0.0005
+            bsn = common - b - p["and2_shift"]
             tail = max(bs, bsn) - p["and2_vgs"]
             fb = steer(2 * b, p["b_width"])
-            up = tail + up_on * fb + p["up_off"] * (1 - fb)
-            tail_least = min(tail_least, tail - saturation(0.5))
-            pair_least = min(pair_least, on_headroom(bs, bsn, tail, up, and2_state(p, rsh, a, b)[0]))
-    return tail_least, pair_least
+            up = tail + up_on * fb + p["up_off"] * (1 - fb) - dip * steer(2 * b - 0.2, 0.01) + p["up_cm"] * (common - VDD + 0.15)
+            plane[(a, b)] = (tail - saturation(0.5), on_headroom(bs, bsn, tail, up, and2_state(p, rsh, a, b)[0]))
+    return plane
+
+
+def and2_headroom(p, rsh):
+    """{swing: (tail, pair)}, each the least over that swing's plane."""
+    planes = {swing: and2_plane(p, rsh, swing).values() for swing in SWINGS}
+    return {swing: (min(tail for tail, _ in plane), min(pair for _, pair in plane)) for swing, plane in planes.items()}
 
 
 def and2_figures(**changes):
@@ -284,14 +304,15 @@ def and2_figures(**changes):
         leak = p["and2_leak"] * (1 + p["leak_share"] * (rsh - 260) / 26)
         gain_a = both * TAIL * steer(0.3, p["b_width"]) * steer_slope(p["a_offset"], p["a_width"])
         gain_b = (both * TAIL * steer(0.3 + p["a_offset"], p["a_width"]) - load(p["sheet_share"], rsh, p["and2_y_n_scale"]) * leak) * steer_slope(0, p["b_width"])
-        tail, pair = and2_headroom(p, rsh)
+        planes = and2_headroom(p, rsh)
         figures[name] = dict(av_a=gain_a, av_b=gain_b, swing=farthest(swings), vsr=min(1 - off / total for _, _, off, total in states.values()),
-                             tail=tail, pair=pair)
+                             tail=min(tail for tail, _ in planes.values()), pair=min(pair for _, pair in planes.values()),
+                             **{f"headroom_{swing:.2f}": min(planes[swing]) for swing in SWINGS})
     return figures
 
 
 DLAT_DEFAULTS = dict(clk_width=0.02, d_width=0.15, d_offset=0.0, hold_level=1.0, dlat_shift=0.25, dlat_vgs=0.6, dsrc_on=0.6,
-                     hsrc_on=0.6, src_off=0.05, dlat_q_n_scale=1.0, sheet_share=0.0)
+                     hsrc_on=0.6, src_off=0.05, dlat_q_n_scale=1.0, sheet_share=0.0, dsrc_dip=0.0, src_cm=0.0, hold_cm=0.0)
 
 
 def dlat_state(p, rsh, d, clk):
@@ -313,24 +334,47 @@ def dlat_state(p, rsh, d, clk):
     return VDD - rq * TAIL * (1 - share), VDD - rqn * TAIL * share, 1 - share if d > 0 else share
 
 
+def dlat_plane(p, swing):
+    """{(d, clk): (tail, clock)} over the plane of D (75 steps) and CLK (60 steps) at one swing, high levels at VDD."""
+    common = VDD - swing / 2
+    plane = {}
+    for d in levels(swing, 75):
+        dip = p["dsrc_dip"] * (1 - math.tanh((2 * d + p["d_offset"]) / p["d_width"]) ** 2)
+        for clk in levels(swing, 60):
+            cs = common + clk - p["dlat_shift"] + 0.0005
+            csn = common - clk - p["dlat_shift"]
+            tail = max(cs, csn) - p["dlat_vgs"]
+            fc = steer(2 * clk, p["clk_width"])
+            dsrc = tail + p["dsrc_on"] * fc + p["src_off"] * (1 - fc) - dip * steer(2 * clk - 0.2, 0.01) + p["src_cm"] * (common - VDD + 0.15)
+            hsrc = tail + p["hsrc_on"] * (1 - fc) + p["src_off"] * fc
+            plane[(d, clk)] = (tail - saturation(0.5), on_headroom(cs, csn, tail, dsrc, hsrc))
+    return plane
+
+
 def dlat_headroom(p):
-    tail_least = clock_least = math.inf
-    for clk in SWEEP:
-        cs = VDD - 0.15 + clk - p["dlat_shift"] + 0.0005
-        csn = VDD - 0.15 - clk - p["dlat_shift"]
-        tail = max(cs, csn) - p["dlat_vgs"]
-        fc = steer(2 * clk, p["clk_width"])
-        dsrc = tail + p["dsrc_on"] * fc + p["src_off"] * (1 - fc)
-        hsrc = tail + p["hsrc_on"] * (1 - fc) + p["src_off"] * fc
-        tail_least = min(tail_least, tail - saturation(0.5))
-        clock_least = min(clock_least, on_headroom(cs, csn, tail, dsrc, hsrc))
-    return tail_least, clock_least
+    """{swing: (tail, clock)}, each the least over that swing's plane."""
+    planes = {swing: dlat_plane(p, swing).values() for swing in SWINGS}
+    return {swing: (min(tail for tail, _ in plane), min(clock for _, clock in plane)) for swing, plane in planes.items()}
+
+
+def dlat_least_hold(p, rsh, swing):
+    """Least held Q - Q_N over the taken one across the columns of D on the plane at one swing."""
+    half = swing / 2
+    weaker = p | dict(hold_level=p["hold_level"] * (1 + p["hold_cm"] * (0.15 - half)))
+    ratios = []
+    for d in levels(swing, 75):
+        taken = dlat_state(weaker, rsh, d, half)
+        held = dlat_state(weaker, rsh, d, -half)
+        ratios.append((held[0] - held[1]) / (taken[0] - taken[1]))
+    return min(ratios)
 
 
 def dlat_figures(**changes):
     p = DLAT_DEFAULTS | changes
     figures = {}
-    tail, clock = dlat_headroom(p)
+    planes = dlat_headroom(p)
+    tail = min(tail for tail, _ in planes.values())
+    clock = min(clock for _, clock in planes.values())
     for name, rsh in SHEETS:
         transparent = {d: dlat_state(p, rsh, d, 0.15) for d in (0.15, -0.15)}
         hold = {d: dlat_state(p, rsh, d, -0.15) for d in (0.15, -0.15)}
@@ -341,7 +385,7 @@ def dlat_figures(**changes):
             swing_hold=farthest([hold[0.15][0] - hold[-0.15][0], hold[-0.15][1] - hold[0.15][1]]),
             vsr_transparent=min(1 - state[2] for state in transparent.values()),
             vsr_hold=min(1 - state[2] for state in hold.values()),
-            tail=tail, clock=clock)
+            tail=tail, clock=clock, **{f"headroom_{swing:.2f}": min(planes[swing]) for swing in SWINGS})
     return figures
 
 
@@ -457,6 +501,67 @@ def test_and2_dc_names_a_missing_net(net):
     assert any(f"mcml_and2_dc: net xdut.{net} is missing" in error for error in errors)
 
 
+# a failing element on one input's common mode stops the plane of that swing alone
+FAILING = """
+rfail nfail VSS 1g
+bfail nfail VSS i = ((v({pin}) + v({pin}_N)) / 2 > vdd - 0.17 && (v({pin}) + v({pin}_N)) / 2 < vdd - 0.16 ? 1 : 0) * (1 + v(nfail) * v(nfail))
+"""
+
+
+def least_at(plane, part):
+    """The point of a plane where the part (0 tail, 1 pair) is least, and that least."""
+    point = min(plane, key=lambda key: plane[key][part])
+    return point, plane[point][part]
+
+
+# the dip at A's crossing with B high sets the least at 0.3, the crossing of B at 0.2
+@pytest.mark.parametrize("up_dip, upper", [(0.3, True), (0.2, False)])
+def test_and2_dc_headroom_takes_the_least_over_the_plane(up_dip, upper):
+    values, errors = run("mcml_and2_dc", params=parameters(up_dip=up_dip))
+    assert errors == []
+    p = AND2_DEFAULTS | dict(up_dip=up_dip)
+    (a, b), least = least_at(and2_plane(p, 260, 0.30), 1)
+    if upper:
+        assert a == pytest.approx(0, abs=1e-12) and b > 0.1
+    else:
+        assert b == pytest.approx(0, abs=1e-12)
+    ends = min(pair for (a, _), (_, pair) in and2_plane(p, 260, 0.30).items() if abs(a) == pytest.approx(0.15))
+    assert (ends - least > 0.04) == upper
+    figure = and2_figures(up_dip=up_dip)["typ"]
+    assert values["headroom_pair_v"] == pytest.approx(figure["pair"], abs=1e-4)
+    assert values["headroom_v"] == pytest.approx(min(figure["tail"], figure["pair"]), abs=1e-4)
+
+
+# the upper pair's common source follows A's common mode, which 0.33 V lowers by 15 mV, or moves against it
+@pytest.mark.parametrize("up_cm", [1, -1])
+def test_and2_dc_headroom_takes_the_lesser_swing(up_cm):
+    values, errors = run("mcml_and2_dc", params=parameters(up_dip=0.35, up_cm=up_cm))
+    assert errors == []
+    figure = and2_figures(up_dip=0.35, up_cm=up_cm)["typ"]
+    assert (figure["headroom_0.33"] < figure["headroom_0.30"]) == (up_cm > 0)
+    assert values["headroom_030_v"] == pytest.approx(figure["headroom_0.30"], abs=1e-4)
+    assert values["headroom_033_v"] == pytest.approx(figure["headroom_0.33"], abs=1e-4)
+    assert values["headroom_v"] == pytest.approx(min(figure["headroom_0.30"], figure["headroom_0.33"]), abs=1e-4)
+
+
+# the least is about +1 mV at an up_dip of 0.3745 and -1 mV at 0.3765, and the figure keeps its sign
+@pytest.mark.parametrize("up_dip, sign", [(0.3745, 1), (0.3765, -1)])
+def test_and2_dc_headroom_just_either_side_of_zero(up_dip, sign):
+    values, errors = run("mcml_and2_dc", params=parameters(up_dip=up_dip))
+    assert errors == []
+    least = and2_figures(up_dip=up_dip)["typ"]["pair"]
+    assert 5e-4 < sign * least < 2e-3
+    assert values["headroom_v"] == pytest.approx(least, abs=1e-4)
+
+
+def test_and2_dc_fails_when_a_plane_does_not_finish():
+    and2 = AND2.replace(".ends MCML_AND2", FAILING.format(pin="A") + ".ends MCML_AND2")
+    _, errors = run("mcml_and2_dc", and2=and2)
+    assert any("the plane of swing 033 did not give its 3721 points at sheet 260" in error for error in errors)
+    assert any("head_plane_033 was not taken" in error for error in errors)
+    assert not any("plane of swing 030" in error for error in errors)
+
+
 # mcml_dlat_dc
 
 @pytest.mark.parametrize("share", [0.5, -0.5])
@@ -505,7 +610,7 @@ def test_dlat_dc_headroom_takes_the_least_of_tail_and_clock_pair(dsrc_on, hsrc_o
 
 
 def test_dlat_dc_headroom_reads_only_the_on_device():
-    # the OFF device of the clock pair sits 0.05 V above the tail at either end of the sweep
+    # the OFF device of the clock pair sits 0.05 V above the tail at either end of CLK
     values, errors = run("mcml_dlat_dc")
     assert errors == []
     figure = dlat_figures()["typ"]
@@ -538,6 +643,63 @@ def test_dlat_dc_names_a_missing_net(net):
     body = re.sub(rf"(?<![\w(]){net}(?![\w)])", f"{net}_renamed", body).replace(f"v({net})", f"v({net}_renamed)")
     _, errors = run("mcml_dlat_dc", dlat=head + ".subckt" + body)
     assert any(f"mcml_dlat_dc: net xdut.{net} is missing" in error for error in errors)
+
+
+# the dip at D's crossing with CLK high sets the least at 0.3, the crossing of CLK at 0.2; no level of D sits at
+# its crossing, so the nearest lies 2 mV from it
+@pytest.mark.parametrize("dsrc_dip, upper", [(0.3, True), (0.2, False)])
+def test_dlat_dc_headroom_takes_the_least_over_the_plane(dsrc_dip, upper):
+    values, errors = run("mcml_dlat_dc", params=parameters(dsrc_dip=dsrc_dip))
+    assert errors == []
+    p = DLAT_DEFAULTS | dict(dsrc_dip=dsrc_dip)
+    (d, clk), _ = least_at(dlat_plane(p, 0.30), 1)
+    if upper:
+        assert abs(d) == pytest.approx(0.002) and clk == pytest.approx(0.15)
+    else:
+        assert clk == pytest.approx(0, abs=1e-12)
+    figure = dlat_figures(dsrc_dip=dsrc_dip)["typ"]
+    assert values["headroom_clock_v"] == pytest.approx(figure["clock"], abs=5e-4)
+    assert values["headroom_v"] == pytest.approx(min(figure["tail"], figure["clock"]), abs=5e-4)
+
+
+@pytest.mark.parametrize("src_cm", [1, -1])
+def test_dlat_dc_headroom_takes_the_lesser_swing(src_cm):
+    values, errors = run("mcml_dlat_dc", params=parameters(dsrc_dip=0.35, src_cm=src_cm))
+    assert errors == []
+    figure = dlat_figures(dsrc_dip=0.35, src_cm=src_cm)["typ"]
+    assert (figure["headroom_0.33"] < figure["headroom_0.30"]) == (src_cm > 0)
+    assert values["headroom_030_v"] == pytest.approx(figure["headroom_0.30"], abs=5e-4)
+    assert values["headroom_033_v"] == pytest.approx(figure["headroom_0.33"], abs=5e-4)
+    assert values["headroom_v"] == pytest.approx(min(figure["headroom_0.30"], figure["headroom_0.33"]), abs=5e-4)
+
+
+@pytest.mark.parametrize("dsrc_dip, sign", [(0.3984, 1), (0.4004, -1)])
+def test_dlat_dc_headroom_just_either_side_of_zero(dsrc_dip, sign):
+    values, errors = run("mcml_dlat_dc", params=parameters(dsrc_dip=dsrc_dip))
+    assert errors == []
+    least = dlat_figures(dsrc_dip=dsrc_dip)["typ"]["clock"]
+    assert 5e-4 < sign * least < 2e-3
+    assert values["headroom_v"] == pytest.approx(least, abs=5e-4)
+    assert values["headroom_v"] * sign > 0
+
+
+# hold_cm weakens the hold on the plane of 0.33 V alone, whose CLK sits 15 mV lower; held over taken crosses half
+# at about 34.1
+@pytest.mark.parametrize("hold_cm, fails", [(33.5, False), (35, True)])
+def test_dlat_dc_fails_just_past_half_the_taken_level_on_the_plane(hold_cm, fails):
+    _, errors = run("mcml_dlat_dc", params=parameters(hold_cm=hold_cm))
+    assert (dlat_least_hold(DLAT_DEFAULTS | dict(hold_cm=hold_cm), 260, 0.33) < 0.5) == fails
+    assert any("did not hold the level it took" in error and "on the plane of swing 033" in error for error in errors) == fails
+    assert not any("did not hold the level it took with D = " in error for error in errors)
+    assert not any("plane of swing 030" in error for error in errors)
+
+
+def test_dlat_dc_fails_when_a_plane_does_not_finish():
+    dlat = DLAT.replace(".ends MCML_DLAT", FAILING.format(pin="D") + ".ends MCML_DLAT")
+    _, errors = run("mcml_dlat_dc", dlat=dlat)
+    assert any("the plane of swing 033 did not give its 4636 points at sheet 260" in error for error in errors)
+    assert any("head_plane_033 was not taken" in error for error in errors)
+    assert not any("plane of swing 030" in error for error in errors)
 
 
 # mcml_bias_dc
@@ -625,7 +787,7 @@ def test_bias_dc_tail_error_takes_the_worse_of_inverters_and_two_level_cells(inv
 
 
 def test_bias_dc_tail_error_leaves_out_the_followers_current():
-    # the stand-in followers draw 2.8 uA from each two-level cell's supply
+    # the stand-in followers draw 5.6 uA from each two-level cell's supply
     values, errors = run("mcml_bias_dc")
     assert errors == []
     assert values["tail_error_pct"] == pytest.approx(0, abs=1e-3)
@@ -797,6 +959,47 @@ def test_step_fails_when_vbn_ignores_iref():
 def test_step_fails_just_past_one_percent_of_the_vbn_step(drift, fails):
     _, errors = run("mcml_bias_step", params=f".param vbn_drift = {drift}", damping=17e3)
     assert bool(errors) == fails
+
+
+# cap_share thins VBP and VBP2's capacitors at res_bcs for a positive share and at res_wcs for a negative one
+@pytest.mark.parametrize("share, worst", [(0.5, "bcs"), (-0.5, "wcs")])
+def test_step_takes_the_worst_sheet_in_either_order(share, worst):
+    values, errors = run("mcml_bias_step", params=f".param cap_share = {share}", damping=17e3, damping2=17e3)
+    assert errors == []
+    sheets = {name: values[f"overshoot_{name}_pct"] for name, _ in SHEETS}
+    assert max(sheets, key=sheets.get) == worst
+    assert sheets[worst] > sheets["typ"] + 2
+    assert values["overshoot_pct"] == pytest.approx(sheets[worst])
+    assert values["overshoot_pct"] == pytest.approx(max(values["overshoot_one_pct"], values["overshoot_block_pct"],
+                                                        values["vbp2_overshoot_one_pct"], values["vbp2_overshoot_block_pct"]))
+
+
+@pytest.mark.parametrize("share, worst", [(0.5, "bcs"), (-0.5, "wcs")])
+def test_step_vbn_overshoot_takes_the_worst_sheet_in_either_order(share, worst):
+    values, errors = run("mcml_bias_step", params=f".param vbn_cap_share = {share} vbn_damping = 20k vbn_damping_down = 20k",
+                         damping=17e3)
+    assert errors == []
+    sheets = {name: values[f"vbn_overshoot_{name}_pct"] for name, _ in SHEETS}
+    assert max(sheets, key=sheets.get) == worst
+    assert sheets[worst] > sheets["typ"] + 2
+    assert values["vbn_overshoot_pct"] == pytest.approx(sheets[worst])
+
+
+def test_step_names_the_sheet_that_has_not_settled():
+    _, errors = run("mcml_bias_step", params=".param drift_wcs = 2e3", damping=17e3)
+    assert any("has not settled" in error and "at sheet 286" in error for error in errors)
+    assert not any("at sheet 260" in error or "at sheet 234" in error for error in errors)
+
+
+def test_step_fails_when_one_sheet_stops_early():
+    failing = """
+rfail nfail VSS 1g
+bfail nfail VSS i = (rsh_rppd > 280 ? 1 : 0) * (time > 6u ? 1 : 0) * (1 + v(nfail) * v(nfail))
+"""
+    _, errors = run("mcml_bias_step", bias=BIAS.replace(".ends MCML_BIAS", failing + ".ends MCML_BIAS"), damping=17e3)
+    assert any("the run stopped at" in error and "at sheet 286" in error for error in errors)
+    assert any("the VBN overshoot was not taken at sheet 286" in error for error in errors)
+    assert not any("at sheet 260" in error or "at sheet 234" in error for error in errors)
 
 
 # copies against the cell's own devices, on the kit and the schematics, where the devices keep their names
