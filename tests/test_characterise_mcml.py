@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from pathlib import Path
 
@@ -6,7 +7,8 @@ import pytest
 from goguard.cells.catalogue import MCML_CELLS, SUPPLIES, BlockCell, Pin
 from goguard.characterise import measures as row_measures
 from goguard.characterise.cells import CellError, functions
-from goguard.characterise.mcml import cells, decks, fixture, grid, measures
+from goguard.characterise.decks import LEAD
+from goguard.characterise.mcml import bisection, cells, decks, fixture, grid, latch, measures
 from goguard.corners import corner
 
 CASES = Path(__file__).resolve().parents[1] / "tests/cases/characterise/mcml"
@@ -285,7 +287,7 @@ def test_window_energy_counts_each_rising_output():
     edges = {decks.Edge("Y", "rise", "fall", 1, 0, 1e-9, 2e-15, 0): None, decks.Edge("Y_N", "rise", "fall", 1, 0, 1e-9, 2e-15, 0): None,
              decks.Edge("Z", "fall", "fall", 1, 0, 1e-9, 2e-15, 0): None}
     windows = {(1, 0): (-1e-15, {})}
-    assert cells.window_energy(edges, windows, next(iter(edges)), VDD) == pytest.approx(VDD * 1e-15 - 2 * 2e-15 * VDD ** 2)
+    assert measures.window_energy(edges, windows, next(iter(edges)), VDD) == pytest.approx(VDD * 1e-15 - 2 * 2e-15 * VDD ** 2)
 
 
 def test_unsettled_window_stops_the_cell():
@@ -296,7 +298,7 @@ def test_unsettled_window_stops_the_cell():
         if deck.plan["slew_index"] == 6:
             values["end_y_1_5"] = 1.19 - 0.01
         found.append(measures.timing(deck, values, "log"))
-    with pytest.raises(row_measures.MeasureError, match="Y is at 1.1800 V at the end of the rise window at load 80 fF"):
+    with pytest.raises(row_measures.MeasureError, match=f"Y is at 1.1800 V at the end of the rise window at load {grid.LOADS_PF[5] * 1e3:g} fF"):
         cells.gather(INVERTER, TYPICAL, all_decks, found, "runs")
 
 
@@ -320,7 +322,7 @@ def test_missing_side_state_fails():
 
 def test_unknown_or_bias_cell_is_refused(tmp_path):
     for name in ("MCML_BIAS", "GR_INV_X1", "NOCELL"):
-        with pytest.raises(CellError, match=f"'{name}' is no MCML logic cell"):
+        with pytest.raises(CellError, match=f"'{name}' is no MCML logic or latch cell"):
             cells.plan([name], ["typ_1p20V_25C"], tmp_path, tmp_path / "goguard.toml")
 
 
@@ -363,3 +365,442 @@ def test_slowest_side_state_is_taken_in_either_order(slow_side):
     timed = dict((found_arc.name, found_timing) for found_arc, found_timing in result.arcs)["A_Y"]
     assert timed.delay["rise"][3][2] == timed.delay["fall"][0][6] == 120e-12
     assert timed.slew["rise"][3][2] == 40e-12
+
+
+def test_side_pair_charge_stays_out_of_its_capacitance():
+    cell = and2()
+    levels = levels_of(cell)
+    all_decks = decks.cell_decks(cell, TYPICAL, NETLISTS, FIXTURE)
+    found = [(dict.fromkeys(levels, 1e-4), levels)]
+    for deck in all_decks[1:]:
+        values = side_values(cell, deck, levels, 80e-12, 60e-12)
+        switching = {deck.plan["pin"].lower(), f"{deck.plan['pin'].lower()}_n"}
+        for name in list(values):
+            if name.startswith("charge_"):
+                values[name] = 3e-15 if name.rsplit("_", 2)[0][len("charge_"):] in switching else 50e-15
+        found.append(measures.timing(deck, values, "log"))
+    result = cells.gather(cell, TYPICAL, all_decks, found, "runs")
+    for pin in ("A", "A_N", "B", "B_N"):
+        assert result.capacitance[pin] == {"rise": pytest.approx(1e-14), "fall": pytest.approx(1e-14)}
+
+
+# latch
+
+LATCH = MCML_CELLS["MCML_DLAT"]
+LATCH_NETLISTS = ["MCML_DLAT.spice", "MCML_BIAS.spice"]
+TRANSPARENT_LOW, TRANSPARENT_HIGH, HELD_LOW_D_LOW, HELD_HIGH_D_LOW, HELD_LOW_D_HIGH, HELD_HIGH_D_HIGH = latch.states(LATCH)
+
+
+def test_latch_roles_states_and_arcs():
+    assert latch.roles(LATCH) == latch.Roles("CLK", "D", "Q", "Q_N")
+    assert TRANSPARENT_HIGH == (("D", 1), ("D_N", 0), ("CLK", 1), ("CLK_N", 0), ("Q", 1))
+    assert HELD_HIGH_D_LOW == (("D", 0), ("D_N", 1), ("CLK", 0), ("CLK_N", 1), ("Q", 1))
+    assert len(set(latch.states(LATCH))) == 6
+    assert [(arc.name, arc.sense, arc.kind) for arc in latch.arcs(LATCH)] == [
+        ("D_Q", "positive_unate", "combinational"), ("D_Q_N", "negative_unate", "combinational"),
+        ("CLK_Q", "", "rising_edge"), ("CLK_Q_N", "", "rising_edge")]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"latch": {}}, "needs an enable and a data_in"),
+    ({"latch": {"enable": "CLK", "data_in": "CLK"}}, "needs an enable and a data_in"),
+    ({"latch": {"enable": "CLK_N", "data_in": "D"}}, "needs an enable and a data_in"),
+    ({"functions": {"Q": "D", "Q_N": "IQN"}}, "must each name one latch state, not a pin"),
+    ({"functions": {"Q": "IQ", "Q_N": "IQ"}}, "must each name one latch state"),
+    ({"functions": {"Q": "IQ"}}, "must each name one latch state"),
+    ({"complements": {"D": "D_N", "CLK": "CLK_N"}}, "one complementary pair of outputs"),
+])
+def test_latch_entry_that_does_not_hold_together_fails(changes, message):
+    with pytest.raises(decks.DeckError, match=message):
+        latch.roles(dataclasses.replace(LATCH, **changes))
+
+
+def test_latch_with_a_third_pair_fails():
+    pins = LATCH.pins[:4] + (Pin("E", "INPUT"), Pin("E_N", "INPUT")) + LATCH.pins[4:]
+    cell = dataclasses.replace(LATCH, pins=pins, complements=LATCH.complements | {"E": "E_N"})
+    with pytest.raises(decks.DeckError, match="inputs E are neither the latch's enable nor its data_in"):
+        latch.roles(cell)
+
+
+def pwl_of(text, pin):
+    """The (time, volts) points of the last alter of a source before the first run."""
+    found = re.findall(rf"(?m)^alter @v{pin}\[pwl\] = \[ ([^\]]*) \]", text)
+    words = [float(word) for word in found[0].split()]
+    return list(zip(words[::2], words[1::2]))
+
+
+def test_latch_static_deck_holds_each_state_by_a_run():
+    deck = latch.static_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE)
+    blocks = deck.text.split("destroy all")
+    assert len(blocks) == 7
+    assert [block.count("\nop\n") for block in blocks[:6]] == [1, 1, 0, 0, 0, 0]
+    held = blocks[3]
+    assert "tran " in held and "meas tran supply_3 find i(vvdd)" in held
+    ramp = grid.ramp(grid.SLEWS_NS[0] * 1e-9)
+    clock, data = pwl_of(held, "clk"), pwl_of(held, "d")
+    assert clock[:3] == [(0, HIGH), (LEAD, HIGH), (pytest.approx(LEAD + ramp), LOW)]
+    moved = LEAD + ramp + latch.CLOSE_GAP
+    assert data[:3] == [(0, HIGH), (pytest.approx(moved), HIGH), (pytest.approx(moved + ramp), LOW)]
+    end = moved + ramp + latch.STATIC_SETTLE
+    assert f"meas tran early_q_3 find v(q) at={end - decks.SETTLE_BASE:.6g}" in held
+    assert deck.measures[:3] == ("supply_0", "level_q_0", "level_q_n_0")
+    assert "early_q_0" not in deck.measures and "early_q_n_5" in deck.measures
+    for name in deck.measures:
+        assert re.search(rf"(?m)^(meas tran|let) {name} ", deck.text), name
+
+
+def latch_static_values(drift=0.0):
+    values = {}
+    for k, found in enumerate(latch.states(LATCH)):
+        stored = dict(found)["Q"]
+        values |= {f"supply_{k}": -5.5e-5, f"level_q_{k}": HIGH - 0.001 if stored else LOW + 0.001,
+                   f"level_q_n_{k}": LOW + 0.001 if stored else HIGH - 0.001}
+        if not dict(found)["CLK"]:
+            values |= {f"early_q_{k}": values[f"level_q_{k}"] + drift, f"early_q_n_{k}": values[f"level_q_n_{k}"]}
+    return values
+
+
+def test_held_state_that_still_moves_fails():
+    deck = latch.static_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE)
+    limit = measures.SETTLED_SHARE * grid.INPUT_SWING_V
+    power, levels = latch.static(LATCH, deck, latch_static_values(0.99 * limit), "log")
+    assert power[HELD_HIGH_D_LOW] == pytest.approx(VDD * 5.5e-5)
+    assert levels[HELD_HIGH_D_LOW]["Q"] == HIGH - 0.001
+    with pytest.raises(row_measures.MeasureError, match=r"Q still moves by 0\.303 mV over the last 24 ns of the run that holds "
+                                                        r"D=0 D_N=1 CLK=0 CLK_N=1 Q=0"):
+        latch.static(LATCH, deck, latch_static_values(1.01 * limit), "log")
+
+
+def test_lost_held_state_fails():
+    deck = latch.static_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE)
+    values = latch_static_values() | {"level_q_3": LOW + 0.001, "early_q_3": LOW + 0.001}
+    with pytest.raises(row_measures.MeasureError, match=r"Q is at 0.901 V with D=0 D_N=1 CLK=0 CLK_N=1 Q=1, and its function gives 1"):
+        latch.static(LATCH, deck, values, "log")
+
+
+def test_transparent_deck_moves_d_with_the_latch_open():
+    deck = latch.timing_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "D", latch.transparent_steps, 2)
+    assert deck.name == "D_s2"
+    windows = [window for window in deck.plan["windows"] if window.index == 0]
+    assert [(window.pin, window.input_edge, window.before, window.after) for window in windows] == [
+        ("D", "rise", TRANSPARENT_LOW, TRANSPARENT_HIGH), ("D", "fall", TRANSPARENT_HIGH, TRANSPARENT_LOW)]
+    edges = [(edge.output, edge.output_edge, edge.window) for edge in deck.plan["edges"] if edge.index == 0]
+    assert edges == [("Q", "rise", 0), ("Q_N", "fall", 0), ("Q", "fall", 1), ("Q_N", "rise", 1)]
+    assert "trig v(d) val=1.05 rise=1" in deck.text
+    assert [volts for _, volts in pwl_of(deck.text, "clk")] == [HIGH, HIGH]
+
+
+def test_opening_deck_closes_turns_d_over_and_opens():
+    slew = grid.SLEWS_NS[3] * 1e-9
+    ramp = grid.ramp(slew)
+    deck = latch.timing_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "CLK", latch.opening_steps, 3)
+    windows = [window for window in deck.plan["windows"] if window.index == 0]
+    assert [(window.pin, window.input_edge, window.before, window.after) for window in windows] == [
+        ("CLK", "fall", TRANSPARENT_LOW, HELD_LOW_D_HIGH), ("CLK", "rise", HELD_LOW_D_HIGH, TRANSPARENT_HIGH),
+        ("CLK", "fall", TRANSPARENT_HIGH, HELD_HIGH_D_LOW), ("CLK", "rise", HELD_HIGH_D_LOW, TRANSPARENT_LOW)]
+    edges = [(edge.output, edge.output_edge, edge.window) for edge in deck.plan["edges"] if edge.index == 0]
+    assert edges == [("Q", "rise", 1), ("Q_N", "fall", 1), ("Q", "fall", 3), ("Q_N", "rise", 3)]
+    clock, data = pwl_of(deck.text, "clk"), pwl_of(deck.text, "d")
+    hold = decks.hold_time(slew, grid.LOADS_PF[0] * 1e-12)
+    assert clock[1:3] == [(LEAD, HIGH), (pytest.approx(LEAD + ramp), LOW)]
+    assert data[1:3] == [(pytest.approx(LEAD + ramp + latch.CLOSE_GAP), LOW), (pytest.approx(LEAD + 2 * ramp + latch.CLOSE_GAP), HIGH)]
+    assert windows[1].start == pytest.approx(LEAD + 2 * ramp + latch.CLOSE_GAP + hold)
+    assert windows[1].end - windows[1].start == pytest.approx(ramp + hold)
+    assert clock[3] == (pytest.approx(windows[1].start), LOW)
+    assert "trig v(clk) val=1.05 rise=1" in deck.text
+    assert len(deck.measures) == len(set(deck.measures))
+    for name in deck.measures:
+        assert re.search(rf"(?m)^meas tran {name} ", deck.text), name
+    assert "charge_d_0_0" not in deck.measures and "charge_clk_n_0_0" in deck.measures
+
+
+LATCH_LEVELS = {found: {"Q": HIGH - 0.001 if dict(found)["Q"] else LOW + 0.001, "Q_N": LOW + 0.001 if dict(found)["Q"] else HIGH - 0.001}
+                for found in latch.states(LATCH)}
+
+
+def latch_timing_values(deck, delays, charges=None):
+    """Values of every measure of a latch timing deck: delay by (pin, output, edge), outputs settled at LATCH_LEVELS."""
+    values = {}
+    for edge in deck.plan["edges"]:
+        window = next(found for found in deck.plan["windows"] if (found.number, found.index) == (edge.window, edge.index))
+        values |= edge_values(edge, delay=delays[window.pin, edge.output, edge.output_edge], start=LATCH_LEVELS[window.before][edge.output],
+                              end=LATCH_LEVELS[window.after][edge.output])
+    for window in deck.plan["windows"]:
+        number, k = window.number, window.index
+        values |= {f"supply_{number}_{k}": -2e-15, f"standing_{number}_{k}": 0.0}
+        for pin in (window.pin, f"{window.pin}_N"):
+            charge = (charges or {}).get((pin, dict(window.after)[pin]), 1e-15)
+            values |= {f"charge_{pin.lower()}_{number}_{k}": charge, f"leak_{pin.lower()}_{number}_{k}": 0.0}
+    return values
+
+
+LATCH_DELAYS = {("D", "Q", "rise"): 250e-12, ("D", "Q", "fall"): 310e-12, ("D", "Q_N", "rise"): 251e-12, ("D", "Q_N", "fall"): 311e-12,
+                ("CLK", "Q", "rise"): 320e-12, ("CLK", "Q", "fall"): 560e-12, ("CLK", "Q_N", "rise"): 321e-12, ("CLK", "Q_N", "fall"): 561e-12}
+
+
+def constraint_limits(setup=300e-12, hold=100e-12, rise_pulse=400e-12, fall_pulse=450e-12):
+    count = range(len(grid.CONSTRAINT_SLEWS_NS))
+    found = {f"{kind}_{edge}_{i}_{j}": value + 1e-12 * (i - j) for kind, value in (("setup", setup), ("hold", hold))
+             for edge in ("rise", "fall") for i in count for j in count}
+    return found | {f"pulse_rise_{i}_{i}": rise_pulse + 1e-12 * i for i in count} | {f"pulse_fall_{i}_{i}": fall_pulse + 1e-12 * i for i in count}
+
+
+def gathered_latch(delays=LATCH_DELAYS, limits=None, charges=None, change=None):
+    all_decks = cells.cell_decks(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE)
+    found = []
+    for deck in all_decks:
+        if deck.plan["kind"] == "static":
+            found.append((dict.fromkeys(LATCH_LEVELS, 6.6e-5), LATCH_LEVELS))
+        elif deck.plan["kind"] == "timing":
+            values = latch_timing_values(deck, delays, charges)
+            if change:
+                change(deck, values)
+            found.append(latch.timing(deck, values, "log"))
+        else:
+            found.append({})
+    found[-1] = constraint_limits() if limits is None else limits
+    return cells.gather(LATCH, TYPICAL, all_decks, found, "runs")
+
+
+def test_latch_gather_files_each_arc_and_constraint():
+    result = gathered_latch(charges={("CLK", 0): 4e-15, ("CLK_N", 1): 5e-15})
+    timed = {arc.name: found for arc, found in result.arcs}
+    assert set(timed) == {"D_Q", "D_Q_N", "CLK_Q", "CLK_Q_N"}
+    assert timed["CLK_Q"].delay["fall"][6][5] == 560e-12 and timed["CLK_Q"].delay["rise"][0][0] == 320e-12
+    assert timed["D_Q_N"].delay["fall"][7][6] == 311e-12
+    assert timed["CLK_Q"].energy["rise"][0][3] == pytest.approx(VDD * 2e-15 - grid.LOADS_PF[3] * 1e-12 * VDD ** 2)
+    assert result.capacitance["CLK"] == {"rise": pytest.approx(1e-15 / 0.3), "fall": pytest.approx(4e-15 / 0.3)}
+    assert result.capacitance["CLK_N"] == {"rise": pytest.approx(5e-15 / 0.3), "fall": pytest.approx(1e-15 / 0.3)}
+    assert result.constraints["setup_falling", "rise"][2][0] == pytest.approx(302e-12)
+    assert result.constraints["hold_falling", "fall"][0][1] == pytest.approx(99e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(400e-12, 450e-12), (450e-12, 400e-12)])
+def test_pulse_is_the_longer_of_the_two_captures(rise, fall):
+    result = gathered_latch(limits=constraint_limits(rise_pulse=rise, fall_pulse=fall))
+    assert result.constraints["min_pulse_width", "rise"] == [pytest.approx(450e-12 + 1e-12 * i) for i in range(len(grid.CONSTRAINT_SLEWS_NS))]
+
+
+def test_missing_limit_stops_the_latch():
+    limits = constraint_limits()
+    del limits["hold_fall_2_1"]
+    with pytest.raises(row_measures.MeasureError, match="the limit hold_fall_2_1 was not found"):
+        gathered_latch(limits=limits)
+
+
+def test_opening_window_that_starts_unsettled_stops_the_latch():
+    def shift(deck, values):
+        if deck.name == "CLK_s5":
+            values["start_q_3_4"] += 0.01
+
+    with pytest.raises(row_measures.MeasureError, match=f"Q is at 1.2090 V at the start of the fall window at load {grid.LOADS_PF[4] * 1e3:g} fF"):
+        gathered_latch(change=shift)
+
+
+# bisection
+
+def test_constraint_deck_searches_in_one_process():
+    deck = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "setup", "rise")
+    count = len(grid.CONSTRAINT_SLEWS_NS)
+    assert deck.text.count(".control") == 1
+    assert len(re.findall(r"(?m)^repeat 12$", deck.text)) == count ** 2
+    assert len(re.findall(r"(?m)^tran ", deck.text)) == count ** 2 + count
+    race = deck.plan["races"][count + 2]
+    assert (race.prefix, race.related, race.constrained) == ("setup_rise_1_2", 1, 2)
+    body = deck.text.split(f"* {race.prefix}\n")[1].split("\n* ")[0]
+    first, second = (grid.ramp(grid.CONSTRAINT_SLEWS_NS[k] * 1e-9) for k in (2, 1))
+    assert race.low == pytest.approx(-(first + second) / 2 - bisection.SEARCH_MARGIN) and race.high == pytest.approx(-race.low)
+    assert f'set low = "{race.low:.6g}"' in body and f'set high = "{race.high:.6g}"' in body
+    assert f"alter @vd[pwl] = [ 0 0.9 {race.first - first / 2:.6g} 0.9 {race.first + first / 2:.6g} 1.2 ]" in body
+    assert "alter @vclk[pwl] = [ 0 1.2 $&begin 1.2 $&finish 0.9 ]" in body
+    assert "alter @vclk_n[pwl] = [ 0 0.9 $&begin 0.9 $&finish 1.2 ]" in body
+    assert f"let begin = {race.first - second / 2:.6g} + gap" in body
+    assert "let works = (delay_q le 1.1 * $setup_rise_reference_2_q) and (delay_q_n le 1.1 * $setup_rise_reference_2_q_n)" in body
+    assert 'set high = "$&gap"' in body and 'set low = "$&gap"' in body
+    assert "meas tran cross_q when v(q)=1.05 rise=last" in body and "meas tran cross_q_n when v(q_n)=1.05 fall=last" in body
+    assert race.first - race.low - second / 2 >= LEAD
+    assert f"{race.prefix}_works_11" in deck.measures and f"{race.prefix}_works_12" not in deck.measures
+
+
+def test_hold_and_pulse_races():
+    hold = bisection.constraint_deck(LATCH, SLOW, LATCH_NETLISTS, FIXTURE, "hold", "fall")
+    race = hold.plan["races"][0]
+    assert race.figure == "excursion" and race.levels == (("Q", 1), ("Q_N", 0))
+    body = hold.text.split(f"* {race.prefix}\n")[1].split("\n* ")[0]
+    ramp = grid.ramp(grid.CONSTRAINT_SLEWS_NS[0] * 1e-9)
+    assert f"alter @vclk[pwl] = [ 0 1.08 {race.first - ramp / 2:.6g} 1.08 {race.first + ramp / 2:.6g} 0.78 ]" in body
+    assert "alter @vd[pwl] = [ 0 1.08 $&begin 1.08 $&finish 0.78 ]" in body
+    assert "let works = right and (excursion_q le $hold_fall_reference_0_q + 0.03) and (excursion_q_n le $hold_fall_reference_0_q_n + 0.03)" in body
+    assert "meas tran peak_q min v(q)" in body and "meas tran peak_q_n max v(q_n)" in body
+    pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", "rise")
+    races = pulse.plan["races"]
+    assert [race.prefix for race in races] == ["pulse_rise_0_0", "pulse_rise_1_1", "pulse_rise_2_2"]
+    ramp = grid.ramp(grid.CONSTRAINT_SLEWS_NS[2] * 1e-9)
+    assert races[2].low == pytest.approx(ramp + 1e-12) and races[2].high == pytest.approx(ramp + bisection.PULSE_SEARCH)
+    body = pulse.text.split("* pulse_rise_2_2\n")[1]
+    up = races[2].first
+    assert f"alter @vclk[pwl] = [ 0 0.9 {up - ramp / 2:.6g} 0.9 {up + ramp / 2:.6g} 1.2 $&begin 1.2 $&finish 0.9 ]" in body
+    quick = grid.ramp(grid.CONSTRAINT_SLEWS_NS[0] * 1e-9)
+    assert f"alter @vd[pwl] = [ 0 0.9 {LEAD:.6g} 0.9 {LEAD + quick:.6g} 1.2 ]" in body
+    assert races[2].first - ramp / 2 > LEAD + quick + bisection.PULSE_LEAD - 1e-15
+
+
+def printed(name, value):
+    return f"{name} = {value:.6e}"
+
+
+def race_log(race, works_at, figure=None, reference=None, levels_wrong_when_failing=True):
+    """What ngspice prints for a race whose cell works where works_at says: the figures follow the verdict."""
+    reference = reference or {"Q": 250e-12, "Q_N": 310e-12} if race.figure == "delay" else reference or {"Q": 0.02, "Q_N": 0.015}
+    lines = [printed(f"{race.reference}_level_{output.lower()}", HIGH - 0.001 if bit else LOW + 0.001) for output, bit in race.levels]
+    lines += [printed(f"{race.reference}_{race.figure}_{output.lower()}", reference[output]) for output, _ in race.levels]
+    low, high = race.low, race.high
+    for step in range(bisection.STEPS + 2):
+        gap = race.low if step == 0 else race.high if step == 1 else float(f"{(low + high) / 2:.6g}")
+        works = works_at(gap)
+        right = works or not levels_wrong_when_failing
+        lines.append(printed(f"{race.prefix}_gap_{step}", gap))
+        for output, bit in race.levels:
+            ended = bit if right else 1 - bit
+            lines.append(printed(f"{race.prefix}_level_{output.lower()}_{step}", HIGH - 0.001 if ended else LOW + 0.001))
+        if right or race.figure == "excursion":
+            for output, _ in race.levels:
+                value = figure(gap, output) if figure else bisection.limit(race.figure, reference[output]) * (0.9 if works else 1.2)
+                lines.append(printed(f"{race.prefix}_{race.figure}_{output.lower()}_{step}", value))
+        lines.append(printed(f"{race.prefix}_works_{step}", 1.0 if works else 0.0))
+        if step > 1:
+            low, high = (low, gap) if works else (gap, high)
+    return "\n".join(lines)
+
+
+def read_race(race, text):
+    plan = {"races": (race,), "references": tuple(reference for reference in bisection.references(LATCH, race.kind, race.edge)
+                                                  if reference.prefix == race.reference), "vdd": VDD}
+    return bisection.read(text, plan, "log")[race.prefix]
+
+
+SETUP = bisection.races(LATCH, "setup", "rise")[4]
+HOLD = bisection.races(LATCH, "hold", "fall")[1]
+PULSE = bisection.races(LATCH, "pulse", "fall")[0]
+
+
+@pytest.mark.parametrize("race", [SETUP, HOLD, PULSE], ids=lambda race: race.prefix)
+def test_bisection_finds_the_least_working_gap(race):
+    edge = race.low + 0.3141 * (race.high - race.low)
+    found = read_race(race, race_log(race, lambda gap: gap >= edge))
+    assert edge <= found <= edge + (race.high - race.low) / 2 ** bisection.STEPS * 1.001
+
+
+def test_failing_step_with_right_levels_is_read_by_its_figure():
+    edge = 123e-12
+    found = read_race(SETUP, race_log(SETUP, lambda gap: gap >= edge, levels_wrong_when_failing=False))
+    assert edge <= found <= edge + (SETUP.high - SETUP.low) / 2 ** bisection.STEPS
+
+
+@pytest.mark.parametrize("race", [SETUP, HOLD], ids=lambda race: race.figure)
+@pytest.mark.parametrize("share, works", [(1 - 1e-4, True), (1 + 1e-4, False)])
+def test_figure_just_inside_or_past_its_limit(race, share, works):
+    reference = {"Q": 250e-12, "Q_N": 310e-12} if race.figure == "delay" else {"Q": 0.02, "Q_N": 0.015}
+    edge = 100e-12
+
+    def figure(gap, output):
+        bound = bisection.limit(race.figure, reference[output])
+        return bound * share if abs(gap - race.low - (race.high - race.low) / 2) < 1e-15 else bound * (0.5 if gap >= edge else 2)
+
+    def verdict(gap):
+        return works if abs(gap - race.low - (race.high - race.low) / 2) < 1e-15 else gap >= edge
+
+    read_race(race, race_log(race, verdict, figure, reference, levels_wrong_when_failing=False))
+    with pytest.raises(row_measures.MeasureError, match=f"step 2 at .* ps is marked {'failing' if works else 'working'} in ngspice"):
+        read_race(race, race_log(race, lambda gap: (not works) if abs(gap - race.low - (race.high - race.low) / 2) < 1e-15 else gap >= edge,
+                                 figure, reference, levels_wrong_when_failing=False))
+
+
+def test_figure_within_rounding_of_its_limit_takes_the_printed_verdict():
+    reference = {"Q": 250e-12, "Q_N": 310e-12}
+    middle = SETUP.low + (SETUP.high - SETUP.low) / 2
+
+    def figure(gap, output):
+        bound = bisection.limit("delay", reference[output])
+        return bound * (1 + 1e-6) if abs(gap - middle) < 1e-15 else bound * (0.5 if gap >= 0 else 2)
+
+    for works in (True, False):
+        read_race(SETUP, race_log(SETUP, lambda gap: works if abs(gap - middle) < 1e-15 else gap >= 0, figure, reference,
+                                  levels_wrong_when_failing=False))
+
+
+def test_high_end_that_fails_stops_the_search():
+    with pytest.raises(row_measures.MeasureError, match="setup_rise_1_1 fails at the high end of the search"):
+        read_race(SETUP, race_log(SETUP, lambda gap: False))
+
+
+@pytest.mark.parametrize("race", [SETUP, HOLD], ids=lambda race: race.kind)
+def test_low_end_that_works_stops_a_setup_or_hold(race):
+    with pytest.raises(row_measures.MeasureError, match="works at the low end of the search"):
+        read_race(race, race_log(race, lambda gap: True))
+
+
+def test_pulse_that_works_at_its_own_ramp_takes_the_ramp():
+    assert read_race(PULSE, race_log(PULSE, lambda gap: True)) == pytest.approx(PULSE.low, rel=1e-5)
+
+
+def test_second_edge_stops_the_search():
+    middle = PULSE.low + (PULSE.high - PULSE.low) / 2
+    text = race_log(PULSE, lambda gap: abs(gap - middle) > 30e-12)
+    with pytest.raises(row_measures.MeasureError, match="pulse_fall_0_0 works at 17.667 ps and fails at .* ps, so it has no single limit"):
+        read_race(PULSE, text)
+
+
+def test_step_off_the_bisection_stops_the_search():
+    text = race_log(SETUP, lambda gap: gap >= 50e-12)
+    gap = float(re.search(r"setup_rise_1_1_gap_5 = (\S+)", text)[1])
+    text = text.replace(f"setup_rise_1_1_gap_5 = {gap:.6e}", f"setup_rise_1_1_gap_5 = {gap + 2e-12:.6e}")
+    with pytest.raises(row_measures.MeasureError, match="step 5 ran at .* ps, where the bisection asks for"):
+        read_race(SETUP, text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("setup_rise_1_1_works_3 = 1.000000e+00", "", "measure setup_rise_1_1_works_3 is missing"),
+    ("setup_rise_1_1_works_3 = 1.000000e+00", "setup_rise_1_1_works_3 = 1.0000x0e+00", "measure setup_rise_1_1_works_3 is unreadable"),
+    ("setup_rise_1_1_works_3 = 1.000000e+00", "setup_rise_1_1_works_3 = 5.000000e-01", "setup_rise_1_1_works_3 is 0.5, neither 0 nor 1"),
+    ("setup_rise_1_1_delay_q_3 = ", "setup_rise_1_1_delay_x_3 = ", "measure setup_rise_1_1_delay_q_3 is missing"),
+    ("setup_rise_reference_1_level_q = 1.199000e+00", "setup_rise_reference_1_level_q = 9.010000e-01",
+     r"the reference run setup_rise_reference_1 ends with Q at 0.9010 V, Q_N at 0.9010 V, not at Q=1, Q_N=0"),
+    ("setup_rise_1_1_gap_4 = ", "setup_rise_1_1_gap_4 = 1\nsetup_rise_1_1_gap_4 = ", "printed 2 times"),
+])
+def test_missing_or_garbled_bisection_log_fails(old, new, message):
+    text = race_log(SETUP, lambda gap: gap >= 50e-12)
+    assert old in text
+    with pytest.raises(row_measures.MeasureError, match=message):
+        read_race(SETUP, text.replace(old, new, 1))
+
+
+def test_failed_measure_in_a_bisection_log_fails():
+    text = race_log(SETUP, lambda gap: gap >= 50e-12)
+    text = re.sub(r"(?m)^setup_rise_1_1_delay_q_n_1 = .*$", "Error: measure  setup_rise_1_1_delay_q_n_1  when(WHEN) : out of interval", text)
+    with pytest.raises(row_measures.MeasureError, match="measure setup_rise_1_1_delay_q_n_1 failed"):
+        read_race(SETUP, text)
+
+
+@pytest.mark.parametrize("share, fails", [(0.5, False), (2.0, True)])
+def test_step_just_off_the_bisection(share, fails):
+    text = race_log(SETUP, lambda gap: gap >= 50e-12)
+    gap = float(re.search(r"setup_rise_1_1_gap_5 = (\S+)", text)[1])
+    shifted = gap + share * bisection.ROUNDING_SHARE * (SETUP.high - SETUP.low)
+    text = text.replace(f"setup_rise_1_1_gap_5 = {gap:.6e}", f"setup_rise_1_1_gap_5 = {shifted:.9e}")
+    if fails:
+        with pytest.raises(row_measures.MeasureError, match="step 5 ran at"):
+            read_race(SETUP, text)
+    else:
+        read_race(SETUP, text)
+
+
+def test_latch_slew_left_unmeasured_stops_the_latch():
+    all_decks = cells.cell_decks(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE)
+    kept = [deck for deck in all_decks if deck.name != "CLK_s4"]
+    found = [(dict.fromkeys(LATCH_LEVELS, 6.6e-5), LATCH_LEVELS) if deck.plan["kind"] == "static" else
+             latch.timing(deck, latch_timing_values(deck, LATCH_DELAYS), "log") if deck.plan["kind"] == "timing" else {} for deck in kept]
+    found[-1] = constraint_limits()
+    with pytest.raises(row_measures.MeasureError, match=rf"MCML_DLAT CLK_Q delay rise, typ_1p20V_25C: {len(grid.LOADS_PF)} entries were not "
+                                                        rf"measured, first at slew {grid.SLEWS_NS[4]} ns"):
+        cells.gather(LATCH, TYPICAL, kept, found, "runs")

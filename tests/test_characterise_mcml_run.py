@@ -1,11 +1,17 @@
+import re
 import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from goguard.cells.catalogue import MCML_CELLS
+from goguard.characterise import mcml, runner
+from goguard.characterise import measures as row_measures
 from goguard.characterise.__main__ import main
-from goguard.characterise.mcml import grid
+from goguard.characterise.cells import CellResult
+from goguard.characterise.mcml import bisection, decks, fixture, grid, latch
+from goguard.corners import corner
 from goguard.views import liberty
 
 import sampled
@@ -22,21 +28,31 @@ TOLERANCE_SHARE, TOLERANCE_S = 0.01, 1e-12
 
 def lef_folder(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("MCML_INV", "MCML_BIAS"):
+    for name in ("MCML_INV", "MCML_AND2", "MCML_DLAT", "MCML_BIAS"):
         (folder / f"{name}.lef").write_text(f"MACRO {name}\n  CLASS BLOCK ;\n  SIZE 20.160 BY 10.080 ;\nEND {name}\n")
     return folder
 
 
-def arguments(build, *words):
-    return ["--cell", "MCML_INV", "--lef", str(lef_folder(build / "lef")), "--out", str(build / "lib"), "--runs", str(build / "char"),
-            "--jobs", "2", *words]
+def arguments(build, *words, cells=("MCML_INV",)):
+    return [*sum((["--cell", name] for name in cells), []), "--lef", str(lef_folder(build / "lef")), "--out", str(build / "lib"),
+            "--runs", str(build / "char"), "--jobs", "2", *words]
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def characterised(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    code = main(arguments(build, "--netlists", str(ROOT / "cells"), "--config", str(CONFIG), "--corner", TYPICAL))
-    return code, build / "lib" / f"goguard_mcml_{TYPICAL}.lib"
+    return build, mcml.characterise(["MCML_INV"], [TYPICAL], ROOT / "cells", build / "char", 2, CONFIG)
+
+
+@pytest.fixture(scope="module")
+def built(characterised):
+    """The inverter's library, as the command writes it once every timed cell is in the run."""
+    build, results = characterised
+    areas = {name: liberty.block_area(lef_folder(build / "lef"), name) for name in ("MCML_INV", "MCML_BIAS")}
+    path = liberty.library_path(build / "lib", results[0].corner, liberty.MCML)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.mcml_library_text(results[0].corner, results, areas, [MCML_CELLS["MCML_BIAS"]]))
+    return path
 
 
 def timing(path, output):
@@ -44,17 +60,14 @@ def timing(path, output):
     return next(pin for pin in cell.all("pin") if pin.name == output).first("timing")
 
 
-def test_run_writes_the_mcml_library(built):
-    code, path = built
-    assert code == 0
-    library = liberty.read(path)
+def test_inverter_tables_grow_with_the_load(built):
+    library = liberty.read(built)
     assert [cell.name for cell in library.all("cell")] == ["MCML_INV", "MCML_BIAS"]
     for output in ("Y", "Y_N"):
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            rows = liberty.values(timing(path, output).first(kind))
+            rows = liberty.values(timing(built, output).first(kind))
             assert len(rows) == len(grid.SLEWS_NS) and {len(row) for row in rows} == {len(grid.LOADS_PF)}
             assert all(row[0] < row[-1] for row in rows), (output, kind)
-    assert not (path.parent / f"goguard_{TYPICAL}.lib").exists()
 
 
 def fixture_lines():
@@ -66,8 +79,7 @@ def fixture_lines():
 
 def test_delay_against_a_second_method(built, tmp_path):
     """A deck written apart from the characteriser, sampled with wrdata, and read by interpolation: A falls at 1 ns and rises at 41 ns."""
-    code, path = built
-    assert code == 0
+    path = built
     ramp = SLEW_NS * 1e-9 / 0.6
     fall_at, rise_at, stop = 1e-9, 41e-9, 81e-9
     deck = "\n".join([
@@ -157,3 +169,69 @@ def test_missing_lef_stops_the_run(capsys, tmp_path):
     assert "nolef/MCML_INV.lef: no such LEF file" in capsys.readouterr().err
     assert all(path.read_text() == SENTINEL for path in paths)
     assert not (build / "char").exists()
+
+
+# the command's library: every timed cell of the catalogue, or none
+
+def stand_ins(results):
+    """The inverter's result, and an AND2 and a latch that borrow its tables, in the catalogue's order."""
+    inverter = results[0]
+    timed = inverter.arcs[0][1]
+    and2, dlat = MCML_CELLS["MCML_AND2"], MCML_CELLS["MCML_DLAT"]
+    capacitance = {pin: inverter.capacitance["A"] for pin in and2.inputs + dlat.inputs}
+    count = range(len(grid.CONSTRAINT_SLEWS_NS))
+    constraints = {(kind, edge): [[200e-12] * len(count) for _ in count] for kind in ("setup_falling", "hold_falling") for edge in ("rise", "fall")}
+    constraints["min_pulse_width", "rise"] = [400e-12] * len(count)
+    return [inverter,
+            CellResult(and2, inverter.corner, dict.fromkeys(decks.states(and2), 6e-5), capacitance, [(arc, timed) for arc in decks.arcs(and2)]),
+            latch.LatchResult(dlat, inverter.corner, dict.fromkeys(latch.states(dlat), 6e-5), capacitance,
+                              [(arc, timed) for arc in latch.arcs(dlat)], constraints)]
+
+
+@pytest.mark.parametrize("cells, written", [(["MCML_INV"], False), (["MCML_INV", "MCML_AND2", "MCML_DLAT"], True)])
+def test_command_writes_a_library_of_every_timed_cell(characterised, monkeypatch, capsys, tmp_path, cells, written):
+    _, results = characterised
+    found = [result for result in stand_ins(results) if result.cell.name in cells]
+    monkeypatch.setattr(mcml, "characterise", lambda *words: found)
+    assert main(arguments(tmp_path, "--netlists", str(ROOT / "cells"), "--config", str(CONFIG), "--corner", TYPICAL, cells=cells)) == 0
+    path = tmp_path / "lib" / f"goguard_mcml_{TYPICAL}.lib"
+    assert path.exists() == written
+    if written:
+        assert [cell.name for cell in liberty.read(path).all("cell")] == ["MCML_INV", "MCML_AND2", "MCML_DLAT", "MCML_BIAS"]
+    else:
+        assert "MCML Liberty not written: a library holds every MCML logic and latch cell" in capsys.readouterr().out
+
+
+# the latch's own runs in ngspice
+
+LATCH = MCML_CELLS["MCML_DLAT"]
+
+
+def latch_netlists():
+    return [ROOT / "cells/MCML_DLAT.spice", ROOT / "cells/MCML_BIAS.spice"]
+
+
+def test_held_states_come_from_runs_that_close_the_latch(tmp_path):
+    where = corner(TYPICAL)
+    deck = latch.static_deck(LATCH, where, latch_netlists(), fixture.lines(CONFIG, "MCML_DLAT"))
+    (power, levels), = runner.run_all([deck], tmp_path, 1,
+                                      lambda deck, text: latch.static(LATCH, deck, row_measures.read(text, deck.measures, "log"), "log"))
+    for found in latch.states(LATCH):
+        held = dict(found)["Q"]
+        assert (levels[found]["Q"] > levels[found]["Q_N"]) == bool(held), found
+        assert 50e-6 < power[found] < 90e-6
+
+
+def test_bisection_runs_its_loop_in_ngspice(monkeypatch, tmp_path):
+    """One table entry with a short search: ngspice's own loop halves the gap, and the reader follows each step."""
+    monkeypatch.setattr(grid, "CONSTRAINT_SLEWS_NS", (0.2,))
+    monkeypatch.setattr(bisection, "STEPS", 5)
+    deck = bisection.constraint_deck(LATCH, corner(TYPICAL), latch_netlists(), fixture.lines(CONFIG, "MCML_DLAT"), "setup", "rise")
+    race, = deck.plan["races"]
+    limits, = runner.run_all([deck], tmp_path, 1, lambda deck, text: bisection.read(text, deck.plan, "log"))
+    found = limits[race.prefix]
+    text = deck.log(tmp_path).read_text()
+    gaps = [float(re.search(rf"(?m)^setup_rise_0_0_gap_{step} = (\S+)", text)[1]) for step in range(bisection.STEPS + 2)]
+    assert gaps[:3] == [pytest.approx(race.low, rel=1e-5), pytest.approx(race.high, rel=1e-5), pytest.approx(0, abs=1e-15)]
+    assert race.low < found < race.high and found in gaps
+    assert len(set(gaps)) == len(gaps)

@@ -7,15 +7,15 @@ import pytest
 
 from goguard.cells.catalogue import MCML_CELLS, SUPPLIES, BlockCell, Pin
 from goguard.characterise.cells import CellResult
-from goguard.characterise.mcml import decks, grid
+from goguard.characterise.mcml import decks, grid, latch
 from goguard.characterise.measures import Timing
 from goguard.corners import CORNERS
 from goguard.views import liberty, verilog
 
 TYPICAL, SLOW = CORNERS["typ_1p20V_25C"], CORNERS["slow_1p08V_125C"]
-INVERTER, BIAS = MCML_CELLS["MCML_INV"], MCML_CELLS["MCML_BIAS"]
+INVERTER, LATCH, BIAS = MCML_CELLS["MCML_INV"], MCML_CELLS["MCML_DLAT"], MCML_CELLS["MCML_BIAS"]
 SAMPLE = Path(__file__).resolve().parents[1] / "tests/cases/characterise/sample.lib"
-AREAS = {"MCML_INV": 20.16 * 10.08, "MCML_BIAS": 30.24 * 15.12}
+AREAS = {"MCML_INV": 20.16 * 10.08, "MCML_DLAT": 21.6 * 20.16, "MCML_BIAS": 30.24 * 15.12}
 STATES = [(("A", 0), ("A_N", 1)), (("A", 1), ("A_N", 0))]
 
 
@@ -36,11 +36,30 @@ def result(corner):
     return CellResult(INVERTER, corner, {STATES[0]: 150e-6, STATES[1]: 152e-6}, capacitance, arcs)
 
 
+def latch_result(corner):
+    arcs = []
+    for arc, offset in zip(latch.arcs(LATCH), (0.0, 1e-12, 70e-12, 71e-12)):
+        timed = Timing()
+        for edge, base in (("rise", 250e-12 + offset), ("fall", 310e-12 + offset)):
+            timed.delay[edge] = table(base, 10e-12)
+            timed.slew[edge] = table(base * 1.5, 20e-12)
+            timed.energy[edge] = table(-1e-15, -0.5e-15)
+        arcs.append((arc, timed))
+    count = range(len(grid.CONSTRAINT_SLEWS_NS))
+    constraints = {(kind, edge): [[base + 10e-12 * i + 1e-12 * j + shift for j in count] for i in count]
+                   for kind, base in (("setup_falling", 300e-12), ("hold_falling", -40e-12)) for edge, shift in (("rise", 0), ("fall", 2e-12))}
+    constraints["min_pulse_width", "rise"] = [420e-12, 560e-12, 3.334e-9]
+    capacitance = {"D": {"rise": 27e-15, "fall": 28e-15}, "D_N": {"rise": 27.5e-15, "fall": 28.5e-15},
+                   "CLK": {"rise": 30e-15, "fall": 31e-15}, "CLK_N": {"rise": 30.5e-15, "fall": 31.5e-15}}
+    leakage = {found: 66e-6 + 1e-7 * k for k, found in enumerate(latch.states(LATCH))}
+    return latch.LatchResult(LATCH, corner, leakage, capacitance, arcs, constraints)
+
+
 @pytest.fixture(params=[TYPICAL, SLOW], ids=lambda corner: corner.name)
 def written(request, tmp_path):
     corner = request.param
     path = liberty.library_path(tmp_path, corner, liberty.MCML)
-    path.write_text(liberty.mcml_library_text(corner, [result(corner)], AREAS, [BIAS]))
+    path.write_text(liberty.mcml_library_text(corner, [result(corner), latch_result(corner)], AREAS, [BIAS]))
     return corner, path
 
 
@@ -60,10 +79,14 @@ def test_library_of_its_own(written):
         assert library.attributes[f"slew_lower_threshold_pct_{edge}"] == "20"
         assert library.attributes[f"slew_upper_threshold_pct_{edge}"] == "80"
     template = library.first("lu_table_template")
-    assert template.name == "delay_8x7"
-    assert template.attributes["index_1"] == ["0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2"]
+    assert template.name == "delay_16x7"
+    assert template.attributes["index_1"] == ["0.01, 0.02, 0.05, 0.075, 0.1, 0.15, 0.2, 0.275, 0.35, 0.425, 0.5, 0.625, 0.75, 1, 1.5, 2"]
     assert template.attributes["index_2"] == ["0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16"]
-    assert [group.name for group in library.all("cell")] == ["MCML_INV", "MCML_BIAS"]
+    assert [group.name for group in library.all("cell")] == ["MCML_INV", "MCML_DLAT", "MCML_BIAS"]
+    templates = {group.name: group.attributes for group in library.all("lu_table_template")}
+    assert templates["constraint_3x3"] == {"variable_1": "related_pin_transition", "variable_2": "constrained_pin_transition",
+                                           "index_1": ["0.01, 0.2, 2"], "index_2": ["0.01, 0.2, 2"]}
+    assert templates["pulse_3"] == {"variable_1": "related_pin_transition", "index_1": ["0.01, 0.2, 2"]}
 
 
 def test_inverter(written):
@@ -99,7 +122,8 @@ def test_bias_cell_has_pins_with_a_direction_only(written):
     assert float(bias.attributes["area"]) == pytest.approx(AREAS["MCML_BIAS"])
     assert "cell_leakage_power" not in bias.attributes
     assert {pin.name: pin.attributes for pin in bias.all("pin")} == {
-        "IREF": {"direction": "input"}, "ISW": {"direction": "input"}, "VBN": {"direction": "output"}, "VBP": {"direction": "output"}}
+        "IREF": {"direction": "input"}, "ISW": {"direction": "input"}, "VBN": {"direction": "output"}, "VBP": {"direction": "output"},
+        "VBP2": {"direction": "output"}}
     assert {pin.name for pin in bias.all("pg_pin")} == {"VDD", "VSS"}
 
 
@@ -121,7 +145,7 @@ def test_opensta_and_yosys_read_it_without_a_warning(written, tmp_path):
     script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     said = done.stdout + done.stderr
-    assert done.returncode == 0 and "CELLS 2" in said, said
+    assert done.returncode == 0 and "CELLS 3" in said, said
     assert not [line for line in said.split("\n") if "warning" in line.lower() or "error" in line.lower()], said
     done = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     assert done.returncode == 0 and "warning" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
@@ -167,7 +191,7 @@ def test_family_of_a_library():
 
 def test_mcml_modules(written, tmp_path):
     _, path = written
-    paths = verilog.write(path, tmp_path)
+    paths = verilog.write(path, tmp_path, ["MCML_INV", "MCML_BIAS"])
     inverter, bias = (item.read_text() for item in paths)
     assert "module MCML_INV (A, A_N, Y, Y_N, VBN, VBP);" in inverter
     assert "assign Y = ~A;" in inverter and "assign Y_N = A;" in inverter
@@ -176,17 +200,17 @@ def test_mcml_modules(written, tmp_path):
     for output, timing in timings.items():
         rise, fall = (liberty.values(timing.first(kind))[i][j] for kind in ("cell_rise", "cell_fall"))
         assert f"(A => {output}) = ({rise:.4f}, {fall:.4f});" in inverter
-    assert "module MCML_BIAS (IREF, ISW, VBN, VBP);" in bias and "assign" not in bias and "specify" not in bias
+    assert "module MCML_BIAS (IREF, ISW, VBN, VBP, VBP2);" in bias and "assign" not in bias and "specify" not in bias
     assert "VDD" not in inverter + bias
 
 
 def test_mcml_modules_simulate(written, tmp_path):
     _, path = written
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
-    written_paths = verilog.write(path, tmp_path)
+    written_paths = verilog.write(path, tmp_path, ["MCML_INV", "MCML_BIAS"])
     bench = tmp_path / "bench.v"
     bench.write_text("module bench; reg a; wire y, y_n, vbn, vbp;\n"
-                     "MCML_BIAS bias (.IREF(1'b0), .ISW(1'b0), .VBN(vbn), .VBP(vbp));\n"
+                     "MCML_BIAS bias (.IREF(1'b0), .ISW(1'b0), .VBN(vbn), .VBP(vbp), .VBP2());\n"
                      "MCML_INV inv (.A(a), .A_N(~a), .Y(y), .Y_N(y_n), .VBN(vbn), .VBP(vbp));\n"
                      "initial begin a = 0; #1 $display(\"%b%b%b\", a, y, y_n); a = 1; #1 $display(\"%b%b%b\", a, y, y_n); end\n"
                      "endmodule\n")
@@ -248,3 +272,124 @@ def test_command_line_takes_both_libraries(written, tmp_path, capsys):
     assert verilog.main([str(SAMPLE), str(path), "--out", str(tmp_path / "none"), "--cell", "MCML_AND2"]) == 1
     assert "no cell MCML_AND2" in capsys.readouterr().err
     assert not (tmp_path / "none").exists()
+
+
+# latch
+
+def test_latch_cell(written):
+    _, path = written
+    found = cell(liberty.read(path), "MCML_DLAT")
+    group = found.first("latch")
+    assert group.names == ["IQ", "IQN"] and group.attributes == {"enable": "CLK", "data_in": "D"}
+    whens = [leakage.attributes["when"] for leakage in found.all("leakage_power")]
+    assert whens == ["!D&D_N&CLK&!CLK_N&!Q", "D&!D_N&CLK&!CLK_N&Q", "!D&D_N&!CLK&CLK_N&!Q", "!D&D_N&!CLK&CLK_N&Q",
+                     "D&!D_N&!CLK&CLK_N&!Q", "D&!D_N&!CLK&CLK_N&Q"]
+    pins = {pin.name: pin for pin in found.all("pin")}
+    assert list(pins) == ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBN", "VBP2"]
+    assert pins["CLK"].attributes["clock"] == "true" and "clock" not in pins["D"].attributes and "clock" not in pins["CLK_N"].attributes
+    for pin, other in (("D", "D_N"), ("CLK", "CLK_N"), ("Q", "Q_N")):
+        assert pins[pin].attributes["complementary_pin"] == other
+    assert pins["Q"].attributes["function"] == "IQ" and pins["Q_N"].attributes["function"] == "IQN"
+    assert [pin.first("timing") for pin in (pins["D_N"], pins["CLK_N"])] == [None, None]
+
+
+def test_latch_constraints(written):
+    _, path = written
+    pins = {pin.name: pin for pin in cell(liberty.read(path), "MCML_DLAT").all("pin")}
+    kinds = {timing.attributes["timing_type"]: timing for timing in pins["D"].all("timing")}
+    assert list(kinds) == ["setup_falling", "hold_falling"]
+    for kind, base in (("setup_falling", 0.3), ("hold_falling", -0.04)):
+        assert kinds[kind].attributes["related_pin"] == "CLK"
+        for edge, shift in (("rise", 0), ("fall", 0.002)):
+            group = kinds[kind].first(f"{edge}_constraint")
+            assert group.name == "constraint_3x3" and group.attributes["index_1"] == ["0.01, 0.2, 2"]
+            rows = liberty.values(group)
+            assert rows[2][1] == pytest.approx(base + 0.021 + shift) and rows[1][2] == pytest.approx(base + 0.012 + shift)
+    pulse = pins["CLK"].first("timing")
+    assert (pulse.attributes["related_pin"], pulse.attributes["timing_type"]) == ("CLK", "min_pulse_width")
+    assert pulse.first("fall_constraint") is None
+    assert pulse.first("rise_constraint").name == "pulse_3"
+    assert liberty.values(pulse.first("rise_constraint")) == [[pytest.approx(0.42), pytest.approx(0.56), pytest.approx(3.334)]]
+
+
+def test_latch_arcs(written):
+    _, path = written
+    pins = {pin.name: pin for pin in cell(liberty.read(path), "MCML_DLAT").all("pin")}
+    for output, sense in (("Q", "positive_unate"), ("Q_N", "negative_unate")):
+        timings = {timing.attributes["related_pin"]: timing for timing in pins[output].all("timing")}
+        assert timings["D"].attributes == {"related_pin": "D", "timing_sense": sense, "timing_type": "combinational"}
+        assert timings["CLK"].attributes == {"related_pin": "CLK", "timing_type": "rising_edge"}
+        assert [power.attributes["related_pin"] for power in pins[output].all("internal_power")] == ["D", "CLK"]
+    rows = liberty.values({timing.attributes["related_pin"]: timing for timing in pins["Q_N"].all("timing")}["CLK"].first("cell_fall"))
+    assert rows[1][2] == pytest.approx(0.381 + 0.07)
+
+
+def test_latch_module(written, tmp_path):
+    _, path = written
+    text = verilog.write(path, tmp_path, ["MCML_DLAT"])[0].read_text()
+    assert text.split("\n")[0] == f"// generated by goguard.views.verilog from {path.as_posix()}"
+    assert "module MCML_DLAT (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP2);" in text
+    assert "  reg IQ;\n  wire IQN = ~IQ;\n\n  always @*\n    if (CLK)\n      IQ = D;\n" in text
+    assert "assign Q = IQ;" in text and "assign Q_N = IQN;" in text
+    timings = {pin.name: {timing.attributes["related_pin"]: timing for timing in pin.all("timing")}
+               for pin in cell(liberty.read(path), "MCML_DLAT").all("pin") if pin.name in ("Q", "Q_N")}
+    i, j = grid.SLEWS_NS.index(grid.SPECIFY_SLEW_NS), grid.LOADS_PF.index(grid.SPECIFY_LOAD_PF)
+    for output, polarity in (("Q", "+"), ("Q_N", "-")):
+        rise, fall = (liberty.values(timings[output]["CLK"].first(kind))[i][j] for kind in ("cell_rise", "cell_fall"))
+        assert f"(posedge CLK => ({output} {polarity}: D)) = ({rise:.4f}, {fall:.4f});" in text
+        rise, fall = (liberty.values(timings[output]["D"].first(kind))[i][j] for kind in ("cell_rise", "cell_fall"))
+        assert f"(D => {output}) = ({rise:.4f}, {fall:.4f});" in text
+    assert "$setup" not in text and "$hold" not in text
+
+
+def test_latch_module_simulates(written, tmp_path):
+    _, path = written
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    model = verilog.write(path, tmp_path, ["MCML_DLAT"])[0]
+    bench = tmp_path / "bench.v"
+    steps = [(1, 0), (1, 1), (0, 1), (0, 0), (1, 0), (0, 0), (0, 1)]
+    bench.write_text("module bench; reg d, clk; wire q, q_n;\n"
+                     "MCML_DLAT latch (.D(d), .D_N(~d), .CLK(clk), .CLK_N(~clk), .Q(q), .Q_N(q_n), .VBN(), .VBP2());\n"
+                     "initial begin\n" + "".join(f"  clk = {clk}; d = {d}; #2 $display(\"%b%b\", q, q_n);\n" for clk, d in steps) +
+                     "end endmodule\n")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(bench), str(model)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert ran.stdout.split() == ["01", "10", "10", "10", "01", "01", "01"]
+
+
+def latch_library(tmp_path, old, new):
+    path = liberty.library_path(tmp_path, TYPICAL, liberty.MCML)
+    text = liberty.mcml_library_text(TYPICAL, [latch_result(TYPICAL)], AREAS, [BIAS])
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('      data_in : "D";\n', "", "a latch group needs two state names, an enable and a data_in"),
+    ("latch (IQ, IQN)", "latch (IQ)", "a latch group needs two state names"),
+    ('function : "IQN";', 'function : "!D";', "Q_N has a rising_edge arc and shows no latch state"),
+])
+def test_latch_that_verilog_cannot_model_fails(tmp_path, old, new, message):
+    path = latch_library(tmp_path, old, new)
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.write(path, tmp_path / "out", ["MCML_DLAT"])
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("key", [("setup_falling", "fall"), ("hold_falling", "rise"), ("min_pulse_width", "rise")])
+def test_latch_without_a_constraint_table_fails(key):
+    result = latch_result(TYPICAL)
+    del result.constraints[key]
+    with pytest.raises(liberty.LibertyError, match=f"MCML_DLAT has no {key[0]} {key[1]}_constraint table"):
+        liberty.mcml_library_text(TYPICAL, [result], AREAS, [BIAS])
+
+
+@pytest.mark.parametrize("key, rows", [(("hold_falling", "fall"), [[1e-10] * 3] * 2), (("setup_falling", "rise"), [[1e-10] * 3, [1e-10] * 2, [1e-10] * 3]),
+                                       (("min_pulse_width", "rise"), [1e-10] * 4)])
+def test_latch_constraint_table_of_the_wrong_shape_fails(key, rows):
+    result = latch_result(TYPICAL)
+    result.constraints[key] = rows
+    with pytest.raises(liberty.LibertyError, match=f"the {key[0]} {key[1]}_constraint table of MCML_DLAT does not fit its index"):
+        liberty.mcml_library_text(TYPICAL, [result], AREAS, [BIAS])

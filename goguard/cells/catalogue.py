@@ -66,6 +66,7 @@ class BlockCell(Pinned):
     complements: dict = field(default_factory=dict)
     bias: tuple = ()
     role: str = "logic"
+    latch: dict = field(default_factory=dict)
 
 
 MCML_CELLS = {
@@ -93,9 +94,11 @@ MCML_CELLS = {
             (Pin("D", "INPUT"), Pin("D_N", "INPUT"), Pin("CLK", "INPUT"), Pin("CLK_N", "INPUT"),
              Pin("Q", "OUTPUT"), Pin("Q_N", "OUTPUT"),
              Pin("VBN", "INPUT", "ANALOG"), Pin("VBP2", "INPUT", "ANALOG")) + SUPPLIES,
-            complements={"D": "D_N", "CLK": "CLK_N", "Q": "Q_N"},
+            {"Q": "IQ", "Q_N": "IQN"},
+            {"D": "D_N", "CLK": "CLK_N", "Q": "Q_N"},
             bias=("VBN", "VBP2"),
             role="latch",
+            latch={"enable": "CLK", "data_in": "D"},
         ),
         BlockCell(
             "MCML_BIAS",

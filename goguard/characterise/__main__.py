@@ -26,7 +26,7 @@ def arguments(argv):
                                                  "file per family and corner.")
     parser.add_argument("--corner", action="append", dest="corners", metavar="NAME", help=f"default: all of {', '.join(CORNERS)}")
     parser.add_argument("--cell", action="append", dest="cells", metavar="NAME",
-                        help="default: every row cell and every MCML logic cell of the catalogue")
+                        help="default: every row cell and every MCML logic and latch cell of the catalogue")
     parser.add_argument("--netlists", default="build/extracted", metavar="FOLDER", help="holds CELL.spice (default: build/extracted)")
     parser.add_argument("--out", default="build/lib", metavar="FOLDER", help="for the Liberty files (default: build/lib)")
     parser.add_argument("--runs", default="build/char", metavar="FOLDER", help="a run folder per deck (default: build/char)")
@@ -57,22 +57,22 @@ def libraries(options, corners, row_cells, mcml_cells):
         bias = [cell for cell in MCML_CELLS.values() if cell.role == "bias"]
         areas = {name: liberty.block_area(options.lef, name) for name in [*mcml_cells, *(cell.name for cell in bias)]}
         results = mcml.characterise(mcml_cells, corners, options.netlists, options.runs, options.jobs, options.config)
-        if set(mcml_cells) == set(mcml.logic_cells()):
+        if set(mcml_cells) == set(mcml.timed_cells()):
             for name in corners:
                 found = [result for result in results if result.corner.name == name]
                 path = liberty.library_path(options.out, found[0].corner, liberty.MCML)
                 texts[path] = liberty.mcml_library_text(found[0].corner, found, areas, bias)
         else:
-            print("MCML Liberty not written: a library holds every MCML logic cell, and this run left some out")
+            print("MCML Liberty not written: a library holds every MCML logic and latch cell, and this run left some out")
     return texts
 
 
 def main(argv=None):
     options = arguments(sys.argv[1:] if argv is None else argv)
     corners = list(dict.fromkeys(options.corners or CORNERS))
-    cells = list(dict.fromkeys(options.cells or [*ROW_CELLS, *mcml.logic_cells()]))
-    row_cells = [name for name in cells if name not in mcml.logic_cells()]
-    mcml_cells = [name for name in cells if name in mcml.logic_cells()]
+    cells = list(dict.fromkeys(options.cells or [*ROW_CELLS, *mcml.timed_cells()]))
+    row_cells = [name for name in cells if name not in mcml.timed_cells()]
+    mcml_cells = [name for name in cells if name in mcml.timed_cells()]
     started = time.monotonic()
     try:
         texts = libraries(options, corners, row_cells, mcml_cells)

@@ -13,6 +13,7 @@ class Arc:
     output: str
     sense: str
     sides: tuple
+    kind: str = "combinational"
 
     @property
     def name(self):

@@ -26,6 +26,7 @@ class Family:
     slew_lower: float
     slew_upper: float
     slew_derate: float = 1.0
+    constraint_slews: tuple = ()
 
     @property
     def delay_template(self):
@@ -34,6 +35,14 @@ class Family:
     @property
     def energy_template(self):
         return f"energy_{len(self.slews)}x{len(self.loads)}"
+
+    @property
+    def constraint_template(self):
+        return f"constraint_{len(self.constraint_slews)}x{len(self.constraint_slews)}"
+
+    @property
+    def pulse_template(self):
+        return f"pulse_{len(self.constraint_slews)}"
 
     @property
     def max_capacitance(self):
@@ -47,7 +56,7 @@ class Family:
 ROW = Family("goguard", "row cells", grid.SLEWS_NS, grid.LOADS_PF, grid.INPUT_THRESHOLD, grid.OUTPUT_THRESHOLD,
              grid.SLEW_LOWER, grid.SLEW_UPPER, grid.SLEW_DERATE)
 MCML = Family("goguard_mcml", "MCML cells", mcml_grid.SLEWS_NS, mcml_grid.LOADS_PF, mcml_grid.DELAY_SHARE,
-              mcml_grid.DELAY_SHARE, mcml_grid.SLEW_LOWER, mcml_grid.SLEW_UPPER)
+              mcml_grid.DELAY_SHARE, mcml_grid.SLEW_LOWER, mcml_grid.SLEW_UPPER, constraint_slews=mcml_grid.CONSTRAINT_SLEWS_NS)
 DELAY_TEMPLATE = ROW.delay_template
 ENERGY_TEMPLATE = ROW.energy_template
 MAX_CAPACITANCE_PF = ROW.max_capacitance
@@ -79,11 +88,15 @@ def index(values):
     return '"' + ", ".join(map(number, values)) + '"'
 
 
-def table(kind, template, rows, scale, indent, family=ROW):
+def table(kind, template, rows, scale, indent, family=ROW, indices=None):
+    """A table over the family's slews and loads, or over the given indices: rows of values for two, one row for one."""
     pad = " " * indent
+    indices = (family.slews, family.loads) if indices is None else indices
+    lines = [f"{pad}{kind} ({template}) {{", *(f"{pad}  index_{k} ({index(points)});" for k, points in enumerate(indices, 1))]
+    if len(indices) == 1:
+        return lines + [f'{pad}  values ("{", ".join(number(value * scale) for value in rows)}");', f"{pad}}}"]
     body = f", \\\n{pad}    ".join('"' + ", ".join(number(value * scale) for value in row) + '"' for row in rows)
-    return [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({index(family.slews)});", f"{pad}  index_2 ({index(family.loads)});",
-            f"{pad}  values ( \\", f"{pad}    {body} \\", f"{pad}  );", f"{pad}}}"]
+    return lines + [f"{pad}  values ( \\", f"{pad}    {body} \\", f"{pad}  );", f"{pad}}}"]
 
 
 def header(corner, family=ROW):
@@ -122,6 +135,12 @@ def header(corner, family=ROW):
                                      ("power_lut_template", family.energy_template, "input_transition_time")):
         lines += [f"  {kind} ({template}) {{", f"    variable_1 : {variable};", "    variable_2 : total_output_net_capacitance;",
                   f"    index_1 ({index(family.slews)});", f"    index_2 ({index(family.loads)});", "  }"]
+    if family.constraint_slews:
+        slews = index(family.constraint_slews)
+        lines += [f"  lu_table_template ({family.constraint_template}) {{", "    variable_1 : related_pin_transition;",
+                  "    variable_2 : constrained_pin_transition;", f"    index_1 ({slews});", f"    index_2 ({slews});", "  }",
+                  f"  lu_table_template ({family.pulse_template}) {{", "    variable_1 : related_pin_transition;",
+                  f"    index_1 ({slews});", "  }"]
     return lines
 
 
@@ -148,11 +167,12 @@ def supply_lines(power, ground):
     return lines
 
 
-def input_lines(pin, found, related, family, extra=()):
+def input_lines(pin, found, related, family, extra=(), timing=()):
     mean = (found["rise"] + found["fall"]) / 2
     return [f"    pin ({pin}) {{", "      direction : input;", *extra, *related,
             f"      capacitance : {number(mean * PICO)};", f"      rise_capacitance : {number(found['rise'] * PICO)};",
-            f"      fall_capacitance : {number(found['fall'] * PICO)};", f"      max_transition : {number(family.max_transition)};", "    }"]
+            f"      fall_capacitance : {number(found['fall'] * PICO)};", f"      max_transition : {number(family.max_transition)};",
+            *timing, "    }"]
 
 
 def output_lines(cell, output, result, related, family, extra=()):
@@ -161,8 +181,9 @@ def output_lines(cell, output, result, related, family, extra=()):
     if timed:
         lines += [f"      max_capacitance : {number(family.max_capacitance)};", f"      max_transition : {number(family.max_transition)};"]
     for arc, found in timed:
-        lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
-                  "        timing_type : combinational;"]
+        lines += ["      timing () {", f'        related_pin : "{arc.pin}";']
+        lines += [f"        timing_sense : {arc.sense};"] if arc.sense else []
+        lines.append(f"        timing_type : {arc.kind};")
         for edge in ("rise", "fall"):
             lines += table(f"cell_{edge}", family.delay_template, found.delay[edge], NANO, 8, family)
             lines += table(f"{edge}_transition", family.delay_template, found.slew[edge], NANO, 8, family)
@@ -228,18 +249,60 @@ def block_area(folder, name):
     return width * height
 
 
+def latch_lines(cell):
+    """The latch group of a cell whose complementary outputs each show one of its two states."""
+    if not cell.latch:
+        return []
+    output, output_bar = next((pin, other) for pin, other in cell.complements.items() if pin in cell.outputs)
+    return [f"    latch ({cell.functions[output]}, {cell.functions[output_bar]}) {{", f'      enable : "{cell.latch["enable"]}";',
+            f'      data_in : "{cell.latch["data_in"]}";', "    }"]
+
+
+LATCH_TABLES = (("setup_falling", "rise"), ("setup_falling", "fall"), ("hold_falling", "rise"), ("hold_falling", "fall"),
+                ("min_pulse_width", "rise"))
+
+
+def constraint_lines(result, family):
+    """{pin: its timing groups} of a latch's setup and hold tables, on data_in, and its pulse table, on the enable."""
+    cell = result.cell
+    if not cell.latch:
+        return {}
+    found = getattr(result, "constraints", {})
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    lines = {enable: [], data: []}
+    for kind in dict.fromkeys(kind for kind, _ in LATCH_TABLES):
+        single = kind == "min_pulse_width"
+        pin = enable if single else data
+        lines[pin] += ["      timing () {", f'        related_pin : "{enable}";', f"        timing_type : {kind};"]
+        for edge in (edge for other, edge in LATCH_TABLES if other == kind):
+            rows = found.get((kind, edge))
+            if rows is None:
+                raise LibertyError(f"{cell.name} has no {kind} {edge}_constraint table")
+            count = len(family.constraint_slews)
+            if len(rows) != count or not single and any(len(row) != count for row in rows):
+                raise LibertyError(f"the {kind} {edge}_constraint table of {cell.name} does not fit its index of {count} slews")
+            template = family.pulse_template if single else family.constraint_template
+            indices = (family.constraint_slews,) * (1 if single else 2)
+            lines[pin] += table(f"{edge}_constraint", template, rows, NANO, 8, family, indices)
+        lines[pin].append("      }")
+    return lines
+
+
 def mcml_cell_text(result, area):
     cell = result.cell
     power, ground = supplies(cell)
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)};", *leakage_lines(result)]
     lines += supply_lines(power, ground)
+    lines += latch_lines(cell)
 
     # pins in port order, differential pins naming their complement
     related = [f'      related_power_pin : "{power}";', f'      related_ground_pin : "{ground}";']
+    constraints = constraint_lines(result, MCML)
     for pin in cell.pins:
         extra = [f'      complementary_pin : "{cell.complements[pin.name]}";'] if pin.name in cell.complements else []
         if pin.name in cell.inputs:
-            lines += input_lines(pin.name, result.capacitance[pin.name], related, MCML, extra)
+            extra = ["      clock : true;", *extra] if pin.name == cell.latch.get("enable") else extra
+            lines += input_lines(pin.name, result.capacitance[pin.name], related, MCML, extra, constraints.get(pin.name, ()))
         elif pin.name in cell.outputs:
             lines += output_lines(cell, pin.name, result, related, MCML, extra)
         elif pin.name in cell.bias:

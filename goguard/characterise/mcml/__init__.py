@@ -1,3 +1,3 @@
-from .cells import characterise, logic_cells
+from .cells import characterise, timed_cells
 
-__all__ = ["characterise", "logic_cells"]
+__all__ = ["characterise", "timed_cells"]

@@ -11,10 +11,14 @@ from . import grid
 
 SETTLE_BASE = 24e-9
 SETTLE_PER_FARAD = 50e3
-STEP_LIMIT = 20e-12
+# the longest time step, whatever the input ramp: ngspice's breakpoints at each pwl corner and its truncation error
+# already hold the edges; against steps no longer than the ramp and 20 ps, MCML_INV's delays moved by at most 0.22%
+# and its slews by 0.45%, in a quarter of the time
+STEP_LIMIT = 100e-12
 # operating points go straight to gmin stepping, because the plain Newton start meets a singular matrix at the
-# rppd loads, which the runner would take for a failed run
-OPTIONS = f"{ROW_OPTIONS} noopiter"
+# rppd loads, which the runner would take for a failed run; with MCML_BIAS's second replica loop the default gmin
+# factor of 10 meets one too, in a PMOS mirror of the replica amplifier, and a factor of 4 steps past it
+OPTIONS = f"{ROW_OPTIONS} noopiter gminfactor=4"
 
 
 class DeckError(ValueError):
@@ -134,6 +138,10 @@ def pwl(points):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
 
 
+def transient(ramp, end):
+    return f"tran {min(ramp, STEP_LIMIT) / 20:.4g} {end:.6g} 0 {STEP_LIMIT:.4g}"
+
+
 def edge_lines(edge, pin, vdd):
     """Measures of one output edge; its thresholds come from the output's own values at the window's ends."""
     output = node(edge.output)
@@ -190,7 +198,7 @@ def timing_deck(cell, corner, netlists, fixture, pin, side, slew_index):
         lines += [f"alter @v{node(pin)}[pwl] = [ {pwl(points)} ]",
                   f"alter @v{node(complements[pin])}[pwl] = [ {pwl(complement(points, vdd))} ]"]
         lines += [f"alter cload_{node(name)} = {farads:.6g}" for name in cell.outputs]
-        lines.append(f"tran {min(ramp, STEP_LIMIT) / 20:.4g} {points[-1][0] + TAIL:.6g} 0 {min(ramp, STEP_LIMIT):.4g}")
+        lines.append(transient(ramp, points[-1][0] + TAIL))
         for window, ((start, end), input_edge) in enumerate(zip(windows, ("rise", "fall"))):
             for output, sense in senses.items():
                 follows = input_edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[input_edge]

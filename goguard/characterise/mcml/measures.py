@@ -73,6 +73,14 @@ def timing(deck, values, source):
     return edges, windows
 
 
+def window_energy(edges, windows, edge, vdd):
+    """What the supply gives in the edge's window beyond its standing current, less C * VDD**2 for each output that
+    rises there: the Liberty convention, which leaves the load's own charge to the timing tool's switching energy."""
+    supply, _ = windows[edge.window, edge.index]
+    rising = [other for other in edges if other.window == edge.window and other.index == edge.index and other.output_edge == "rise"]
+    return -vdd * supply - sum(other.load for other in rising) * vdd ** 2
+
+
 def settled(edge, start, end, levels, before, after, source):
     """Each end of an edge must lie within SETTLED_SHARE of the swing from the output's operating point in that state."""
     swing = abs(levels[after][edge.output] - levels[before][edge.output])

@@ -1,0 +1,381 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from goguard.characterise import measures as row_measures
+from goguard.characterise.decks import LEAD, TAIL, Deck, node
+from goguard.characterise.measures import MeasureError
+
+from . import decks as deckmaker
+from . import grid, latch, measures
+
+STEPS = 10
+# the cell is disturbed once a switching output's delay grows by this share, or a standing output strays by this
+# share of the swing beyond what the first event alone moves it
+DISTURBED_SHARE = 0.1
+SEARCH_MARGIN = 0.5e-9
+PULSE_SEARCH = 1e-9
+RESOLVE = 2e-9
+PULSE_LEAD = 2e-9
+# a printed gap carries six digits, so the recomputed midpoint may differ from it by this share of the search
+ROUNDING_SHARE = 1e-5
+KINDS = {"setup": "setup_falling", "hold": "hold_falling", "pulse": "min_pulse_width"}
+
+
+@dataclass(frozen=True)
+class Reference:
+    """A run with the first event alone, from the same start as the races that it serves."""
+
+    prefix: str
+    index: int
+    figure: str
+    levels: tuple
+    first: float
+    end: float
+
+
+@dataclass(frozen=True)
+class Race:
+    """One table entry: a search between low and high for the least gap from the first event to the second at which the
+    cell stores the right level undisturbed."""
+
+    kind: str
+    edge: str
+    related: int
+    constrained: int
+    figure: str
+    levels: tuple
+    reference: str
+    low: float
+    high: float
+    first: float
+    end: float
+
+    @property
+    def prefix(self):
+        return f"{self.kind}_{self.edge}_{self.related}_{self.constrained}"
+
+
+def ramp(index):
+    return grid.ramp(grid.CONSTRAINT_SLEWS_NS[index] * 1e-9)
+
+
+def events(cell, kind, edge):
+    """(start levels of the true inputs, the first event, the second event, what the latch holds at the end) of a race,
+    each event as (pin, level); a pulse starts held, with D already turned over."""
+    found = latch.roles(cell)
+    new = 1 if edge == "rise" else 0
+    if kind == "setup":
+        return {found.data: 1 - new, found.enable: 1}, (found.data, new), (found.enable, 0), new
+    if kind == "hold":
+        return {found.data: 1 - new, found.enable: 1}, (found.enable, 0), (found.data, new), 1 - new
+    return {found.data: 1 - new, found.enable: 0}, (found.enable, 1), (found.enable, 0), new
+
+
+def slews(kind, related, constrained):
+    """Slew indices of the first and the second event."""
+    return {"setup": (constrained, related), "hold": (related, constrained), "pulse": (related, related)}[kind]
+
+
+def bounds(kind, first_ramp, second_ramp):
+    """(low, high) of the search."""
+    if kind == "pulse":
+        # a pulse is never shorter than its own ramp, which it needs to reach the full swing
+        return first_ramp + 1e-12, first_ramp + PULSE_SEARCH
+    spread = (first_ramp + second_ramp) / 2 + SEARCH_MARGIN
+    return -spread, spread
+
+
+def start_time(kind, first_ramp, second_ramp, low):
+    """The midpoint of the first event, late enough for the second to start after LEAD at the least gap."""
+    if kind == "pulse":
+        return LEAD + ramp(0) + PULSE_LEAD + first_ramp / 2
+    return LEAD + max(first_ramp / 2, second_ramp / 2 - low)
+
+
+def output_levels(cell, stored):
+    found = latch.roles(cell)
+    return ((found.output, stored), (found.output_bar, 1 - stored))
+
+
+def races(cell, kind, edge):
+    found = []
+    _, _, _, stored = events(cell, kind, edge)
+    figure = "excursion" if kind == "hold" else "delay"
+    for related in range(len(grid.CONSTRAINT_SLEWS_NS)):
+        for constrained in range(len(grid.CONSTRAINT_SLEWS_NS)) if kind != "pulse" else (related,):
+            first, second = (ramp(index) for index in slews(kind, related, constrained))
+            low, high = bounds(kind, first, second)
+            begin = start_time(kind, first, second, low)
+            end = begin + max(high, 0) + max(first, second) / 2 + RESOLVE
+            reference = f"{kind}_{edge}_reference_{slews(kind, related, constrained)[0]}"
+            found.append(Race(kind, edge, related, constrained, figure, output_levels(cell, stored), reference, low, high, begin, end))
+    return found
+
+
+def references(cell, kind, edge):
+    # the first event alone ends where the race does: D through the open latch, the closing edge on a steady D, or the
+    # latch opening for good
+    _, _, _, stored = events(cell, kind, edge)
+    found = {}
+    for race in races(cell, kind, edge):
+        index = slews(kind, race.related, race.constrained)[0]
+        begin = start_time(kind, ramp(index), 0.0, 0.0)
+        found.setdefault(race.reference, Reference(race.reference, index, race.figure, output_levels(cell, stored), begin,
+                                                   begin + ramp(index) / 2 + RESOLVE))
+    return list(found.values())
+
+
+def points(start, moves):
+    """(time, level) points of a pin that starts at start and moves as given: (midpoint time, level, ramp)."""
+    found, level = [(0, start)], start
+    for middle, bit, width in moves:
+        found += [(middle - width / 2, level), (middle + width / 2, bit)]
+        level = bit
+    return found
+
+
+def alter(cell, vdd, pin, found, tail=()):
+    """Alter lines for a pin and its complement; tail holds (vector name, level) points whose times ngspice fills in."""
+    complement = dict(deckmaker.pairs(cell))[pin]
+    lines = []
+    for name, flip in ((pin, False), (complement, True)):
+        words = [f"{time:.6g} {deckmaker.level(vdd, 1 - bit if flip else bit):g}" for time, bit in found]
+        words += [f"$&{vector} {deckmaker.level(vdd, 1 - bit if flip else bit):g}" for vector, bit in tail]
+        lines.append(f"alter @v{node(name)}[pwl] = [ {' '.join(words)} ]")
+    return lines
+
+
+def figure_lines(cell, vdd, figure, levels, begin, end, name):
+    """Measures of the end levels, whether they are right, and then the figure of each output, printed as name(quantity, output)."""
+    highest_low, lowest_high = measures.output_levels(vdd)
+    low, high = grid.input_levels(vdd)
+    middle = low + grid.DELAY_SHARE * (high - low)
+    lines = [f"meas tran level_{node(output)} find v({node(output)}) at={end:.6g}" for output, _ in levels]
+    right = " and ".join(f"(level_{node(output)} {'ge' if bit else 'le'} {lowest_high if bit else highest_low:.6g})" for output, bit in levels)
+    lines += [f"let right = {right}"]
+    for output, _ in levels:
+        lines += [f"let {name('level', output)} = level_{node(output)}", f"print {name('level', output)}"]
+    if figure == "excursion":
+        for output, bit in levels:
+            out = node(output)
+            lines += [f"meas tran start_{out} find v({out}) at=0", f"meas tran peak_{out} {'min' if bit else 'max'} v({out}) from=0 to={end:.6g}",
+                      f"let excursion_{out} = {'start_' + out + ' - peak_' + out if bit else 'peak_' + out + ' - start_' + out}",
+                      f"let {name('excursion', output)} = excursion_{out}", f"print {name('excursion', output)}"]
+        return lines
+    lines += ["if right"]
+    for output, bit in levels:
+        out = node(output)
+        lines += [f"meas tran cross_{out} when v({out})={middle:.6g} {'rise' if bit else 'fall'}=last",
+                  f"let delay_{out} = cross_{out} - {begin:.6g}", f"let {name('delay', output)} = delay_{out}", f"print {name('delay', output)}"]
+    return lines + ["end"]
+
+
+def allowed(figure, variable):
+    """The ngspice expression of the most that a figure may be, from the reference's variable."""
+    if figure == "delay":
+        return f"{1 + DISTURBED_SHARE:g} * ${variable}"
+    return f"${variable} + {DISTURBED_SHARE * grid.INPUT_SWING_V:g}"
+
+
+def limit(figure, reference):
+    return (1 + DISTURBED_SHARE) * reference if figure == "delay" else reference + DISTURBED_SHARE * grid.INPUT_SWING_V
+
+
+def reference_lines(cell, vdd, kind, edge, reference):
+    start, first, second, _ = events(cell, kind, edge)
+    width = ramp(reference.index)
+    lines = [f"* {reference.prefix}", *settled_data(cell, vdd, kind, start)]
+    lines += alter(cell, vdd, first[0], points(start[first[0]], [(reference.first, first[1], width)]))
+    if second[0] != first[0]:
+        lines += alter(cell, vdd, second[0], points(start[second[0]], []) + [(reference.end, start[second[0]])])
+    lines.append(deckmaker.transient(width, reference.end + TAIL))
+    lines += figure_lines(cell, vdd, reference.figure, reference.levels, reference.first, reference.end,
+                          lambda quantity, output: f"{reference.prefix}_{quantity}_{node(output)}")
+    for output, _ in reference.levels:
+        variable, figure = f"{reference.prefix}_{node(output)}", f"{reference.figure}_{node(output)}"
+        if reference.figure == "delay":
+            # a reference that ends wrong has no delay; 0 lets the deck run on, and the reader stops the cell
+            lines += [f"set {variable} = 0", "if right", f"set {variable} = \"$&{figure}\"", "end"]
+        else:
+            lines.append(f"set {variable} = \"$&{figure}\"")
+    return lines + ["destroy all"]
+
+
+def settled_data(cell, vdd, kind, start):
+    """A pulse starts held with D turned over ahead of it; the other races start from the operating point."""
+    if kind != "pulse":
+        return []
+    found = latch.roles(cell)
+    return alter(cell, vdd, found.data, points(start[found.data], [(LEAD + ramp(0) / 2, 1 - start[found.data], ramp(0))]))
+
+
+def race_lines(cell, vdd, kind, edge, race):
+    start, first, second, _ = events(cell, kind, edge)
+    first_ramp, second_ramp = (ramp(index) for index in slews(kind, race.related, race.constrained))
+    lines = [f"* {race.prefix}", f"set low = \"{race.low:.6g}\"", f"set high = \"{race.high:.6g}\"", "let count = 0"]
+    lines += settled_data(cell, vdd, kind, start)
+    ahead = [(race.first, first[1], first_ramp)]
+    if second[0] != first[0]:
+        lines += alter(cell, vdd, first[0], points(start[first[0]], ahead))
+        ahead = []
+
+    # step 0 runs at the low end and step 1 at the high end, then each step halves the search
+    lines += [f"repeat {STEPS + 2}", "if count eq 0", "let gap = $low", "else", "if count eq 1", "let gap = $high", "else",
+              "let gap = ($low + $high) / 2", "end", "end",
+              f"let begin = {race.first - second_ramp / 2:.6g} + gap", f"let finish = {race.first + second_ramp / 2:.6g} + gap"]
+    held = ahead[-1][1] if ahead else start[second[0]]
+    lines += alter(cell, vdd, second[0], points(start[second[0]], ahead), (("begin", held), ("finish", second[1])))
+    lines.append(deckmaker.transient(min(first_ramp, second_ramp), race.end + TAIL))
+    lines += ["set step = \"$&count\"", f"let {race.prefix}_gap_{{$step}} = gap", f"print {race.prefix}_gap_{{$step}}"]
+    lines += figure_lines(cell, vdd, race.figure, race.levels, race.first, race.end,
+                          lambda quantity, output: f"{race.prefix}_{quantity}_{node(output)}_{{$step}}")
+    checks = " and ".join(f"({race.figure}_{node(output)} le {allowed(race.figure, f'{race.reference}_{node(output)}')})"
+                          for output, _ in race.levels)
+    if race.figure == "delay":
+        lines += ["let works = 0", "if right", f"let works = {checks}", "end"]
+    else:
+        lines.append(f"let works = right and {checks}")
+    return lines + [f"let {race.prefix}_works_{{$step}} = works", f"print {race.prefix}_works_{{$step}}",
+                    "if count gt 1", "if works", "set high = \"$&gap\"", "else", "set low = \"$&gap\"", "end", "end",
+                    "let count = count + 1", "destroy all", "end"]
+
+
+def race_names(race):
+    names = []
+    for step in range(STEPS + 2):
+        names += [f"{race.prefix}_gap_{step}", f"{race.prefix}_works_{step}"]
+        names += [f"{race.prefix}_level_{node(output)}_{step}" for output, _ in race.levels]
+        names += [f"{race.prefix}_excursion_{node(output)}_{step}" for output, _ in race.levels if race.figure == "excursion"]
+    return names
+
+
+def constraint_deck(cell, corner, netlists, fixture, kind, edge):
+    """Every table entry of one constraint and one edge, each found by bisection in a loop of alter and tran."""
+    vdd = corner.vdd
+    start, _, _, _ = events(cell, kind, edge)
+    found = latch.roles(cell)
+    what = {"setup": f"setup of {found.data}", "hold": f"hold of {found.data}", "pulse": f"{found.enable} pulse"}[kind]
+    lines = deckmaker.header(f"{cell.name} {what}, {edge}, {corner.name}", cell, corner, netlists, fixture)
+    lines += latch.sources(cell, vdd, start)
+    lines += [f"cload_{node(output)} {node(output)} 0 {grid.LOADS_PF[0] * 1e-12:.6g}" for output in cell.outputs]
+    lines += [f".option {deckmaker.OPTIONS}", ".control", "let count = 0", "let gap = 0", "let begin = 0", "let finish = 0"]
+    names = []
+    for reference in references(cell, kind, edge):
+        lines += reference_lines(cell, vdd, kind, edge, reference)
+        names += [f"{reference.prefix}_level_{node(output)}" for output, _ in reference.levels]
+    for race in races(cell, kind, edge):
+        lines += race_lines(cell, vdd, kind, edge, race)
+        names += race_names(race)
+    lines += ["quit", ".endc", ".end", ""]
+    plan = {"kind": "constraint", "constraint": kind, "edge": edge, "races": tuple(races(cell, kind, edge)),
+            "references": tuple(references(cell, kind, edge)), "vdd": vdd}
+    return Deck(corner.name, cell.name, f"{kind}_{edge}", "\n".join(lines), tuple(names), Path(netlists[0]), plan)
+
+
+def cell_decks(cell, corner, netlists, fixture):
+    return [constraint_deck(cell, corner, netlists, fixture, kind, edge) for kind in ("setup", "hold", "pulse") for edge in ("rise", "fall")]
+
+
+# reading
+
+def right(levels, found, vdd):
+    """Whether each output ended at its level, by the static limits."""
+    highest_low, lowest_high = measures.output_levels(vdd)
+    return all(found[output] >= lowest_high if bit else found[output] <= highest_low for output, bit in levels)
+
+
+def figures(text, names, source):
+    return row_measures.read(text, [name.lower() for name in names], source)
+
+
+def reference_figures(text, reference, vdd, source):
+    """{output: figure} of a reference run, once it ends where it must."""
+    levels = figures(text, [f"{reference.prefix}_level_{node(output)}" for output, _ in reference.levels], source)
+    ended = {output: levels[f"{reference.prefix}_level_{node(output)}"] for output, _ in reference.levels}
+    if not right(reference.levels, ended, vdd):
+        shown = ", ".join(f"{output} at {volts:.4f} V" for output, volts in ended.items())
+        raise MeasureError(f"{source}: the reference run {reference.prefix} ends with {shown}, not at "
+                           + ", ".join(f"{output}={bit}" for output, bit in reference.levels))
+    found = figures(text, [f"{reference.prefix}_{reference.figure}_{node(output)}" for output, _ in reference.levels], source)
+    return {output: found[f"{reference.prefix}_{reference.figure}_{node(output)}"] for output, _ in reference.levels}
+
+
+def step_figures(text, race, step, vdd, source):
+    """(gap, works as printed, works as recomputed here, {output: figure} or None where the levels are wrong)."""
+    prefix = race.prefix
+    base = figures(text, [f"{prefix}_gap_{step}", f"{prefix}_works_{step}",
+                          *(f"{prefix}_level_{node(output)}_{step}" for output, _ in race.levels)], source)
+    ended = {output: base[f"{prefix}_level_{node(output)}_{step}"] for output, _ in race.levels}
+    printed = base[f"{prefix}_works_{step}"]
+    if printed not in (0.0, 1.0):
+        raise MeasureError(f"{source}: {prefix}_works_{step} is {printed:g}, neither 0 nor 1")
+    if race.figure == "delay" and not right(race.levels, ended, vdd):
+        return base[f"{prefix}_gap_{step}"], printed == 1.0, False, None
+    found = figures(text, [f"{prefix}_{race.figure}_{node(output)}_{step}" for output, _ in race.levels], source)
+    return base[f"{prefix}_gap_{step}"], printed == 1.0, right(race.levels, ended, vdd), \
+        {output: found[f"{prefix}_{race.figure}_{node(output)}_{step}"] for output, _ in race.levels}
+
+
+def verdict(race, ended, found, printed, references):
+    """Whether a step works by its figures; a figure within rounding of its limit takes ngspice's verdict."""
+    if not ended or found is None:
+        return False
+    bounds = {output: limit(race.figure, references[output]) for output in found}
+    if any(found[output] > bound + ROUNDING_SHARE * abs(bound) for output, bound in bounds.items()):
+        return False
+    if any(abs(found[output] - bound) <= ROUNDING_SHARE * abs(bound) for output, bound in bounds.items()):
+        return printed
+    return True
+
+
+def search(race, steps, references, source):
+    """The least gap at which the cell works, once the steps follow the bisection and their verdicts follow the figures."""
+    low, high = race.low, race.high
+    tolerance = ROUNDING_SHARE * (race.high - race.low)
+    tested = []
+    for step, (gap, printed, ended, found) in enumerate(steps):
+        wanted = race.low if step == 0 else race.high if step == 1 else (low + high) / 2
+        if abs(gap - wanted) > tolerance:
+            raise MeasureError(f"{source}: {race.prefix} step {step} ran at {gap * 1e12:.3f} ps, where the bisection "
+                               f"asks for {wanted * 1e12:.3f} ps")
+        works = verdict(race, ended, found, printed, references)
+        if works != printed:
+            raise MeasureError(f"{source}: {race.prefix} step {step} at {gap * 1e12:.3f} ps is marked "
+                               f"{'working' if printed else 'failing'} in ngspice, and its figures say otherwise")
+        if step > 1:
+            low, high = (low, gap) if works else (gap, high)
+        tested.append((gap, works))
+    if not tested[1][1]:
+        raise MeasureError(f"{source}: {race.prefix} fails at the high end of the search, {race.high * 1e12:.1f} ps")
+    if tested[0][1] and race.kind != "pulse":
+        raise MeasureError(f"{source}: {race.prefix} works at the low end of the search, {race.low * 1e12:.1f} ps, "
+                           "so its limit lies outside the search")
+    least = min(gap for gap, works in tested if works)
+    if late := sorted(gap for gap, works in tested if not works and gap > least):
+        raise MeasureError(f"{source}: {race.prefix} works at {least * 1e12:.3f} ps and fails at {late[0] * 1e12:.3f} ps, "
+                           "so it has no single limit")
+    return least
+
+
+def read(text, plan, source):
+    """{race prefix: the least gap at which the cell works} of a constraint deck."""
+    vdd = plan["vdd"]
+    found_references = {reference.prefix: reference_figures(text, reference, vdd, source) for reference in plan["references"]}
+    found = {}
+    for race in plan["races"]:
+        steps = [step_figures(text, race, step, vdd, source) for step in range(STEPS + 2)]
+        found[race.prefix] = search(race, steps, found_references[race.reference], source)
+    return found
+
+
+def tables(cell, corner, limits):
+    """{(timing type, edge): the table} from each race's limit: setup and hold by enable slew and then D slew, the
+    enable's high pulse by its slew, long enough to store either level."""
+    count = range(len(grid.CONSTRAINT_SLEWS_NS))
+    try:
+        found = {(KINDS[kind], edge): [[limits[f"{kind}_{edge}_{i}_{j}"] for j in count] for i in count]
+                 for kind in ("setup", "hold") for edge in ("rise", "fall")}
+        found[KINDS["pulse"], "rise"] = [max(limits[f"pulse_{edge}_{i}_{i}"] for edge in ("rise", "fall")) for i in count]
+    except KeyError as error:
+        raise MeasureError(f"{cell.name}, {corner.name}: the limit {error.args[0]} was not found") from None
+    return found
