@@ -645,6 +645,14 @@ def test_hold_and_pulse_races():
     assert races[2].first - ramp / 2 > LEAD + quick + bisection.PULSE_LEAD - 1e-15
 
 
+@pytest.mark.parametrize("edge, levels", [("rise", "v(q)=0.9 v(q_n)=1.2"), ("fall", "v(q)=1.2 v(q_n)=0.9")])
+def test_pulse_deck_starts_at_the_held_level(edge, levels):
+    pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", edge)
+    assert re.findall(r"(?m)^\.nodeset .*$", pulse.text) == [f".nodeset {levels}"]
+    for kind in ("setup", "hold"):
+        assert ".nodeset" not in bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, kind, edge).text
+
+
 def printed(name, value):
     return f"{name} = {value:.6e}"
 

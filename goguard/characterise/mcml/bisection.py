@@ -258,6 +258,10 @@ def constraint_deck(cell, corner, netlists, fixture, kind, edge):
     lines = deckmaker.header(f"{cell.name} {what}, {edge}, {corner.name}", cell, corner, netlists, fixture)
     lines += latch.sources(cell, vdd, start)
     lines += [f"cload_{node(output)} {node(output)} 0 {grid.LOADS_PF[0] * 1e-12:.6g}" for output in cell.outputs]
+    if kind == "pulse":
+        # a pulse run starts closed, where an operating point may settle in either state, so the held level is set
+        held = output_levels(cell, start[found.data])
+        lines.append(".nodeset " + " ".join(f"v({node(output)})={deckmaker.level(vdd, bit):g}" for output, bit in held))
     lines += [f".option {deckmaker.OPTIONS}", ".control", "let count = 0", "let gap = 0", "let begin = 0", "let finish = 0"]
     names = []
     for reference in references(cell, kind, edge):
