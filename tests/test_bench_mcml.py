@@ -193,12 +193,29 @@ def test_inv_dc_offset_swing_is_the_worse_sign(scale, tail):
     assert values["tail_ua"] == pytest.approx(50, rel=1e-3)
 
 
+@pytest.mark.parametrize("bench", ["mcml_inv_dc", "mcml_inv_swing"])
 @pytest.mark.parametrize("scale", [0.9, 1.03])
-def test_inv_dc_swing_takes_the_worse_output(scale):
-    values, errors = run("mcml_inv_dc", params=f".param y_n_scale = {scale}")
+def test_inv_dc_swing_takes_the_worse_output(bench, scale):
+    values, errors = run(bench, params=f".param y_n_scale = {scale}")
     assert errors == []
     outputs = [swing_at(0, 260), swing_at(0, 260) * scale]
     assert values["swing_typ_v"] == pytest.approx(max(outputs, key=lambda swing: abs(swing - 0.3)), rel=2e-3)
+
+
+@pytest.mark.parametrize("share", [0.5, -0.5])
+def test_inv_swing_equals_the_full_bench_in_either_order(share):
+    full, errors = run("mcml_inv_dc", params=f".param sheet_share = {share}")
+    assert errors == []
+    light, errors = run("mcml_inv_swing", params=f".param sheet_share = {share}")
+    assert errors == []
+    for name in ("swing_v", "swing_typ_v", "swing_bcs_v", "swing_wcs_v"):
+        assert light[name] == pytest.approx(full[name], rel=1e-6)
+
+
+def test_inv_swing_fails_when_an_output_is_left_open():
+    inv = INV.replace(".subckt MCML_INV A A_N Y Y_N VBN VBP VDD VSS", ".subckt MCML_INV A A_N Y Y_NX VBN VBP VDD VSS")
+    _, errors = run("mcml_inv_swing", inv=inv)
+    assert errors
 
 
 def test_inv_dc_fails_when_vbn_does_not_move_the_tail():

@@ -466,7 +466,7 @@ def test_held_state_that_still_moves_fails():
     power, levels = latch.static(LATCH, deck, latch_static_values(0.99 * limit), "log")
     assert power[HELD_HIGH_D_LOW] == pytest.approx(VDD * 5.5e-5)
     assert levels[HELD_HIGH_D_LOW]["Q"] == HIGH - 0.001
-    with pytest.raises(row_measures.MeasureError, match=r"Q still moves by 0\.303 mV over the last 24 ns of the run that holds "
+    with pytest.raises(row_measures.MeasureError, match=rf"Q still moves by 0\.303 mV over the last {decks.SETTLE_BASE * 1e9:g} ns of the run that holds "
                                                         r"D=0 D_N=1 CLK=0 CLK_N=1 Q=0"):
         latch.static(LATCH, deck, latch_static_values(1.01 * limit), "log")
 
@@ -630,7 +630,9 @@ def test_hold_and_pulse_races():
     ramp = grid.ramp(grid.CONSTRAINT_SLEWS_NS[0] * 1e-9)
     assert f"alter @vclk[pwl] = [ 0 1.08 {race.first - ramp / 2:.6g} 1.08 {race.first + ramp / 2:.6g} 0.78 ]" in body
     assert "alter @vd[pwl] = [ 0 1.08 $&begin 1.08 $&finish 0.78 ]" in body
-    assert "let works = right and (excursion_q le $hold_fall_reference_0_q + 0.03) and (excursion_q_n le $hold_fall_reference_0_q_n + 0.03)" in body
+    assert "let works = right and (excursion_q le bound_q + 0.03) and (excursion_q_n le bound_q_n + 0.03)" in body
+    assert "let late_q = 0" in body and "if count eq 1\nlet late_q = excursion_q\nend" in body
+    assert "let bound_q = $hold_fall_reference_0_q\nif late_q gt bound_q\nlet bound_q = late_q\nend" in body
     assert "meas tran peak_q min v(q)" in body and "meas tran peak_q_n max v(q_n)" in body
     pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", "rise")
     races = pulse.plan["races"]
@@ -639,18 +641,28 @@ def test_hold_and_pulse_races():
     assert races[2].low == pytest.approx(ramp + 1e-12) and races[2].high == pytest.approx(ramp + bisection.PULSE_SEARCH)
     body = pulse.text.split("* pulse_rise_2_2\n")[1]
     up = races[2].first
-    assert f"alter @vclk[pwl] = [ 0 0.9 {up - ramp / 2:.6g} 0.9 {up + ramp / 2:.6g} 1.2 $&begin 1.2 $&finish 0.9 ]" in body
     quick = grid.ramp(grid.CONSTRAINT_SLEWS_NS[0] * 1e-9)
-    assert f"alter @vd[pwl] = [ 0 0.9 {LEAD:.6g} 0.9 {LEAD + quick:.6g} 1.2 ]" in body
-    assert races[2].first - ramp / 2 > LEAD + quick + bisection.PULSE_LEAD - 1e-15
+    closed = f"0 1.2 {LEAD:.6g} 1.2 {LEAD + quick:.6g} 0.9"
+    assert f"alter @vclk[pwl] = [ {closed} {up - ramp / 2:.6g} 0.9 {up + ramp / 2:.6g} 1.2 $&begin 1.2 $&finish 0.9 ]" in body
+    turn = LEAD + quick + bisection.CLOSE_SETTLE
+    assert f"alter @vd[pwl] = [ 0 0.9 {turn:.6g} 0.9 {turn + quick:.6g} 1.2 ]" in body
+    assert races[2].first - ramp / 2 > turn + quick + bisection.PULSE_LEAD - 1e-15
 
 
-@pytest.mark.parametrize("edge, levels", [("rise", "v(q)=0.9 v(q_n)=1.2"), ("fall", "v(q)=1.2 v(q_n)=0.9")])
-def test_pulse_deck_starts_at_the_held_level(edge, levels):
+@pytest.mark.parametrize("edge, held", [("rise", "0.9"), ("fall", "1.2")])
+def test_pulse_starts_open_and_closes_before_d_turns(edge, held):
+    # a closed latch's operating point may settle in either state, so a pulse run takes its level while open
     pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", edge)
-    assert re.findall(r"(?m)^\.nodeset .*$", pulse.text) == [f".nodeset {levels}"]
+    assert re.search(rf"(?m)^vd d 0 pwl\(0 {held} 1 {held}\)$", pulse.text)
+    assert re.search(r"(?m)^vclk clk 0 pwl\(0 1.2 1 1.2\)$", pulse.text)
+    for race in pulse.plan["races"]:
+        body = pulse.text.split(f"* {race.prefix}\n")[1].split("\n* ")[0]
+        clock = re.search(r"(?m)^alter @vclk\[pwl\] = \[ (.*) \]$", body)[1].split()
+        data = re.search(r"(?m)^alter @vd\[pwl\] = \[ (.*) \]$", body)[1].split()
+        closed_at, turned_at = float(clock[4]), float(data[2])
+        assert clock[:6:2] == ["0", clock[2], clock[4]] and clock[5] == "0.9" and closed_at < turned_at < race.first
     for kind in ("setup", "hold"):
-        assert ".nodeset" not in bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, kind, edge).text
+        assert re.search(r"(?m)^vclk clk 0 pwl\(0 1.2 1 1.2\)$", bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, kind, edge).text)
 
 
 def printed(name, value):
@@ -713,7 +725,10 @@ def test_figure_just_inside_or_past_its_limit(race, share, works):
 
     def figure(gap, output):
         bound = bisection.limit(race.figure, reference[output])
-        return bound * share if abs(gap - race.low - (race.high - race.low) / 2) < 1e-15 else bound * (0.5 if gap >= edge else 2)
+        if abs(gap - race.low - (race.high - race.low) / 2) < 1e-15:
+            return bound * share
+        # a hold step at the high end stays under the closing edge's own excursion, so the bound is the reference's
+        return (bound * 0.5 if race.figure == "delay" else reference[output] * 0.5) if gap >= edge else bound * 2
 
     def verdict(gap):
         return works if abs(gap - race.low - (race.high - race.low) / 2) < 1e-15 else gap >= edge
@@ -722,6 +737,29 @@ def test_figure_just_inside_or_past_its_limit(race, share, works):
     with pytest.raises(row_measures.MeasureError, match=f"step 2 at .* ps is marked {'failing' if works else 'working'} in ngspice"):
         read_race(race, race_log(race, lambda gap: (not works) if abs(gap - race.low - (race.high - race.low) / 2) < 1e-15 else gap >= edge,
                                  figure, reference, levels_wrong_when_failing=False))
+
+
+@pytest.mark.parametrize("late, share, works", [(0.03, 1 - 1e-4, True), (0.03, 1 + 1e-4, False), (0.01, 1 + 1e-4, False)])
+def test_hold_bound_follows_the_larger_of_reference_and_high_end(late, share, works):
+    # the closing edge alone moves each output by 0.02 V; a D edge at the high end of the search moves it by late
+    reference = {"Q": 0.02, "Q_N": 0.02}
+    middle = HOLD.low + (HOLD.high - HOLD.low) / 2
+    bound = max(0.02, late) + bisection.DISTURBED_SHARE * 0.3
+
+    def figure(gap, output):
+        if abs(gap - HOLD.high) < 1e-15:
+            return late
+        if abs(gap - middle) < 1e-15:
+            return bound * share
+        return 0.005 if gap >= 100e-12 else 0.5
+
+    def verdict(gap):
+        return works if abs(gap - middle) < 1e-15 else gap >= 100e-12
+
+    read_race(HOLD, race_log(HOLD, verdict, figure, reference, levels_wrong_when_failing=False))
+    with pytest.raises(row_measures.MeasureError, match="step 2 at .* ps is marked"):
+        read_race(HOLD, race_log(HOLD, lambda gap: (not works) if abs(gap - middle) < 1e-15 else gap >= 100e-12, figure, reference,
+                                 levels_wrong_when_failing=False))
 
 
 def test_figure_within_rounding_of_its_limit_takes_the_printed_verdict():

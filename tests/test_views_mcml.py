@@ -79,9 +79,9 @@ def test_library_of_its_own(written):
         assert library.attributes[f"slew_lower_threshold_pct_{edge}"] == "20"
         assert library.attributes[f"slew_upper_threshold_pct_{edge}"] == "80"
     template = library.first("lu_table_template")
-    assert template.name == "delay_16x7"
-    assert template.attributes["index_1"] == ["0.01, 0.02, 0.05, 0.075, 0.1, 0.15, 0.2, 0.275, 0.35, 0.425, 0.5, 0.625, 0.75, 1, 1.5, 2"]
-    assert template.attributes["index_2"] == ["0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16"]
+    assert template.name == f"delay_{len(grid.SLEWS_NS)}x{len(grid.LOADS_PF)}"
+    assert template.attributes["index_1"] == [", ".join(f"{slew:g}" for slew in grid.SLEWS_NS)]
+    assert template.attributes["index_2"] == [", ".join(f"{load:g}" for load in grid.LOADS_PF)]
     assert [group.name for group in library.all("cell")] == ["MCML_INV", "MCML_DLAT", "MCML_BIAS"]
     templates = {group.name: group.attributes for group in library.all("lu_table_template")}
     assert templates["constraint_3x3"] == {"variable_1": "related_pin_transition", "variable_2": "constrained_pin_transition",

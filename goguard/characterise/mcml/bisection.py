@@ -16,6 +16,7 @@ SEARCH_MARGIN = 0.5e-9
 PULSE_SEARCH = 1e-9
 RESOLVE = 2e-9
 PULSE_LEAD = 2e-9
+CLOSE_SETTLE = 1e-9
 # a printed gap carries six digits, so the recomputed midpoint may differ from it by this share of the search
 ROUNDING_SHARE = 1e-5
 KINDS = {"setup": "setup_falling", "hold": "hold_falling", "pulse": "min_pulse_width"}
@@ -61,14 +62,14 @@ def ramp(index):
 
 def events(cell, kind, edge):
     """(start levels of the true inputs, the first event, the second event, what the latch holds at the end) of a race,
-    each event as (pin, level); a pulse starts held, with D already turned over."""
+    each event as (pin, level); a pulse starts open and is held, with D turned over, before its first event."""
     found = latch.roles(cell)
     new = 1 if edge == "rise" else 0
     if kind == "setup":
         return {found.data: 1 - new, found.enable: 1}, (found.data, new), (found.enable, 0), new
     if kind == "hold":
         return {found.data: 1 - new, found.enable: 1}, (found.enable, 0), (found.data, new), 1 - new
-    return {found.data: 1 - new, found.enable: 0}, (found.enable, 1), (found.enable, 0), new
+    return {found.data: 1 - new, found.enable: 1}, (found.enable, 1), (found.enable, 0), new
 
 
 def slews(kind, related, constrained):
@@ -88,8 +89,18 @@ def bounds(kind, first_ramp, second_ramp):
 def start_time(kind, first_ramp, second_ramp, low):
     """The midpoint of the first event, late enough for the second to start after LEAD at the least gap."""
     if kind == "pulse":
-        return LEAD + ramp(0) + PULSE_LEAD + first_ramp / 2
+        return data_turn() + ramp(0) / 2 + PULSE_LEAD + first_ramp / 2
     return LEAD + max(first_ramp / 2, second_ramp / 2 - low)
+
+
+def closing(kind):
+    """Moves of the enable ahead of a pulse's first event: the latch closes on the level taken at the operating point."""
+    return [(LEAD + ramp(0) / 2, 0, ramp(0))] if kind == "pulse" else []
+
+
+def data_turn():
+    """The midpoint of D's turn ahead of a pulse, once the closed latch has settled."""
+    return LEAD + ramp(0) + CLOSE_SETTLE + ramp(0) / 2
 
 
 def output_levels(cell, stored):
@@ -185,7 +196,7 @@ def reference_lines(cell, vdd, kind, edge, reference):
     start, first, second, _ = events(cell, kind, edge)
     width = ramp(reference.index)
     lines = [f"* {reference.prefix}", *settled_data(cell, vdd, kind, start)]
-    lines += alter(cell, vdd, first[0], points(start[first[0]], [(reference.first, first[1], width)]))
+    lines += alter(cell, vdd, first[0], points(start[first[0]], closing(kind) + [(reference.first, first[1], width)]))
     if second[0] != first[0]:
         lines += alter(cell, vdd, second[0], points(start[second[0]], []) + [(reference.end, start[second[0]])])
     lines.append(deckmaker.transient(width, reference.end + TAIL))
@@ -202,19 +213,21 @@ def reference_lines(cell, vdd, kind, edge, reference):
 
 
 def settled_data(cell, vdd, kind, start):
-    """A pulse starts held with D turned over ahead of it; the other races start from the operating point."""
+    """A pulse closes the latch and then turns D over ahead of it; the other races start from the operating point."""
     if kind != "pulse":
         return []
     found = latch.roles(cell)
-    return alter(cell, vdd, found.data, points(start[found.data], [(LEAD + ramp(0) / 2, 1 - start[found.data], ramp(0))]))
+    return alter(cell, vdd, found.data, points(start[found.data], [(data_turn(), 1 - start[found.data], ramp(0))]))
 
 
 def race_lines(cell, vdd, kind, edge, race):
     start, first, second, _ = events(cell, kind, edge)
     first_ramp, second_ramp = (ramp(index) for index in slews(kind, race.related, race.constrained))
     lines = [f"* {race.prefix}", f"set low = \"{race.low:.6g}\"", f"set high = \"{race.high:.6g}\"", "let count = 0"]
+    if race.figure == "excursion":
+        lines += [f"let late_{node(output)} = 0" for output, _ in race.levels]
     lines += settled_data(cell, vdd, kind, start)
-    ahead = [(race.first, first[1], first_ramp)]
+    ahead = closing(kind) + [(race.first, first[1], first_ramp)]
     if second[0] != first[0]:
         lines += alter(cell, vdd, first[0], points(start[first[0]], ahead))
         ahead = []
@@ -229,11 +242,19 @@ def race_lines(cell, vdd, kind, edge, race):
     lines += ["set step = \"$&count\"", f"let {race.prefix}_gap_{{$step}} = gap", f"print {race.prefix}_gap_{{$step}}"]
     lines += figure_lines(cell, vdd, race.figure, race.levels, race.first, race.end,
                           lambda quantity, output: f"{race.prefix}_{quantity}_{node(output)}_{{$step}}")
-    checks = " and ".join(f"({race.figure}_{node(output)} le {allowed(race.figure, f'{race.reference}_{node(output)}')})"
-                          for output, _ in race.levels)
     if race.figure == "delay":
+        checks = " and ".join(f"(delay_{node(output)} le {allowed('delay', f'{race.reference}_{node(output)}')})"
+                              for output, _ in race.levels)
         lines += ["let works = 0", "if right", f"let works = {checks}", "end"]
     else:
+        # a D edge kicks the held outputs through the D pair's gate capacitance however late it comes, so a hold step is
+        # held to the larger of the closing edge's own excursion and that of the step at the high end of the search
+        for output, _ in race.levels:
+            out = node(output)
+            lines += ["if count eq 1", f"let late_{out} = excursion_{out}", "end",
+                      f"let bound_{out} = ${race.reference}_{out}", f"if late_{out} gt bound_{out}", f"let bound_{out} = late_{out}", "end"]
+        checks = " and ".join(f"(excursion_{node(output)} le bound_{node(output)} + {DISTURBED_SHARE * grid.INPUT_SWING_V:g})"
+                              for output, _ in race.levels)
         lines.append(f"let works = right and {checks}")
     return lines + [f"let {race.prefix}_works_{{$step}} = works", f"print {race.prefix}_works_{{$step}}",
                     "if count gt 1", "if works", "set high = \"$&gap\"", "else", "set low = \"$&gap\"", "end", "end",
@@ -258,10 +279,6 @@ def constraint_deck(cell, corner, netlists, fixture, kind, edge):
     lines = deckmaker.header(f"{cell.name} {what}, {edge}, {corner.name}", cell, corner, netlists, fixture)
     lines += latch.sources(cell, vdd, start)
     lines += [f"cload_{node(output)} {node(output)} 0 {grid.LOADS_PF[0] * 1e-12:.6g}" for output in cell.outputs]
-    if kind == "pulse":
-        # a pulse run starts closed, where an operating point may settle in either state, so the held level is set
-        held = output_levels(cell, start[found.data])
-        lines.append(".nodeset " + " ".join(f"v({node(output)})={deckmaker.level(vdd, bit):g}" for output, bit in held))
     lines += [f".option {deckmaker.OPTIONS}", ".control", "let count = 0", "let gap = 0", "let begin = 0", "let finish = 0"]
     names = []
     for reference in references(cell, kind, edge):
@@ -336,13 +353,15 @@ def search(race, steps, references, source):
     """The least gap at which the cell works, once the steps follow the bisection and their verdicts follow the figures."""
     low, high = race.low, race.high
     tolerance = ROUNDING_SHARE * (race.high - race.low)
-    tested = []
+    tested, late = [], {}
     for step, (gap, printed, ended, found) in enumerate(steps):
         wanted = race.low if step == 0 else race.high if step == 1 else (low + high) / 2
         if abs(gap - wanted) > tolerance:
             raise MeasureError(f"{source}: {race.prefix} step {step} ran at {gap * 1e12:.3f} ps, where the bisection "
                                f"asks for {wanted * 1e12:.3f} ps")
-        works = verdict(race, ended, found, printed, references)
+        if race.figure == "excursion" and step == 1 and found is not None:
+            late = found
+        works = verdict(race, ended, found, printed, {output: max(value, late.get(output, value)) for output, value in references.items()})
         if works != printed:
             raise MeasureError(f"{source}: {race.prefix} step {step} at {gap * 1e12:.3f} ps is marked "
                                f"{'working' if printed else 'failing'} in ngspice, and its figures say otherwise")

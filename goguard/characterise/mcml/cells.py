@@ -128,6 +128,8 @@ def gather_latch(cell, corner, decks, found, root):
 def characterise(cell_names, corner_names, folder, root, workers, config):
     """[CellResult] for each corner and MCML cell, in that order."""
     cells, corners, paths, fixture = plan(cell_names, corner_names, folder, config)
+    # an extracted MCML cell holds every finger as a device of its own, which made each run some 2.5 times slower
+    paths = {name: [netlist.merged_copy(path, Path(root, "netlists")) for path in found] for name, found in paths.items()}
     work = [(cell, corner, cell_decks(cell, corner, paths[cell.name], fixture[cell.name])) for corner in corners for cell in cells]
     owners = {id(deck): cell for cell, _, decks in work for deck in decks}
     found = runner.run_all([deck for _, _, decks in work for deck in decks], Path(root), workers,

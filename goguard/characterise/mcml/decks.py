@@ -9,7 +9,7 @@ from goguard.characterise.decks import OPTIONS as ROW_OPTIONS
 
 from . import grid
 
-SETTLE_BASE = 24e-9
+SETTLE_BASE = 32e-9
 SETTLE_PER_FARAD = 50e3
 # the longest time step, whatever the input ramp: ngspice's breakpoints at each pwl corner and its truncation error
 # already hold the edges; against steps no longer than the ramp and 20 ps, MCML_INV's delays moved by at most 0.22%
@@ -113,8 +113,9 @@ def static_deck(cell, corner, netlists, fixture):
 
 
 def hold_time(slew, load):
-    # long on purpose: each switching edge kicks VBP by about 0.3 mV, and the bias loop takes some 20 ns to pull the
-    # outputs back within 0.1% of the swing, which each window is checked for
+    # long on purpose: each switching edge kicks VBN and VBP by about 0.3 mV, and the bias loops take some 20 ns to pull
+    # the outputs back within 0.1% of the swing, which each window is checked for; the two-level cells' extracted
+    # netlists, whose followers load VBN, still missed that by 0.1 mV after 24 ns
     return SETTLE_BASE + 2 * grid.ramp(slew) + SETTLE_PER_FARAD * load
 
 

@@ -1,8 +1,7 @@
-# the 1-2-5 points and more between them from 0.05 to 2 ns, closest where the output slew bends as the input ramp
-# overtakes the output's own (0.2 to 0.75 ns): between the 1-2-5 points alone, linear interpolation read the fall
-# slews of MCML_INV, MCML_AND2 and MCML_DLAT up to 12% off at the centres of the table, and with these points up to
-# 8.5%, the rest of it along the load axis
-SLEWS_NS = (0.01, 0.02, 0.05, 0.075, 0.1, 0.15, 0.2, 0.275, 0.35, 0.425, 0.5, 0.625, 0.75, 1.0, 1.5, 2.0)
+# the 1-2-5 points and three more where the output slew bends as the input ramp overtakes the output's own (0.2 to
+# 0.75 ns); sixteen points read the fall slews of the schematics' tables up to 8.5% off at the centres, and the run
+# time of the latch on its extracted netlist keeps the index at ten
+SLEWS_NS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75, 1.0, 2.0)
 LOADS_PF = (0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16)
 
 # related (enable) and constrained (D) slews of the latch's setup, hold and pulse tables
