@@ -1,7 +1,7 @@
-MCML_INV and MCML_BIAS
-======================
+MCML cells
+==========
 
-MCML_INV is a single-level MOS current-mode inverter. An NMOS pair steers a tail current of 5 x IREF (50 uA at IREF = 10 uA) between two loads, so one output sits at VDD and the other 0.30 V below it. MCML_BIAS holds the tail current and the swing at every corner. It mirrors IREF onto VBN, and a replica half cell with an amplifier sets VBP so that the replica's low output sits ISW x 30 kOhm (0.30 V) below VDD. Every device is ``sg13_lv``. The pair and the loads are at L = 0.26 um, twice the minimum as in section IV.h of *Comparison between MCML and CMOS Digital Circuits For Using ADS Simulation*, and the current mirrors, which only set currents, are longer. The schematics are ``cells/MCML_INV.spice`` and ``cells/MCML_BIAS.spice``, written apart from any layout.
+MCML_INV is a single-level MOS current-mode inverter. An NMOS pair steers a tail current of 5 x IREF (50 uA at IREF = 10 uA) between two loads, so one output sits at VDD and the other 0.30 V below it. MCML_AND2 and MCML_DLAT stack two pairs on one tail of the same current. MCML_BIAS holds the tail current and the swing at every corner. It mirrors IREF onto VBN, and a replica half cell with an amplifier sets VBP so that the replica's low output sits ISW x 30 kOhm (0.30 V) below VDD. A stacked replica with a second amplifier sets VBP2, the load bias of the two-level cells, in the same way. Every device is ``sg13_lv``. The pair and the loads are at L = 0.26 um, twice the minimum as in section IV.h of *Comparison between MCML and CMOS Digital Circuits For Using ADS Simulation*, and the current mirrors, which only set currents, are longer. The schematics are ``cells/MCML_INV.spice``, ``cells/MCML_AND2.spice``, ``cells/MCML_DLAT.spice`` and ``cells/MCML_BIAS.spice``, written apart from any layout.
 
 Ports
 -----
@@ -29,6 +29,58 @@ Ports
      - supply
      - 1.20 V typical
 
+.. list-table:: MCML_AND2
+   :header-rows: 1
+   :widths: 10 12 50
+
+   * - Port
+     - Direction
+     - Function
+   * - A, A_N
+     - input
+     - differential input of the upper pair, driven from VDD - 0.3 V to VDD
+   * - B, B_N
+     - input
+     - differential input of the lower pair, through the followers, the same levels
+   * - Y, Y_N
+     - output
+     - Y = A & B, Y_N = !(A & B), low level VDD - 0.30 V
+   * - VBN
+     - input (bias)
+     - tail and follower sinks, from MCML_BIAS
+   * - VBP2
+     - input (bias)
+     - load gate, from the stacked replica of MCML_BIAS
+   * - VDD, VSS
+     - supply
+     - 1.20 V typical
+
+.. list-table:: MCML_DLAT
+   :header-rows: 1
+   :widths: 10 12 50
+
+   * - Port
+     - Direction
+     - Function
+   * - D, D_N
+     - input
+     - differential data, driven from VDD - 0.3 V to VDD
+   * - CLK, CLK_N
+     - input
+     - differential enable, through the followers; the latch is transparent while CLK is high and holds while it is low
+   * - Q, Q_N
+     - output
+     - Q follows D while transparent, low level VDD - 0.30 V
+   * - VBN
+     - input (bias)
+     - tail and follower sinks, from MCML_BIAS
+   * - VBP2
+     - input (bias)
+     - load gate, from the stacked replica of MCML_BIAS
+   * - VDD, VSS
+     - supply
+     - 1.20 V typical
+
 .. list-table:: MCML_BIAS
    :header-rows: 1
    :widths: 10 12 50
@@ -44,10 +96,13 @@ Ports
      - Swing reference current out of the cell, 10 uA, never swept. It must be a reference voltage of 0.30 V over an on-die rppd of the swing resistor's geometry (three straight segments of 0.5 by 19.48 um in series), mirrored into the pin, so that the sheet spread cancels. The pin sits 0.30 V below VDD.
    * - VBN
      - output (bias)
-     - tail gate of every MCML cell, at most 0.9 pF beyond four MCML_INV
+     - tail gate of every MCML cell; the load that the benches hold is the routed block's (four MCML_INV, one MCML_AND2, one MCML_DLAT and 50 fF of wire)
    * - VBP
      - output (bias)
-     - load gate of every MCML cell
+     - load gate of every MCML_INV
+   * - VBP2
+     - output (bias)
+     - load gate of every MCML_AND2 and MCML_DLAT
    * - VDD, VSS
      - supply
      -
@@ -65,15 +120,26 @@ The tail is five fingers of the 4.92/2 um unit of MCML_BIAS. The pair is 16 um w
 MCML_BIAS
 ~~~~~~~~~
 
-**Tail reference.** IREF flows through a copy of the cell's ON device (3.2 um, gate on VDD, so at the pair's current density) into the 4.92/2 um mirror unit. An NMOS source follower closes the loop from the IREF node to VBN. The unit therefore works near the drain voltage of every tail, VDD less the pair's gate-source voltage, because even at L = 2 um the unit's current rises by 4.8% for 0.19 V more drain voltage near threshold. The copy stays in saturation only while the IREF node lies above the tail node, which holds at slow_1p08V_125C. At typ_1p20V_25C the unit's drain sits 0.06 V below the tails and at fast_1p32V_m40C 0.19 V below, which makes the tails 1.6% and 5.6% high. Raising the IREF node would take compliance from the IREF source at slow_1p08V_125C. A MOS capacitor of 64 um\ :sup:`2` (XCREF) makes the IREF node the VBN loop's dominant pole, because each MCML_INV puts about 0.35 pF of tail gate on VBN.
+**Tail reference.** IREF flows through a copy of the cell's ON device (3.2 um, gate on VDD, so at the pair's current density) into the 4.92/2 um mirror unit. An NMOS source follower closes the loop from the IREF node to VBN. The unit therefore works near the drain voltage of every tail, VDD less the pair's gate-source voltage, because even at L = 2 um the unit's current rises by 4.8% for 0.19 V more drain voltage near threshold. The copy stays in saturation only while the IREF node lies above the tail node, which holds at slow_1p08V_125C. At typ_1p20V_25C the unit's drain sits 0.06 V below the tails and at fast_1p32V_m40C 0.19 V below, which makes the tails 1.6% and 5.6% high. Raising the IREF node would take compliance from the IREF source at slow_1p08V_125C. A MOS capacitor of 128 um\ :sup:`2` (XCREF) makes the IREF node the VBN loop's dominant pole, because each MCML cell puts about 0.35 to 0.41 pF of tail and sink gate on VBN, and the stacked replica 0.43 pF more. At 64 um\ :sup:`2` the block's load left the VBN loop 57.5 degrees of phase margin and an 11.8% overshoot (design review row W3).
 
 **Swing reference.** ISW flows from VDD through three straight rppd segments in series (w 0.5 um, l 19.48 um each, 30.1 kOhm in all), so the ISW pin sits exactly ISW x R below VDD at every supply. There is no divider.
 
-**Replica and amplifier.** The replica is one load (rppd and PMOS), one ON device with its gate on VDD and one tail, all as in MCML_INV. Its rppd is four segments of the cell's load resistor, two in parallel in series with two in parallel, which gives the same resistance with four times the area. An NMOS pair compares the replica output with the ISW pin. Its PMOS diode loads are copied to the output, one side directly and the other through an NMOS mirror, so the output stage is a common-source NMOS with a PMOS current source, and its floor is the output NMOS's saturation voltage (0.13 to 0.22 V). VBP is the only high-impedance node of the loop. A PMOS capacitor of 40 um\ :sup:`2` (gate on VBP, source, drain and body on VDD) sets the dominant pole and makes VBP follow a supply step.
+**Replica and amplifier.** The replica is one load (rppd and PMOS), one ON device with its gate on VDD and one tail, all as in MCML_INV. Its rppd is four segments of the cell's load resistor, two in parallel in series with two in parallel, which gives the same resistance with four times the area. An NMOS pair compares the replica output with the ISW pin. Its PMOS diode loads are copied to the output, one side directly and the other through an NMOS mirror, so the output stage is a common-source NMOS with a PMOS current source, and its floor is the output NMOS's saturation voltage (0.13 to 0.22 V). VBP is the only high-impedance node of the loop. A PMOS capacitor of 40 um\ :sup:`2` (gate on VBP, source, drain and body on VDD) sets the dominant pole and makes VBP follow a supply step. An NMOS capacitor of 8 um\ :sup:`2` (XCVBPN, gate on VBP, the rest on VSS) beside it holds the share by which a fast supply step moves VBP at once near the share by which the loop settles it, about 86%. Without it VBP overshot by up to 11.5% at typ_1p20V_25C with res_bcs (design review row W2).
 
 XN4 is 5% narrower than XN3. The amplifier's mirrors work at unequal drain voltages (the output XN4 at VBP, the diode XN3 0.14 V lower at typ_1p20V_25C), and with equal widths that error held the replica 3 mV low at typ_1p20V_25C. With the trim the swing is 0.300 V at typ_1p20V_25C, 0.303 V at slow_1p08V_125C and 0.297 V at fast_1p32V_m40C.
 
-**Start-up.** Every current in MCML_BIAS and in the cells it biases is a mirror of IREF, and the replica's rppd conducts at any VBP. At power-up the replica output therefore lies below the ISW pin, and the amplifier pulls VBP down until the replica settles. No state with zero replica current exists while IREF flows, so no separate start-up device is drawn. The start-up bench shows the loop leaving every state that a supply ramp passes through.
+**Stacked replica.** VBP2 comes from a second loop of the same form. Its replica has one load, two ON devices in series as the conducting branch of a two-level cell has them (XSUP with its gate on VDD and XSLOW on a follower XSFOL of VDD), and a tail XSTAIL as wide as a two-level tail, and its amplifier (XBTAIL, XBREF, XBREP, XP5 to XP8, XN7 and XN8) copies the first. A single-level replica would leave the two-level swing some 0.03 V low, because a two-level tail runs at a lower drain voltage. The loop has its own PMOS capacitor XCVBP2 and NMOS capacitor XCVBP2N. Without the NMOS capacitor VBP2 overshot a supply step by up to 19.6% (design review row W1), because a two-level tail follows the supply more steeply, so the loop settles VBP2 at only about 82% of the step.
+
+**Start-up.** Every current in MCML_BIAS and in the cells it biases is a mirror of IREF, and the replica's rppd conducts at any VBP. At power-up the replica output therefore lies below the ISW pin, and the amplifier pulls VBP down until the replica settles. No state with zero replica current exists while IREF flows, so no separate start-up device is drawn. The same holds for the stacked replica. The start-up bench shows all three loops leaving every state that a supply ramp passes through.
+
+MCML_AND2 and MCML_DLAT
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cell stacks two pairs on one tail. In MCML_AND2 the lower pair takes B: its B side feeds the A pair (XMA, XMAN), whose A side pulls Y_N low, and its B_N side pulls Y low directly, so Y_N is low only while A and B are both high. In MCML_DLAT the lower pair takes CLK: while CLK is high it feeds the D pair (XMD, XMDN), and while CLK is low the cross-coupled hold pair (XMH, XMHN), whose gates sit on the outputs. The loads are MCML_INV's, with their PMOS gates on VBP2.
+
+With the lower pair's gates at the upper pair's levels, the lower pair would sit in deep triode. Its inputs therefore pass through NMOS source followers inside the cell (XFB, XFBN or XFC, XFCN), each 40 um wide at L = 0.26 um and biased by one 4.92/2 um unit on VBN (about 10 uA), which shift them down by 0.27 to 0.37 V. The tail node drops with the shift, so the shift must keep both the tail and the lower pair's ON device in saturation. At 20 um the tail kept only 0.051 V of Vds - Vdsat at the balanced B crossing at slow_1p08V_125C (schematic run of 2026-12-21), and with 5 uA sinks the lower device kept 0.019 V where the upper pair crosses (design review row W5). The followers also set the cost of the lower input. At 5 uA their falling side slewed at about 0.1 V/ns (row W6).
+
+Each two-level tail is five fingers of 5.25/2 um, 6.7% wider than the 4.92/2 um unit, and XSTAIL in MCML_BIAS is the same. A two-level tail's drain sits about 0.23 V below that of the reference unit, and at the unit's width its current was 6.7% low at typ_1p20V_25C (row W4). Each cell draws its tail current and about 20 uA for its followers.
 
 Matching
 ~~~~~~~~
@@ -165,6 +231,118 @@ Devices
      - no bend
      - load resistor, bulk on VSS
 
+.. list-table:: MCML_AND2
+   :header-rows: 1
+   :widths: 12 30 12 10 8 28
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Fingers
+     - Role
+   * - XMA, XMAN
+     - sg13_lv_nmos
+     - 16
+     - 0.26
+     - 8
+     - upper pair (A)
+   * - XMB, XMBN
+     - sg13_lv_nmos
+     - 16
+     - 0.26
+     - 8
+     - lower pair (B), XMBN draining to Y
+   * - XFB, XFBN
+     - sg13_lv_nmos
+     - 40
+     - 0.26
+     - 10
+     - followers of B and B_N, drain VDD
+   * - XSB, XSBN
+     - sg13_lv_nmos
+     - 4.92
+     - 2
+     - 1
+     - follower sinks, one mirror unit each
+   * - XMT
+     - sg13_lv_nmos
+     - 26.25
+     - 2
+     - 5
+     - tail, 6.7% wider than five units
+   * - XMLY, XMLYN
+     - sg13_lv_pmos
+     - 1.0
+     - 0.26
+     - 1
+     - load trim, gate VBP2
+   * - XRY, XRYN
+     - rppd
+     - 0.5
+     - 16
+     - no bend
+     - load resistor, bulk on VSS
+
+.. list-table:: MCML_DLAT
+   :header-rows: 1
+   :widths: 12 30 12 10 8 28
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Fingers
+     - Role
+   * - XMD, XMDN
+     - sg13_lv_nmos
+     - 16
+     - 0.26
+     - 8
+     - data pair
+   * - XMH, XMHN
+     - sg13_lv_nmos
+     - 16
+     - 0.26
+     - 8
+     - hold pair, gates on Q and Q_N
+   * - XMC, XMCN
+     - sg13_lv_nmos
+     - 16
+     - 0.26
+     - 8
+     - clock pair
+   * - XFC, XFCN
+     - sg13_lv_nmos
+     - 40
+     - 0.26
+     - 10
+     - followers of CLK and CLK_N, drain VDD
+   * - XSC, XSCN
+     - sg13_lv_nmos
+     - 4.92
+     - 2
+     - 1
+     - follower sinks, one mirror unit each
+   * - XMT
+     - sg13_lv_nmos
+     - 26.25
+     - 2
+     - 5
+     - tail, 6.7% wider than five units
+   * - XMLQ, XMLQN
+     - sg13_lv_pmos
+     - 1.0
+     - 0.26
+     - 1
+     - load trim, gate VBP2
+   * - XRQ, XRQN
+     - rppd
+     - 0.5
+     - 16
+     - no bend
+     - load resistor, bulk on VSS
+
 .. list-table:: MCML_BIAS
    :header-rows: 1
    :widths: 12 30 12 10 8 28
@@ -201,10 +379,10 @@ Devices
      - follower current
    * - XCREF
      - sg13_lv_nmos
-     - 16
+     - 32
      - 4
-     - 4
-     - MOS capacitor on IREF, 64 um\ :sup:`2`
+     - 8
+     - MOS capacitor on IREF, 128 um\ :sup:`2`
    * - XRSW1 to XRSW3
      - rppd
      - 0.5
@@ -259,8 +437,56 @@ Devices
      - 4
      - 5
      - MOS capacitor on VBP, 40 um\ :sup:`2`
+   * - XCVBPN
+     - sg13_lv_nmos
+     - 2
+     - 4
+     - 1
+     - MOS capacitor from VBP to VSS, 8 um\ :sup:`2`
+   * - XSLOAD, XSRES1 to XSRES4
+     - as XRLOAD, XRRES1 to XRRES4
+     -
+     -
+     -
+     - stacked replica load on VBP2, node ``rep2``
+   * - XSUP, XSLOW
+     - sg13_lv_nmos
+     - 16
+     - 0.26
+     - 8
+     - stacked replica ON devices, gates on VDD and on ``sfol``
+   * - XSFOL
+     - sg13_lv_nmos
+     - 40
+     - 0.26
+     - 10
+     - follower of VDD onto ``sfol``
+   * - XSSINK
+     - sg13_lv_nmos
+     - 4.92
+     - 2
+     - 1
+     - follower sink
+   * - XSTAIL
+     - sg13_lv_nmos
+     - 26.25
+     - 2
+     - 5
+     - stacked replica tail, as a two-level tail
+   * - XBTAIL, XBREF, XBREP, XP5 to XP8, XN7, XN8
+     - as XATAIL, XAREF, XAREP, XP1 to XP4, XN3, XN4
+     -
+     -
+     -
+     - amplifier of the stacked replica, output VBP2
+   * - XCVBP2, XCVBP2N
+     - as XCVBP, XCVBPN
+     -
+     -
+     -
+     - MOS capacitors on VBP2
 
-The replica node is the net ``rep`` of MCML_BIAS. The mcml_bias_dc bench probes it as ``v(xbias.rep)``, so the layout must carry that label. MCML_BIAS draws about 99 uA at typ_1p20V_25C, IREF and ISW included.
+The replica nodes are the nets ``rep`` and ``rep2`` of MCML_BIAS. The mcml_bias_dc bench probes them as ``v(xbias.rep)`` and ``v(xbias.rep2)``, and extraction keeps both names. MCML_BIAS draws 179 uA at typ_1p20V_25C, IREF and ISW included (bias_supply_ua of mcml_bias_dc, schematic, run of 2026-12-21).
 
 Hand calculation
 ----------------
