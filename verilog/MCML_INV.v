@@ -14,8 +14,8 @@ module MCML_INV (A, A_N, Y, Y_N, VBN, VBP);
   assign Y_N = A;
 
   specify
-    (A => Y) = (0.2174, 0.2142);
-    (A => Y_N) = (0.2203, 0.2128);
+    (A => Y) = (0.2172, 0.2135);
+    (A => Y_N) = (0.2201, 0.2120);
   endspecify
 endmodule
 `endcelldefine
