@@ -23,8 +23,8 @@ XRTAIL rtail VBN VSS VSS sg13_lv_nmos w=24.6u l=2u ng=5 m=1
 
 * amplifier
 XATAIL atail VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
-XAREF p1 ISW atail VSS sg13_lv_nmos w=4u l=1u ng=2 m=1
-XAREP p2 rep atail VSS sg13_lv_nmos w=4u l=1u ng=2 m=1
+XAREF p1 ISW atail VSS sg13_lv_nmos w=8u l=2u ng=4 m=1
+XAREP p2 rep atail VSS sg13_lv_nmos w=8u l=2u ng=4 m=1
 XP1 p1 p1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XP2 p2 p2 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XP3 n3 p1 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
@@ -48,8 +48,8 @@ XSSINK sfol VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
 
 * amplifier of the stacked replica
 XBTAIL btail VBN VSS VSS sg13_lv_nmos w=4.92u l=2u ng=1 m=1
-XBREF p5 ISW btail VSS sg13_lv_nmos w=4u l=1u ng=2 m=1
-XBREP p6 rep2 btail VSS sg13_lv_nmos w=4u l=1u ng=2 m=1
+XBREF p5 ISW btail VSS sg13_lv_nmos w=8u l=2u ng=4 m=1
+XBREP p6 rep2 btail VSS sg13_lv_nmos w=8u l=2u ng=4 m=1
 XP5 p5 p5 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XP6 p6 p6 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XP7 n7 p5 VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
