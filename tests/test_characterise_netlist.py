@@ -111,20 +111,27 @@ def test_fingers_that_share_terminals_merge_with_summed_areas():
 
 
 def test_other_gate_width_or_count_stay_apart():
-    found = merged_devices(netlist.merge_fingers(SPLIT))
-    assert len(found) == 4
-    assert found[("Y", "B", "tail", "VSS", "sg13_lv_nmos", "2u")]["m"] == "1"
-    assert found[("Y", "A", "tail", "VSS", "sg13_lv_nmos", "4u")]["m"] == "1"
-    tail = found[("VSS", "VSS", "tail", "VSS", "sg13_lv_nmos", "4u")]
-    assert tail["m"] == "2" and float(tail["ad"]) == pytest.approx(1e-12)
+    text = netlist.merge_fingers(SPLIT)
+    assert len(merged_devices(text)) == 1
+    lines = text.split("\n")
+    for kept in ("X2 Y B tail", "X3 tail A Y VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=4u",
+                 "X5 tail VSS VSS VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=4u l=2u m=2"):
+        assert sum(line.startswith(kept) for line in lines) == 1, kept
 
 
 def test_other_lines_stay_as_they_are():
     text = netlist.merge_fingers(SPLIT)
     lines = text.split("\n")
     assert "X4 VDD Y VSS rppd l=16u w=0.5u" in lines and "C0 Y VSS 1.5f" in lines
-    assert not any(line.startswith(("X0 ", "X1 ", "X2 ", "X3 ", "X5 ")) for line in lines)
-    assert lines.index(".ends PAIR") > max(index for index, line in enumerate(lines) if line.startswith("Xmerged"))
+    assert not any(line.startswith(("X0 ", "X1 ")) for line in lines)
+    # the merged instance takes the place of the first finger
+    assert [line.split()[0] for line in lines[2:5]] == ["Xmerged0", "X2", "X3"]
+
+
+def test_schematic_devices_with_no_areas_stay_without_them():
+    text = netlist.merge_fingers(".subckt TWO A Y VSS\nX0 Y A VSS VSS sg13_lv_nmos w=2u l=0.26u ng=1 m=1\n"
+                                 "X1 VSS A Y VSS sg13_lv_nmos w=2u l=0.26u ng=1 m=1\n.ends TWO\n")
+    assert "Xmerged0 VSS A Y VSS sg13_lv_nmos l=0.26u ng=1 w=2u m=2" in text.split("\n")
 
 
 @pytest.mark.parametrize("broken, message", [

@@ -45,8 +45,9 @@ def value(text, where):
 
 def merge_fingers(text, where="netlist"):
     """The netlist with the MOS fingers that share their terminals, model and other parameters drawn as one instance of
-    m fingers, whose diffusion areas and perimeters are the fingers' mean; source and drain are put in one order first,
-    since the kit's MOS model is symmetric. Other lines are left as they are."""
+    m fingers, in the place of the first, whose diffusion areas and perimeters are the fingers' mean; source and drain
+    are put in one order first, since the kit's MOS model is symmetric. A device with no finger to share keeps its line,
+    and other lines are left as they are."""
     lines = re.sub(r"\n[ \t]*\+", " ", text).split("\n")
     out, groups, inside = [], {}, False
     for line in lines:
@@ -63,22 +64,31 @@ def merge_fingers(text, where="netlist"):
                 key, _, text_value = word.partition("=")
                 params[key.lower()] = text_value
             count = value(params.pop("m", "1"), where)
+            given = {key for key in SUMMED if key in params}
             sums = {key: value(params.pop(key, "0"), where) * count for key in SUMMED}
             if source < drain:
                 drain, source = source, drain
                 sums["ad"], sums["as"], sums["pd"], sums["ps"] = sums["as"], sums["ad"], sums["ps"], sums["pd"]
             key = (drain, gate, source, bulk, model, tuple(sorted(params.items())))
-            group = groups.setdefault(key, {"m": 0.0, **{name: 0.0 for name in SUMMED}})
+            if key not in groups:
+                groups[key] = {"m": 0.0, "given": set(), "lines": [], "at": len(out), **{name: 0.0 for name in SUMMED}}
+                out.append(None)
+            group = groups[key]
             group["m"] += count
+            group["given"] |= given
+            group["lines"].append(line)
             for name in SUMMED:
                 group[name] += sums[name]
             continue
         if head == ".ends" and inside:
             for index, ((drain, gate, source, bulk, model, params), group) in enumerate(groups.items()):
+                if len(group["lines"]) == 1:
+                    out[group["at"]] = group["lines"][0]
+                    continue
                 count = group["m"]
-                shared = " ".join(f"{name}={text_value}" for name, text_value in params)
-                areas = " ".join(f"{name}={group[name] / count:.8g}" for name in SUMMED)
-                out.append(f"Xmerged{index} {drain} {gate} {source} {bulk} {model} {shared} {areas} m={count:g}".replace("  ", " "))
+                words = [f"Xmerged{index}", drain, gate, source, bulk, model, *(f"{name}={text_value}" for name, text_value in params)]
+                words += [f"{name}={group[name] / count:.8g}" for name in SUMMED if group["given"]]
+                out[group["at"]] = " ".join(words + [f"m={count:g}"])
             inside = False
         out.append(line)
     if inside:
