@@ -1,3 +1,5 @@
+import itertools
+
 import klayout.db as db
 import pytest
 
@@ -224,6 +226,100 @@ def test_bias_capacitors_are_drawn_to_size(drawn):
     assert pmos[(um(mcml.BIAS_LENGTH["vbp_cap"]), um(vbp_cap.finger))] == 2 * vbp_cap.fingers
 
 
+def test_bias_amplifier_pairs_are_drawn_to_size(drawn):
+    nmos = gate_sizes(drawn["MCML_BIAS"], "n")
+    amp_in = mcml.BIAS["amp_in"]
+    assert (amp_in.width, amp_in.fingers, mcml.BIAS_LENGTH["amp_in"]) == (8.0, 4, 2.0)
+    # XAREF, XAREP, XBREF and XBREP: four 2 um by 2 um fingers each, and a dummy at each end of both pairs
+    assert nmos[(um(2.0), um(amp_in.finger))] == 4 * amp_in.fingers + 4
+
+
+def test_amplifier_pair_keeps_its_rep_gates_together():
+    columns, gates = mcml.pair_sequence(mcml.BIAS["amp_in"].fingers, "ISW", "rep", "p1", "p2", "atail")
+    assert gates == ["ISW", "ISW", "rep", "rep", "rep", "rep", "ISW", "ISW"]
+    assert columns == ["atail", "p1", "atail", "p2", "atail", "p2", "atail", "p1", "atail"]
+
+
+def resistor_sizes(canvas):
+    sizes = {}
+    for body in region(canvas, "PolyRes").each():
+        size = (body.bbox().width(), body.bbox().height())
+        sizes[size] = sizes.get(size, 0) + 1
+    return sizes
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_load_resistors_are_drawn_to_size(drawn, name):
+    width, length = mcml.INV_RESISTOR
+    assert (width, length, mcml.LOAD_RESISTOR) == (0.5, 16.0, (2, 2))
+    sizes = resistor_sizes(drawn[name])
+    # four segments a load: two loads in a logic cell, the replica's and the stacked replica's in the bias cell,
+    # which also holds the three swing segments
+    expected = {(um(length), um(width)): 8}
+    if name == "MCML_BIAS":
+        expected[(um(mcml.SWING_RESISTOR[1]), um(mcml.SWING_RESISTOR[0]))] = mcml.SWING_RESISTOR[2]
+    assert sizes == expected
+
+
+@pytest.mark.parametrize("name", ["MCML_INV", "MCML_AND2", "MCML_DLAT"])
+def test_load_segments_are_one_stacked_row(drawn, name):
+    bodies = sorted((body.bbox() for body in region(drawn[name], "PolyRes").each()), key=lambda box: box.bottom)
+    assert len({(box.left, box.right) for box in bodies}) == 1
+    pitch = um(mcml.INV_RESISTOR[0] + mcml.RESISTOR_GAP)
+    assert [upper.bottom - lower.bottom for lower, upper in zip(bodies, bodies[1:])] == [pitch] * 7
+
+
+@pytest.mark.parametrize("parallel", [1, 2, 3])
+def test_load_plan_is_common_centroid(monkeypatch, parallel):
+    monkeypatch.setattr(mcml, "LOAD_RESISTOR", (2, parallel))
+    plan = mcml.load_plan(("Y", "Y_N"))
+    rows = {net: [index for index, (owner, _) in enumerate(plan) if owner == net] for net in ("Y", "Y_N")}
+    assert len(rows["Y"]) == len(rows["Y_N"]) == 2 * parallel
+    assert sum(rows["Y"]) == sum(rows["Y_N"])
+    for net in ("Y", "Y_N"):
+        assert sorted(end for owner, end in plan if owner == net) == ["VDD"] * parallel + [net] * parallel
+    # the right heads of one net lie next to each other
+    ends = [end for _, end in plan]
+    assert [net for net, _ in itertools.groupby(ends)] == ["Y", "Y_N", "VDD"]
+
+
+@pytest.mark.parametrize("series", [1, 3])
+def test_load_plan_needs_two_in_series(monkeypatch, series):
+    monkeypatch.setattr(mcml, "LOAD_RESISTOR", (series, 2))
+    with pytest.raises(ValueError, match=f"{series} load segments in series"):
+        mcml.load_plan(("Y", "Y_N"))
+
+
+# rows from y = 0 at a 0.9 um pitch: the Y head at 0.25 um, the Y_N head at 2.05 um and the VDD heads from 3.85 um
+@pytest.mark.parametrize(
+    "tracks, vdd_y, message",
+    [
+        ({"Y": 0.385, "Y_N": 1.0}, 2.0, None),
+        ({"Y": 0.395, "Y_N": 1.0}, 2.0, "Y_N jog to its track meets the Y jog"),
+        ({"Y": -0.5, "Y_N": 0.865}, 2.0, None),
+        ({"Y": -0.5, "Y_N": 0.855}, 2.0, "Y_N jog to its track meets the Y jog"),
+        ({"Y": -0.5, "Y_N": 2.5}, 3.0, None),
+        ({"Y": -0.5, "Y_N": 1.0}, 1.005, None),
+        ({"Y": -0.5, "Y_N": 1.0}, 0.995, "VDD stripe at 0.995 um is not between the Y_N track and the VDD heads"),
+        ({"Y": -0.5, "Y_N": 1.0}, 3.845, None),
+        ({"Y": -0.5, "Y_N": 1.0}, 3.855, "VDD stripe at 3.855 um is not between"),
+    ],
+)
+def test_load_tracks_and_vdd_stripe_just_clear(tracks, vdd_y, message):
+    canvas = Canvas("probe")
+    if message is None:
+        heads = mcml.load_resistors(canvas, 0.0, 0.0, ("Y", "Y_N"), tracks, vdd_y)
+        assert [round(heads[net][1], 3) for net in ("Y", "Y_N", "VDD")] == [0.25, 2.05, 3.85]
+    else:
+        with pytest.raises(ValueError, match=message):
+            mcml.load_resistors(canvas, 0.0, 0.0, ("Y", "Y_N"), tracks, vdd_y)
+
+
+def test_load_without_a_track_fails():
+    with pytest.raises(KeyError, match="Y_N"):
+        mcml.load_resistors(Canvas("probe"), 0.0, 0.0, ("Y", "Y_N"), {"Y": -0.5}, 2.0)
+
+
 def test_iref_capacitor_of_odd_fingers_fails(monkeypatch):
     monkeypatch.setitem(mcml.BIAS, "iref_cap", mcml.Device(36.0, 9))
     with pytest.raises(ValueError, match="do not split into two equal strings"):
@@ -231,10 +327,10 @@ def test_iref_capacitor_of_odd_fingers_fails(monkeypatch):
 
 
 def test_top_ring_just_clear_of_the_resistors(monkeypatch):
-    # a swing segment of 23.12 um brings the resistors' EXTBlock to its least space from the top ring's pSD
-    monkeypatch.setattr(mcml, "SWING_RESISTOR", (0.5, 23.115, 3))
+    # a swing segment of 34.64 um brings the resistors' EXTBlock to its least space from the top ring's pSD
+    monkeypatch.setattr(mcml, "SWING_RESISTOR", (0.5, 34.64, 3))
     mcml.draw("MCML_BIAS")
-    monkeypatch.setattr(mcml, "SWING_RESISTOR", (0.5, 23.125, 3))
+    monkeypatch.setattr(mcml, "SWING_RESISTOR", (0.5, 34.645, 3))
     with pytest.raises(ValueError, match="top ptap ring runs into the resistors"):
         mcml.draw("MCML_BIAS")
 
@@ -262,10 +358,10 @@ def test_top_ring_vss_link_on_its_bottom_side(monkeypatch):
 
 
 def test_right_ring_just_clear_of_the_stacked_resistors(monkeypatch):
-    # a 13.78 um capacitor gate brings the right ring's pSD to its least space from the stacked resistors' EXTBlock
-    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 13.78)
+    # a 20.98 um capacitor gate brings the right ring's pSD to its least space from the stacked resistors' EXTBlock
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 20.98)
     mcml.draw("MCML_BIAS")
-    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 13.785)
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 20.985)
     with pytest.raises(ValueError, match="right ptap ring runs into the stacked resistors"):
         mcml.draw("MCML_BIAS")
 
@@ -275,17 +371,17 @@ def test_right_ring_vss_link_clear_of_the_vbp_via(monkeypatch):
     monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 0.52)
     mcml.draw("MCML_BIAS")
     monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 0.515)
-    with pytest.raises(ValueError, match="VSS link at 89.76 um meets the VBP wire"):
+    with pytest.raises(ValueError, match="VSS link at 120.0 um meets the VBP wire"):
         mcml.draw("MCML_BIAS")
 
 
 def test_right_ring_vss_link_clear_of_the_vbp_riser(monkeypatch):
-    # amplifier loads of 1.185 um gates move the second loads' right end, and the VBP riser beside it, right of the
-    # bar's via to 0.625 um from the VSS link; 1.19 um gates bring it to 0.59 um
-    monkeypatch.setitem(mcml.BIAS_LENGTH, "amp_load", 1.185)
+    # amplifier loads of 2.215 um gates move the second loads' right end, and the VBP riser beside it, right of the
+    # bar's via to 0.615 um from the VSS link; 2.22 um gates bring it to 0.58 um
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "amp_load", 2.215)
     mcml.draw("MCML_BIAS")
-    monkeypatch.setitem(mcml.BIAS_LENGTH, "amp_load", 1.19)
-    with pytest.raises(ValueError, match="VSS link at 89.76 um meets the VBP wire"):
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "amp_load", 2.22)
+    with pytest.raises(ValueError, match="VSS link at 120.0 um meets the VBP wire"):
         mcml.draw("MCML_BIAS")
 
 

@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass
 
 from goguard import template as t
@@ -44,6 +45,8 @@ INV = {
     "tail": Device(24.6, 5),
 }
 INV_RESISTOR = (0.5, 16.0)
+# each load: two in series of two rppd segments in parallel
+LOAD_RESISTOR = (2, 2)
 TAIL_UNIT = Device(4.92, 1)
 TAIL_LENGTH = 2.0
 RESISTOR_GAP = 0.40
@@ -54,7 +57,7 @@ BIAS = {
     "follower": Device(16.0, 8),
     "cascode": Device(3.2, 2),
     "iref_cap": Device(32.0, 8),
-    "amp_in": Device(4.0, 2),
+    "amp_in": Device(8.0, 4),
     "amp_load": Device(8.0, 2),
     # the output stage's diode and mirror share one A B B A string, the mirror's fingers narrower
     "out_diode": Device(4.0, 2),
@@ -64,10 +67,10 @@ BIAS = {
 }
 BIAS_LENGTH = {
     "mirror": TAIL_LENGTH, "sink": TAIL_LENGTH, "stacked_sink": TAIL_LENGTH, "iref_cap": 4.0, "iref_cap_top": 4.0,
-    "amp_in": 1.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0, "vbp_ncap": 4.0, "vbp2_ncap": 4.0,
+    "amp_in": 2.0, "amp_load": 1.0, "amp_out": 3.0, "vbp_cap": 4.0, "vbp_ncap": 4.0, "vbp2_ncap": 4.0,
 }
-# replica resistor: the load segment two in series by two in parallel
-REPLICA_RESISTOR = (2, 2)
+# the replica's resistor is a cell's load, segment for segment
+REPLICA_RESISTOR = LOAD_RESISTOR
 # swing reference: three straight segments in series, as the schematic has them
 SWING_RESISTOR = (0.5, 19.48, 3)
 
@@ -178,6 +181,89 @@ def supply_stacks(canvas, ring, side, x0, x1, keep_out=()):
         b.stack(canvas, x, y)
 
 
+def link(canvas, lower, upper, end):
+    """Metal1 joining the heads at one end of two resistors and those between them."""
+    (x, y0), (_, y1) = lower.terminal(end), upper.terminal(end)
+    canvas.box("Metal1", x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
+
+
+def load_height():
+    series, parallel = LOAD_RESISTOR
+    rows = 2 * series * parallel
+    width, _ = INV_RESISTOR
+    return rows * width + (rows - 1) * RESISTOR_GAP
+
+
+def load_plan(outputs):
+    """Output and right-head net of each load row, from the bottom.
+
+    The first output's rows lie at both ends and the second's between them, A B B A, so that a gradient across the
+    row moves both loads alike. Every middle head is on the left. On the right the first output's heads come first,
+    then the second's, then the VDD heads of both.
+    """
+    series, parallel = LOAD_RESISTOR
+    if series != 2:
+        raise ValueError(f"{series} load segments in series; the left heads hold one middle node a load")
+    first, second = outputs
+    owners = [first] * parallel + [second] * 2 * parallel + [first] * parallel
+    ends = [first] * parallel + [second] * parallel + ["VDD"] * 2 * parallel
+    return list(zip(owners, ends))
+
+
+def runs(rows, nets):
+    """Net, lowest and highest row of each run of neighbouring rows whose heads share a net."""
+    found = []
+    for net, group in itertools.groupby(zip(nets, rows), key=lambda pair: pair[0]):
+        group = [row for _, row in group]
+        found.append((net, group[0], group[-1]))
+    return found
+
+
+def load_resistors(canvas, x, y, outputs, tracks, vdd_y):
+    """Both loads in one rppd row as load_plan lays them out; returns the lowest right head of each net.
+
+    The outputs jog on Metal2 from their heads to their pin tracks, and the VDD heads drop on Metal3 to the VDD stripe.
+    """
+    plan = load_plan(outputs)
+    width, length = INV_RESISTOR
+    pitch = width + RESISTOR_GAP
+    rows = [Rppd(x, y + index * pitch, width, length, horizontal=True) for index in range(len(plan))]
+    rppd_row(canvas, rows)
+
+    # middle nodes; an output's runs join on Metal2 over the other output's heads
+    left = runs(rows, [owner for owner, _ in plan])
+    for _, low, high in left:
+        link(canvas, low, high, 0)
+    for net in outputs:
+        own = [(low, high) for owner, low, high in left if owner == net]
+        for (_, below), (above, _) in zip(own, own[1:]):
+            (x_left, y0), (_, y1) = below.terminal(0), above.terminal(0)
+            riser(canvas, x_left, y0, y1)
+
+    # right heads; each output jogs down to its track
+    right = runs(rows, [end for _, end in plan])
+    for _, low, high in right:
+        link(canvas, low, high, 1)
+    heads = {net: low.terminal(1) for net, low, _ in right}
+    first, second = outputs
+    reach = {net: (min(heads[net][1], tracks[net]) - b.PAD / 2, max(heads[net][1], tracks[net]) + b.PAD / 2) for net in outputs}
+    if reach[second][0] < reach[first][1] + RULES["Metal2.space"]:
+        raise ValueError(f"the {second} jog to its track meets the {first} jog")
+    for net in outputs:
+        x_head, y_head = heads[net]
+        b.via(canvas, "Via1", x_head, y_head)
+        b.jog(canvas, "Metal2", x_head, y_head, tracks[net])
+        b.via(canvas, "Via2", x_head, tracks[net])
+
+    # the VDD stripe lies above the second output's pin, which lies above the first's once their jogs clear
+    x_vdd, y_vdd = heads["VDD"]
+    if not tracks[second] < vdd_y < y_vdd:
+        raise ValueError(f"the VDD stripe at {vdd_y:.3f} um is not between the {second} track and the VDD heads")
+    b.stack(canvas, x_vdd, y_vdd)
+    b.wire(canvas, "Metal3", x_vdd, vdd_y, x_vdd, y_vdd)
+    return heads
+
+
 def mcml_inv(canvas):
     pair, load, tail = INV["pair"], INV["load"], INV["tail"]
     if abs(tail.finger - TAIL_UNIT.finger) > 1e-9:
@@ -211,7 +297,7 @@ def mcml_inv(canvas):
     pair_y = tail_y + tail.finger + NEAR_BAR + PAD + BAR_SPACE + PAD + FAR_BAR
     ptap_top = pair_y + pair.finger + FAR_BAR + PAD + RING_GAP + b.RING
     resistor_y = b.snap(ptap_top + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] + RULES["Rppd.salblock"])
-    resistor_top = resistor_y + 2 * resistor_width + RESISTOR_GAP + RULES["Rppd.salblock"]
+    resistor_top = resistor_y + load_height() + RULES["Rppd.salblock"]
     ntap_bottom = ptap_top + NP_GAP
     load_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
     load_top = load_y + load.finger
@@ -252,14 +338,10 @@ def mcml_inv(canvas):
     for index in load_string.columns_of("VDD"):
         load_string.column_metal(canvas, index, load_column_top - 0.01, ntap.metal("top")[0] + 0.01)
 
-    # load resistors, VDD heads on the left joined and taken up to the VDD stripe
-    resistors = {}
-    for index, net in enumerate(("Y", "Y_N")):
-        resistors[net] = Rppd(resistor_x, resistor_y + index * (resistor_width + RESISTOR_GAP), resistor_width, resistor_length, horizontal=True)
-    rppd_row(canvas, [resistors["Y"], resistors["Y_N"]])
-    (head_x, low), (_, high) = resistors["Y"].terminal(0), resistors["Y_N"].terminal(0)
-    canvas.box("Metal1", head_x - 0.15, low - 0.15, head_x + 0.15, high + 0.15)
-    riser(canvas, head_x, high, vdd_y, top="Via2")
+    # load resistors; the outputs' pin tracks lie either side of the VBP stripe
+    clearance = 0.20 + KIT_RULES["M3.e"] + PIN_HEIGHT / 2
+    tracks = {"Y": b.track_below(bar_vbp.y - clearance), "Y_N": b.track_above(bar_vbp.y + clearance)}
+    heads = load_resistors(canvas, resistor_x, resistor_y, ("Y", "Y_N"), tracks, vdd_y)
 
     # tail bus under the pair's outputs, stretched over the tail's drain risers; the last one ties the dummy
     yn_bus = pair_y + pair.finger / 2
@@ -294,15 +376,10 @@ def mcml_inv(canvas):
     b.jog(canvas, "Metal2", escape_x, bar_an.y, track_an)
     pin_stub(canvas, "A_N", escape_x, track_an, "left", width)
 
-    # outputs to the right edge from the resistors' heads, on tracks either side of the VBP stripe
-    clearance = 0.20 + KIT_RULES["M3.e"] + PIN_HEIGHT / 2
-    tracks = {"Y": b.track_below(bar_vbp.y - clearance), "Y_N": b.track_above(bar_vbp.y + clearance)}
+    # outputs to the right edge from the resistors' heads
     for net, riser_x in (("Y", riser_y), ("Y_N", riser_yn)):
-        x, y = resistors[net].terminal(1)
+        x, _ = heads[net]
         track = tracks[net]
-        b.via(canvas, "Via1", x, y)
-        b.jog(canvas, "Metal2", x, y, track)
-        b.via(canvas, "Via2", x, track)
         b.via(canvas, "Via2", riser_x, track)
         canvas.pin(net, min(x, riser_x) - b.WIRE_END, track - PIN_HEIGHT / 2, width, track + PIN_HEIGHT / 2, metal="Metal3")
 
@@ -384,7 +461,8 @@ def mcml_bias(canvas):
         "iref_cap_top": (["VSS"] * (iref_cap.fingers // 2 + 1), ["IREF"] * (iref_cap.fingers // 2)),
         "follower": with_dummies(unit_sequence(follower.fingers, "VBN", "VDD", "IREF")),
         "replica_on": with_dummies(unit_sequence(replica_on.fingers, "rtail", "rep", "VDD")),
-        "amp_in": with_dummies(quad_sequence(amp_in.fingers, "ISW", "rep", "p1", "p2", "atail")),
+        # the input pair in two-finger units, ISW outside, so that the rep bar spans rep gates alone
+        "amp_in": with_dummies(pair_sequence(amp_in.fingers, "ISW", "rep", "p1", "p2", "atail")),
         "amp_out": quad_sequence(out_diode.fingers, "n3", "n3", "n3", "VBP", "VSS"),
         "amp_load": (["VDD", "p1", "VDD", "p2", "VDD", "n3", "VDD", "VBP", "VDD"], ["p1", "p1", "p2", "p2", "p1", "p1", "p2", "p2"]),
         "replica_load": (["rep", "VDD", "VDD"], ["VBP", "VDD"]),
@@ -457,7 +535,7 @@ def mcml_bias(canvas):
 
     # PMOS row: p1 rises straight from the pair into its diode column
     probe_load = make("amp_load", 0.0, 0.0)
-    load_x = b.snap(probe_amp.column_x(0) - probe_load.column_x(1))
+    load_x = b.snap(probe_amp.column_x(probe_amp.columns_of("p1")[0]) - probe_load.column_x(1))
     replica_load_x = b.snap(load_x - PMOS_GAP - length_of("replica_load"))
     vbp_cap_x = b.snap(replica_load_x - PMOS_GAP - length_of("vbp_cap"))
 
@@ -473,8 +551,10 @@ def mcml_bias(canvas):
     lower_x = b.snap(sfol_riser + 0.55)
     stacked_amp_x = b.snap(lower_x + length_of("stacked_lower") + 1.10)
 
-    # stacked loop, lower row after the first sink: follower, its sink, then the mirror; one stail riser reaches the lower ON device
-    stacked_follower_x = b.snap(sink_x + length_of("sink") + 0.6)
+    # stacked loop, lower row: follower, its sink, then the mirror, from past the first sink or from under the middle of
+    # the stacked output stage, whichever lies further right, so that the follower's VDD bar reaches the VDD riser short
+    # of its sink and one stail riser reaches the lower ON device
+    stacked_follower_x = b.snap(max(sink_x + length_of("sink"), stacked_out_x + length_of("stacked_out") / 2) + 0.6)
     stacked_sink_x = b.snap(stacked_follower_x + length_of("stacked_follower") + 0.6)
     stacked_mirror_x = b.snap(stacked_sink_x + length_of("stacked_sink") + 0.6)
     probe_mirror = make("stacked_mirror", stacked_mirror_x, 0.0)
@@ -485,11 +565,13 @@ def mcml_bias(canvas):
     if stacked_vdd + 0.5 > stacked_sink_x:
         raise ValueError("the stacked follower's VDD bar runs into its sink")
 
-    # stacked loop, PMOS row: p5 rises straight from the second pair into its diode column
+    # stacked loop, PMOS row: p5 rises straight from the second pair into its diode column, the stacked replica load
+    # beside it; the VBP2 capacitor follows the first loop's loads, over the stacked output stage's VBP2 column
     probe_load = make("stacked_amp_load", 0.0, 0.0)
-    second_loads_x = b.snap(make("stacked_amp_in", stacked_amp_x, 0.0).column_x(0) - probe_load.column_x(1))
+    probe_amp = make("stacked_amp_in", stacked_amp_x, 0.0)
+    second_loads_x = b.snap(probe_amp.column_x(probe_amp.columns_of("p5")[0]) - probe_load.column_x(1))
     stacked_load_x = b.snap(second_loads_x - PMOS_GAP - length_of("stacked_load"))
-    vbp2_cap_x = b.snap(stacked_load_x - PMOS_GAP - length_of("vbp2_cap"))
+    vbp2_cap_x = b.snap(load_x + length_of("amp_load") + PMOS_GAP)
 
     right = max(stacked_amp_x + length_of("stacked_amp_in"), second_loads_x + length_of("stacked_amp_load"), stacked_mirror_x + length_of("stacked_mirror"))
     width = b.whole(right + 0.45 + b.RING + EDGE, t.SITE_WIDTH)
@@ -730,15 +812,11 @@ def mcml_bias(canvas):
     replica_vdd, replica_rep = resistors[:parallel], resistors[parallel:series * parallel]
     swing = resistors[series * parallel:]
 
-    def link(lower, upper, end):
-        (x, y0), (_, y1) = lower.terminal(end), upper.terminal(end)
-        canvas.box("Metal1", x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
-
-    link(replica_vdd[0], replica_vdd[-1], 1)
-    link(replica_rep[0], replica_rep[-1], 1)
-    link(replica_vdd[0], replica_rep[-1], 0)
-    link(swing[0], swing[1], 0)
-    link(swing[1], swing[2], 1)
+    link(canvas, replica_vdd[0], replica_vdd[-1], 1)
+    link(canvas, replica_rep[0], replica_rep[-1], 1)
+    link(canvas, replica_vdd[0], replica_rep[-1], 0)
+    link(canvas, swing[0], swing[1], 0)
+    link(canvas, swing[1], swing[2], 1)
     x, y = replica_vdd[0].terminal(1)
     canvas.box("Metal1", x - 0.15, ntap.metal("top")[0] + 0.01, x + 0.15, y)
 
@@ -749,9 +827,9 @@ def mcml_bias(canvas):
     ]
     rppd_row(canvas, stacked_resistors)
     stacked_vdd_heads, stacked_rep = stacked_resistors[:parallel], stacked_resistors[parallel:]
-    link(stacked_vdd_heads[0], stacked_vdd_heads[-1], 1)
-    link(stacked_rep[0], stacked_rep[-1], 1)
-    link(stacked_vdd_heads[0], stacked_rep[-1], 0)
+    link(canvas, stacked_vdd_heads[0], stacked_vdd_heads[-1], 1)
+    link(canvas, stacked_rep[0], stacked_rep[-1], 1)
+    link(canvas, stacked_vdd_heads[0], stacked_rep[-1], 0)
     x, y = stacked_vdd_heads[0].terminal(1)
     if abs(x - x_rep2) > 1e-6:
         raise ValueError(f"the stacked replica's rep2 head at {x} um misses its load's drain at {x_rep2} um")
@@ -854,9 +932,10 @@ def mcml_bias(canvas):
 
     # amplifier nodes up to the loads; p2 and n3 step sideways on Metal3, VBP through its stripe
     bus(canvas, amp, "p1", upper_mid)
-    riser(canvas, amp.column_x(0), upper_mid, load_low, bottom=None)
+    riser(canvas, amp.column_x(amp.columns_of("p1")[0]), upper_mid, load_low, bottom=None)
+    bus(canvas, amp, "p2", upper_high)
     p2 = amp.column_x(amp.columns_of("p2")[0])
-    riser(canvas, p2, upper_high, jog_y, top="Via2")
+    riser(canvas, p2, upper_high, jog_y, bottom=None, top="Via2")
     riser(canvas, loads.column_x(3), jog_y, load_low, bottom="Via2")
     track(canvas, jog_y, loads.column_x(3), p2)
     n3 = out.column_x(0)
@@ -934,9 +1013,10 @@ def mcml_bias(canvas):
 
     # second amplifier's nodes up to its loads
     bus(canvas, second_amp, "p5", upper_mid)
-    riser(canvas, second_amp.column_x(0), upper_mid, load_low, bottom=None)
+    riser(canvas, second_amp.column_x(second_amp.columns_of("p5")[0]), upper_mid, load_low, bottom=None)
+    bus(canvas, second_amp, "p6", upper_high)
     p6 = second_amp.column_x(second_amp.columns_of("p6")[0])
-    riser(canvas, p6, upper_high, jog_y, top="Via2")
+    riser(canvas, p6, upper_high, jog_y, bottom=None, top="Via2")
     riser(canvas, second_loads.column_x(3), jog_y, load_low, bottom="Via2")
     track(canvas, jog_y, second_loads.column_x(3), p6)
     n7 = second_out.column_x(0)

@@ -15,7 +15,6 @@ from goguard.cells.mcml import (
     NP_GAP,
     NWELL_EDGE,
     PIN_HEIGHT,
-    RESISTOR_GAP,
     RESISTOR_NWELL,
     RING_GAP,
     STACKED,
@@ -23,6 +22,8 @@ from goguard.cells.mcml import (
     TAIL_UNIT,
     Device,
     bus,
+    load_height,
+    load_resistors,
     load_sequence,
     pair_sequence,
     pin_stub,
@@ -34,7 +35,7 @@ from goguard.cells.mcml import (
     with_dummies,
 )
 from goguard.layout import block as b
-from goguard.layout.analog import BAR_METAL, COLUMN_METAL, PAD, MosString, Rppd, pmos_implant, rppd_row
+from goguard.layout.analog import BAR_METAL, COLUMN_METAL, PAD, MosString, Rppd, pmos_implant
 from goguard.tech import KIT_RULES, RULES
 
 # sizes of cells/MCML_AND2.spice and cells/MCML_DLAT.spice beside those of MCML_INV
@@ -207,7 +208,7 @@ def two_level(canvas, cell):
     upper_y = lower_y + FOLLOWER.finger + FAR_BAR + PAD + BAR_SPACE + PAD + FAR_BAR
     ptap_top = upper_y + pair.finger + FAR_BAR + PAD + RING_GAP + b.RING
     resistor_y = b.snap(ptap_top + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] + RULES["Rppd.salblock"])
-    resistor_top = resistor_y + 2 * resistor_width + RESISTOR_GAP + RULES["Rppd.salblock"]
+    resistor_top = resistor_y + load_height() + RULES["Rppd.salblock"]
     ntap_bottom = ptap_top + NP_GAP
     load_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
     load_top = load_y + load.finger
@@ -273,14 +274,10 @@ def two_level(canvas, cell):
     for index in load_string.columns_of("VDD"):
         load_string.column_metal(canvas, index, load_column_top - 0.01, ntap.metal("top")[0] + 0.01)
 
-    # load resistors, the first output's below; VDD heads on the left joined and taken up to the VDD stripe
-    resistors = {}
-    for index, net in enumerate(outputs):
-        resistors[net] = Rppd(resistor_x, resistor_y + index * (resistor_width + RESISTOR_GAP), resistor_width, resistor_length, horizontal=True)
-    rppd_row(canvas, [resistors[net] for net in outputs])
-    (head_x, low), (_, high) = resistors[outputs[0]].terminal(0), resistors[outputs[1]].terminal(0)
-    canvas.box("Metal1", head_x - 0.15, low - 0.15, head_x + 0.15, high + 0.15)
-    riser(canvas, head_x, high, vdd_y, top="Via2")
+    # load resistors; the outputs' pin tracks lie either side of the VBP2 stripe
+    clearance = 0.20 + KIT_RULES["M3.e"] + PIN_HEIGHT / 2
+    output_tracks = {outputs[0]: b.track_below(bar_vbp.y - clearance), outputs[1]: b.track_above(bar_vbp.y + clearance)}
+    heads = load_resistors(canvas, resistor_x, resistor_y, outputs, output_tracks, vdd_y)
 
     # tail bus under the lower pair's drains, fed by the tail's drain risers
     tail_bus = lower_y + pair.finger / 2 - 0.66
@@ -371,16 +368,11 @@ def two_level(canvas, cell):
         b.jog(canvas, "Metal2", bar.first, bar.y, track)
         pin_stub(canvas, net, bar.first, track, "left", width)
 
-    # outputs to the right edge from the resistors' heads, on tracks either side of the VBP2 stripe
-    clearance = 0.20 + KIT_RULES["M3.e"] + PIN_HEIGHT / 2
-    output_tracks = {outputs[0]: b.track_below(bar_vbp.y - clearance), outputs[1]: b.track_above(bar_vbp.y + clearance)}
+    # outputs to the right edge from the resistors' heads
     risers = {cell.high: riser_high, cell.middle: riser_middle}
     for net in outputs:
-        x, y = resistors[net].terminal(1)
+        x, _ = heads[net]
         track = output_tracks[net]
-        b.via(canvas, "Via1", x, y)
-        b.jog(canvas, "Metal2", x, y, track)
-        b.via(canvas, "Via2", x, track)
         riser(canvas, risers[net], land, track, bottom=None, top="Via2")
         canvas.pin(net, min(x, risers[net]) - b.WIRE_END, track - PIN_HEIGHT / 2, width, track + PIN_HEIGHT / 2, metal="Metal3")
 
