@@ -568,6 +568,23 @@ def test_stacked_follower_that_moves_the_mirror_fails(monkeypatch, follower):
         mcml.draw("MCML_BIAS")
 
 
+def stacked_follower_left(canvas):
+    follower = mcml.STACKED["follower"]
+    gates = region(canvas, "GatPoly") & region(canvas, "Activ")
+    sizes = (um(mcml.LENGTH), um(follower.finger))
+    return min(gate.bbox().left for gate in gates.each() if (gate.bbox().width(), gate.bbox().height()) == sizes) / 1000
+
+
+def test_stacked_follower_follows_the_first_sink_past_the_output_stage_middle(monkeypatch):
+    # first sink gates of 6.765 um end its string short of the middle of the stacked output stage, and the stacked
+    # loop's lower row keeps its place; at 6.8 um the sink's four gates push that row 0.14 um right
+    default = stacked_follower_left(mcml.draw("MCML_BIAS"))
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "sink", 6.765)
+    assert stacked_follower_left(mcml.draw("MCML_BIAS")) == pytest.approx(default)
+    monkeypatch.setitem(mcml.BIAS_LENGTH, "sink", 6.8)
+    assert stacked_follower_left(mcml.draw("MCML_BIAS")) == pytest.approx(default + 0.14)
+
+
 def test_stacked_follower_bar_into_its_sink_fails(monkeypatch):
     monkeypatch.setitem(mcml.STACKED, "follower", mcml.Device(24.0, 6))
     with pytest.raises(ValueError, match="runs into its sink"):
