@@ -63,8 +63,9 @@ energy: lib
 	$(PYTHON) -m goguard.characterise.edge_energy --liberty build/lib/goguard_typ_1p20V_25C.lib --netlists build/extracted --runs build/edge_energy/typ_1p20V_25C --jobs $(JOBS)
 	$(PYTHON) -m goguard.characterise.edge_energy --liberty build/lib/goguard_slow_1p08V_125C.lib --netlists build/extracted --runs build/edge_energy/slow_1p08V_125C --jobs $(JOBS)
 
+# one test file per worker, so a module's fixtures are built once
 test: $(STAMP)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 signoff:
 	signoff run $(CONFIG)

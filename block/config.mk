@@ -38,10 +38,10 @@ export SYNTH_NETLIST_FILES = $(block_source)/goguard_block.v
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 export SDC_FILE = $(block_source)/goguard_block.sdc
 
-# eighteen rows of 5.04 um in a core 100.8 um wide, with room outside it for the TopMetal ring; the MCML
+# twenty rows of 5.04 um in a core 129.6 um wide, with room outside it for the TopMetal ring; the MCML
 # macros take three bands at the top and the row cells the rows below
-export DIE_AREA = 0 0 141.12 131.04
-export CORE_AREA = 20.16 20.16 120.96 110.88
+export DIE_AREA = 0 0 169.92 141.12
+export CORE_AREA = 20.16 20.16 149.76 120.96
 export MAKE_TRACKS = $(block_source)/make_tracks.tcl
 export TAPCELL_TCL = $(block_source)/tapcell.tcl
 export PDN_TCL = $(block_source)/pdn.tcl

@@ -29,10 +29,10 @@ Poly never crosses a ring strip. Each input has its own NMOS gate and PMOS gate,
 | GR_TAP | none (ring only, tap and endcap) | VDD, VSS | 1 | 0.48 by 5.04 |
 | GR_INV_X1 | Y = !A | A, Y, VDD, VSS | 4 | 1.92 by 5.04 |
 | GR_TIEHL | H = 1, L = 0 | H, L, VDD, VSS | 5 | 2.40 by 5.04 |
-| MCML_INV | Y = !A, Y_N = A, differential | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS | block | 21.60 by 15.12 |
-| MCML_AND2 | Y = A & B, Y_N = !(A & B), differential | A, A_N, B, B_N, Y, Y_N, VBN, VBP2, VDD, VSS | block | 33.60 by 20.16 |
-| MCML_DLAT | D-latch, transparent while CLK is high, Q and Q_N | D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP2, VDD, VSS | block | 33.60 by 20.16 |
-| MCML_BIAS | replica bias, no logic | IREF, ISW, VBN, VBP, VBP2, VDD, VSS | block | 90.72 by 25.20 |
+| MCML_INV | Y = !A, Y_N = A, differential | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS | block | 21.60 by 20.16 |
+| MCML_AND2 | Y = A & B, Y_N = !(A & B), differential | A, A_N, B, B_N, Y, Y_N, VBN, VBP2, VDD, VSS | block | 33.60 by 25.20 |
+| MCML_DLAT | D-latch, transparent while CLK is high, Q and Q_N | D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP2, VDD, VSS | block | 33.60 by 25.20 |
+| MCML_BIAS | replica bias, no logic | IREF, ISW, VBN, VBP, VBP2, VDD, VSS | block | 120.96 by 25.20 |
 
 GR_INV_X1 has a 0.74 um NMOS and a 1.06 um PMOS at L = 0.13 um. GR_TIEHL drives H from a PMOS whose gate sits on a diode-connected NMOS, and L from an NMOS whose gate sits on a diode-connected PMOS, so no gate is tied straight to a rail. The schematics in `cells/` are written apart from the layout.
 
@@ -146,7 +146,7 @@ The figures are from `make energy` inside the same `.ci/run` at 19a7646. `tests/
 
 ## Routed block
 
-`block/` holds a structural netlist that goes to the flow without Yosys: a chain of ten GR_INV_X1 and a GR_TIEHL, and a chain of four MCML_INV, the second of which also drives A of an MCML_AND2 (B from block ports) whose output is D of an MCML_DLAT (CLK from block ports), all biased by one MCML_BIAS, with the MCML outputs on block ports. The core is eighteen rows of 5.04 um, 100.8 um wide. GR_TAP is the endcap, tap and fill cell, and GR_TIEHL the tie cell. Port buffering, the repair steps and clock-tree synthesis are off, because the library has no buffer yet.
+`block/` holds a structural netlist that goes to the flow without Yosys: a chain of ten GR_INV_X1 and a GR_TIEHL, and a chain of four MCML_INV, the second of which also drives A of an MCML_AND2 (B from block ports) whose output is D of an MCML_DLAT (CLK from block ports), all biased by one MCML_BIAS, with the MCML outputs on block ports. The core is twenty rows of 5.04 um, 129.6 um wide. GR_TAP is the endcap, tap and fill cell, and GR_TIEHL the tie cell. Port buffering, the repair steps and clock-tree synthesis are off, because the library has no buffer yet.
 
 The MCML cells are placed as macros by `block/macros.tcl`, in bands along the top of the core on the site and row grid with a 2.4 um halo. MCML_BIAS comes first and the other macros follow by instance name. VBN, VBP and VBP2 are routed from the Metal3 pins of MCML_BIAS as signal nets, IREF and ISW are block ports, and every net on an MCML pin is dont_touch from the end of synthesis (`block/dont_touch.tcl`). A TopMetal2 pair across each band and Metal4 stripes over each macro feed the MCML supply stripes, and the flow stops if `check_power_grid` finds a floating supply pin (`block/pdn_check.tcl`).
 
