@@ -113,7 +113,7 @@ Design
 MCML_INV
 ~~~~~~~~
 
-Each load is an rppd resistor of about 8.3 kOhm in parallel with a PMOS whose gate is VBP. At 0.30 V the resistor carries about 36 uA and the PMOS the remaining 14 uA, so the bias loop only trims the load. A PMOS alone, as section III of the comparison paper describes it, sits at the edge of saturation at 0.30 V, and there a 4.3% rise of tail current moved the swing from 0.300 to 0.376 V at typ_1p20V_25C (3.6 um load). Narrower loads are deeper in triode but need VBP near 0.07 V at slow_1p08V_125C, below the amplifier's floor, so the linear resistor takes most of the current instead. The nearly linear load also raises the gain at balance, because the outputs then sit lower than with a saturating load.
+Each load is an rppd resistor of about 8.3 kOhm in parallel with a PMOS whose gate is VBP. The resistor is four 0.5 by 16 um segments, two in parallel in series with two, the form of the replica's resistor in MCML_BIAS, so that its mismatch is half that of one segment. At 0.30 V the resistor carries about 36 uA and the PMOS the remaining 14 uA, so the bias loop only trims the load. A PMOS alone, as section III of the comparison paper describes it, sits at the edge of saturation at 0.30 V, and there a 4.3% rise of tail current moved the swing from 0.300 to 0.376 V at typ_1p20V_25C (3.6 um load). Narrower loads are deeper in triode but need VBP near 0.07 V at slow_1p08V_125C, below the amplifier's floor, so the linear resistor takes most of the current instead. The nearly linear load also raises the gain at balance, because the outputs then sit lower than with a saturating load.
 
 The tail is five fingers of the 4.92/2 um unit of MCML_BIAS. The pair is 16 um wide (2 um fingers), which gives Av of at least 2.02 at slow_1p08V_125C, above the 1.56 that the gain row needs at the 0.27 V swing floor.
 
@@ -191,7 +191,7 @@ A cell's swing is set by the replica, so any mismatch between the two moves it, 
      - 0.3
      - 0.04
 
-The mirrors are at L = 2 um with their W/L kept, which halves their Vt spread and leaves VBN and the tail margin nearly as they were. A chain of three MCML_INV with 5 fF on each output gives 195 ps per stage at typ_1p20V_25C against 198 ps with the L = 1 um mirrors (schematic, run of 2026-12-20). The load PMOS is now the largest contributor. It stays at 0.26 um, and at a fixed current its mismatch does not fall with width. The amplifier pair is 4/1 um and its NMOS mirror 4/3 um. An 8/2 um pair would halve the pair's share again, but its gate capacitance behind the 30 kOhm of XRSW makes ISW lag a supply step. In a trial with that pair the VBP phase margin fell to 58 degrees and the supply-step overshoot rose to 9.9% at typ_1p20V_25C.
+The mirrors are at L = 2 um with their W/L kept, which halves their Vt spread and leaves VBN and the tail margin nearly as they were. A chain of three MCML_INV with 5 fF on each output gives 195 ps per stage at typ_1p20V_25C against 198 ps with the L = 1 um mirrors (schematic, run of 2026-12-20). The load PMOS is now the largest contributor. It stays at 0.26 um, and at a fixed current its mismatch does not fall with width. The amplifier pair was 4/1 um and its NMOS mirror 4/3 um when the table was taken. An 8/2 um pair halves the pair's share, but its gate capacitance behind the 30 kOhm of XRSW makes ISW lag a supply step. In a trial with that pair, before XCVBPN, the VBP phase margin fell to 58 degrees and the supply-step overshoot rose to 9.9% at typ_1p20V_25C. When MCML_BIAS gained the VBP2 loop, the three-sigma swing row on the extracted netlists came out at 0.2681 V, under its 0.27 V, so the loads took four segments and both amplifier pairs 8/2 um. On the schematic the row's range went from 0.2722 to 0.3248 V to 0.2754 to 0.3213 V, and the step overshoot of mcml_bias_step rose from 0.55% to 4.7% (``signoff sim ... --schematic``, 30 samples at typ_1p20V_25C, runs of 2026-12-21).
 
 Devices
 -------
@@ -224,12 +224,12 @@ Devices
      - 0.26
      - 1
      - load trim, gate VBP
-   * - XRY, XRYN
+   * - XRY1 to XRY4, XRYN1 to XRYN4
      - rppd
      - 0.5
      - 16
      - no bend
-     - load resistor, bulk on VSS
+     - load resistors, two in parallel in series with two, bulk on VSS
 
 .. list-table:: MCML_AND2
    :header-rows: 1
@@ -277,12 +277,12 @@ Devices
      - 0.26
      - 1
      - load trim, gate VBP2
-   * - XRY, XRYN
+   * - XRY1 to XRY4, XRYN1 to XRYN4
      - rppd
      - 0.5
      - 16
      - no bend
-     - load resistor, bulk on VSS
+     - load resistors, two in parallel in series with two, bulk on VSS
 
 .. list-table:: MCML_DLAT
    :header-rows: 1
@@ -336,12 +336,12 @@ Devices
      - 0.26
      - 1
      - load trim, gate VBP2
-   * - XRQ, XRQN
+   * - XRQ1 to XRQ4, XRQN1 to XRQN4
      - rppd
      - 0.5
      - 16
      - no bend
-     - load resistor, bulk on VSS
+     - load resistors, two in parallel in series with two, bulk on VSS
 
 .. list-table:: MCML_BIAS
    :header-rows: 1
@@ -409,9 +409,9 @@ Devices
      - amplifier tail, 10 uA
    * - XAREF, XAREP
      - sg13_lv_nmos
-     - 4
-     - 1
+     - 8
      - 2
+     - 4
      - amplifier pair (ISW, replica)
    * - XP1 to XP4
      - sg13_lv_pmos

@@ -17,8 +17,11 @@ SETTLE_PER_FARAD = 50e3
 STEP_LIMIT = 100e-12
 # operating points go straight to gmin stepping, because the plain Newton start meets a singular matrix at the
 # rppd loads, which the runner would take for a failed run; with MCML_BIAS's second replica loop the default gmin
-# factor of 10 meets one too, in a PMOS mirror of the replica amplifier, and a factor of 4 steps past it
-OPTIONS = f"{ROW_OPTIONS} noopiter gminfactor=4"
+# factor of 10 meets one too, in a PMOS mirror of the replica amplifier, and a factor of 4 steps past it. On the
+# merged extracted netlists the stacked replica's follower node still went singular while gmin stepped down, since its
+# follower and sink may both be off there, so every node takes 1 TOhm to ground; the operating points agreed to seven
+# digits with and without it
+OPTIONS = f"{ROW_OPTIONS} noopiter gminfactor=4 rshunt=1e12"
 
 
 class DeckError(ValueError):

@@ -38,7 +38,7 @@ GR_INV_X1 has a 0.74 um NMOS and a 1.06 um PMOS at L = 0.13 um. GR_TIEHL drives 
 
 ## MCML blocks
 
-MCML_INV steers a tail of 5 x IREF (50 uA) between two loads, each an rppd resistor in parallel with a PMOS whose gate is VBP. MCML_AND2 and MCML_DLAT stack two pairs on one tail. Their lower pair (B, or CLK) is fed through low-density NMOS source followers inside the cell (40 um wide, 10 uA each), which shift it down by 0.27 to 0.37 V so that the tail and the lower pair both stay in saturation, and their loads take VBP2. In MCML_DLAT the CLK pair steers the tail to the D pair while CLK is high and to a cross-coupled hold pair while it is low. MCML_BIAS mirrors IREF onto VBN and drives VBP from a replica half cell and VBP2 from a stacked replica, so that each replica's low output sits ISW x 30.1 kOhm (0.30 V) below VDD. The pairs and the loads are at L = 0.26 um, and the current mirrors at L = 2 um for matching. The design, the device sizes, the hand calculations and the bench results are in `doc/mcml.rst`. Every MCML cell is a LEF block (CLASS BLOCK, `row = false` in signoff) whose size is whole sites and rows. A ptap ring encloses the NMOS devices and an ntap ring in NWell the PMOS devices, each 0.36 um wide.
+MCML_INV steers a tail of 5 x IREF (50 uA) between two loads, each an rppd resistor (four 0.5 by 16 um segments, two in parallel in series with two) in parallel with a PMOS whose gate is VBP. MCML_AND2 and MCML_DLAT stack two pairs on one tail. Their lower pair (B, or CLK) is fed through low-density NMOS source followers inside the cell (40 um wide, 10 uA each), which shift it down by 0.27 to 0.37 V so that the tail and the lower pair both stay in saturation, and their loads take VBP2. In MCML_DLAT the CLK pair steers the tail to the D pair while CLK is high and to a cross-coupled hold pair while it is low. MCML_BIAS mirrors IREF onto VBN and drives VBP from a replica half cell and VBP2 from a stacked replica, so that each replica's low output sits ISW x 30.1 kOhm (0.30 V) below VDD. The pairs and the loads are at L = 0.26 um, and the current mirrors at L = 2 um for matching. The design, the device sizes, the hand calculations and the bench results are in `doc/mcml.rst`. Every MCML cell is a LEF block (CLASS BLOCK, `row = false` in signoff) whose size is whole sites and rows. A ptap ring encloses the NMOS devices and an ntap ring in NWell the PMOS devices, each 0.36 um wide.
 
 | pin | MCML_INV | MCML_AND2, MCML_DLAT | MCML_BIAS |
 |---|---|---|---|
@@ -93,6 +93,8 @@ The project needs these tools on PATH, as the machine image has them: `signoff`,
 | klayout | 0.30.12 |
 | numpy | 2.4.6 |
 | pytest | 8.3.4 |
+| pytest-xdist | 3.6.1 |
+| execnet | 2.1.2 |
 
 No package was substituted.
 
