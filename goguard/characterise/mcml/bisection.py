@@ -12,7 +12,9 @@ STEPS = 10
 # the cell is disturbed once a switching output's delay grows by this share, or a standing output strays by this
 # share of the swing beyond what the first event alone moves it
 DISTURBED_SHARE = 0.1
-SEARCH_MARGIN = 0.5e-9
+# the high end of a setup or hold search must leave the output settled before the second edge: at 0.5 ns MCML_DLAT's
+# falling Q, still mid-swing on its four-segment loads, was pushed back over its midpoint by the closing clock
+SEARCH_MARGIN = 1.0e-9
 PULSE_SEARCH = 1e-9
 RESOLVE = 2e-9
 PULSE_LEAD = 2e-9
