@@ -11,7 +11,7 @@ proc round_up { value step } {
   expr { (($value + $step - 1) / $step) * $step }
 }
 set gap_x [round_up [expr { round($::env(MCML_HALO) * $micron) }] $site_width]
-set gap_y [round_up [expr { round($::env(MCML_HALO) * $micron) }] $row_height]
+set gap_y [expr { [round_up [expr { round($::env(MCML_HALO) * $micron) }] $row_height] + $row_height }]
 
 set bias {}
 set logic {}

@@ -16,10 +16,10 @@ module MCML_AND2 (A, A_N, B, B_N, Y, Y_N, VBN, VBP2);
   assign Y_N = ~(A & B);
 
   specify
-    (A => Y) = (0.2855, 0.2714);
-    (B => Y) = (0.4853, 0.5178);
-    (A => Y_N) = (0.2355, 0.2315);
-    (B => Y_N) = (0.5121, 0.8066);
+    (A => Y) = (0.2932, 0.2801);
+    (B => Y) = (0.4941, 0.5274);
+    (A => Y_N) = (0.2430, 0.2391);
+    (B => Y_N) = (0.5212, 0.8156);
   endspecify
 endmodule
 `endcelldefine

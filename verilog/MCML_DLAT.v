@@ -23,10 +23,10 @@ module MCML_DLAT (D, D_N, CLK, CLK_N, Q, Q_N, VBN, VBP2);
   assign Q_N = IQN;
 
   specify
-    (D => Q) = (0.4362, 0.4790);
-    (posedge CLK => (Q +: D)) = (0.6690, 0.9858);
-    (D => Q_N) = (0.4423, 0.4784);
-    (posedge CLK => (Q_N -: D)) = (0.6694, 0.9827);
+    (D => Q) = (0.4438, 0.4902);
+    (posedge CLK => (Q +: D)) = (0.6777, 0.9960);
+    (D => Q_N) = (0.4497, 0.4893);
+    (posedge CLK => (Q_N -: D)) = (0.6779, 0.9925);
   endspecify
 endmodule
 `endcelldefine

@@ -14,8 +14,8 @@ module MCML_INV (A, A_N, Y, Y_N, VBN, VBP);
   assign Y_N = A;
 
   specify
-    (A => Y) = (0.2172, 0.2135);
-    (A => Y_N) = (0.2201, 0.2120);
+    (A => Y) = (0.2245, 0.2196);
+    (A => Y_N) = (0.2273, 0.2178);
   endspecify
 endmodule
 `endcelldefine

@@ -150,7 +150,7 @@ The figures are from `make energy` inside the same `.ci/run` at 19a7646. `tests/
 
 `block/` holds a structural netlist that goes to the flow without Yosys: a chain of ten GR_INV_X1 and a GR_TIEHL, and a chain of four MCML_INV, the second of which also drives A of an MCML_AND2 (B from block ports) whose output is D of an MCML_DLAT (CLK from block ports), all biased by one MCML_BIAS, with the MCML outputs on block ports. The core is twenty rows of 5.04 um, 129.6 um wide. GR_TAP is the endcap, tap and fill cell, and GR_TIEHL the tie cell. Port buffering, the repair steps and clock-tree synthesis are off, because the library has no buffer yet.
 
-The MCML cells are placed as macros by `block/macros.tcl`, in bands along the top of the core on the site and row grid with a 2.4 um halo. MCML_BIAS comes first and the other macros follow by instance name. VBN, VBP and VBP2 are routed from the Metal3 pins of MCML_BIAS as signal nets, IREF and ISW are block ports, and every net on an MCML pin is dont_touch from the end of synthesis (`block/dont_touch.tcl`). A TopMetal2 pair across each band and Metal4 stripes over each macro feed the MCML supply stripes, and the flow stops if `check_power_grid` finds a floating supply pin (`block/pdn_check.tcl`).
+The MCML cells are placed as macros by `block/macros.tcl`, in bands along the top of the core on the site and row grid with a 2.4 um halo, the bands two rows apart. `block/tapcell.tcl` cuts every row that a halo touches, rounded up to whole rows, because a row cell's NWell and taps reach past its edge into a macro's ring. With the bands one row apart, tapcell left a row under MCML_BIAS in place where the halos of MCML_BIAS and an MCML_INV overlapped, and the block failed NW.c and NW.f there. MCML_BIAS comes first and the other macros follow by instance name. VBN, VBP and VBP2 are routed from the Metal3 pins of MCML_BIAS as signal nets, IREF and ISW are block ports, and every net on an MCML pin is dont_touch from the end of synthesis (`block/dont_touch.tcl`). A TopMetal2 pair across each band and Metal4 stripes over each macro feed the MCML supply stripes, and the flow stops if `check_power_grid` finds a floating supply pin (`block/pdn_check.tcl`).
 
 `tests/test_block.py` reads the final database and fails if a library row cell is missing from it, a kit cell is in it, a net on an MCML pin carries anything but MCML pins and block ports, or such a net is not dont_touch.
 
