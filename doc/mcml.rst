@@ -671,7 +671,7 @@ VBP2 overshoots by 13.2% with one MCML_AND2 and 13.3% with the block's two two-l
 Hand calculation of the headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The operating point of mcml_and2_dc at slow_1p08V_125C on the typical sheet, with A and B high, gives the quantities below (run of 2026-12-21 above). Voltages are node voltages, and Vdsat comes from the copies.
+The operating point of mcml_and2_dc on the extracted netlists at slow_1p08V_125C on the typical sheet, with A and B high, gives the quantities below (an operating point of the bench's own deck, written by ``signoff sim signoff/goguard.toml mcml_and2_dc --corner slow_1p08V_125C``, run of 2026-12-21). Voltages are node voltages, and Vdsat comes from the copies.
 
 .. list-table::
    :header-rows: 1
@@ -681,18 +681,18 @@ The operating point of mcml_and2_dc at slow_1p08V_125C on the typical sheet, wit
      - Value
    * - VDD, and B and A at VDD (V)
      - 1.080
-   * - shift of the follower XFB at its sink's 4.7 uA (V)
-     - 0.291
-   * - Vgs of XMB at 46.5 uA (V)
+   * - shift of the follower XFB at its sink's 10.4 uA (V)
+     - 0.320
+   * - Vgs of XMB at 49.8 uA (V)
      - 0.428
    * - Vdsat of the tail XMT (V)
      - 0.225
    * - Vgs of XMA (V)
-     - 0.467
+     - 0.471
    * - Vdsat of XMB (V)
-     - 0.165
+     - 0.166
 
-The tail node sits at 1.080 - 0.291 - 0.428 = 0.361 V, so the tail keeps 0.361 - 0.225 = 0.136 V. The node ``up`` sits at 1.080 - 0.467 = 0.613 V, so XMB has Vds = 0.613 - 0.361 = 0.252 V and keeps 0.252 - 0.165 = 0.087 V.
+The tail node sits at 1.080 - 0.320 - 0.428 = 0.332 V, so the tail keeps 0.332 - 0.225 = 0.107 V. The node ``up`` sits at 1.080 - 0.471 = 0.609 V, so XMB has Vds = 0.609 - 0.332 = 0.277 V and keeps 0.277 - 0.166 = 0.111 V.
 
 .. list-table::
    :header-rows: 1
@@ -702,13 +702,13 @@ The tail node sits at 1.080 - 0.291 - 0.428 = 0.361 V, so the tail keeps 0.361 -
      - hand (V)
      - bench (V)
    * - tail XMT
-     - 0.136
-     - 0.1357 (headroom_tail_high_v)
+     - 0.107
+     - 0.1070 (headroom_tail_high_v)
    * - lower device XMB
-     - 0.087
-     - 0.0874 (headroom_pair_high_v)
+     - 0.111
+     - 0.1104 (headroom_pair_high_v)
 
-Both agree to within 1 mV. A Vdsat taken twice or a Vds read the wrong way round would move either figure by more than 0.08 V. The least values lie elsewhere in the sweep. The tail's least, 0.077 V (headroom_tail_v), falls with B 20 mV above B_N and A low, where the tail node has dropped to 0.301 V. The lower pair's least, 0.087 V (headroom_pair_v), is this state with B high at res_wcs.
+Both agree to within 1 mV. A Vdsat taken twice or a Vds read the wrong way round would move either figure by more than 0.1 V. The least values lie elsewhere on the plane of both inputs. At 0.33 V of input swing the lower pair's least, 0.030 V (headroom_pair_v), falls where A crosses with B high, because the upper pair's common source drops while its two sides share the current, and the tail's least, 0.036 V (headroom_tail_v), falls inside the plane near A - A_N = -0.13 V and B - B_N = +0.025 V.
 
 Results
 -------

@@ -264,6 +264,21 @@ def load_resistors(canvas, x, y, outputs, tracks, vdd_y):
     return heads
 
 
+def load_region(canvas, ptap_top, ntap_left, width, load):
+    """The load resistors' row and the PMOS loads in their ntap ring above a ptap ring that ends at ptap_top: (resistor
+    row's y, the loads' y, the block's height, the ptap ring, the ntap ring)."""
+    resistor_y = b.snap(ptap_top + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] + RULES["Rppd.salblock"])
+    resistor_top = resistor_y + load_height() + RULES["Rppd.salblock"]
+    ntap_bottom = ptap_top + NP_GAP
+    load_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
+    ntap_top = load_y + load.finger + RULES["pmos.pSD.enclosure"] + RULES["tap.pSD.enclosure"] + b.RING
+    height = b.whole(max(ntap_top + NWELL_EDGE, resistor_top + EDGE), t.ROW_HEIGHT)
+    ptap = b.tap_ring(canvas, "p", EDGE, EDGE, width - EDGE, ptap_top)
+    ntap = b.tap_ring(canvas, "n", ntap_left, ntap_bottom, width - NWELL_EDGE, ntap_top)
+    b.nwell_over(canvas, ntap)
+    return resistor_y, load_y, height, ptap, ntap
+
+
 def mcml_inv(canvas):
     pair, load, tail = INV["pair"], INV["load"], INV["tail"]
     if abs(tail.finger - TAIL_UNIT.finger) > 1e-9:
@@ -296,17 +311,7 @@ def mcml_inv(canvas):
     tail_y = EDGE + b.RING + LONG_RING_GAP + PAD + NEAR_BAR
     pair_y = tail_y + tail.finger + NEAR_BAR + PAD + BAR_SPACE + PAD + FAR_BAR
     ptap_top = pair_y + pair.finger + FAR_BAR + PAD + RING_GAP + b.RING
-    resistor_y = b.snap(ptap_top + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] + RULES["Rppd.salblock"])
-    resistor_top = resistor_y + load_height() + RULES["Rppd.salblock"]
-    ntap_bottom = ptap_top + NP_GAP
-    load_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
-    load_top = load_y + load.finger
-    ntap_top = load_top + RULES["pmos.pSD.enclosure"] + RULES["tap.pSD.enclosure"] + b.RING
-    height = b.whole(max(ntap_top + NWELL_EDGE, resistor_top + EDGE), t.ROW_HEIGHT)
-
-    ptap = b.tap_ring(canvas, "p", EDGE, EDGE, width - EDGE, ptap_top)
-    ntap = b.tap_ring(canvas, "n", ntap_left, ntap_bottom, width - NWELL_EDGE, ntap_top)
-    b.nwell_over(canvas, ntap)
+    resistor_y, load_y, height, ptap, ntap = load_region(canvas, ptap_top, ntap_left, width, load)
     vss_metal = ptap.metal("bottom")[1]
     vdd_y = ntap.centre("top")
 
@@ -432,6 +437,72 @@ def track(canvas, y, x0, x1):
 def strap(canvas, string, first, last, y0, y1):
     """Metal1 across columns first to last between y0 and y1."""
     canvas.box("Metal1", string.column_x(first) - COLUMN_METAL / 2, y0, string.column_x(last) + COLUMN_METAL / 2, y1)
+
+
+@dataclass(frozen=True)
+class Loop:
+    """String and net names of one replica loop of MCML_BIAS."""
+
+    amp_in: str
+    replica: str
+    isw_bar: str
+    out: str
+    diode: str
+    loads: tuple
+    load_strings: str
+    replica_load: str
+    bias: str
+    cap: str
+
+
+LOOPS = (
+    Loop("amp_in", "rep", "isw", "amp_out", "n3", ("p1", "p2"), "amp_load", "replica_load", "VBP", "vbp_cap"),
+    Loop("stacked_amp_in", "rep2", "isw2", "stacked_out", "n7", ("p5", "p6"), "stacked_amp_load", "stacked_load", "VBP2", "vbp2_cap"),
+)
+
+
+def loop_parts(canvas, strings, ends, bars, loop, isw_gap, rise, ptap, ntap):
+    """Bars, dummies and straps of one loop's input pair, output stage, amplifier loads, replica load and capacitor;
+    returns the x of the replica load's bias stack."""
+    amp = strings[loop.amp_in]
+    amp.tied_dummy(canvas, 0, "bottom", NEAR_BAR, ends[loop.amp_in][0] + 0.01, both=True)
+    amp.tied_dummy(canvas, len(amp.gates) - 1, "bottom", NEAR_BAR, ends[loop.amp_in][0] + 0.01, both=True)
+    bars[loop.replica] = amp.gate_bar(canvas, loop.replica, "top", NEAR_BAR)
+    bars[loop.isw_bar] = amp.gate_bar(canvas, "ISW", "top", isw_gap)
+
+    # output stage: the diode bar joins both diode columns, so the diode needs no other strap
+    out = strings[loop.out]
+    bars[loop.diode] = out.gate_bar(canvas, loop.diode, "top", NEAR_BAR)
+    diode = bars[loop.diode]
+    for index in out.columns_of(loop.diode):
+        out.column_metal(canvas, index, ends[loop.out][1] - 0.01, diode.y)
+        x = out.column_x(index)
+        canvas.box("Metal1", min(x, diode.first), diode.metal_bottom, max(x, diode.last), diode.metal_top)
+    # the iref capacitor lies below, so the sources reach VSS through the ring above
+    for index in out.columns_of("VSS"):
+        riser(canvas, out.column_x(index), rise, ptap.centre("top"))
+
+    # amplifier loads: the first diode's bar above, the second's below, each drain reaching its own bar
+    loads = strings[loop.load_strings]
+    upper, lower = loop.loads
+    bars[upper] = loads.gate_bar(canvas, upper, "top", FAR_BAR)
+    bars[lower] = loads.gate_bar(canvas, lower, "bottom", FAR_BAR)
+    loads.column_metal(canvas, 1, ends[loop.load_strings][1] - 0.01, bars[upper].y)
+    loads.column_metal(canvas, 3, bars[lower].y, ends[loop.load_strings][0] + 0.01)
+
+    # replica load: the cell's load string with its second device off
+    replica_load = strings[loop.replica_load]
+    bar = bars[loop.replica_load] = replica_load.gate_bar(canvas, loop.bias, "bottom", NEAR_BAR)
+    stack_x = replica_load.column_x(1) + 0.10
+    canvas.box("Metal1", bar.last, bar.metal_bottom, stack_x + b.PAD / 2, bar.metal_top)
+    replica_load.gate_pad(canvas, 1, "top", NEAR_BAR)
+    strap(canvas, replica_load, 1, 2, ends[loop.replica_load][1] - 0.01, ntap.metal("top")[0] + 0.01)
+
+    # capacitor, its supply columns up to the ntap ring
+    bars[loop.cap] = strings[loop.cap].gate_bar(canvas, loop.bias, "bottom", NEAR_BAR)
+    for index in strings[loop.cap].columns_of("VDD"):
+        strings[loop.cap].column_metal(canvas, index, ends[loop.cap][1] - 0.01, ntap.metal("top")[0] + 0.01)
+    return stack_x
 
 
 def mcml_bias(canvas):
@@ -708,43 +779,13 @@ def mcml_bias(canvas):
         string.tied_dummy(canvas, 0, "top", NEAR_BAR, ends[name][1] - 0.01, both=True)
         string.tied_dummy(canvas, last, "top", NEAR_BAR, ends[name][1] - 0.01, both=True)
     amp = strings["amp_in"]
-    amp.tied_dummy(canvas, 0, "bottom", NEAR_BAR, ends["amp_in"][0] + 0.01, both=True)
-    amp.tied_dummy(canvas, len(amp.gates) - 1, "bottom", NEAR_BAR, ends["amp_in"][0] + 0.01, both=True)
     bars["follower"] = strings["follower"].gate_bar(canvas, "IREF", "bottom", NEAR_BAR)
     bars["replica_on"] = strings["replica_on"].gate_bar(canvas, "VDD", "bottom", NEAR_BAR)
-    bars["rep"] = amp.gate_bar(canvas, "rep", "top", NEAR_BAR)
-    bars["isw"] = amp.gate_bar(canvas, "ISW", "top", isw_gap)
 
-    # output stage: the n3 bar joins both diode columns, so n3 needs no other strap
-    out = strings["amp_out"]
-    bars["n3"] = out.gate_bar(canvas, "n3", "top", NEAR_BAR)
-    for index in out.columns_of("n3"):
-        out.column_metal(canvas, index, ends["amp_out"][1] - 0.01, bars["n3"].y)
-        x = out.column_x(index)
-        canvas.box("Metal1", min(x, bars["n3"].first), bars["n3"].metal_bottom, max(x, bars["n3"].last), bars["n3"].metal_top)
-    # the iref capacitor lies below, so the sources reach VSS through the ring above
-    for index in out.columns_of("VSS"):
-        riser(canvas, out.column_x(index), upper_y + out_mirror.finger / 2, ptap.centre("top"))
-
-    # amplifier loads: p1 bar above, p2 bar below, each diode's drain reaching its own bar
-    loads = strings["amp_load"]
-    bars["p1"] = loads.gate_bar(canvas, "p1", "top", FAR_BAR)
-    bars["p2"] = loads.gate_bar(canvas, "p2", "bottom", FAR_BAR)
-    loads.column_metal(canvas, 1, ends["amp_load"][1] - 0.01, bars["p1"].y)
-    loads.column_metal(canvas, 3, bars["p2"].y, ends["amp_load"][0] + 0.01)
-
-    # replica load: the cell's load string with its second device off
-    replica_load = strings["replica_load"]
-    bars["replica_load"] = replica_load.gate_bar(canvas, "VBP", "bottom", NEAR_BAR)
-    vbp_stack = replica_load.column_x(1) + 0.10
-    canvas.box("Metal1", bars["replica_load"].last, bars["replica_load"].metal_bottom, vbp_stack + b.PAD / 2, bars["replica_load"].metal_top)
-    replica_load.gate_pad(canvas, 1, "top", NEAR_BAR)
-    strap(canvas, replica_load, 1, 2, ends["replica_load"][1] - 0.01, ntap.metal("top")[0] + 0.01)
-
-    # VBP capacitor and the replica load's source up to the ntap ring
-    bars["vbp_cap"] = strings["vbp_cap"].gate_bar(canvas, "VBP", "bottom", NEAR_BAR)
-    for index in strings["vbp_cap"].columns_of("VDD"):
-        strings["vbp_cap"].column_metal(canvas, index, ends["vbp_cap"][1] - 0.01, ntap.metal("top")[0] + 0.01)
+    # amplifier, output stage, loads, replica load and capacitor of each loop
+    rise = upper_y + out_mirror.finger / 2
+    vbp_stack = loop_parts(canvas, strings, ends, bars, LOOPS[0], isw_gap, rise, ptap, ntap)
+    out, loads, replica_load = strings["amp_out"], strings["amp_load"], strings["replica_load"]
 
     # top and right rings: bars below, VSS columns up to the ring
     for name, net, ring in (("iref_cap_top", "IREF", top_ring), ("vbp2_ncap", "VBP2", top_ring), ("vbp_ncap", "VBP", right_ring)):
@@ -765,40 +806,10 @@ def mcml_bias(canvas):
     bars["stacked_upper"] = strings["stacked_upper"].gate_bar(canvas, "VDD", "bottom", NEAR_BAR)
     bars["stacked_lower"] = strings["stacked_lower"].gate_bar(canvas, "sfol", "bottom", NEAR_BAR)
     second_amp = strings["stacked_amp_in"]
-    second_amp.tied_dummy(canvas, 0, "bottom", NEAR_BAR, ends["stacked_amp_in"][0] + 0.01, both=True)
-    second_amp.tied_dummy(canvas, len(second_amp.gates) - 1, "bottom", NEAR_BAR, ends["stacked_amp_in"][0] + 0.01, both=True)
-    bars["rep2"] = second_amp.gate_bar(canvas, "rep2", "top", NEAR_BAR)
-    bars["isw2"] = second_amp.gate_bar(canvas, "ISW", "top", isw_gap)
-
-    # second output stage
     second_out = strings["stacked_out"]
-    bars["n7"] = second_out.gate_bar(canvas, "n7", "top", NEAR_BAR)
-    for index in second_out.columns_of("n7"):
-        second_out.column_metal(canvas, index, ends["stacked_out"][1] - 0.01, bars["n7"].y)
-        x = second_out.column_x(index)
-        canvas.box("Metal1", min(x, bars["n7"].first), bars["n7"].metal_bottom, max(x, bars["n7"].last), bars["n7"].metal_top)
-    for index in second_out.columns_of("VSS"):
-        riser(canvas, second_out.column_x(index), upper_y + out_mirror.finger / 2, ptap.centre("top"))
-
-    # second amplifier loads
     second_loads = strings["stacked_amp_load"]
-    bars["p5"] = second_loads.gate_bar(canvas, "p5", "top", FAR_BAR)
-    bars["p6"] = second_loads.gate_bar(canvas, "p6", "bottom", FAR_BAR)
-    second_loads.column_metal(canvas, 1, ends["stacked_amp_load"][1] - 0.01, bars["p5"].y)
-    second_loads.column_metal(canvas, 3, bars["p6"].y, ends["stacked_amp_load"][0] + 0.01)
-
-    # stacked replica load, drawn as the first
     stacked_load = strings["stacked_load"]
-    bars["stacked_load"] = stacked_load.gate_bar(canvas, "VBP2", "bottom", NEAR_BAR)
-    vbp2_stack = stacked_load.column_x(1) + 0.10
-    canvas.box("Metal1", bars["stacked_load"].last, bars["stacked_load"].metal_bottom, vbp2_stack + b.PAD / 2, bars["stacked_load"].metal_top)
-    stacked_load.gate_pad(canvas, 1, "top", NEAR_BAR)
-    strap(canvas, stacked_load, 1, 2, ends["stacked_load"][1] - 0.01, ntap.metal("top")[0] + 0.01)
-
-    # VBP2 capacitor
-    bars["vbp2_cap"] = strings["vbp2_cap"].gate_bar(canvas, "VBP2", "bottom", NEAR_BAR)
-    for index in strings["vbp2_cap"].columns_of("VDD"):
-        strings["vbp2_cap"].column_metal(canvas, index, ends["vbp2_cap"][1] - 0.01, ntap.metal("top")[0] + 0.01)
+    vbp2_stack = loop_parts(canvas, strings, ends, bars, LOOPS[1], isw_gap, rise, ptap, ntap)
 
     # resistors, right-aligned: the replica's two by two first, then the swing segments
     # every rmid head is on the left, the replica's VDD and rep heads on the right

@@ -12,7 +12,6 @@ from goguard.cells.mcml import (
     LENGTH,
     LONG_RING_GAP,
     NEAR_BAR,
-    NP_GAP,
     NWELL_EDGE,
     PIN_HEIGHT,
     RESISTOR_NWELL,
@@ -22,7 +21,7 @@ from goguard.cells.mcml import (
     TAIL_UNIT,
     Device,
     bus,
-    load_height,
+    load_region,
     load_resistors,
     load_sequence,
     pair_sequence,
@@ -207,17 +206,7 @@ def two_level(canvas, cell):
     lower_y = tail_y + tail.finger + NEAR_BAR + PAD + BAR_SPACE + PAD + FAR_BAR
     upper_y = lower_y + FOLLOWER.finger + FAR_BAR + PAD + BAR_SPACE + PAD + FAR_BAR
     ptap_top = upper_y + pair.finger + FAR_BAR + PAD + RING_GAP + b.RING
-    resistor_y = b.snap(ptap_top + b.TAP_IMPLANT + RULES["EXTBlock.pSD.space"] + RULES["Rppd.salblock"])
-    resistor_top = resistor_y + load_height() + RULES["Rppd.salblock"]
-    ntap_bottom = ptap_top + NP_GAP
-    load_y = ntap_bottom + b.RING + RING_GAP + PAD + NEAR_BAR
-    load_top = load_y + load.finger
-    ntap_top = load_top + RULES["pmos.pSD.enclosure"] + RULES["tap.pSD.enclosure"] + b.RING
-    height = b.whole(max(ntap_top + NWELL_EDGE, resistor_top + EDGE), t.ROW_HEIGHT)
-
-    ptap = b.tap_ring(canvas, "p", EDGE, EDGE, width - EDGE, ptap_top)
-    ntap = b.tap_ring(canvas, "n", ntap_left, ntap_bottom, width - NWELL_EDGE, ntap_top)
-    b.nwell_over(canvas, ntap)
+    resistor_y, load_y, height, ptap, ntap = load_region(canvas, ptap_top, ntap_left, width, load)
     vss_metal = ptap.metal("bottom")[1]
     vdd_y = ntap.centre("top")
 
