@@ -593,80 +593,106 @@ On the schematics, where the cell's devices keep their names, the copies' Vds, V
 Results
 ~~~~~~~
 
-Schematic level, ``signoff sim signoff/goguard.toml BENCH --corner CORNER --schematic``, run of 2026-12-21. The mismatch row comes from the same command with ``--samples 30`` at typ_1p20V_25C.
+The figures below come from the benches on the extracted netlists inside ``signoff run signoff/goguard.toml``, in ``.ci/run`` on a clean clone at commit 7377864, run of 2026-12-21, which ended in SIGNOFF PASS. signoff draws mismatch samples at the typical corner only, so the three-sigma rows have no slow column.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 16 16 28
+   :widths: 46 18 18 18
 
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
      - Limit
-   * - mcml_and2_dc.av
-     - 2.369
-     - 1.852
+   * - mcml_and2_dc.av (row mcml_and2_gain)
+     - 2.319
+     - 1.830
      - at least 1.4
-   * - mcml_and2_dc.vsr
+   * - mcml_and2_dc.av_a, av_b
+     - 2.519, 2.319
+     - 2.035, 1.830
+     - 
+   * - mcml_and2_dc.vsr (row mcml_and2_vsr)
      - 0.9979
-     - 0.9868
+     - 0.9866
      - at least 0.95
-   * - mcml_and2_dc.swing_v (V)
-     - 0.2972
-     - 0.3037
+   * - mcml_and2_dc.swing_v (V, row mcml_and2_swing)
+     - 0.3021
+     - 0.3050
      - 0.27 to 0.33
-   * - mcml_and2_dc.headroom_v (V)
-     - 0.162
-     - 0.077
+   * - mcml_and2_dc.headroom_v (V, row mcml_and2_headroom)
+     - 0.0881
+     - 0.0302
      - at least 0
-   * - mcml_dlat_dc.av
-     - 2.598
-     - 2.123
+   * - mcml_and2_dc.headroom_030_v, headroom_033_v (V)
+     - 0.1004, 0.0881
+     - 0.0421, 0.0302
+     - 
+   * - mcml_and2_dc.tail_ua
+     - 50.13
+     - 50.32
+     - 
+   * - mcml_dlat_dc.av (row mcml_dlat_gain)
+     - 2.532
+     - 2.086
      - at least 1.4
-   * - mcml_dlat_dc.vsr
+   * - mcml_dlat_dc.vsr (row mcml_dlat_vsr)
      - 0.9995
-     - 0.9969
+     - 0.9968
      - at least 0.95
-   * - mcml_dlat_dc.swing_v (V)
-     - 0.2978
-     - 0.3036
+   * - mcml_dlat_dc.swing_v (V, row mcml_dlat_swing)
+     - 0.2989
+     - 0.3048
      - 0.27 to 0.33
-   * - mcml_dlat_dc.headroom_v (V)
-     - 0.162
-     - 0.072
+   * - mcml_dlat_dc.headroom_v (V, row mcml_dlat_headroom)
+     - 0.0881
+     - 0.0291
      - at least 0
-   * - mcml_bias_dc.tail_error_pct
-     - 6.68
-     - 6.93
+   * - mcml_bias_dc.tail_error_pct (row mcml_bias_tail)
+     - 1.64
+     - 0.48
      - at most 10
-   * - mcml_bias_dc.tail_error_pct, mean and three sigma of 30 samples
-     - 4.12 to 10.61
+   * - mcml_bias_dc.tail_error_pct, mean and three sigma of 30 samples (row mcml_bias_tail_mismatch)
+     - -0.75 to 6.40
      - not run
-     - at most 10, missed
-   * - mcml_bias_dc.swing_error_pct
-     - 1.03
+     - at most 10
+   * - mcml_bias_dc.swing_error_pct (row mcml_bias_swing)
+     - 0.68
      - 2.10
      - at most 10
-   * - mcml_bias_dc.stacked_swing_v (V)
-     - 0.2993
-     - 0.3037
-     -
-   * - mcml_bias_startup.settle_us
+   * - mcml_bias_dc.replica_swing_v, stacked_swing_v (V)
+     - 0.3004, 0.3003
+     - 0.3050, 0.3050
+     - 
+   * - mcml_bias_dc.vbp_v, vbp2_v (V)
+     - 0.500, 0.508
+     - 0.361, 0.361
+     - 
+   * - mcml_bias_dc.bias_supply_ua
+     - 179.7
+     - 177.3
+     - 
+   * - mcml_bias_dc.iref_headroom_v (V, row mcml_bias_iref_headroom)
+     - 0.515
+     - 0.406
+     - at least 0.35
+   * - mcml_bias_startup.settle_us (row mcml_bias_startup)
      - 9.91
-     - 9.93
+     - 9.94
      - at most 20
-   * - mcml_bias_step.overshoot_pct
-     - 13.27
-     - 11.34
-     - at most 10, missed
-   * - mcml_bias_step.vbn_overshoot_pct
-     - 11.78
-     - 11.39
-     - at most 10, missed
+   * - mcml_bias_step.overshoot_pct (row mcml_bias_step)
+     - 2.15
+     - 0.98
+     - at most 10
+   * - mcml_bias_step.vbn_overshoot_pct (row mcml_bias_vbn_step)
+     - 2.76
+     - 2.35
+     - at most 10
+   * - mcml_inv_swing.swing_v, mean and three sigma of 30 samples (V, row mcml_inv_swing_mismatch)
+     - 0.2778 to 0.3244
+     - not run
+     - 0.27 to 0.33
 
-With an ideal 10 uA IREF the two-level tails carry 46.6 uA at typ_1p20V_25C and 47.0 uA at slow_1p08V_125C (tail_ua of mcml_and2_dc), 6.7% and 6.0% under 5 x IREF. Their tail nodes sit at 0.43 V and 0.36 V, about 0.23 V below the drain of the mirror unit in MCML_BIAS, while an MCML_INV tail sits 0.06 V and 0.02 V above it. The two-level cells set tail_error_pct at both corners, and under mismatch they take its upper end past 10%.
-
-VBP2 overshoots by 13.2% with one MCML_AND2 and 13.3% with the block's two two-level cells at typ_1p20V_25C, against 8.8% and 8.9% on VBP. With the two two-level cells on VBN as well as the four MCML_INV, VBN overshoots by 11.8%, where the four MCML_INV alone give 6.9% on the same MCML_BIAS.
+The two-level tails carry 50.1 uA at typ_1p20V_25C and 50.3 uA at slow_1p08V_125C (tail_ua), against 46.6 uA and 47.0 uA on the first schematics, whose tails were 24.6 um wide (schematic, run of 2026-12-21). The least headroom lies where the upper pair crosses at 0.33 V of input swing, and at slow_1p08V_125C it is 0.030 V for MCML_AND2 and 0.029 V for MCML_DLAT.
 
 Hand calculation of the headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -925,7 +951,7 @@ From operating points and loop analyses of the schematic outside signoff (PSP de
      - 0.40
      - 0.66
 
-Every MCML_INV adds about 0.35 pF to VBN. The VBN loop keeps a phase margin of 60 degrees or more at every corner with up to 0.9 pF on VBN beyond the four cells of the block, or about 2.3 pF on VBN outside MCML_BIAS in all. The block's 150 um of Metal3 is well inside that.
+Every MCML_INV adds about 0.35 pF to VBN. With the 64 um\ :sup:`2` XCREF of these runs the VBN loop kept a phase margin of 60 degrees or more at every corner with up to 0.9 pF on VBN beyond the four cells. The routed block now puts 1.29 pF beyond four MCML_INV on VBN (the two two-level cells, the stacked replica and 50 fF of wire), which left 57.5 degrees (design review row W3), and XCREF was doubled. The VBN step row with the whole block's load is in Extracted netlists. No margin table was taken again with the larger capacitor.
 
 Gradients between MCML_BIAS and its cells (review row V7)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -937,7 +963,7 @@ The nominal swing row holds for cells up to 15 K warmer or cooler than MCML_BIAS
 Extracted netlists
 ~~~~~~~~~~~~~~~~~~
 
-The rows below come from ``signoff run signoff/goguard.toml --only spec`` on the netlists that ``signoff extract`` wrote from the layouts of these sizes, run of 2026-12-20. Every row is met. signoff draws mismatch samples at the typical corner only, so the three-sigma rows have no slow column.
+The rows below come from ``signoff run signoff/goguard.toml`` on the netlists that ``signoff extract`` wrote, inside ``.ci/run`` on a clean clone at commit 7377864, run of 2026-12-21, with the VBP2 loop, the four-segment loads and the 8/2 um amplifier pairs in place. Every row is met. The schematic tables above of MCML_INV and MCML_BIAS (runs of 2026-12-20) predate those three changes. signoff draws mismatch samples at the typical corner only, so the three-sigma rows have no slow column. The figures of the two-level cells are in Two-level cells.
 
 .. list-table::
    :header-rows: 1
@@ -960,24 +986,24 @@ The rows below come from ``signoff run signoff/goguard.toml --only spec`` on the
      - 0.3045
      - 0.27 to 0.33
    * - mcml_inv_dc.swing_offset_v (V, row mcml_inv_swing_offset)
-     - 0.3216
+     - 0.3215
      - 0.3246
      - 0.27 to 0.33
-   * - mcml_inv_dc.swing_v, mean and three sigma of 30 samples (V, row mcml_inv_swing_mismatch)
-     - 0.2716 to 0.3292
+   * - mcml_inv_swing.swing_v, mean and three sigma of 30 samples (V, row mcml_inv_swing_mismatch)
+     - 0.2778 to 0.3244
      - not run
      - 0.27 to 0.33
    * - mcml_bias_dc.tail_error_pct (row mcml_bias_tail)
-     - 1.65
+     - 1.64
      - 0.48
      - at most 10
    * - mcml_bias_dc.tail_error_pct, mean and three sigma of 30 samples (row mcml_bias_tail_mismatch)
-     - -2.49 to 7.70
+     - -0.75 to 6.40
      - not run
      - at most 10
    * - mcml_bias_dc.swing_error_pct (row mcml_bias_swing)
-     - 0.41
-     - 2.11
+     - 0.68
+     - 2.10
      - at most 10
    * - mcml_bias_dc.iref_headroom_v (V, row mcml_bias_iref_headroom)
      - 0.515
@@ -985,18 +1011,18 @@ The rows below come from ``signoff run signoff/goguard.toml --only spec`` on the
      - at least 0.35
    * - mcml_bias_startup.settle_us (row mcml_bias_startup)
      - 9.91
-     - 9.93
+     - 9.94
      - at most 20
    * - mcml_bias_step.overshoot_pct (row mcml_bias_step)
-     - 3.15
-     - 2.81
+     - 2.15
+     - 0.98
      - at most 10
    * - mcml_bias_step.vbn_overshoot_pct (row mcml_bias_vbn_step)
-     - 4.26
-     - 4.09
+     - 2.76
+     - 2.35
      - at most 10
 
-The three-sigma swing row has 1.6 mV to spare at its lower end and 0.8 mV at its upper end on the extracted netlists, less than on the schematic, which Limits of use explains.
+The three-sigma swing row has 7.8 mV to spare at its lower end and 5.6 mV at its upper end. Before the loads took four segments and the amplifier pairs 8/2 um, the same row on the extracted netlists with the VBP2 loop read 0.2681 to 0.3308 V, under its lower limit (run of 2026-12-21).
 
 Limits of use
 -------------
@@ -1009,6 +1035,6 @@ The ISW source in the port table is part of the swing specification. A fixed ISW
 
 IREF needs a source that holds its current with 0.35 V across it. At fast_1p32V_m40C the tails are 7.3% high with the 8/1 um PMOS mirror, 5.6% of it from the mirror unit's drain sitting 0.19 V below the tails (Tail reference).
 
-VBN takes at most 0.9 pF beyond four MCML_INV (Margins), and MCML_BIAS must stay within 2 K and 0.5% of sheet of its cells for the three-sigma swing row (Gradients).
+VBN is held by the benches to the routed block's load (four MCML_INV, one MCML_AND2, one MCML_DLAT and 50 fF of wire); a larger load was not simulated. MCML_BIAS must stay within 2 K and 0.5% of sheet of its cells for the three-sigma swing row (Gradients).
 
 At typ_1p20V_25C the three-sigma swing row has 4.2 mV to spare at its lower end on the schematic. The sigma of 30 samples scatters by about 13% from one draw to the next, which moves each end of the row's range by about 3 mV, so any change of the netlist, extracted or not, can use up that margin. The load PMOS, which must stay at 0.26 um, sets most of the spread.
