@@ -237,3 +237,5 @@ MCML_AND2, MCML_DLAT and the VBP2 loop of MCML_BIAS were reviewed from their sch
      - The B arcs of MCML_AND2 in the MCML Liberty, which signoff's arcs check simulates again. The rate through B belongs to the MCML table of the study, which is not built, and a delay that depends on the preceding pattern is not in the Liberty tables.
 
 The review also tried, and found holding: the gain of MCML_AND2 through B at slow_1p08V_125C (1.81 to 1.90), the swing of both cells with every tail 5% off at three corners and three sheets (0.2765 to 0.3232 V) and under mismatch, the hold loop gain of MCML_DLAT (2.08 at slow_1p08V_125C), the latch holding while D toggles at 2.5 GHz, D changing near a 30 ps and a 1 ns clock edge, a divide-by-two at 0.5 to 3 ns clock edges, start-up of all three loops from 10 ns to 1 ms ramps with IREF or ISW late and from forced wrong states, and the VBP2 output stage at slow_1p08V_125C with res_wcs. It did not run extracted netlists, the sf and fs corners, a supply network, a strike on the bias nets (row S2) or a wire on VBP2.
+
+Two changes came after this review and were not reviewed: each MCML cell's load became four rppd segments, two in parallel in series with two, and the amplifier pairs of MCML_BIAS became 8/2 um. Both were made for the three-sigma swing row mcml_inv_swing_mismatch, which read 0.2681 V at its lower end on the extracted netlists once the VBP2 loop was in place, and both leave every row met on the extracted netlists (``.ci/run`` at commit 7377864, run of 2026-12-21). They grew MCML_INV to 21.60 by 20.16 um, the two-level cells to 33.60 by 25.20 um and MCML_BIAS to 120.96 by 25.20 um.
