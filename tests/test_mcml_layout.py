@@ -357,31 +357,19 @@ def test_top_ring_vss_link_on_its_bottom_side(monkeypatch):
         mcml.draw("MCML_BIAS")
 
 
-def test_right_ring_just_clear_of_the_stacked_resistors(monkeypatch):
-    # a 20.98 um capacitor gate brings the right ring's pSD to its least space from the stacked resistors' EXTBlock
-    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 20.98)
+# a 20.98 um capacitor gate brings the right ring's pSD to its least space from the stacked resistors' EXTBlock; a
+# 0.52 um gate puts the bar's VBP via, right of the riser, 0.6 um from the VSS link; amplifier loads of 2.215 um gates
+# move the second loads' right end, and the VBP riser beside it, to 0.615 um from the VSS link, and 2.22 um to 0.58 um
+@pytest.mark.parametrize("key, inside, past, message", [
+    ("vbp_ncap", 20.98, 20.985, "right ptap ring runs into the stacked resistors"),
+    ("vbp_ncap", 0.52, 0.515, "VSS link at 120.0 um meets the VBP wire"),
+    ("amp_load", 2.215, 2.22, "VSS link at 120.0 um meets the VBP wire"),
+])
+def test_right_ring_just_inside_and_past_its_limits(monkeypatch, key, inside, past, message):
+    monkeypatch.setitem(mcml.BIAS_LENGTH, key, inside)
     mcml.draw("MCML_BIAS")
-    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 20.985)
-    with pytest.raises(ValueError, match="right ptap ring runs into the stacked resistors"):
-        mcml.draw("MCML_BIAS")
-
-
-def test_right_ring_vss_link_clear_of_the_vbp_via(monkeypatch):
-    # a 0.52 um capacitor gate puts the bar's VBP via, right of the riser, 0.6 um from the VSS link
-    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 0.52)
-    mcml.draw("MCML_BIAS")
-    monkeypatch.setitem(mcml.BIAS_LENGTH, "vbp_ncap", 0.515)
-    with pytest.raises(ValueError, match="VSS link at 120.0 um meets the VBP wire"):
-        mcml.draw("MCML_BIAS")
-
-
-def test_right_ring_vss_link_clear_of_the_vbp_riser(monkeypatch):
-    # amplifier loads of 2.215 um gates move the second loads' right end, and the VBP riser beside it, right of the
-    # bar's via to 0.615 um from the VSS link; 2.22 um gates bring it to 0.58 um
-    monkeypatch.setitem(mcml.BIAS_LENGTH, "amp_load", 2.215)
-    mcml.draw("MCML_BIAS")
-    monkeypatch.setitem(mcml.BIAS_LENGTH, "amp_load", 2.22)
-    with pytest.raises(ValueError, match="VSS link at 120.0 um meets the VBP wire"):
+    monkeypatch.setitem(mcml.BIAS_LENGTH, key, past)
+    with pytest.raises(ValueError, match=message):
         mcml.draw("MCML_BIAS")
 
 
