@@ -538,11 +538,15 @@ LATCH_DELAYS = {("D", "Q", "rise"): 250e-12, ("D", "Q", "fall"): 310e-12, ("D", 
                 ("CLK", "Q", "rise"): 320e-12, ("CLK", "Q", "fall"): 560e-12, ("CLK", "Q_N", "rise"): 321e-12, ("CLK", "Q_N", "fall"): 561e-12}
 
 
-def constraint_limits(setup=300e-12, hold=100e-12, rise_pulse=400e-12, fall_pulse=450e-12):
+def constraint_limits(setup=300e-12, hold=100e-12, rise_pulse=400e-12, fall_pulse=450e-12, heavy=(0.0, 0.0, 0.0)):
+    """Limits at the light load, and at the heavy one moved by heavy's (setup, hold, pulse) shifts."""
     count = range(len(grid.CONSTRAINT_SLEWS_NS))
-    found = {f"{kind}_{edge}_{i}_{j}": value + 1e-12 * (i - j) for kind, value in (("setup", setup), ("hold", hold))
-             for edge in ("rise", "fall") for i in count for j in count}
-    return found | {f"pulse_rise_{i}_{i}": rise_pulse + 1e-12 * i for i in count} | {f"pulse_fall_{i}_{i}": fall_pulse + 1e-12 * i for i in count}
+    shifts = (0.0, 0.0, 0.0), heavy
+    found = {f"{kind}_{edge}_{i}_{j}_{load}": value + shifts[load][k] + 1e-12 * (i - j) for k, (kind, value) in enumerate((("setup", setup), ("hold", hold)))
+             for edge in ("rise", "fall") for i in count for j in count for load in (0, 1)}
+    for edge, value in (("rise", rise_pulse), ("fall", fall_pulse)):
+        found |= {f"pulse_{edge}_{i}_{i}_{load}": value + shifts[load][2] + 1e-12 * i for i in count for load in (0, 1)}
+    return found
 
 
 def gathered_latch(delays=LATCH_DELAYS, limits=None, charges=None, change=None):
@@ -581,10 +585,19 @@ def test_pulse_is_the_longer_of_the_two_captures(rise, fall):
     assert result.constraints["min_pulse_width", "rise"] == [pytest.approx(450e-12 + 1e-12 * i) for i in range(len(grid.CONSTRAINT_SLEWS_NS))]
 
 
+@pytest.mark.parametrize("shift", [200e-12, -200e-12])
+def test_constraints_take_the_larger_limit_of_the_two_loads(shift):
+    # setup and pulse grow with the load and hold shrinks; either order is read alike
+    result = gathered_latch(limits=constraint_limits(heavy=(shift, -shift, shift)))
+    setup, hold = (result.constraints[kind, "rise"][2][0] for kind in ("setup_falling", "hold_falling"))
+    assert setup == pytest.approx(302e-12 + max(shift, 0)) and hold == pytest.approx(102e-12 + max(-shift, 0))
+    assert result.constraints["min_pulse_width", "rise"][1] == pytest.approx(451e-12 + max(shift, 0))
+
+
 def test_missing_limit_stops_the_latch():
     limits = constraint_limits()
-    del limits["hold_fall_2_1"]
-    with pytest.raises(row_measures.MeasureError, match="the limit hold_fall_2_1 was not found"):
+    del limits["hold_fall_2_1_1"]
+    with pytest.raises(row_measures.MeasureError, match="the limit hold_fall_2_1_1 was not found"):
         gathered_latch(limits=limits)
 
 
@@ -600,30 +613,46 @@ def test_opening_window_that_starts_unsettled_stops_the_latch():
 # bisection
 
 def test_constraint_deck_searches_in_one_process():
-    deck = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "setup", "rise")
+    deck = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "setup", "rise", 0)
     count = len(grid.CONSTRAINT_SLEWS_NS)
     assert deck.text.count(".control") == 1
     assert len(re.findall(r"(?m)^repeat 12$", deck.text)) == count ** 2
     assert len(re.findall(r"(?m)^tran ", deck.text)) == count ** 2 + count
     race = deck.plan["races"][count + 2]
-    assert (race.prefix, race.related, race.constrained) == ("setup_rise_1_2", 1, 2)
+    assert (race.prefix, race.related, race.constrained) == ("setup_rise_1_2_0", 1, 2)
     body = deck.text.split(f"* {race.prefix}\n")[1].split("\n* ")[0]
     first, second = (grid.ramp(grid.CONSTRAINT_SLEWS_NS[k] * 1e-9) for k in (2, 1))
-    assert race.low == pytest.approx(-(first + second) / 2 - bisection.SEARCH_MARGIN) and race.high == pytest.approx(-race.low)
+    assert race.low == pytest.approx(-(first + second) / 2 - bisection.SEARCH_MARGIN - bisection.SEARCH_PER_FARAD * 1e-15)
+    assert race.high == pytest.approx(-race.low)
     assert f'set low = "{race.low:.6g}"' in body and f'set high = "{race.high:.6g}"' in body
     assert f"alter @vd[pwl] = [ 0 0.9 {race.first - first / 2:.6g} 0.9 {race.first + first / 2:.6g} 1.2 ]" in body
     assert "alter @vclk[pwl] = [ 0 1.2 $&begin 1.2 $&finish 0.9 ]" in body
     assert "alter @vclk_n[pwl] = [ 0 0.9 $&begin 0.9 $&finish 1.2 ]" in body
     assert f"let begin = {race.first - second / 2:.6g} + gap" in body
-    assert "let works = (delay_q le 1.1 * $setup_rise_reference_2_q) and (delay_q_n le 1.1 * $setup_rise_reference_2_q_n)" in body
+    assert "let works = (delay_q le 1.1 * $setup_rise_reference_2_0_q) and (delay_q_n le 1.1 * $setup_rise_reference_2_0_q_n)" in body
     assert 'set high = "$&gap"' in body and 'set low = "$&gap"' in body
     assert "meas tran cross_q when v(q)=1.05 rise=last" in body and "meas tran cross_q_n when v(q_n)=1.05 fall=last" in body
     assert race.first - race.low - second / 2 >= LEAD
     assert f"{race.prefix}_works_11" in deck.measures and f"{race.prefix}_works_12" not in deck.measures
 
 
+def test_heavy_load_deck_searches_further_and_resolves_longer():
+    light, heavy = (bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "setup", "fall", load) for load in (0, 1))
+    assert heavy.name == "setup_fall_1" and heavy.plan["load"] == 1
+    assert re.search(r"(?m)^cload_q q 0 1.6e-13$", heavy.text) and re.search(r"(?m)^cload_q_n q_n 0 1.6e-13$", heavy.text)
+    assert re.search(r"(?m)^cload_q q 0 1e-15$", light.text)
+    for near, far in zip(light.plan["races"], heavy.plan["races"]):
+        assert far.prefix == near.prefix[:-1] + "1" and far.reference == near.reference[:-1] + "1"
+        assert far.high - near.high == pytest.approx(bisection.SEARCH_PER_FARAD * (160e-15 - 1e-15))
+        assert far.end - far.first - (near.end - near.first) == pytest.approx((bisection.SEARCH_PER_FARAD + bisection.RESOLVE_PER_FARAD) * 159e-15)
+    pulses = [bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", "rise", load).plan["races"][0] for load in (0, 1)]
+    assert pulses[1].high - pulses[0].high == pytest.approx(bisection.PULSE_PER_FARAD * 159e-15)
+    names = [deck.name for deck in cells.cell_decks(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE) if deck.plan["kind"] == "constraint"]
+    assert names[:6] == [f"{kind}_{edge}_1" for kind in ("setup", "hold", "pulse") for edge in ("rise", "fall")] and len(names) == 12
+
+
 def test_hold_and_pulse_races():
-    hold = bisection.constraint_deck(LATCH, SLOW, LATCH_NETLISTS, FIXTURE, "hold", "fall")
+    hold = bisection.constraint_deck(LATCH, SLOW, LATCH_NETLISTS, FIXTURE, "hold", "fall", 0)
     race = hold.plan["races"][0]
     assert race.figure == "excursion" and race.levels == (("Q", 1), ("Q_N", 0))
     body = hold.text.split(f"* {race.prefix}\n")[1].split("\n* ")[0]
@@ -632,14 +661,14 @@ def test_hold_and_pulse_races():
     assert "alter @vd[pwl] = [ 0 1.08 $&begin 1.08 $&finish 0.78 ]" in body
     assert "let works = right and (excursion_q le bound_q + 0.03) and (excursion_q_n le bound_q_n + 0.03)" in body
     assert "let late_q = 0" in body and "if count eq 1\nlet late_q = excursion_q\nend" in body
-    assert "let bound_q = $hold_fall_reference_0_q\nif late_q gt bound_q\nlet bound_q = late_q\nend" in body
+    assert "let bound_q = $hold_fall_reference_0_0_q\nif late_q gt bound_q\nlet bound_q = late_q\nend" in body
     assert "meas tran peak_q min v(q)" in body and "meas tran peak_q_n max v(q_n)" in body
-    pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", "rise")
+    pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", "rise", 0)
     races = pulse.plan["races"]
-    assert [race.prefix for race in races] == ["pulse_rise_0_0", "pulse_rise_1_1", "pulse_rise_2_2"]
+    assert [race.prefix for race in races] == ["pulse_rise_0_0_0", "pulse_rise_1_1_0", "pulse_rise_2_2_0"]
     ramp = grid.ramp(grid.CONSTRAINT_SLEWS_NS[2] * 1e-9)
-    assert races[2].low == pytest.approx(ramp + 1e-12) and races[2].high == pytest.approx(ramp + bisection.PULSE_SEARCH)
-    body = pulse.text.split("* pulse_rise_2_2\n")[1]
+    assert races[2].low == pytest.approx(ramp + 1e-12) and races[2].high == pytest.approx(ramp + bisection.PULSE_SEARCH + bisection.PULSE_PER_FARAD * 1e-15)
+    body = pulse.text.split("* pulse_rise_2_2_0\n")[1]
     up = races[2].first
     quick = grid.ramp(grid.CONSTRAINT_SLEWS_NS[0] * 1e-9)
     closed = f"0 1.2 {LEAD:.6g} 1.2 {LEAD + quick:.6g} 0.9"
@@ -652,7 +681,7 @@ def test_hold_and_pulse_races():
 @pytest.mark.parametrize("edge, held", [("rise", "0.9"), ("fall", "1.2")])
 def test_pulse_starts_open_and_closes_before_d_turns(edge, held):
     # a closed latch's operating point may settle in either state, so a pulse run takes its level while open
-    pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", edge)
+    pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", edge, 1)
     assert re.search(rf"(?m)^vd d 0 pwl\(0 {held} 1 {held}\)$", pulse.text)
     assert re.search(r"(?m)^vclk clk 0 pwl\(0 1.2 1 1.2\)$", pulse.text)
     for race in pulse.plan["races"]:
@@ -662,7 +691,7 @@ def test_pulse_starts_open_and_closes_before_d_turns(edge, held):
         closed_at, turned_at = float(clock[4]), float(data[2])
         assert clock[:6:2] == ["0", clock[2], clock[4]] and clock[5] == "0.9" and closed_at < turned_at < race.first
     for kind in ("setup", "hold"):
-        assert re.search(r"(?m)^vclk clk 0 pwl\(0 1.2 1 1.2\)$", bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, kind, edge).text)
+        assert re.search(r"(?m)^vclk clk 0 pwl\(0 1.2 1 1.2\)$", bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, kind, edge, 1).text)
 
 
 def printed(name, value):
@@ -694,14 +723,14 @@ def race_log(race, works_at, figure=None, reference=None, levels_wrong_when_fail
 
 
 def read_race(race, text):
-    plan = {"races": (race,), "references": tuple(reference for reference in bisection.references(LATCH, race.kind, race.edge)
+    plan = {"races": (race,), "references": tuple(reference for reference in bisection.references(LATCH, race.kind, race.edge, race.load)
                                                   if reference.prefix == race.reference), "vdd": VDD}
     return bisection.read(text, plan, "log")[race.prefix]
 
 
-SETUP = bisection.races(LATCH, "setup", "rise")[4]
-HOLD = bisection.races(LATCH, "hold", "fall")[1]
-PULSE = bisection.races(LATCH, "pulse", "fall")[0]
+SETUP = bisection.races(LATCH, "setup", "rise", 0)[4]
+HOLD = bisection.races(LATCH, "hold", "fall", 0)[1]
+PULSE = bisection.races(LATCH, "pulse", "fall", 0)[0]
 
 
 @pytest.mark.parametrize("race", [SETUP, HOLD, PULSE], ids=lambda race: race.prefix)
@@ -776,7 +805,7 @@ def test_figure_within_rounding_of_its_limit_takes_the_printed_verdict():
 
 
 def test_high_end_that_fails_stops_the_search():
-    with pytest.raises(row_measures.MeasureError, match="setup_rise_1_1 fails at the high end of the search"):
+    with pytest.raises(row_measures.MeasureError, match="setup_rise_1_1_0 fails at the high end of the search"):
         read_race(SETUP, race_log(SETUP, lambda gap: False))
 
 
@@ -793,26 +822,26 @@ def test_pulse_that_works_at_its_own_ramp_takes_the_ramp():
 def test_second_edge_stops_the_search():
     middle = PULSE.low + (PULSE.high - PULSE.low) / 2
     text = race_log(PULSE, lambda gap: abs(gap - middle) > 30e-12)
-    with pytest.raises(row_measures.MeasureError, match="pulse_fall_0_0 works at 17.667 ps and fails at .* ps, so it has no single limit"):
+    with pytest.raises(row_measures.MeasureError, match="pulse_fall_0_0_0 works at 17.667 ps and fails at .* ps, so it has no single limit"):
         read_race(PULSE, text)
 
 
 def test_step_off_the_bisection_stops_the_search():
     text = race_log(SETUP, lambda gap: gap >= 50e-12)
-    gap = float(re.search(r"setup_rise_1_1_gap_5 = (\S+)", text)[1])
-    text = text.replace(f"setup_rise_1_1_gap_5 = {gap:.6e}", f"setup_rise_1_1_gap_5 = {gap + 2e-12:.6e}")
+    gap = float(re.search(r"setup_rise_1_1_0_gap_5 = (\S+)", text)[1])
+    text = text.replace(f"setup_rise_1_1_0_gap_5 = {gap:.6e}", f"setup_rise_1_1_0_gap_5 = {gap + 2e-12:.6e}")
     with pytest.raises(row_measures.MeasureError, match="step 5 ran at .* ps, where the bisection asks for"):
         read_race(SETUP, text)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("setup_rise_1_1_works_3 = 1.000000e+00", "", "measure setup_rise_1_1_works_3 is missing"),
-    ("setup_rise_1_1_works_3 = 1.000000e+00", "setup_rise_1_1_works_3 = 1.0000x0e+00", "measure setup_rise_1_1_works_3 is unreadable"),
-    ("setup_rise_1_1_works_3 = 1.000000e+00", "setup_rise_1_1_works_3 = 5.000000e-01", "setup_rise_1_1_works_3 is 0.5, neither 0 nor 1"),
-    ("setup_rise_1_1_delay_q_3 = ", "setup_rise_1_1_delay_x_3 = ", "measure setup_rise_1_1_delay_q_3 is missing"),
-    ("setup_rise_reference_1_level_q = 1.199000e+00", "setup_rise_reference_1_level_q = 9.010000e-01",
-     r"the reference run setup_rise_reference_1 ends with Q at 0.9010 V, Q_N at 0.9010 V, not at Q=1, Q_N=0"),
-    ("setup_rise_1_1_gap_4 = ", "setup_rise_1_1_gap_4 = 1\nsetup_rise_1_1_gap_4 = ", "printed 2 times"),
+    ("setup_rise_1_1_0_works_3 = 1.000000e+00", "", "measure setup_rise_1_1_0_works_3 is missing"),
+    ("setup_rise_1_1_0_works_3 = 1.000000e+00", "setup_rise_1_1_0_works_3 = 1.0000x0e+00", "measure setup_rise_1_1_0_works_3 is unreadable"),
+    ("setup_rise_1_1_0_works_3 = 1.000000e+00", "setup_rise_1_1_0_works_3 = 5.000000e-01", "setup_rise_1_1_0_works_3 is 0.5, neither 0 nor 1"),
+    ("setup_rise_1_1_0_delay_q_3 = ", "setup_rise_1_1_0_delay_x_3 = ", "measure setup_rise_1_1_0_delay_q_3 is missing"),
+    ("setup_rise_reference_1_0_level_q = 1.199000e+00", "setup_rise_reference_1_0_level_q = 9.010000e-01",
+     r"the reference run setup_rise_reference_1_0 ends with Q at 0.9010 V, Q_N at 0.9010 V, not at Q=1, Q_N=0"),
+    ("setup_rise_1_1_0_gap_4 = ", "setup_rise_1_1_0_gap_4 = 1\nsetup_rise_1_1_0_gap_4 = ", "printed 2 times"),
 ])
 def test_missing_or_garbled_bisection_log_fails(old, new, message):
     text = race_log(SETUP, lambda gap: gap >= 50e-12)
@@ -823,17 +852,17 @@ def test_missing_or_garbled_bisection_log_fails(old, new, message):
 
 def test_failed_measure_in_a_bisection_log_fails():
     text = race_log(SETUP, lambda gap: gap >= 50e-12)
-    text = re.sub(r"(?m)^setup_rise_1_1_delay_q_n_1 = .*$", "Error: measure  setup_rise_1_1_delay_q_n_1  when(WHEN) : out of interval", text)
-    with pytest.raises(row_measures.MeasureError, match="measure setup_rise_1_1_delay_q_n_1 failed"):
+    text = re.sub(r"(?m)^setup_rise_1_1_0_delay_q_n_1 = .*$", "Error: measure  setup_rise_1_1_0_delay_q_n_1  when(WHEN) : out of interval", text)
+    with pytest.raises(row_measures.MeasureError, match="measure setup_rise_1_1_0_delay_q_n_1 failed"):
         read_race(SETUP, text)
 
 
 @pytest.mark.parametrize("share, fails", [(0.5, False), (2.0, True)])
 def test_step_just_off_the_bisection(share, fails):
     text = race_log(SETUP, lambda gap: gap >= 50e-12)
-    gap = float(re.search(r"setup_rise_1_1_gap_5 = (\S+)", text)[1])
+    gap = float(re.search(r"setup_rise_1_1_0_gap_5 = (\S+)", text)[1])
     shifted = gap + share * bisection.ROUNDING_SHARE * (SETUP.high - SETUP.low)
-    text = text.replace(f"setup_rise_1_1_gap_5 = {gap:.6e}", f"setup_rise_1_1_gap_5 = {shifted:.9e}")
+    text = text.replace(f"setup_rise_1_1_0_gap_5 = {gap:.6e}", f"setup_rise_1_1_0_gap_5 = {shifted:.9e}")
     if fails:
         with pytest.raises(row_measures.MeasureError, match="step 5 ran at"):
             read_race(SETUP, text)

@@ -226,12 +226,12 @@ def test_bisection_runs_its_loop_in_ngspice(monkeypatch, tmp_path):
     """One table entry with a short search: ngspice's own loop halves the gap, and the reader follows each step."""
     monkeypatch.setattr(grid, "CONSTRAINT_SLEWS_NS", (0.2,))
     monkeypatch.setattr(bisection, "STEPS", 5)
-    deck = bisection.constraint_deck(LATCH, corner(TYPICAL), latch_netlists(), fixture.lines(CONFIG, "MCML_DLAT"), "setup", "rise")
+    deck = bisection.constraint_deck(LATCH, corner(TYPICAL), latch_netlists(), fixture.lines(CONFIG, "MCML_DLAT"), "setup", "rise", 0)
     race, = deck.plan["races"]
     limits, = runner.run_all([deck], tmp_path, 1, lambda deck, text: bisection.read(text, deck.plan, "log"))
     found = limits[race.prefix]
     text = deck.log(tmp_path).read_text()
-    gaps = [float(re.search(rf"(?m)^setup_rise_0_0_gap_{step} = (\S+)", text)[1]) for step in range(bisection.STEPS + 2)]
+    gaps = [float(re.search(rf"(?m)^setup_rise_0_0_0_gap_{step} = (\S+)", text)[1]) for step in range(bisection.STEPS + 2)]
     assert gaps[:3] == [pytest.approx(race.low, rel=1e-5), pytest.approx(race.high, rel=1e-5), pytest.approx(0, abs=1e-15)]
     assert race.low < found < race.high and found in gaps
     assert len(set(gaps)) == len(gaps)

@@ -17,6 +17,11 @@ DISTURBED_SHARE = 0.1
 SEARCH_MARGIN = 1.0e-9
 PULSE_SEARCH = 1e-9
 RESOLVE = 2e-9
+# a heavier load on Q and Q_N slows them by about 6 kOhm (the swing over the tail current) times the load, so each
+# search reaches further and each run resolves longer by these times the load
+SEARCH_PER_FARAD = 10e3
+PULSE_PER_FARAD = 15e3
+RESOLVE_PER_FARAD = 40e3
 PULSE_LEAD = 2e-9
 CLOSE_SETTLE = 1e-9
 # a printed gap carries six digits, so the recomputed midpoint may differ from it by this share of the search
@@ -30,6 +35,7 @@ class Reference:
 
     prefix: str
     index: int
+    load: int
     figure: str
     levels: tuple
     first: float
@@ -45,6 +51,7 @@ class Race:
     edge: str
     related: int
     constrained: int
+    load: int
     figure: str
     levels: tuple
     reference: str
@@ -55,11 +62,19 @@ class Race:
 
     @property
     def prefix(self):
-        return f"{self.kind}_{self.edge}_{self.related}_{self.constrained}"
+        return f"{self.kind}_{self.edge}_{self.related}_{self.constrained}_{self.load}"
 
 
 def ramp(index):
     return grid.ramp(grid.CONSTRAINT_SLEWS_NS[index] * 1e-9)
+
+
+def farads(load):
+    return grid.CONSTRAINT_LOADS_PF[load] * 1e-12
+
+
+def resolve(load):
+    return RESOLVE + RESOLVE_PER_FARAD * farads(load)
 
 
 def events(cell, kind, edge):
@@ -79,12 +94,12 @@ def slews(kind, related, constrained):
     return {"setup": (constrained, related), "hold": (related, constrained), "pulse": (related, related)}[kind]
 
 
-def bounds(kind, first_ramp, second_ramp):
+def bounds(kind, first_ramp, second_ramp, load):
     """(low, high) of the search."""
     if kind == "pulse":
         # a pulse is never shorter than its own ramp, which it needs to reach the full swing
-        return first_ramp + 1e-12, first_ramp + PULSE_SEARCH
-    spread = (first_ramp + second_ramp) / 2 + SEARCH_MARGIN
+        return first_ramp + 1e-12, first_ramp + PULSE_SEARCH + PULSE_PER_FARAD * farads(load)
+    spread = (first_ramp + second_ramp) / 2 + SEARCH_MARGIN + SEARCH_PER_FARAD * farads(load)
     return -spread, spread
 
 
@@ -110,31 +125,32 @@ def output_levels(cell, stored):
     return ((found.output, stored), (found.output_bar, 1 - stored))
 
 
-def races(cell, kind, edge):
+def races(cell, kind, edge, load):
     found = []
     _, _, _, stored = events(cell, kind, edge)
     figure = "excursion" if kind == "hold" else "delay"
     for related in range(len(grid.CONSTRAINT_SLEWS_NS)):
         for constrained in range(len(grid.CONSTRAINT_SLEWS_NS)) if kind != "pulse" else (related,):
             first, second = (ramp(index) for index in slews(kind, related, constrained))
-            low, high = bounds(kind, first, second)
+            low, high = bounds(kind, first, second, load)
             begin = start_time(kind, first, second, low)
-            end = begin + max(high, 0) + max(first, second) / 2 + RESOLVE
-            reference = f"{kind}_{edge}_reference_{slews(kind, related, constrained)[0]}"
-            found.append(Race(kind, edge, related, constrained, figure, output_levels(cell, stored), reference, low, high, begin, end))
+            end = begin + max(high, 0) + max(first, second) / 2 + resolve(load)
+            reference = f"{kind}_{edge}_reference_{slews(kind, related, constrained)[0]}_{load}"
+            found.append(Race(kind, edge, related, constrained, load, figure, output_levels(cell, stored), reference, low, high,
+                              begin, end))
     return found
 
 
-def references(cell, kind, edge):
+def references(cell, kind, edge, load):
     # the first event alone ends where the race does: D through the open latch, the closing edge on a steady D, or the
     # latch opening for good
     _, _, _, stored = events(cell, kind, edge)
     found = {}
-    for race in races(cell, kind, edge):
+    for race in races(cell, kind, edge, load):
         index = slews(kind, race.related, race.constrained)[0]
         begin = start_time(kind, ramp(index), 0.0, 0.0)
-        found.setdefault(race.reference, Reference(race.reference, index, race.figure, output_levels(cell, stored), begin,
-                                                   begin + ramp(index) / 2 + RESOLVE))
+        found.setdefault(race.reference, Reference(race.reference, index, load, race.figure, output_levels(cell, stored), begin,
+                                                   begin + ramp(index) / 2 + resolve(load)))
     return list(found.values())
 
 
@@ -272,31 +288,35 @@ def race_names(race):
     return names
 
 
-def constraint_deck(cell, corner, netlists, fixture, kind, edge):
-    """Every table entry of one constraint and one edge, each found by bisection in a loop of alter and tran."""
+def constraint_deck(cell, corner, netlists, fixture, kind, edge, load):
+    """Every table entry of one constraint and one edge at one load on each output, each found by bisection in a loop
+    of alter and tran."""
     vdd = corner.vdd
     start, _, _, _ = events(cell, kind, edge)
     found = latch.roles(cell)
     what = {"setup": f"setup of {found.data}", "hold": f"hold of {found.data}", "pulse": f"{found.enable} pulse"}[kind]
-    lines = deckmaker.header(f"{cell.name} {what}, {edge}, {corner.name}", cell, corner, netlists, fixture)
+    title = f"{cell.name} {what}, {edge}, {grid.CONSTRAINT_LOADS_PF[load] * 1e3:g} fF, {corner.name}"
+    lines = deckmaker.header(title, cell, corner, netlists, fixture)
     lines += latch.sources(cell, vdd, start)
-    lines += [f"cload_{node(output)} {node(output)} 0 {grid.LOADS_PF[0] * 1e-12:.6g}" for output in cell.outputs]
+    lines += [f"cload_{node(output)} {node(output)} 0 {farads(load):.6g}" for output in cell.outputs]
     lines += [f".option {deckmaker.OPTIONS}", ".control", "let count = 0", "let gap = 0", "let begin = 0", "let finish = 0"]
     names = []
-    for reference in references(cell, kind, edge):
+    for reference in references(cell, kind, edge, load):
         lines += reference_lines(cell, vdd, kind, edge, reference)
         names += [f"{reference.prefix}_level_{node(output)}" for output, _ in reference.levels]
-    for race in races(cell, kind, edge):
+    for race in races(cell, kind, edge, load):
         lines += race_lines(cell, vdd, kind, edge, race)
         names += race_names(race)
     lines += ["quit", ".endc", ".end", ""]
-    plan = {"kind": "constraint", "constraint": kind, "edge": edge, "races": tuple(races(cell, kind, edge)),
-            "references": tuple(references(cell, kind, edge)), "vdd": vdd}
-    return Deck(corner.name, cell.name, f"{kind}_{edge}", "\n".join(lines), tuple(names), Path(netlists[0]), plan)
+    plan = {"kind": "constraint", "constraint": kind, "edge": edge, "load": load, "races": tuple(races(cell, kind, edge, load)),
+            "references": tuple(references(cell, kind, edge, load)), "vdd": vdd}
+    return Deck(corner.name, cell.name, f"{kind}_{edge}_{load}", "\n".join(lines), tuple(names), Path(netlists[0]), plan)
 
 
 def cell_decks(cell, corner, netlists, fixture):
-    return [constraint_deck(cell, corner, netlists, fixture, kind, edge) for kind in ("setup", "hold", "pulse") for edge in ("rise", "fall")]
+    """The heaviest load first, since its runs are the longest."""
+    return [constraint_deck(cell, corner, netlists, fixture, kind, edge, load)
+            for load in reversed(range(len(grid.CONSTRAINT_LOADS_PF))) for kind in ("setup", "hold", "pulse") for edge in ("rise", "fall")]
 
 
 # reading
@@ -394,13 +414,15 @@ def read(text, plan, source):
 
 
 def tables(cell, corner, limits):
-    """{(timing type, edge): the table} from each race's limit: setup and hold by enable slew and then D slew, the
-    enable's high pulse by its slew, long enough to store either level."""
+    """{(timing type, edge): the table} from each race's limit, the larger at the two loads: setup and hold by enable
+    slew and then D slew, the enable's high pulse by its slew, long enough to store either level."""
     count = range(len(grid.CONSTRAINT_SLEWS_NS))
+    loads = range(len(grid.CONSTRAINT_LOADS_PF))
     try:
-        found = {(KINDS[kind], edge): [[limits[f"{kind}_{edge}_{i}_{j}"] for j in count] for i in count]
+        found = {(KINDS[kind], edge): [[max(limits[f"{kind}_{edge}_{i}_{j}_{load}"] for load in loads) for j in count] for i in count]
                  for kind in ("setup", "hold") for edge in ("rise", "fall")}
-        found[KINDS["pulse"], "rise"] = [max(limits[f"pulse_{edge}_{i}_{i}"] for edge in ("rise", "fall")) for i in count]
+        found[KINDS["pulse"], "rise"] = [max(limits[f"pulse_{edge}_{i}_{i}_{load}"] for edge in ("rise", "fall") for load in loads)
+                                         for i in count]
     except KeyError as error:
         raise MeasureError(f"{cell.name}, {corner.name}: the limit {error.args[0]} was not found") from None
     return found
