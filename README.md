@@ -183,7 +183,8 @@ The first row and the MCML_INV load stand in `signoff/pending` (as `report:kit_l
 | row Liberty checks | the interpolation measurement uses the characteriser's own decks and measures, and only one centre point (0.0966 ns, 9.5 fF, schematic inverter) is set against a second method, a sampled waveform, in `tests/test_interpolation.py`; the per-edge energy check reads one point, the smallest slew and load, shares the measure reader and the energy definition with the characteriser, and handles only a cell with one input and one arc |
 | MCML_INV load PMOS not deep in triode | its saturation voltage at the ON output is 0.28 V at typ_1p20V_25C and 0.33 V at slow_1p08V_125C against a 0.30 V drop (`doc/mcml.rst`); the rppd beside it carries about 70% of the current, and the 5% tail offset row passes |
 | three-sigma swing margin | the row mcml_inv_swing_mismatch passes on the extracted netlists with 7.8 mV to spare at its lower end and 5.6 mV at its upper end (`.ci/run` at 7377864, 2026-12-21); the sigma of 30 samples scatters by about 13% from one draw to another, and the draw changes with any change of the netlists, so the row read 0.2681 V at its lower end when MCML_BIAS first gained the VBP2 loop, before the loads took four segments |
-| MCML interpolation between grid points | on the schematics, linear interpolation of the MCML Liberty read fall slews up to 12% off ngspice between the 1-2-5 slews alone and up to 8.5% with 16 slews (MCML_AND2 A to Y_N, 0.3875 ns, 30 fF, typ_1p20V_25C), over signoff's 5%, which its arcs check meets because for this library it compares grid points only (runs with `python -m goguard.characterise` and the characteriser's own decks at the table centres, outside CI, 2026-12-21); the index now holds 10 slews to keep the Liberty stage in time, and its error between points was not measured |
+| MCML interpolation between grid points | on the schematics, linear interpolation of the MCML Liberty read fall slews up to 12% off ngspice between the 1-2-5 slews alone and up to 8.5% with 16 slews (MCML_AND2 A to Y_N, 0.3875 ns, 30 fF, typ_1p20V_25C), over signoff's 5%, which its arcs check meets because for this library it compares grid points only (runs with `python -m goguard.characterise` and the characteriser's own decks at the table centres, outside CI, 2026-12-21); the tables of the 10-slew index also read more than 5% off ngspice between grid points (failing) |
+| MCML stage driven by an MCML cell | the tables assume straight, mirror-image complementary input ramps, which no MCML output gives; a stage driven by another MCML cell switches later than its table reads, so timing an MCML chain with this Liberty is optimistic (failing) |
 | MCML energy and power in Liberty | signoff's energy definition makes MCML_INV's internal energy about -C VDD^2 per rising output, and each output pin carries the whole cell's energy, so a power tool that sums Y and Y_N counts it twice; MCML_BIAS has no power in Liberty, so a block power report leaves out its 179 uA (Liberty of `make lib` and bias_supply_ua of mcml_bias_dc on the schematic, runs of 2026-12-21) |
 | MCML tail at fast_1p32V_m40C | not a sign-off corner yet; the tails are 7.3% high there with the 8/1 um PMOS mirror on IREF (`signoff sim ... --schematic` on a copy of the configuration whose only corner is fast_1p32V_m40C, run of 2026-12-20), 5.6 points of it from the mirror unit's drain sitting 0.19 V below the tails |
 | lower input of the two-level cells | B and CLK pass through source followers whose falling side is slewed by a 10 uA sink, so delays through them are longer than through A or D and depend on the preceding pattern (in the design review's decks at slow_1p08V_125C, 421 to 542 ps through B against 237 to 247 ps through A, with 10 uA sinks); Liberty holds one table per arc and no pattern |
