@@ -10,6 +10,8 @@ from goguard.cells.catalogue import ROW_CELLS
 from goguard.characterise import edge_energy, measures
 from goguard.characterise.edge_energy import LIMIT_J
 
+from edited import edited
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/characterise/energy"
 INVERTER = CASES / "inverter.lib"
@@ -20,11 +22,7 @@ LISTED = {"rise": 4.3e-15, "fall": -0.6e-15}
 
 
 def variant(tmp_path, old, new, count=1):
-    text = INVERTER.read_text()
-    assert text.count(old) >= count, old
-    path = tmp_path / "variant.lib"
-    path.write_text(text.replace(old, new, count))
-    return path
+    return edited(INVERTER, tmp_path, old, new, count)
 
 
 def run(capsys, liberty, netlists=SCHEMATICS, runs=None):

@@ -8,6 +8,7 @@ from goguard.characterise.mcml.setup_bench import BenchError
 from goguard.views.liberty import LibertyError
 
 import sampled
+from edited import edited
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/setup_bench/mcml.lib"
@@ -16,12 +17,8 @@ VDD = 1.2
 HIGHEST_LOW, LOWEST_HIGH = VDD - 0.25, VDD - 0.05
 
 
-def changed(tmp_path, old, new, count=1):
-    text = CASE.read_text()
-    assert text.count(old) >= count, old
-    path = tmp_path / "case.lib"
-    path.write_text(text.replace(old, new, count))
-    return path
+def changed(tmp_path, old, new):
+    return edited(CASE, tmp_path, old, new)
 
 
 # the Liberty's setup
