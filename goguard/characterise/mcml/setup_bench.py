@@ -1,9 +1,3 @@
-"""Bench mcml_dlat_setup: MCML_DLAT's setup of D at its Liberty value and a margin, with Q and Q_N on one MCML_INV.
-
-A signoff command bench. It reads the setup_falling tables of D at one slew of D and CLK from the corner's Liberty, runs
-benches/mcml_dlat_setup.sp with the gaps set to the table's values times the margin, and prints for each edge of D the
-larger ratio of an output's delay from D, with the latch closing after the gap, to its delay through the open latch.
-"""
 import argparse
 import os
 import sys
@@ -108,7 +102,9 @@ def printed(gaps, found, margin=MARGIN):
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(prog="python -m goguard.characterise.mcml.setup_bench", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="python -m goguard.characterise.mcml.setup_bench",
+                                     description="Bench mcml_dlat_setup for signoff: runs the deck with CLK falling at the "
+                                                 "Liberty's setup of D and a margin after D, and prints each edge's delay ratio.")
     parser.add_argument("--deck", required=True, help="the bench deck")
     parser.add_argument("--liberty", required=True, help="the MCML Liberty; {corner} stands for SIGNOFF_CORNER")
     return parser.parse_args(argv)

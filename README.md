@@ -110,7 +110,7 @@ No package was substituted.
 | `lef/` | site LEF `GR_SITE.lef` and one LEF per cell, committed | `python -m goguard.build lef`, from the GDS |
 | `lib/` | row cells in `goguard_typ_1p20V_25C.lib` and `goguard_slow_1p08V_125C.lib`, MCML cells in `goguard_mcml_typ_1p20V_25C.lib` and `goguard_mcml_slow_1p08V_125C.lib`, committed | `python -m goguard.characterise`, on `build/extracted/CELL.spice` |
 | `verilog/` | one model per cell with specify delays, committed | `python -m goguard.views.verilog`, from the typical Liberty of each library |
-| `benches/` | ngspice benches behind the specification's MCML rows | hand-written source, run by `signoff run` |
+| `benches/` | ngspice benches behind the MCML spec rows of `signoff/goguard.toml` | hand-written source, run by `signoff run` |
 | `rules/` | the guard deck `guard.drc` (KLayout Ruby) | hand-written source, run by `python -m goguard.guard` |
 | `reports/guard.txt` | each guard rule's result for every cell, the abutted rows and the routed block, from one named run | `make guard`, copied from `build/guard/guard.txt` |
 | `reports/interpolation.txt` | the worst point between index points of every row cell arc, table and corner, from one named run | `make interpolation`, copied from `build/interpolation/interpolation.txt` |
