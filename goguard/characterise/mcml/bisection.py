@@ -44,8 +44,8 @@ class Reference:
 
 @dataclass(frozen=True)
 class Race:
-    """One table entry: a search between low and high for the least gap from the first event to the second at which the
-    cell stores the right level undisturbed."""
+    """One table entry at one load: a search between low and high for the least gap from the first event to the second
+    at which the cell stores the right level undisturbed."""
 
     kind: str
     edge: str

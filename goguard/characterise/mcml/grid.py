@@ -6,8 +6,7 @@ LOADS_PF = (0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16)
 
 # related (enable) and constrained (D) slews of the latch's setup, hold and pulse tables
 CONSTRAINT_SLEWS_NS = (0.01, 0.2, 2.0)
-# setup and hold have no load axis, so each entry is the larger of those found at the ends of the load index: setup
-# and the pulse grow with the load on Q and Q_N, and hold shrinks
+# a constraint table has no load axis, so each entry is the larger of those found at the ends of the load index
 CONSTRAINT_LOADS_PF = (LOADS_PF[0], LOADS_PF[-1])
 
 # inputs swing from vdd - 0.3 V to vdd; an output 0 lies at most 0.25 V and a 1 at least 0.05 V below vdd

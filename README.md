@@ -156,22 +156,22 @@ The MCML cells are placed as macros by `block/macros.tcl`, in bands along the to
 
 ## CI stage times
 
-Measured with `taskset -c 0,1 make JOBS=2 BLOCK_CORES=2 STAGE` for each stage in turn, so on 2 cores, as the stages of `make check` run. The Liberty, interpolation, energy, unit test and `signoff run` stages were measured on 2026-12-21 on a fresh clone at commit 19a7646, after its `.ci/run` had built everything on 8 cores (the Liberty after its row library was removed). The guard deck is from a fresh clone at commit 184b75e, and the other stages from an earlier fresh clone of the same day. The stages add up to 1398 s. The whole `.ci/run` at 19a7646 took 13.8 min on 8 cores.
+Measured with `taskset -c 6,7 make JOBS=2 BLOCK_CORES=2 STAGE` for each stage in turn on a fresh clone at commit 7751ae4 with an empty HOME, on 2026-12-21, while a `.ci/run` of commit 94e38af used the machine's other six cores. The stages add up to 4748 s (79 min): over the 45 minutes that `.ci/run` may take on 2 cores, and over the 60 minutes that it may take at all. The MCML Liberty is most of the Liberty stage, and MCML_DLAT's constraint searches, at 1 fF and at 160 fF, took 2625 of the stage's 4961 s of ngspice time on 8 workers (1435 s of it at 160 fF; `make lib`, 2026-12-21). This stands in `signoff/pending` as `ci:two_cores`. The `.ci/run` of 94e38af on the six cores took 2336 s.
 
 | stage | time (s) |
 |---|---|
-| Python environment (`.venv`) | 42 |
-| GDS | 3 |
-| LEF | 3 |
-| extraction (`signoff extract`) | 3 |
-| Liberty, both corners, row and MCML cells | 315 |
-| Verilog | 0.2 |
-| routed block | 59 |
-| guard deck | 18 |
-| interpolation, both corners | 27 |
-| edge energy, both corners | 2 |
-| unit tests | 305 |
-| `signoff run`, whole | 621 |
+| Python environment (`.venv`) | 59 |
+| GDS | 5 |
+| LEF | 4 |
+| extraction (`signoff extract`) | 7 |
+| Liberty, both corners, row and MCML cells | 2368 |
+| Verilog | 0.5 |
+| routed block | 62 |
+| guard deck | 23 |
+| interpolation, both corners | 24 |
+| edge energy, both corners | 1 |
+| unit tests | 392 |
+| `signoff run`, whole | 1802 |
 
 ## Known misses
 
