@@ -20,7 +20,6 @@ xbias iref isw vbn vbp vbp2 vbias 0 MCML_BIAS
 * complementary straight ramps from vdd - 0.3 V to vdd, 0.2 ns from 20% to 80%
 .param ramp = {0.2n / 0.6}
 .param t_d = 2n
-.param t_end = 12n
 .param gap = {rising * gap_rise + (1 - rising) * gap_fall}
 .param t_c = {t_d + gap}
 .param d_from = {vdd - 0.3 * rising}
@@ -40,7 +39,7 @@ xload q q_n y y_n vbn vbp vcell 0 MCML_INV
 
 .control
 * figures by rising and closes: level_OUT_R_C at the end, delay_OUT_R_C from D's 50% point to the output's last
-* crossing of the midpoint between its levels before D moves and at the end
+* crossing of the midpoint between its levels before D moves and at the end; D's 50% point is t_d
 foreach rising 1 0
   foreach closes 0 1
     alterparam rising = $rising

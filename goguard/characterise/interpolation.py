@@ -22,7 +22,6 @@ TABLES = (("delay", "rise", "cell_rise"), ("delay", "fall", "cell_fall"), ("slew
 PLACES = ("load", "slew", "centre")
 PLACE_NAMES = {"load": "load midpoints", "slew": "slew midpoints", "centre": "centres"}
 PENDING = "report:interpolation:"
-TIME_UNITS = {"ns": 1e-9, "ps": 1e-12}
 LOAD_UNITS = {"pf": 1.0, "ff": 1e-3}
 
 
@@ -127,7 +126,7 @@ class Table:
 
 
 def library_scales(library, path):
-    time_scale = liberty.unit_scale(library.attributes.get("time_unit"), TIME_UNITS, f"{path}: time_unit", InterpolationError)
+    time_scale = liberty.unit_scale(library.attributes.get("time_unit"), liberty.TIME_UNITS, f"{path}: time_unit", InterpolationError)
     load_scale = liberty.unit_scale(library.attributes.get("capacitive_load_unit"), LOAD_UNITS, f"{path}: capacitive_load_unit",
                                     InterpolationError)
     return time_scale, load_scale

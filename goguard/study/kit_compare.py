@@ -343,7 +343,7 @@ def listed_figures(path, cell, slew, loads):
         library = liberty.read(path)
     except liberty.LibertyError as error:
         raise CompareError(str(error)) from None
-    time_scale = liberty.unit_scale(library.attributes.get("time_unit"), {"ns": 1e-9, "ps": 1e-12}, f"{path}: time_unit", CompareError)
+    time_scale = liberty.unit_scale(library.attributes.get("time_unit"), liberty.TIME_UNITS, f"{path}: time_unit", CompareError)
     load_scale = liberty.unit_scale(library.attributes.get("capacitive_load_unit"), {"pf": 1e-12, "ff": 1e-15},
                                     f"{path}: capacitive_load_unit", CompareError)
     templates = {each.name: each for each in library.all("lu_table_template")}

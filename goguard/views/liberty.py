@@ -406,6 +406,9 @@ def parse(text, path):
     return root.first("library")
 
 
+TIME_UNITS = {"ns": 1e-9, "ps": 1e-12}
+
+
 def unit_scale(word, units, where, error=LibertyError):
     """The value of a unit attribute such as "1ns" or (1, pf), with units {name: scale}."""
     text = " ".join(word) if isinstance(word, list) else (word or "")

@@ -17,7 +17,6 @@ OUTPUTS = ("q", "q_n")
 MARGIN = 1.05
 SLEW_NS = 0.2
 EDGES = {"rise": 1, "fall": 0}
-TIME_UNITS = {"ns": 1e-9, "ps": 1e-12, "us": 1e-6}
 
 
 class BenchError(ValueError):
@@ -28,7 +27,7 @@ def setups(path, slew_ns=SLEW_NS):
     """{edge of D: setup in seconds} at one slew of both pins, from the setup_falling group of D against CLK."""
     library = liberty.read(path)
     where = f"{path}: {CELL}"
-    scale = liberty.unit_scale(library.attributes.get("time_unit"), TIME_UNITS, path, BenchError)
+    scale = liberty.unit_scale(library.attributes.get("time_unit"), liberty.TIME_UNITS, path, BenchError)
     cells = [group for group in library.all("cell") if group.name == CELL]
     if len(cells) != 1:
         raise BenchError(f"{path} holds {len(cells)} cells named {CELL}, expected one")
