@@ -1,7 +1,7 @@
 MCML_DLAT setup: D, then the falling CLK a gap later, with Q and Q_N on one MCML_INV; the delay of Q and Q_N from D against the open latch's
 
-* gap_rise and gap_fall, the gaps between the 50% points of D and CLK, come from the runner
-* (goguard.characterise.mcml.setup_bench), which reads them from the Liberty
+* long_rise, long_fall, short_rise and short_fall, gaps between the 50% points of D and CLK, come from the runner
+* (goguard.characterise.mcml.constraint_bench): the Liberty's setup of D plus 5% and less 30%
 
 * bias; ISW is 0.30 V over an rppd of the swing resistor's size, so the sheet spread cancels
 vbias vbias 0 {vdd}
@@ -14,47 +14,61 @@ vswsense swsense 0 0
 fisw isw 0 vswsense 1
 xbias iref isw vbn vbp vbp2 vbias 0 MCML_BIAS
 
-* rising = 1: D rises, else falls; closes = 1: CLK falls after the gap, else the latch stays open
+* the routed block's wiring on VBN and its other MCML cells, inputs held
+cvbn vbn 0 50f
+vheld_1 held_1 0 {vdd}
+vheld_0 held_0 0 {vdd - 0.3}
+xinv_1 held_1 held_0 inv_1_y inv_1_y_n vbn vbp vbias 0 MCML_INV
+xinv_2 held_1 held_0 inv_2_y inv_2_y_n vbn vbp vbias 0 MCML_INV
+xinv_3 held_1 held_0 inv_3_y inv_3_y_n vbn vbp vbias 0 MCML_INV
+xand held_1 held_0 held_1 held_0 and_y and_y_n vbn vbp2 vbias 0 MCML_AND2
+
+* rising = 1: D rises, else falls; run 0: the latch stays open, 1: CLK falls at the long gap, 2: at the short gap
 .param rising = 1
-.param closes = 0
+.param run = 0
 * complementary straight ramps from vdd - 0.3 V to vdd, 0.2 ns from 20% to 80%
 .param ramp = {0.2n / 0.6}
 .param t_d = 2n
-.param gap = {rising * gap_rise + (1 - rising) * gap_fall}
+.param gap = {run == 2 ? (rising ? short_rise : short_fall) : (rising ? long_rise : long_fall)}
 .param t_c = {t_d + gap}
 .param d_from = {vdd - 0.3 * rising}
 .param d_to = {vdd - 0.3 * (1 - rising)}
-.param clk_to = {vdd - 0.3 * closes}
+.param clk_to = {run == 0 ? vdd : vdd - 0.3}
 vd d 0 pwl(0 {d_from} {t_d - ramp / 2} {d_from} {t_d + ramp / 2} {d_to})
 vd_n d_n 0 pwl(0 {2 * vdd - 0.3 - d_from} {t_d - ramp / 2} {2 * vdd - 0.3 - d_from} {t_d + ramp / 2} {2 * vdd - 0.3 - d_to})
 vclk clk 0 pwl(0 {vdd} {t_c - ramp / 2} {vdd} {t_c + ramp / 2} {clk_to})
 vclk_n clk_n 0 pwl(0 {vdd - 0.3} {t_c - ramp / 2} {vdd - 0.3} {t_c + ramp / 2} {2 * vdd - 0.3 - clk_to})
 
-* latch and its load on their own supply
+* latch and its load, one MCML_INV with 40 fF on each output
 vcell vcell 0 {vdd}
 xdut d d_n clk clk_n q q_n vbn vbp2 vcell 0 MCML_DLAT
 xload q q_n y y_n vbn vbp vcell 0 MCML_INV
+cy y 0 40f
+cy_n y_n 0 40f
 
 .option klu method=gear reltol=1e-4 abstol=1e-12 rshunt=1e12
 
 .control
-* figures by rising and closes: level_OUT_R_C at the end, delay_OUT_R_C from D's 50% point to the output's last
-* crossing of the midpoint between its levels before D moves and at the end; D's 50% point is t_d
+* figures by rising and run: level_OUT_R_N at the end, delay_OUT_R_N from D's 50% point (t_d) to the output's last
+* crossing of the midpoint between its levels before D moves and at the end, 0 where it ends where it began
 foreach rising 1 0
-  foreach closes 0 1
+  foreach run 0 1 2
     alterparam rising = $rising
-    alterparam closes = $closes
+    alterparam run = $run
     reset
     tran 5p 12n 0 20p
     foreach out q q_n
       meas tran from_$out find v($out) at=1.8e-9
       meas tran to_$out find v($out) at=12e-9
       let mid = (from_$out + to_$out) / 2
-      meas tran cross_$out when v($out)=$&mid cross=last
-      let level_{$out}_{$rising}_{$closes} = to_$out
-      let delay_{$out}_{$rising}_{$closes} = cross_$out - 2e-9
-      print level_{$out}_{$rising}_{$closes}
-      print delay_{$out}_{$rising}_{$closes}
+      let delay_{$out}_{$rising}_{$run} = 0
+      if abs(to_$out - from_$out) gt 0.1
+        meas tran cross_$out when v($out)=$&mid cross=last
+        let delay_{$out}_{$rising}_{$run} = cross_$out - 2e-9
+      end
+      let level_{$out}_{$rising}_{$run} = to_$out
+      print level_{$out}_{$rising}_{$run}
+      print delay_{$out}_{$rising}_{$run}
     end
     destroy all
   end

@@ -1,43 +1,0 @@
-library (setup_bench_case) {
-  time_unit : "1ns";
-  capacitive_load_unit (1, pf);
-  lu_table_template (constraint_3x3) {
-    variable_1 : related_pin_transition;
-    variable_2 : constrained_pin_transition;
-    index_1 ("0.01, 0.2, 2");
-    index_2 ("0.01, 0.2, 2");
-  }
-  cell (MCML_INV) {
-    pin (A) {
-      direction : input;
-    }
-  }
-  cell (MCML_DLAT) {
-    pin (D) {
-      direction : input;
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_falling;
-        rise_constraint (constraint_3x3) {
-          values ("0.1, 0.1, 0.1", "0.1, 0.11, 0.1", "0.1, 0.1, 0.1");
-        }
-        fall_constraint (constraint_3x3) {
-          values ("0.1, 0.1, 0.1", "0.1, 0.12, 0.1", "0.1, 0.1, 0.1");
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_falling;
-        rise_constraint (constraint_3x3) {
-          values ("0.5, 0.6, 0.7", "0.8, 0.3, 0.9", "1.0, 1.1, 1.2");
-        }
-        fall_constraint (constraint_3x3) {
-          values ("0.5, 0.6, 0.7", "0.8, 0.4, 0.9", "1.0, 1.1, 1.2");
-        }
-      }
-    }
-    pin (CLK) {
-      direction : input;
-    }
-  }
-}

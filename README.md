@@ -100,7 +100,7 @@ No package was substituted.
 
 ## Sign-off
 
-`signoff` is the project's sign-off. It is configured in `signoff/goguard.toml`, which includes the locked limits of the specification in `signoff/goguard.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet. No release is cut while that list holds a row. Beside the locked rows, `signoff/goguard.toml` holds the project's own spec rows for the MCML cells, which bind the design review's rows S1, V1, V2, V3 and V5 (`doc/design_review.rst`): the swing with a 5% tail offset, the swing and the tail current at three sigma of mismatch over 30 samples, the IREF pin's headroom, and the VBN overshoot after an IREF step. The rows mcml_dlat_setup_rise and mcml_dlat_setup_fall hold MCML_DLAT's Liberty setup to the characteriser's definition below with Q and Q_N on one MCML_INV, the least load that the latch drives in use: `goguard.characterise.mcml.setup_bench` reads the setup of D at 0.2 ns slews from the corner's Liberty in `lib/` and runs `benches/mcml_dlat_setup.sp` with CLK falling at that gap plus 5%, and each row bounds the larger ratio of Q's and Q_N's delay from D to the open latch's at 1.1. On the rebuilt Liberty they read 1.0054 and 1.0078 at typ_1p20V_25C and 1.0033 and 1.0038 at slow_1p08V_125C (`signoff sim signoff/goguard.toml mcml_dlat_setup` on the extracted netlists, 2026-12-21). signoff's arcs check simulates a latch's constraints with 1 fF on Q and Q_N alone and fails a table that still works 30% short of its value there, so MCML_DLAT's setup and pulse items, which 160 fF sets, stand in `signoff/pending` as tool rows.
+`signoff` is the project's sign-off. It is configured in `signoff/goguard.toml`, which includes the locked limits of the specification in `signoff/goguard.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet. No release is cut while that list holds a row. Beside the locked rows, `signoff/goguard.toml` holds the project's own spec rows for the MCML cells, which bind the design review's rows S1, V1, V2, V3 and V5 (`doc/design_review.rst`): the swing with a 5% tail offset, the swing and the tail current at three sigma of mismatch over 30 samples, the IREF pin's headroom, and the VBN overshoot after an IREF step. The mcml_dlat rows hold MCML_DLAT's Liberty constraints to the characteriser's definition below with Q and Q_N on one MCML_INV, the least load that the latch drives in use, in the routed block's bias (50 fF on VBN, three more MCML_INV and an MCML_AND2 on MCML_BIAS). `goguard.characterise.mcml.constraint_bench` reads the setup of D or the least high CLK pulse at 0.2 ns slews and at MCML_INV's input capacitance from the corner's Liberty in `lib/`, and runs `benches/mcml_dlat_setup.sp` or `benches/mcml_dlat_pulse.sp` at that value plus 5% and less 30%. mcml_dlat_setup_rise and mcml_dlat_setup_fall bound the larger ratio of Q's and Q_N's delay from D to the open latch's at 1.1 at the longer gap, and read 1.0071 and 1.0098 at typ_1p20V_25C and 1.0038 and 1.0043 at slow_1p08V_125C. The rows mcml_dlat_setup_short_rise, _short_fall, mcml_dlat_pulse_short_rise and _short_fall ask that the latch fail that criterion 30% short of the table, with the wrong level or an output more than 10% late; all four fail at both corners and stand in `signoff/pending` (`signoff sim` of each bench on the extracted netlists, 2026-12-21). signoff's arcs check simulates a latch's constraints with 1 fF on Q and Q_N alone and fails a table that still works 30% short of its value there, so MCML_DLAT's setup and pulse items, which 160 fF sets, stand in `signoff/pending` as tool rows.
 
 ## Views
 
