@@ -1,7 +1,8 @@
 MCML_DLAT hold: the falling CLK, then D turned a gap later, with Q and Q_N on one MCML_INV; how far each held output strays
 
 * long_rise and long_fall, gaps between the 50% points of CLK and D, come from the runner
-* (goguard.characterise.mcml.constraint_bench): the Liberty's hold of D plus 5%
+* (goguard.characterise.mcml.constraint_bench): the Liberty's hold of D plus 5%; late, the high end of the
+* characteriser's hold search at the load, bounds the kick of a late D as the characteriser does
 
 
 * bias; ISW is 0.30 V over an rppd of the swing resistor's size, so the sheet spread cancels
@@ -24,13 +25,13 @@ xinv_2 held_1 held_0 inv_2_y inv_2_y_n vbn vbp vbias 0 MCML_INV
 xinv_3 held_1 held_0 inv_3_y inv_3_y_n vbn vbp vbias 0 MCML_INV
 xand held_1 held_0 held_1 held_0 and_y and_y_n vbn vbp2 vbias 0 MCML_AND2
 
-* rising = 1: D rises after the latch closes, else falls; run 0: D holds, 1: D turns at the long gap, 2: 4 ns after CLK
+* rising = 1: D rises after the latch closes, else falls; run 0: D holds, 1: D turns at the long gap, 2: at the late one
 .param rising = 1
 .param run = 0
 * complementary straight ramps from vdd - 0.3 V to vdd, 0.2 ns from 20% to 80%
 .param ramp = {0.2n / 0.6}
 .param t_c = 2n
-.param gap = {run == 2 ? 4n : (rising ? long_rise : long_fall)}
+.param gap = {run == 2 ? late : (rising ? long_rise : long_fall)}
 .param t_d = {t_c + gap}
 .param d_from = {vdd - 0.3 * rising}
 .param d_to = {run == 0 ? d_from : vdd - 0.3 * (1 - rising)}

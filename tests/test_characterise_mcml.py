@@ -9,6 +9,7 @@ from goguard.characterise import measures as row_measures
 from goguard.characterise.cells import CellError, functions
 from goguard.characterise.decks import LEAD
 from goguard.characterise.mcml import bisection, cells, decks, fixture, grid, latch, measures
+from goguard.characterise.mcml.decks import DeckError
 from goguard.corners import corner
 
 CASES = Path(__file__).resolve().parents[1] / "tests/cases/characterise/mcml"
@@ -387,7 +388,9 @@ def test_side_pair_charge_stays_out_of_its_capacitance():
 # latch
 
 LATCH = MCML_CELLS["MCML_DLAT"]
-LATCH_NETLISTS = ["MCML_DLAT.spice", "MCML_BIAS.spice"]
+LATCH_NETLISTS = ["MCML_DLAT.spice", "MCML_BIAS.spice", "MCML_INV.spice"]
+# as the signoff entry: the bias cell on its own supply, VBP inside the fixture
+LATCH_FIXTURE = ["xbias iref isw VBN fix_vbp VBP2 fix_vdd 0 MCML_BIAS", "vfixvdd fix_vdd 0 {vdd}", "iiref fix_vdd iref 10u", "iisw isw 0 10u"]
 TRANSPARENT_LOW, TRANSPARENT_HIGH, HELD_LOW_D_LOW, HELD_HIGH_D_LOW, HELD_LOW_D_HIGH, HELD_HIGH_D_HIGH = latch.states(LATCH)
 
 
@@ -430,7 +433,7 @@ def pwl_of(text, pin):
 
 
 def test_latch_static_deck_holds_each_state_by_a_run():
-    deck = latch.static_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE)
+    deck = latch.static_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE)
     blocks = deck.text.split("destroy all")
     assert len(blocks) == 7
     assert [block.count("\nop\n") for block in blocks[:6]] == [1, 1, 0, 0, 0, 0]
@@ -461,7 +464,7 @@ def latch_static_values(drift=0.0):
 
 
 def test_held_state_that_still_moves_fails():
-    deck = latch.static_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE)
+    deck = latch.static_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE)
     limit = measures.SETTLED_SHARE * grid.INPUT_SWING_V
     power, levels = latch.static(LATCH, deck, latch_static_values(0.99 * limit), "log")
     assert power[HELD_HIGH_D_LOW] == pytest.approx(VDD * 5.5e-5)
@@ -472,14 +475,14 @@ def test_held_state_that_still_moves_fails():
 
 
 def test_lost_held_state_fails():
-    deck = latch.static_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE)
+    deck = latch.static_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE)
     values = latch_static_values() | {"level_q_3": LOW + 0.001, "early_q_3": LOW + 0.001}
     with pytest.raises(row_measures.MeasureError, match=r"Q is at 0.901 V with D=0 D_N=1 CLK=0 CLK_N=1 Q=1, and its function gives 1"):
         latch.static(LATCH, deck, values, "log")
 
 
 def test_transparent_deck_moves_d_with_the_latch_open():
-    deck = latch.timing_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "D", latch.transparent_steps, 2)
+    deck = latch.timing_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE, "D", latch.transparent_steps, 2)
     assert deck.name == "D_s2"
     windows = [window for window in deck.plan["windows"] if window.index == 0]
     assert [(window.pin, window.input_edge, window.before, window.after) for window in windows] == [
@@ -493,7 +496,7 @@ def test_transparent_deck_moves_d_with_the_latch_open():
 def test_opening_deck_closes_turns_d_over_and_opens():
     slew = grid.SLEWS_NS[3] * 1e-9
     ramp = grid.ramp(slew)
-    deck = latch.timing_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "CLK", latch.opening_steps, 3)
+    deck = latch.timing_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE, "CLK", latch.opening_steps, 3)
     windows = [window for window in deck.plan["windows"] if window.index == 0]
     assert [(window.pin, window.input_edge, window.before, window.after) for window in windows] == [
         ("CLK", "fall", TRANSPARENT_LOW, HELD_LOW_D_HIGH), ("CLK", "rise", HELD_LOW_D_HIGH, TRANSPARENT_HIGH),
@@ -539,18 +542,17 @@ LATCH_DELAYS = {("D", "Q", "rise"): 250e-12, ("D", "Q", "fall"): 310e-12, ("D", 
 
 
 def constraint_limits(setup=300e-12, hold=100e-12, rise_pulse=400e-12, fall_pulse=450e-12, heavy=(0.0, 0.0, 0.0)):
-    """Limits at the light load, and at the heavy one moved by heavy's (setup, hold, pulse) shifts."""
-    count = range(len(grid.CONSTRAINT_SLEWS_NS))
-    shifts = (0.0, 0.0, 0.0), heavy
-    found = {f"{kind}_{edge}_{i}_{j}_{load}": value + shifts[load][k] + 1e-12 * (i - j) for k, (kind, value) in enumerate((("setup", setup), ("hold", hold)))
-             for edge in ("rise", "fall") for i in count for j in count for load in (0, 1)}
+    """Limits at the lightest load, and at each heavier one moved by its index times heavy's (setup, hold, pulse) shifts."""
+    count, loads = range(len(grid.CONSTRAINT_SLEWS_NS)), range(len(grid.CONSTRAINT_LOADS_PF))
+    found = {f"{kind}_{edge}_{i}_{j}_{load}": value + load * heavy[k] + 1e-12 * (i - j) for k, (kind, value) in enumerate((("setup", setup), ("hold", hold)))
+             for edge in ("rise", "fall") for i in count for j in count for load in loads}
     for edge, value in (("rise", rise_pulse), ("fall", fall_pulse)):
-        found |= {f"pulse_{edge}_{i}_{i}_{load}": value + shifts[load][2] + 1e-12 * i for i in count for load in (0, 1)}
+        found |= {f"pulse_{edge}_{i}_{i}_{load}": value + load * heavy[2] + 1e-12 * i for i in count for load in loads}
     return found
 
 
 def gathered_latch(delays=LATCH_DELAYS, limits=None, charges=None, change=None):
-    all_decks = cells.cell_decks(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE)
+    all_decks = cells.cell_decks(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE)
     found = []
     for deck in all_decks:
         if deck.plan["kind"] == "static":
@@ -575,23 +577,26 @@ def test_latch_gather_files_each_arc_and_constraint():
     assert timed["CLK_Q"].energy["rise"][0][3] == pytest.approx(VDD * 2e-15 - grid.LOADS_PF[3] * 1e-12 * VDD ** 2)
     assert result.capacitance["CLK"] == {"rise": pytest.approx(1e-15 / 0.3), "fall": pytest.approx(4e-15 / 0.3)}
     assert result.capacitance["CLK_N"] == {"rise": pytest.approx(5e-15 / 0.3), "fall": pytest.approx(1e-15 / 0.3)}
-    assert result.constraints["setup_falling", "rise"][2][0] == pytest.approx(302e-12)
-    assert result.constraints["hold_falling", "fall"][0][1] == pytest.approx(99e-12)
+    assert result.constraints["setup_falling", "rise"][2][0] == [pytest.approx(302e-12)] * len(grid.CONSTRAINT_LOADS_PF)
+    assert result.constraints["hold_falling", "fall"][0][1] == [pytest.approx(99e-12)] * len(grid.CONSTRAINT_LOADS_PF)
 
 
 @pytest.mark.parametrize("rise, fall", [(400e-12, 450e-12), (450e-12, 400e-12)])
 def test_pulse_is_the_longer_of_the_two_captures(rise, fall):
     result = gathered_latch(limits=constraint_limits(rise_pulse=rise, fall_pulse=fall))
-    assert result.constraints["min_pulse_width", "rise"] == [pytest.approx(450e-12 + 1e-12 * i) for i in range(len(grid.CONSTRAINT_SLEWS_NS))]
+    assert result.constraints["min_pulse_width", "rise"] == [[pytest.approx(450e-12 + 1e-12 * i)] * len(grid.CONSTRAINT_LOADS_PF)
+                                                             for i in range(len(grid.CONSTRAINT_SLEWS_NS))]
 
 
 @pytest.mark.parametrize("shift", [200e-12, -200e-12])
-def test_constraints_take_the_larger_limit_of_the_two_loads(shift):
-    # setup and pulse grow with the load and hold shrinks; either order is read alike
+def test_constraints_keep_each_load_in_its_place(shift):
+    # setup and pulse grow with the load and hold shrinks; a reversed or merged load axis shows in either sense
     result = gathered_latch(limits=constraint_limits(heavy=(shift, -shift, shift)))
+    loads = range(len(grid.CONSTRAINT_LOADS_PF))
     setup, hold = (result.constraints[kind, "rise"][2][0] for kind in ("setup_falling", "hold_falling"))
-    assert setup == pytest.approx(302e-12 + max(shift, 0)) and hold == pytest.approx(102e-12 + max(-shift, 0))
-    assert result.constraints["min_pulse_width", "rise"][1] == pytest.approx(451e-12 + max(shift, 0))
+    assert setup == [pytest.approx(302e-12 + load * shift) for load in loads]
+    assert hold == [pytest.approx(102e-12 - load * shift) for load in loads]
+    assert result.constraints["min_pulse_width", "rise"][1] == [pytest.approx(451e-12 + load * shift) for load in loads]
 
 
 def test_missing_limit_stops_the_latch():
@@ -613,7 +618,7 @@ def test_opening_window_that_starts_unsettled_stops_the_latch():
 # bisection
 
 def test_constraint_deck_searches_in_one_process():
-    deck = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "setup", "rise", 0)
+    deck = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE, "setup", "rise", 0)
     count = len(grid.CONSTRAINT_SLEWS_NS)
     assert deck.text.count(".control") == 1
     assert len(re.findall(r"(?m)^repeat 12$", deck.text)) == count ** 2
@@ -637,22 +642,43 @@ def test_constraint_deck_searches_in_one_process():
 
 
 def test_heavy_load_deck_searches_further_and_resolves_longer():
-    light, heavy = (bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "setup", "fall", load) for load in (0, 1))
-    assert heavy.name == "setup_fall_1" and heavy.plan["load"] == 1
+    last = len(grid.CONSTRAINT_LOADS_PF) - 1
+    light, heavy = (bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE, "setup", "fall", load) for load in (0, last))
+    assert heavy.name == f"setup_fall_{last}" and heavy.plan["load"] == last
     assert re.search(r"(?m)^cload_q q 0 1.6e-13$", heavy.text) and re.search(r"(?m)^cload_q_n q_n 0 1.6e-13$", heavy.text)
     assert re.search(r"(?m)^cload_q q 0 1e-15$", light.text)
     for near, far in zip(light.plan["races"], heavy.plan["races"]):
-        assert far.prefix == near.prefix[:-1] + "1" and far.reference == near.reference[:-1] + "1"
+        assert far.prefix == near.prefix[:-1] + str(last) and far.reference == near.reference[:-1] + str(last)
         assert far.high - near.high == pytest.approx(bisection.SEARCH_PER_FARAD * (160e-15 - 1e-15))
         assert far.end - far.first - (near.end - near.first) == pytest.approx((bisection.SEARCH_PER_FARAD + bisection.RESOLVE_PER_FARAD) * 159e-15)
-    pulses = [bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", "rise", load).plan["races"][0] for load in (0, 1)]
+    pulses = [bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE, "pulse", "rise", load).plan["races"][0] for load in (0, last)]
     assert pulses[1].high - pulses[0].high == pytest.approx(bisection.PULSE_PER_FARAD * 159e-15)
-    names = [deck.name for deck in cells.cell_decks(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE) if deck.plan["kind"] == "constraint"]
-    assert names[:6] == [f"{kind}_{edge}_1" for kind in ("setup", "hold", "pulse") for edge in ("rise", "fall")] and len(names) == 12
+    names = [deck.name for deck in cells.cell_decks(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE) if deck.plan["kind"] == "constraint"]
+    assert names == [f"{kind}_{edge}_{load}" for load in reversed(range(last + 1)) for kind in ("setup", "hold", "pulse") for edge in ("rise", "fall")]
+
+
+def test_gate_point_puts_the_gate_on_both_outputs():
+    deck = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE, "hold", "rise", 1)
+    assert deck.text.split("\n")[0] == "* MCML_DLAT hold of D, rise, one MCML_INV, typ_1p20V_25C"
+    # A on Q and A_N on Q_N, biased and fed by the fixture's bias cell, its own outputs on 40 fF
+    assert re.search(r"(?m)^xload q q_n load_y load_y_n VBN fix_vbp fix_vdd 0 MCML_INV$", deck.text)
+    assert re.search(r"(?m)^cload_y load_y 0 4e-14$", deck.text) and re.search(r"(?m)^cload_y_n load_y_n 0 4e-14$", deck.text)
+    assert not re.search(r"(?m)^cload_q ", deck.text)
+    assert [line for line in deck.text.split("\n") if line.startswith(".include")][-1].endswith('MCML_INV.spice"')
+
+
+@pytest.mark.parametrize("fixture, message", [
+    (LATCH_FIXTURE[1:], "the fixture holds 0 bias cells, expected one"),
+    (LATCH_FIXTURE + ["xbias2 iref isw VBN vbp2 VBP2 fix_vdd 0 MCML_BIAS"], "the fixture holds 2 bias cells"),
+    (["xbias iref isw VBN fix_vbp VBP2 fix_vdd MCML_BIAS"] + LATCH_FIXTURE[1:], "the fixture's bias cell has no VSS for the load MCML_INV"),
+])
+def test_gate_point_without_one_whole_bias_cell_fails(fixture, message):
+    with pytest.raises(DeckError, match=message):
+        bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, fixture, "setup", "fall", 1)
 
 
 def test_hold_and_pulse_races():
-    hold = bisection.constraint_deck(LATCH, SLOW, LATCH_NETLISTS, FIXTURE, "hold", "fall", 0)
+    hold = bisection.constraint_deck(LATCH, SLOW, LATCH_NETLISTS, LATCH_FIXTURE, "hold", "fall", 0)
     race = hold.plan["races"][0]
     assert race.figure == "excursion" and race.levels == (("Q", 1), ("Q_N", 0))
     body = hold.text.split(f"* {race.prefix}\n")[1].split("\n* ")[0]
@@ -663,7 +689,7 @@ def test_hold_and_pulse_races():
     assert "let late_q = 0" in body and "if count eq 1\nlet late_q = excursion_q\nend" in body
     assert "let bound_q = $hold_fall_reference_0_0_q\nif late_q gt bound_q\nlet bound_q = late_q\nend" in body
     assert "meas tran peak_q min v(q)" in body and "meas tran peak_q_n max v(q_n)" in body
-    pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", "rise", 0)
+    pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE, "pulse", "rise", 0)
     races = pulse.plan["races"]
     assert [race.prefix for race in races] == ["pulse_rise_0_0_0", "pulse_rise_1_1_0", "pulse_rise_2_2_0"]
     ramp = grid.ramp(grid.CONSTRAINT_SLEWS_NS[2] * 1e-9)
@@ -681,7 +707,7 @@ def test_hold_and_pulse_races():
 @pytest.mark.parametrize("edge, held", [("rise", "0.9"), ("fall", "1.2")])
 def test_pulse_starts_open_and_closes_before_d_turns(edge, held):
     # a closed latch's operating point may settle in either state, so a pulse run takes its level while open
-    pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, "pulse", edge, 1)
+    pulse = bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE, "pulse", edge, 1)
     assert re.search(rf"(?m)^vd d 0 pwl\(0 {held} 1 {held}\)$", pulse.text)
     assert re.search(r"(?m)^vclk clk 0 pwl\(0 1.2 1 1.2\)$", pulse.text)
     for race in pulse.plan["races"]:
@@ -691,7 +717,7 @@ def test_pulse_starts_open_and_closes_before_d_turns(edge, held):
         closed_at, turned_at = float(clock[4]), float(data[2])
         assert clock[:6:2] == ["0", clock[2], clock[4]] and clock[5] == "0.9" and closed_at < turned_at < race.first
     for kind in ("setup", "hold"):
-        assert re.search(r"(?m)^vclk clk 0 pwl\(0 1.2 1 1.2\)$", bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE, kind, edge, 1).text)
+        assert re.search(r"(?m)^vclk clk 0 pwl\(0 1.2 1 1.2\)$", bisection.constraint_deck(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE, kind, edge, 1).text)
 
 
 def printed(name, value):
@@ -871,7 +897,7 @@ def test_step_just_off_the_bisection(share, fails):
 
 
 def test_latch_slew_left_unmeasured_stops_the_latch():
-    all_decks = cells.cell_decks(LATCH, TYPICAL, LATCH_NETLISTS, FIXTURE)
+    all_decks = cells.cell_decks(LATCH, TYPICAL, LATCH_NETLISTS, LATCH_FIXTURE)
     kept = [deck for deck in all_decks if deck.name != "CLK_s4"]
     found = [(dict.fromkeys(LATCH_LEVELS, 6.6e-5), LATCH_LEVELS) if deck.plan["kind"] == "static" else
              latch.timing(deck, latch_timing_values(deck, LATCH_DELAYS), "log") if deck.plan["kind"] == "timing" else {} for deck in kept]

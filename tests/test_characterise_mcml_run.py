@@ -10,7 +10,7 @@ from goguard.characterise import mcml, runner
 from goguard.characterise import measures as row_measures
 from goguard.characterise.__main__ import main
 from goguard.characterise.cells import CellResult
-from goguard.characterise.mcml import bisection, decks, fixture, grid, latch
+from goguard.characterise.mcml import bisection, cells, decks, fixture, grid, latch
 from goguard.corners import corner
 from goguard.views import liberty
 
@@ -179,9 +179,9 @@ def stand_ins(results):
     timed = inverter.arcs[0][1]
     and2, dlat = MCML_CELLS["MCML_AND2"], MCML_CELLS["MCML_DLAT"]
     capacitance = {pin: inverter.capacitance["A"] for pin in and2.inputs + dlat.inputs}
-    count = range(len(grid.CONSTRAINT_SLEWS_NS))
-    constraints = {(kind, edge): [[200e-12] * len(count) for _ in count] for kind in ("setup_falling", "hold_falling") for edge in ("rise", "fall")}
-    constraints["min_pulse_width", "rise"] = [400e-12] * len(count)
+    count, loads = len(grid.CONSTRAINT_SLEWS_NS), len(grid.CONSTRAINT_LOADS_PF)
+    constraints = {(kind, edge): [[[200e-12] * loads] * count] * count for kind in ("setup_falling", "hold_falling") for edge in ("rise", "fall")}
+    constraints["min_pulse_width", "rise"] = [[400e-12] * loads] * count
     return [inverter,
             CellResult(and2, inverter.corner, dict.fromkeys(decks.states(and2), 6e-5), capacitance, [(arc, timed) for arc in decks.arcs(and2)]),
             latch.LatchResult(dlat, inverter.corner, dict.fromkeys(latch.states(dlat), 6e-5), capacitance,
@@ -200,6 +200,12 @@ def test_command_writes_a_library_of_every_timed_cell(characterised, monkeypatch
         assert [cell.name for cell in liberty.read(path).all("cell")] == ["MCML_INV", "MCML_AND2", "MCML_DLAT", "MCML_BIAS"]
     else:
         assert "MCML Liberty not written: a library holds every MCML logic and latch cell" in capsys.readouterr().out
+
+
+def test_latch_plan_takes_the_gate_of_its_load_points():
+    _, _, paths, _ = cells.plan(["MCML_DLAT", "MCML_INV"], [TYPICAL], ROOT / "cells", CONFIG)
+    assert [path.name for path in paths["MCML_DLAT"]] == ["MCML_DLAT.spice", "MCML_BIAS.spice", "MCML_INV.spice"]
+    assert [path.name for path in paths["MCML_INV"]] == ["MCML_INV.spice", "MCML_BIAS.spice"]
 
 
 # the latch's own runs in ngspice

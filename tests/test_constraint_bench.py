@@ -27,16 +27,16 @@ def changed(tmp_path, old, new):
 
 def test_setup_is_interpolated_along_the_load_at_the_middle_slews():
     # rise and fall differ, and neither equals its neighbours or the hold table, so a swap or a wrong entry shows
-    assert bench.constraints(CASE, "setup") == {"rise": pytest.approx((0.3 + 0.7 * SHARE) * 1e-9),
+    assert bench.constraints(CASE, "setup")[0] == {"rise": pytest.approx((0.3 + 0.7 * SHARE) * 1e-9),
                                                 "fall": pytest.approx((0.4 + 0.35 * SHARE) * 1e-9)}
 
 
 def test_hold_without_a_load_axis_is_its_entry():
-    assert bench.constraints(CASE, "hold") == {"rise": pytest.approx(0.11e-9), "fall": pytest.approx(0.12e-9)}
+    assert bench.constraints(CASE, "hold")[0] == {"rise": pytest.approx(0.11e-9), "fall": pytest.approx(0.12e-9)}
 
 
 def test_pulse_serves_both_edges():
-    assert bench.constraints(CASE, "pulse") == {"rise": pytest.approx((0.6 + 0.5 * SHARE) * 1e-9),
+    assert bench.constraints(CASE, "pulse")[0] == {"rise": pytest.approx((0.6 + 0.5 * SHARE) * 1e-9),
                                                 "fall": pytest.approx((0.6 + 0.5 * SHARE) * 1e-9)}
 
 
@@ -45,7 +45,8 @@ def test_load_is_the_larger_input_of_the_load_cell(tmp_path, a, a_n):
     text = CASE.read_text().replace("capacitance : 0.035;", "capacitance : A;").replace("capacitance : 0.03;", "capacitance : A_N;")
     path = tmp_path / "mcml.lib"
     path.write_text(text.replace("capacitance : A;", f"capacitance : {a};").replace("capacitance : A_N;", f"capacitance : {a_n};"))
-    assert bench.constraints(path, "pulse")["rise"] == pytest.approx((0.6 + 0.5 * SHARE) * 1e-9)
+    table, load = bench.constraints(path, "pulse")
+    assert table["rise"] == pytest.approx((0.6 + 0.5 * SHARE) * 1e-9) and load == pytest.approx(35e-15)
 
 
 @pytest.mark.parametrize("load, fails", [("0.16", False), ("0.1601", True), ("0.001", False), ("0.0009", True)])
@@ -56,11 +57,16 @@ def test_load_just_past_the_index_fails(tmp_path, load, fails):
         with pytest.raises(BenchError, match="lies outside the load index"):
             bench.constraints(path, "setup")
     else:
-        assert bench.constraints(path, "setup")["rise"] == pytest.approx((0.3 if load == "0.001" else 1.0) * 1e-9)
+        assert bench.constraints(path, "setup")[0]["rise"] == pytest.approx((0.3 if load == "0.001" else 1.0) * 1e-9)
 
 
 def test_time_unit_scales_the_constraint(tmp_path):
-    assert bench.constraints(changed(tmp_path, '"1ns"', '"1ps"'), "hold")["fall"] == pytest.approx(0.12e-12)
+    assert bench.constraints(changed(tmp_path, '"1ns"', '"1ps"'), "hold")[0]["fall"] == pytest.approx(0.12e-12)
+
+
+def test_capacitance_unit_scales_the_load(tmp_path):
+    # in fF the same numbers are a thousandth of the load, which the table's index takes alike
+    assert bench.constraints(changed(tmp_path, "capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);"), "hold")[1] == pytest.approx(35e-18)
 
 
 @pytest.mark.parametrize("kind, old, new, message", [
@@ -83,6 +89,7 @@ def test_time_unit_scales_the_constraint(tmp_path):
     ("pulse", '"0.6, 1.1"', '"0.6"', "5 values for an index of 3 by 2 points"),
     ("setup", "rise_constraint (constraint_3x3x2)", "rise_constraint (constraint_9)", "there is no template constraint_9"),
     ("setup", 'time_unit : "1ns";', 'time_unit : "1 fortnight";', "unit"),
+    ("hold", "capacitive_load_unit (1, pf);", "capacitive_load_unit (1, farad);", "unit"),
 ])
 def test_garbled_liberty_fails(tmp_path, kind, old, new, message):
     with pytest.raises((BenchError, LibertyError), match=message):
@@ -109,12 +116,19 @@ def test_long_and_short_gaps_move_away_from_the_table_in_its_sense():
                                                          2: {"rise": pytest.approx(0.7e-9), "fall": pytest.approx(-0.26e-9)}}
 
 
-def test_deck_takes_the_table_and_both_gaps():
-    text = bench.deck_text(DECKS["setup"].read_text(), "/h/header.spice", "/n/cells.spice", "setup", {"rise": 0.3e-9, "fall": 0.4e-9})
+def test_deck_takes_the_table_both_gaps_and_the_late_one():
+    text = bench.deck_text(DECKS["setup"].read_text(), "/h/header.spice", "/n/cells.spice", "setup", {"rise": 0.3e-9, "fall": 0.4e-9}, 35e-15)
     lines = text.split("\n")
     assert lines[0] == DECKS["setup"].read_text().split("\n")[0]
     assert lines[1:4] == ['.include "/h/header.spice"', '.include "/n/cells.spice"',
-                          ".param table_rise=3e-10 table_fall=4e-10 long_rise=3.15e-10 long_fall=4.2e-10 short_rise=2.1e-10 short_fall=2.8e-10"]
+                          ".param table_rise=3e-10 table_fall=4e-10 long_rise=3.15e-10 long_fall=4.2e-10 short_rise=2.1e-10 short_fall=2.8e-10 "
+                          "late=1.68333e-09"]
+
+
+def test_late_gap_is_the_characterisers_high_end():
+    # a 0.2 ns slew ramps in 0.333 ns; the search reaches 1 ns past that and 10 ps more for each fF on the outputs
+    assert bench.late(35e-15) == pytest.approx(0.2e-9 / 0.6 + 1e-9 + 0.35e-9)
+    assert bench.late(0.0) == pytest.approx(0.2e-9 / 0.6 + 1e-9)
 
 
 @pytest.mark.parametrize("width, fails", [(0.476e-9, True), (0.477e-9, False)])
@@ -123,14 +137,14 @@ def test_short_pulse_under_the_ramp_fails(width, fails):
     table = {"rise": width, "fall": width}
     if fails:
         with pytest.raises(BenchError, match="shorter than the clock's ramp"):
-            bench.deck_text(DECKS["pulse"].read_text(), "h", "n", "pulse", table)
+            bench.deck_text(DECKS["pulse"].read_text(), "h", "n", "pulse", table, 35e-15)
     else:
-        bench.deck_text(DECKS["pulse"].read_text(), "h", "n", "pulse", table)
+        bench.deck_text(DECKS["pulse"].read_text(), "h", "n", "pulse", table, 35e-15)
 
 
 def test_deck_without_a_title_fails():
     with pytest.raises(BenchError, match="no title line"):
-        bench.deck_text("* no title\nvdd a 0 1\n", "h", "n", "setup", {"rise": 1e-10, "fall": 1e-10})
+        bench.deck_text("* no title\nvdd a 0 1\n", "h", "n", "setup", {"rise": 1e-10, "fall": 1e-10}, 35e-15)
 
 
 # delay figures
@@ -351,8 +365,9 @@ def test_hold_excursion_against_sampled_waveforms(monkeypatch, tmp_path, capsys)
     printed = run_bench("hold", capsys)
     gap = printed["long_rise_ns"] * 1e-9
     # D rises after CLK falls at 2 ns, so Q holds 0 and its excursion is upward
+    late = bench.late(35e-15)
     runs = {name: sampled_wave(tmp_path / name, header, netlist, "hold", d, [(0, 1), (2e-9, 0)], 12e-9)
-            for name, d in (("alone", [(0, 0)]), ("long", [(0, 0), (2e-9 + gap, 1)]), ("late", [(0, 0), (6e-9, 1)]))}
+            for name, d in (("alone", [(0, 0)]), ("long", [(0, 0), (2e-9 + gap, 1)]), ("late", [(0, 0), (2e-9 + late, 1)]))}
     moved = {}
     for name, (times, volts) in runs.items():
         start = next(volt for time, volt in zip(times, volts) if time >= 1.8e-9)

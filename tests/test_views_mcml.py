@@ -45,10 +45,10 @@ def latch_result(corner):
             timed.slew[edge] = table(base * 1.5, 20e-12)
             timed.energy[edge] = table(-1e-15, -0.5e-15)
         arcs.append((arc, timed))
-    count = range(len(grid.CONSTRAINT_SLEWS_NS))
-    constraints = {(kind, edge): [[base + 10e-12 * i + 1e-12 * j + shift for j in count] for i in count]
+    count, loads = range(len(grid.CONSTRAINT_SLEWS_NS)), range(len(grid.CONSTRAINT_LOADS_PF))
+    constraints = {(kind, edge): [[[base + 10e-12 * i + 1e-12 * j + 100e-12 * k + shift for k in loads] for j in count] for i in count]
                    for kind, base in (("setup_falling", 300e-12), ("hold_falling", -40e-12)) for edge, shift in (("rise", 0), ("fall", 2e-12))}
-    constraints["min_pulse_width", "rise"] = [420e-12, 560e-12, 3.334e-9]
+    constraints["min_pulse_width", "rise"] = [[width + 200e-12 * k for k in loads] for width in (420e-12, 560e-12, 3.334e-9)]
     capacitance = {"D": {"rise": 27e-15, "fall": 28e-15}, "D_N": {"rise": 27.5e-15, "fall": 28.5e-15},
                    "CLK": {"rise": 30e-15, "fall": 31e-15}, "CLK_N": {"rise": 30.5e-15, "fall": 31.5e-15}}
     leakage = {found: 66e-6 + 1e-7 * k for k, found in enumerate(latch.states(LATCH))}
@@ -84,9 +84,11 @@ def test_library_of_its_own(written):
     assert template.attributes["index_2"] == [", ".join(f"{load:g}" for load in grid.LOADS_PF)]
     assert [group.name for group in library.all("cell")] == ["MCML_INV", "MCML_DLAT", "MCML_BIAS"]
     templates = {group.name: group.attributes for group in library.all("lu_table_template")}
-    assert templates["constraint_3x3"] == {"variable_1": "related_pin_transition", "variable_2": "constrained_pin_transition",
-                                           "index_1": ["0.01, 0.2, 2"], "index_2": ["0.01, 0.2, 2"]}
-    assert templates["pulse_3"] == {"variable_1": "related_pin_transition", "index_1": ["0.01, 0.2, 2"]}
+    assert templates["constraint_3x3x3"] == {"variable_1": "related_pin_transition", "variable_2": "constrained_pin_transition",
+                                             "variable_3": "related_out_total_output_net_capacitance", "index_1": ["0.01, 0.2, 2"],
+                                             "index_2": ["0.01, 0.2, 2"], "index_3": ["0.001, 0.035, 0.16"]}
+    assert templates["pulse_3x3"] == {"variable_1": "related_pin_transition", "variable_2": "related_out_total_output_net_capacitance",
+                                      "index_1": ["0.01, 0.2, 2"], "index_2": ["0.001, 0.035, 0.16"]}
 
 
 def test_inverter(written):
@@ -299,17 +301,20 @@ def test_latch_constraints(written):
     kinds = {timing.attributes["timing_type"]: timing for timing in pins["D"].all("timing")}
     assert list(kinds) == ["setup_falling", "hold_falling"]
     for kind, base in (("setup_falling", 0.3), ("hold_falling", -0.04)):
-        assert kinds[kind].attributes["related_pin"] == "CLK"
+        assert (kinds[kind].attributes["related_pin"], kinds[kind].attributes["related_output_pin"]) == ("CLK", "Q")
         for edge, shift in (("rise", 0), ("fall", 0.002)):
             group = kinds[kind].first(f"{edge}_constraint")
-            assert group.name == "constraint_3x3" and group.attributes["index_1"] == ["0.01, 0.2, 2"]
+            assert group.name == "constraint_3x3x3" and group.attributes["index_3"] == ["0.001, 0.035, 0.16"]
+            # nine rows, enable slew outermost and load fastest
             rows = liberty.values(group)
-            assert rows[2][1] == pytest.approx(base + 0.021 + shift) and rows[1][2] == pytest.approx(base + 0.012 + shift)
+            assert len(rows) == 9 and rows[2 * 3 + 1] == [pytest.approx(base + 0.021 + shift + 0.1 * k) for k in range(3)]
+            assert rows[1 * 3 + 2][0] == pytest.approx(base + 0.012 + shift)
     pulse = pins["CLK"].first("timing")
     assert (pulse.attributes["related_pin"], pulse.attributes["timing_type"]) == ("CLK", "min_pulse_width")
+    assert pulse.attributes["related_output_pin"] == "Q"
     assert pulse.first("fall_constraint") is None
-    assert pulse.first("rise_constraint").name == "pulse_3"
-    assert liberty.values(pulse.first("rise_constraint")) == [[pytest.approx(0.42), pytest.approx(0.56), pytest.approx(3.334)]]
+    assert pulse.first("rise_constraint").name == "pulse_3x3"
+    assert liberty.values(pulse.first("rise_constraint")) == [[pytest.approx(width + 0.2 * k) for k in range(3)] for width in (0.42, 0.56, 3.334)]
 
 
 def test_latch_arcs(written):
@@ -386,8 +391,12 @@ def test_latch_without_a_constraint_table_fails(key):
         liberty.mcml_library_text(TYPICAL, [result], AREAS, [BIAS])
 
 
-@pytest.mark.parametrize("key, rows", [(("hold_falling", "fall"), [[1e-10] * 3] * 2), (("setup_falling", "rise"), [[1e-10] * 3, [1e-10] * 2, [1e-10] * 3]),
-                                       (("min_pulse_width", "rise"), [1e-10] * 4)])
+@pytest.mark.parametrize("key, rows", [(("hold_falling", "fall"), [[[1e-10] * 3] * 3] * 2),
+                                       (("setup_falling", "rise"), [[[1e-10] * 3] * 3, [[1e-10] * 3] * 2, [[1e-10] * 3] * 3]),
+                                       (("setup_falling", "fall"), [[[1e-10] * 3] * 3, [[1e-10] * 3, [1e-10] * 2, [1e-10] * 3], [[1e-10] * 3] * 3]),
+                                       (("hold_falling", "rise"), [[1e-10] * 3] * 3),
+                                       (("min_pulse_width", "rise"), [[1e-10] * 3] * 4), (("min_pulse_width", "rise"), [[1e-10] * 2] * 3),
+                                       (("min_pulse_width", "rise"), [1e-10] * 3)])
 def test_latch_constraint_table_of_the_wrong_shape_fails(key, rows):
     result = latch_result(TYPICAL)
     result.constraints[key] = rows

@@ -25,7 +25,6 @@ RAIL_SHARE = 0.001
 OPTIONS = "klu method=gear reltol=1e-5 abstol=1e-13 chgtol=1e-17"
 MEASURES = ("standing", "supply", "charge", "begin", "settled")
 
-LOAD_UNITS = {"pf": 1e-12, "ff": 1e-15}
 VOLTAGE_UNITS = {"v": 1.0, "mv": 1e-3}
 FEMTO = 1e15
 
@@ -145,7 +144,7 @@ def listing(path, cell=CELL):
     where = str(path)
     corner = corner_of(library, where)
     time_scale = liberty.unit_scale(library.attributes.get("time_unit"), liberty.TIME_UNITS, f"{where}: time_unit", EnergyError)
-    load_scale = liberty.unit_scale(library.attributes.get("capacitive_load_unit"), LOAD_UNITS, f"{where}: capacitive_load_unit",
+    load_scale = liberty.unit_scale(library.attributes.get("capacitive_load_unit"), liberty.CAPACITANCE_UNITS, f"{where}: capacitive_load_unit",
                                     EnergyError)
     voltage_scale = liberty.unit_scale(library.attributes.get("voltage_unit"), VOLTAGE_UNITS, f"{where}: voltage_unit", EnergyError)
 

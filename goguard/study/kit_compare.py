@@ -344,7 +344,7 @@ def listed_figures(path, cell, slew, loads):
     except liberty.LibertyError as error:
         raise CompareError(str(error)) from None
     time_scale = liberty.unit_scale(library.attributes.get("time_unit"), liberty.TIME_UNITS, f"{path}: time_unit", CompareError)
-    load_scale = liberty.unit_scale(library.attributes.get("capacitive_load_unit"), {"pf": 1e-12, "ff": 1e-15},
+    load_scale = liberty.unit_scale(library.attributes.get("capacitive_load_unit"), liberty.CAPACITANCE_UNITS,
                                     f"{path}: capacitive_load_unit", CompareError)
     templates = {each.name: each for each in library.all("lu_table_template")}
     group = next((each for each in library.all("cell") if each.name == cell.name), None)

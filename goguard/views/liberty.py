@@ -27,6 +27,7 @@ class Family:
     slew_upper: float
     slew_derate: float = 1.0
     constraint_slews: tuple = ()
+    constraint_loads: tuple = ()
 
     @property
     def delay_template(self):
@@ -38,11 +39,11 @@ class Family:
 
     @property
     def constraint_template(self):
-        return f"constraint_{len(self.constraint_slews)}x{len(self.constraint_slews)}"
+        return f"constraint_{len(self.constraint_slews)}x{len(self.constraint_slews)}x{len(self.constraint_loads)}"
 
     @property
     def pulse_template(self):
-        return f"pulse_{len(self.constraint_slews)}"
+        return f"pulse_{len(self.constraint_slews)}x{len(self.constraint_loads)}"
 
     @property
     def max_capacitance(self):
@@ -56,7 +57,8 @@ class Family:
 ROW = Family("goguard", "row cells", grid.SLEWS_NS, grid.LOADS_PF, grid.INPUT_THRESHOLD, grid.OUTPUT_THRESHOLD,
              grid.SLEW_LOWER, grid.SLEW_UPPER, grid.SLEW_DERATE)
 MCML = Family("goguard_mcml", "MCML cells", mcml_grid.SLEWS_NS, mcml_grid.LOADS_PF, mcml_grid.DELAY_SHARE,
-              mcml_grid.DELAY_SHARE, mcml_grid.SLEW_LOWER, mcml_grid.SLEW_UPPER, constraint_slews=mcml_grid.CONSTRAINT_SLEWS_NS)
+              mcml_grid.DELAY_SHARE, mcml_grid.SLEW_LOWER, mcml_grid.SLEW_UPPER, constraint_slews=mcml_grid.CONSTRAINT_SLEWS_NS,
+              constraint_loads=mcml_grid.CONSTRAINT_LOADS_PF)
 DELAY_TEMPLATE = ROW.delay_template
 ENERGY_TEMPLATE = ROW.energy_template
 MAX_CAPACITANCE_PF = ROW.max_capacitance
@@ -89,12 +91,15 @@ def index(values):
 
 
 def table(kind, template, rows, scale, indent, family=ROW, indices=None):
-    """A table over the family's slews and loads, or over the given indices: rows of values for two, one row for one."""
+    """A table over the family's slews and loads, or over the given indices: one row for one, nested rows for more, the
+    last index fastest."""
     pad = " " * indent
     indices = (family.slews, family.loads) if indices is None else indices
     lines = [f"{pad}{kind} ({template}) {{", *(f"{pad}  index_{k} ({index(points)});" for k, points in enumerate(indices, 1))]
     if len(indices) == 1:
         return lines + [f'{pad}  values ("{", ".join(number(value * scale) for value in rows)}");', f"{pad}}}"]
+    for _ in indices[2:]:
+        rows = [row for outer in rows for row in outer]
     body = f", \\\n{pad}    ".join('"' + ", ".join(number(value * scale) for value in row) + '"' for row in rows)
     return lines + [f"{pad}  values ( \\", f"{pad}    {body} \\", f"{pad}  );", f"{pad}}}"]
 
@@ -136,11 +141,12 @@ def header(corner, family=ROW):
         lines += [f"  {kind} ({template}) {{", f"    variable_1 : {variable};", "    variable_2 : total_output_net_capacitance;",
                   f"    index_1 ({index(family.slews)});", f"    index_2 ({index(family.loads)});", "  }"]
     if family.constraint_slews:
-        slews = index(family.constraint_slews)
+        slews, loads = index(family.constraint_slews), index(family.constraint_loads)
         lines += [f"  lu_table_template ({family.constraint_template}) {{", "    variable_1 : related_pin_transition;",
-                  "    variable_2 : constrained_pin_transition;", f"    index_1 ({slews});", f"    index_2 ({slews});", "  }",
+                  "    variable_2 : constrained_pin_transition;", "    variable_3 : related_out_total_output_net_capacitance;",
+                  f"    index_1 ({slews});", f"    index_2 ({slews});", f"    index_3 ({loads});", "  }",
                   f"  lu_table_template ({family.pulse_template}) {{", "    variable_1 : related_pin_transition;",
-                  f"    index_1 ({slews});", "  }"]
+                  "    variable_2 : related_out_total_output_net_capacitance;", f"    index_1 ({slews});", f"    index_2 ({loads});", "  }"]
     return lines
 
 
@@ -262,27 +268,37 @@ LATCH_TABLES = (("setup_falling", "rise"), ("setup_falling", "fall"), ("hold_fal
                 ("min_pulse_width", "rise"))
 
 
+def fits(rows, sizes):
+    """Whether nested rows hold the given count at each level."""
+    if not sizes:
+        return not isinstance(rows, list)
+    return isinstance(rows, list) and len(rows) == sizes[0] and all(fits(row, sizes[1:]) for row in rows)
+
+
 def constraint_lines(result, family):
-    """{pin: its timing groups} of a latch's setup and hold tables, on data_in, and its pulse table, on the enable."""
+    """{pin: its timing groups} of a latch's setup and hold tables, on data_in, and its pulse table, on the enable, each
+    over the load on the latch's outputs, which the characteriser puts on both."""
     cell = result.cell
     if not cell.latch:
         return {}
     found = getattr(result, "constraints", {})
     enable, data = cell.latch["enable"], cell.latch["data_in"]
+    output = next(pin for pin, other in cell.complements.items() if pin in cell.outputs)
     lines = {enable: [], data: []}
     for kind in dict.fromkeys(kind for kind, _ in LATCH_TABLES):
         single = kind == "min_pulse_width"
         pin = enable if single else data
-        lines[pin] += ["      timing () {", f'        related_pin : "{enable}";', f"        timing_type : {kind};"]
+        lines[pin] += ["      timing () {", f'        related_pin : "{enable}";', f'        related_output_pin : "{output}";',
+                       f"        timing_type : {kind};"]
         for edge in (edge for other, edge in LATCH_TABLES if other == kind):
             rows = found.get((kind, edge))
             if rows is None:
                 raise LibertyError(f"{cell.name} has no {kind} {edge}_constraint table")
-            count = len(family.constraint_slews)
-            if len(rows) != count or not single and any(len(row) != count for row in rows):
-                raise LibertyError(f"the {kind} {edge}_constraint table of {cell.name} does not fit its index of {count} slews")
+            indices = (family.constraint_slews,) * (1 if single else 2) + (family.constraint_loads,)
+            if not fits(rows, [len(points) for points in indices]):
+                raise LibertyError(f"the {kind} {edge}_constraint table of {cell.name} does not fit its index of "
+                                   + " by ".join(str(len(points)) for points in indices))
             template = family.pulse_template if single else family.constraint_template
-            indices = (family.constraint_slews,) * (1 if single else 2)
             lines[pin] += table(f"{edge}_constraint", template, rows, NANO, 8, family, indices)
         lines[pin].append("      }")
     return lines
@@ -407,6 +423,7 @@ def parse(text, path):
 
 
 TIME_UNITS = {"ns": 1e-9, "ps": 1e-12}
+CAPACITANCE_UNITS = {"pf": 1e-12, "ff": 1e-15}
 
 
 def unit_scale(word, units, where, error=LibertyError):

@@ -1,12 +1,14 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from goguard.cells.catalogue import MCML_CELLS
 from goguard.characterise import measures as row_measures
 from goguard.characterise.decks import LEAD, TAIL, Deck, node
 from goguard.characterise.measures import MeasureError
 
 from . import decks as deckmaker
 from . import grid, latch, measures
+from .decks import DeckError
 
 STEPS = 10
 # the cell is disturbed once a switching output's delay grows by this share, or a standing output strays by this
@@ -94,13 +96,18 @@ def slews(kind, related, constrained):
     return {"setup": (constrained, related), "hold": (related, constrained), "pulse": (related, related)}[kind]
 
 
+def spread(first_ramp, second_ramp, capacitance):
+    """Half the width of a setup or hold search with a capacitance in farads on each output."""
+    return (first_ramp + second_ramp) / 2 + SEARCH_MARGIN + SEARCH_PER_FARAD * capacitance
+
+
 def bounds(kind, first_ramp, second_ramp, load):
     """(low, high) of the search."""
     if kind == "pulse":
         # a pulse is never shorter than its own ramp, which it needs to reach the full swing
         return first_ramp + 1e-12, first_ramp + PULSE_SEARCH + PULSE_PER_FARAD * farads(load)
-    spread = (first_ramp + second_ramp) / 2 + SEARCH_MARGIN + SEARCH_PER_FARAD * farads(load)
-    return -spread, spread
+    half = spread(first_ramp, second_ramp, farads(load))
+    return -half, half
 
 
 def start_time(kind, first_ramp, second_ramp, low):
@@ -288,6 +295,28 @@ def race_names(race):
     return names
 
 
+def load_lines(cell, fixture, load):
+    """The load on each output: a capacitor, or at a gate point the gate, its inputs on the outputs, biased and fed as
+    the fixture's bias cell feeds it, and its own outputs on the specify point's load."""
+    if load not in grid.CONSTRAINT_GATES:
+        return [f"cload_{node(output)} {node(output)} 0 {farads(load):.6g}" for output in cell.outputs]
+    gate = MCML_CELLS[grid.CONSTRAINT_GATES[load]]
+    bias = [cell_name for cell_name, other in MCML_CELLS.items() if other.role == "bias"]
+    calls = [line.split() for line in fixture if line.split()[0][0] in "xX" and line.split()[-1] in bias]
+    if len(calls) != 1:
+        raise DeckError(f"{cell.name}: the fixture holds {len(calls)} bias cells, expected one to bias the load {gate.name}")
+    nets = dict(zip(MCML_CELLS[calls[0][-1]].ports, calls[0][1:-1]))
+    output = next(pin for pin, other in cell.complements.items() if pin in cell.outputs)
+    found = {gate.inputs[0]: node(output), gate.inputs[1]: node(cell.complements[output])}
+    found |= {pin: f"load_{node(pin)}" for pin in gate.outputs}
+    fed = [*gate.bias, *deckmaker.supplies(gate)]
+    if missing := [pin for pin in fed if pin not in nets]:
+        raise DeckError(f"{cell.name}: the fixture's bias cell has no {', '.join(missing)} for the load {gate.name}")
+    found |= {pin: nets[pin] for pin in fed}
+    lines = [f"xload {' '.join(found[pin] for pin in gate.ports)} {gate.name}"]
+    return lines + [f"cload_{node(pin)} load_{node(pin)} 0 {grid.SPECIFY_LOAD_PF * 1e-12:.6g}" for pin in gate.outputs]
+
+
 def constraint_deck(cell, corner, netlists, fixture, kind, edge, load):
     """Every table entry of one constraint and one edge at one load on each output, each found by bisection in a loop
     of alter and tran."""
@@ -295,10 +324,11 @@ def constraint_deck(cell, corner, netlists, fixture, kind, edge, load):
     start, _, _, _ = events(cell, kind, edge)
     found = latch.roles(cell)
     what = {"setup": f"setup of {found.data}", "hold": f"hold of {found.data}", "pulse": f"{found.enable} pulse"}[kind]
-    title = f"{cell.name} {what}, {edge}, {grid.CONSTRAINT_LOADS_PF[load] * 1e3:g} fF, {corner.name}"
+    shown = f"one {grid.CONSTRAINT_GATES[load]}" if load in grid.CONSTRAINT_GATES else f"{grid.CONSTRAINT_LOADS_PF[load] * 1e3:g} fF"
+    title = f"{cell.name} {what}, {edge}, {shown}, {corner.name}"
     lines = deckmaker.header(title, cell, corner, netlists, fixture)
     lines += latch.sources(cell, vdd, start)
-    lines += [f"cload_{node(output)} {node(output)} 0 {farads(load):.6g}" for output in cell.outputs]
+    lines += load_lines(cell, fixture, load)
     lines += [f".option {deckmaker.OPTIONS}", ".control", "let count = 0", "let gap = 0", "let begin = 0", "let finish = 0"]
     names = []
     for reference in references(cell, kind, edge, load):
@@ -414,14 +444,14 @@ def read(text, plan, source):
 
 
 def tables(cell, corner, limits):
-    """{(timing type, edge): the table} from each race's limit, the larger at the two loads: setup and hold by enable
-    slew and then D slew, the enable's high pulse by its slew, long enough to store either level."""
+    """{(timing type, edge): the table} from each race's limit: setup and hold by enable slew, D slew and load, the
+    enable's high pulse by its slew and load, long enough to store either level."""
     count = range(len(grid.CONSTRAINT_SLEWS_NS))
     loads = range(len(grid.CONSTRAINT_LOADS_PF))
     try:
-        found = {(KINDS[kind], edge): [[max(limits[f"{kind}_{edge}_{i}_{j}_{load}"] for load in loads) for j in count] for i in count]
+        found = {(KINDS[kind], edge): [[[limits[f"{kind}_{edge}_{i}_{j}_{load}"] for load in loads] for j in count] for i in count]
                  for kind in ("setup", "hold") for edge in ("rise", "fall")}
-        found[KINDS["pulse"], "rise"] = [max(limits[f"pulse_{edge}_{i}_{i}_{load}"] for edge in ("rise", "fall") for load in loads)
+        found[KINDS["pulse"], "rise"] = [[max(limits[f"pulse_{edge}_{i}_{i}_{load}"] for edge in ("rise", "fall")) for load in loads]
                                          for i in count]
     except KeyError as error:
         raise MeasureError(f"{cell.name}, {corner.name}: the limit {error.args[0]} was not found") from None

@@ -42,7 +42,9 @@ def plan(cell_names, corner_names, folder, config):
             deckmaker.arcs(cell)
         fixture[cell.name] = fixtures.lines(config, cell.name)
         around = [name for name in fixtures.subcircuits(fixture[cell.name], MCML_CELLS) if name != cell.name]
-        paths[cell.name] = [netlist.check(Path(folder, f"{name}.spice"), MCML_CELLS[name]) for name in [cell.name, *around]]
+        # a latch's constraints are searched with a gate on its outputs at some loads
+        loads = [name for name in grid.CONSTRAINT_GATES.values() if cell.role == "latch" and name not in around]
+        paths[cell.name] = [netlist.check(Path(folder, f"{name}.spice"), MCML_CELLS[name]) for name in [cell.name, *around, *loads]]
     return cells, corners, paths, fixture
 
 

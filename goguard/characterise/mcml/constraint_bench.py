@@ -9,6 +9,7 @@ from goguard.characterise.measures import MeasureError, read as read_measures
 from goguard.views import liberty
 
 from . import grid, measures
+from . import bisection
 from .bisection import DISTURBED_SHARE
 
 CELL = "MCML_DLAT"
@@ -28,7 +29,7 @@ GROUPS = {"setup": (DATA, ENABLE, "setup_falling"), "hold": (DATA, ENABLE, "hold
 SLEW_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 LOAD_VARIABLE = "related_out_total_output_net_capacitance"
 # runs of each edge: 0 the first event alone (setup: the open latch, pulse: 2 ns over the table, hold: D held),
-# 1 the long gap, 2 the short gap (hold: D turning 4 ns after CLK)
+# 1 the long gap, 2 the short gap (hold: D turning at the high end of the characteriser's search)
 RUNS = (0, 1, 2)
 
 
@@ -88,8 +89,8 @@ def table_value(table, templates, slew, load, where):
 
 
 def constraints(path, kind, slew_ns=SLEW_NS):
-    """{edge of D: the constraint in seconds} at one slew of both pins and the load cell's input capacitance; the pulse,
-    which serves either level, for both edges."""
+    """({edge of D: the constraint in seconds}, the load in farads) at one slew of both pins and the load cell's input
+    capacitance; the pulse, which serves either level, for both edges."""
     library = liberty.read(path)
     pin_name, related, timing_type = GROUPS[kind]
     where = f"{path}: {CELL}"
@@ -115,7 +116,8 @@ def constraints(path, kind, slew_ns=SLEW_NS):
         if table is None:
             raise BenchError(f"{where} pin {pin_name} has no {timing_type} {edge}_constraint")
         found[edge] = table_value(table, templates, slew_ns, load, f"{where} {timing_type} {edge}") * scale
-    return {edge: found["rise"] for edge in EDGES} if kind == "pulse" else found
+    farads = load * liberty.unit_scale(library.attributes.get("capacitive_load_unit"), liberty.CAPACITANCE_UNITS, path, BenchError)
+    return ({edge: found["rise"] for edge in EDGES} if kind == "pulse" else found), farads
 
 
 def gaps(table):
@@ -124,7 +126,13 @@ def gaps(table):
             2: {edge: value - SHORT_SHARE * abs(value) for edge, value in table.items()}}
 
 
-def deck_text(template, header, netlist, kind, table):
+def late(load):
+    """The high end of the characteriser's hold search at 0.2 ns slews and a load in farads."""
+    ramp = grid.ramp(SLEW_NS * 1e-9)
+    return bisection.spread(ramp, ramp, load)
+
+
+def deck_text(template, header, netlist, kind, table, load):
     """The bench deck with the models, the cells and the gaps after its title line."""
     lines = template.split("\n")
     if not lines[0].strip() or lines[0].startswith((".", "*")):
@@ -134,6 +142,7 @@ def deck_text(template, header, netlist, kind, table):
         raise BenchError(f"the short pulse of {least * 1e12:.1f} ps is shorter than the clock's ramp")
     params = [f"table_{edge}={table[edge]:.6g}" for edge in EDGES]
     params += [f"{name}_{edge}={found[run][edge]:.6g}" for run, name in ((1, "long"), (2, "short")) for edge in EDGES]
+    params.append(f"late={late(load):.6g}")
     added = [f'.include "{header}"', f'.include "{netlist}"', f".param {' '.join(params)}"]
     return "\n".join(lines[:1] + added + lines[1:])
 
@@ -182,7 +191,8 @@ def disturbed(short):
 
 def excursions(values, vdd, source):
     """{edge: {output: the long run's excursion over its bound}}: the bound is the larger excursion of CLK alone and of D
-    turning 4 ns late, and 10% of the input swing; every run must end at the level held."""
+    turning at the high end of the characteriser's search, and 10% of the input swing; every run must end at the level
+    held."""
     found = {}
     for edge, rising in EDGES.items():
         held = switching(1 - rising)
@@ -247,11 +257,11 @@ def main(argv=None):
     args = arguments(argv)
     try:
         env = environment()
-        table = constraints(args.liberty.replace("{corner}", env["SIGNOFF_CORNER"]), args.kind)
+        table, load = constraints(args.liberty.replace("{corner}", env["SIGNOFF_CORNER"]), args.kind)
         template = Path(args.deck)
         if not template.is_file():
             raise BenchError(f"{template}: no such deck")
-        text = deck_text(template.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], args.kind, table)
+        text = deck_text(template.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], args.kind, table, load)
         deck = Deck(env["SIGNOFF_CORNER"], CELL, args.kind, text, tuple(names(args.kind)), Path(env["SIGNOFF_NETLIST"]), {})
         log = runner.run(deck, env["SIGNOFF_DIR"], runner.spiceinit())
         source = str(deck.log(env["SIGNOFF_DIR"]))

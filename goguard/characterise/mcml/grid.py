@@ -6,8 +6,12 @@ LOADS_PF = (0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16)
 
 # related (enable) and constrained (D) slews of the latch's setup, hold and pulse tables
 CONSTRAINT_SLEWS_NS = (0.01, 0.2, 2.0)
-# a constraint table has no load axis, so each entry is the larger of those found at the ends of the load index
-CONSTRAINT_LOADS_PF = (LOADS_PF[0], LOADS_PF[-1])
+# loads on Q and Q_N, the latch's storage nodes, of the setup, hold and pulse tables: the ends of the load index, and
+# between them one MCML_INV, the least load in use, whose inputs read 35.1 to 35.3 fF; an MCML input loads the latch
+# more than its capacitance lumped would, so that point is searched with the gate itself, its outputs on the specify
+# point's load
+CONSTRAINT_LOADS_PF = (LOADS_PF[0], 0.035, LOADS_PF[-1])
+CONSTRAINT_GATES = {1: "MCML_INV"}
 
 # inputs swing from vdd - 0.3 V to vdd; an output 0 lies at most 0.25 V and a 1 at least 0.05 V below vdd
 INPUT_SWING_V = 0.3

@@ -100,7 +100,19 @@ No package was substituted.
 
 ## Sign-off
 
-`signoff` is the project's sign-off. It is configured in `signoff/goguard.toml`, which includes the locked limits of the specification in `signoff/goguard.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet. No release is cut while that list holds a row. Beside the locked rows, `signoff/goguard.toml` holds the project's own spec rows for the MCML cells, which bind the design review's rows S1, V1, V2, V3 and V5 (`doc/design_review.rst`): the swing with a 5% tail offset, the swing and the tail current at three sigma of mismatch over 30 samples, the IREF pin's headroom, and the VBN overshoot after an IREF step. The mcml_dlat rows hold MCML_DLAT's Liberty constraints to the characteriser's definition below with Q and Q_N on one MCML_INV, the least load that the latch drives in use, in the routed block's bias (50 fF on VBN, three more MCML_INV and an MCML_AND2 on MCML_BIAS). `goguard.characterise.mcml.constraint_bench` reads the setup of D or the least high CLK pulse at 0.2 ns slews and at MCML_INV's input capacitance from the corner's Liberty in `lib/`, and runs `benches/mcml_dlat_setup.sp` or `benches/mcml_dlat_pulse.sp` at that value plus 5% and less 30%. mcml_dlat_setup_rise and mcml_dlat_setup_fall bound the larger ratio of Q's and Q_N's delay from D to the open latch's at 1.1 at the longer gap, and read 1.0071 and 1.0098 at typ_1p20V_25C and 1.0038 and 1.0043 at slow_1p08V_125C. The rows mcml_dlat_setup_short_rise, _short_fall, mcml_dlat_pulse_short_rise and _short_fall ask that the latch fail that criterion 30% short of the table, with the wrong level or an output more than 10% late; all four fail at both corners and stand in `signoff/pending` (`signoff sim` of each bench on the extracted netlists, 2026-12-21). signoff's arcs check simulates a latch's constraints with 1 fF on Q and Q_N alone and fails a table that still works 30% short of its value there, so MCML_DLAT's setup and pulse items, which 160 fF sets, stand in `signoff/pending` as tool rows.
+`signoff` is the project's sign-off. It is configured in `signoff/goguard.toml`, which includes the locked limits of the specification in `signoff/goguard.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet. No release is cut while that list holds a row. Beside the locked rows, `signoff/goguard.toml` holds the project's own spec rows for the MCML cells, which bind the design review's rows S1, V1, V2, V3 and V5 (`doc/design_review.rst`): the swing with a 5% tail offset, the swing and the tail current at three sigma of mismatch over 30 samples, the IREF pin's headroom, and the VBN overshoot after an IREF step. The mcml_dlat rows hold MCML_DLAT's Liberty constraints to the characteriser's definition below with Q and Q_N on one MCML_INV, the least load that the latch drives in use, in the routed block's bias (50 fF on VBN, three more MCML_INV and an MCML_AND2 on MCML_BIAS). `goguard.characterise.mcml.constraint_bench` reads the setup or hold of D or the least high CLK pulse at 0.2 ns slews and at MCML_INV's input capacitance from the corner's Liberty in `lib/`, and runs `benches/mcml_dlat_setup.sp`, `benches/mcml_dlat_hold.sp` or `benches/mcml_dlat_pulse.sp`. At that value plus 5% the setup and pulse rows bound the larger ratio of Q's and Q_N's delay to that of the first input alone (the open latch, or a pulse 2 ns longer) at 1.1, each delay to the last crossing of the midpoint of the output's own levels before the first input moves and at the end, and the hold rows bound how far Q and Q_N stray toward the other level, over the larger of their excursions with CLK alone and with D at the high end of the characteriser's search, and 30 mV, at 1. The _short rows ask that 30% short of the setup and the pulse the latch fail that criterion, with the wrong level or an output more than 10% late (1 where it does). On the rebuilt Liberty (`signoff sim` of each bench on the extracted netlists, 2026-12-21):
+
+| row | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| mcml_dlat_setup_rise | 1.0060 | 1.0873 |
+| mcml_dlat_setup_fall | 1.0087 | 2.0445 (failing; Known misses) |
+| mcml_dlat_setup_short_rise, mcml_dlat_setup_short_fall | 1, 1 | 1, 1 |
+| mcml_dlat_pulse_rise | 1.0096 | 1.0495 |
+| mcml_dlat_pulse_fall | 1.0321 | 1.0966 |
+| mcml_dlat_pulse_short_rise, mcml_dlat_pulse_short_fall | 1, 1 | 1, 1 |
+| mcml_dlat_hold_rise | 0.9602 | 0.9550 |
+| mcml_dlat_hold_fall | 0.9605 | 0.9567 |
+
 
 ## Views
 
@@ -122,7 +134,7 @@ signoff's rebuilt check holds the committed `lef/`, `lib/` and `verilog/` equal 
 
 The characteriser loads the same model sections as signoff for each corner and drives a straight input ramp. Row cells use 13 slews (0.0186 to 2.5074 ns) by 12 loads (0.001 to 0.3 pF), delay at 50% and slew at 20% and 80% of the rail. The index holds the kit's seven slews and seven loads, so tables meet the kit's at shared points, and adds points where linear interpolation of the kit's index read more than 3% or 2 ps off (see Liberty accuracy below). The MCML cells use 10 slews (0.01 to 2 ns: the 1-2-5 points and 0.3 and 0.75 ns, where the output slew bends as the input ramp overtakes the output's own) by 7 loads (1 to 160 fF), the same load on both outputs, complementary input ramps from VDD - 0.3 V to VDD, and every deck carries the MCML_BIAS fixture of its signoff entry. Their thresholds are 50%, 20% and 80% of each signal's own swing, from the signal's start and end values in each window, which is how signoff reads them, and each window must end within 0.1% of the swing from its settled value, which takes windows of 32 ns because every edge kicks the bias loops. The MCML decks include a copy of each extracted netlist in which the fingers of one device (same terminals, model and sizes) are one instance with m fingers and their diffusion areas and perimeters averaged (`goguard/characterise/netlist.py`), because the extracted MCML_DLAT and MCML_BIAS hold every finger as a device and ran 2.5 times slower. On MCML_DLAT's clock deck at 0.075 ns and typ_1p20V_25C the merged copy moved delays and slews by at most 0.37%, against 0.17% for a copy that merges only fingers of equal areas (runs of 2026-12-21); signoff's arcs check simulates the netlists as extracted. Every run is an ngspice deck in its own folder under `build/char/`, one thread each, one worker per core, and every value is read from a named measure. A missing or unparsed measure stops the cell.
 
-MCML_AND2 is characterised as MCML_INV is, each pair switching with the other held at 1, and an input's capacitance counts only the windows in which its own pair switches. MCML_DLAT is a latch in Liberty (`latch (IQ, IQN)`, enable CLK, data_in D). An operating point with the clock low settles at the level that D leans to, whatever the latch held, so each held state is reached by a run that closes the latch and then sets D, and its levels and leakage are read 64 ns later, once they move by no more than 0.1% of the swing over the last 32 ns. Its timing runs start open with D low: D rises and falls for the D to Q and Q_N arcs, and the latch closes, D turns over 1 ns after the clock's ramp, and the latch opens, once with D high and once low, for the rising_edge arcs from CLK. Setup and hold of D against the falling CLK (by CLK slew and D slew, 0.01, 0.2 and 2 ns) and the least high pulse of CLK (by its slew, long enough to store either level) are each the least gap, between the two inputs' 50% points, at which the latch stores the right level with each switching output's delay no more than 10% over that of the first input alone and each standing output no more than 10% of the swing further from its level. Q and Q_N are the latch's storage nodes, with no buffer, and a Liberty constraint table has no load axis, so each entry is searched with 1 fF and with 160 fF on each of Q and Q_N, the ends of the load index, and the table holds the larger. In every entry at both corners 160 fF sets setup and the pulse, and 1 fF sets hold: at 0.2 ns slews and typ_1p20V_25C the setup of falling D is 0.370 ns at 1 fF and 1.089 ns at 160 fF, its hold 0.425 and 0.160 ns, and the least pulse 0.735 and 1.430 ns (`make lib`, 2026-12-21). With 160 fF each search reaches 1.6 ns further (the pulse's 2.4 ns) and each run resolves 6.4 ns longer. A D edge kicks the held outputs through the D pair's gate capacitance however late it comes (45 mV at slow_1p08V_125C on the extracted netlist), so a hold step is held to the larger of the closing edge's own excursion and that of the step at the high end of the search. A pulse run starts transparent and closes the latch before D turns over, because a closed latch's operating point may settle in either state. The entries of one constraint, edge and load are found by bisection inside one ngspice run, each a loop of alter and tran over 10 halvings after a run at each end of the search, and the reader holds the printed steps to the bisection and each verdict to the step's figures. The Verilog model of the latch holds the state in a reg loaded while CLK is high, with edge-sensitive paths from CLK and plain paths from D; it has no timing checks.
+MCML_AND2 is characterised as MCML_INV is, each pair switching with the other held at 1, and an input's capacitance counts only the windows in which its own pair switches. MCML_DLAT is a latch in Liberty (`latch (IQ, IQN)`, enable CLK, data_in D). An operating point with the clock low settles at the level that D leans to, whatever the latch held, so each held state is reached by a run that closes the latch and then sets D, and its levels and leakage are read 64 ns later, once they move by no more than 0.1% of the swing over the last 32 ns. Its timing runs start open with D low: D rises and falls for the D to Q and Q_N arcs, and the latch closes, D turns over 1 ns after the clock's ramp, and the latch opens, once with D high and once low, for the rising_edge arcs from CLK. Setup and hold of D against the falling CLK (by CLK slew and D slew, 0.01, 0.2 and 2 ns) and the least high pulse of CLK (by its slew, long enough to store either level) are each the least gap, between the two inputs' 50% points, at which the latch stores the right level with each switching output's delay no more than 10% over that of the first input alone and each standing output no more than 10% of the swing further from its level. Q and Q_N are the latch's storage nodes, with no buffer, so setup and the pulse grow with their load and hold shrinks. Each of these tables has a load axis, `related_out_total_output_net_capacitance` with `related_output_pin : "Q"` and the same load on Q and Q_N, of three points: 1 fF and 160 fF, the ends of the load index, each a capacitor on each output, and 35 fF, which is one MCML_INV with A on Q, A_N on Q_N and 40 fF on each of its own outputs, the least load that the latch drives in use (its inputs read 35.1 to 35.3 fF in the Liberty). That point is searched with the gate itself because an MCML input does not load the latch as a capacitor of its capacitance does: at 0.2 ns slews and typ_1p20V_25C the setup of falling D is 0.618 ns with one MCML_INV, where capacitors of 1, 40 and 160 fF read 0.526 ns at 35.3 fF, and at that 0.526 ns plus 5% mcml_dlat_setup_fall read 2.51 (runs of 2026-12-21). At 0.2 ns slews and typ_1p20V_25C the setup of falling D is 0.370, 0.618 and 1.089 ns at the three points, its hold 0.425, 0.378 and 0.160 ns, and the least pulse 0.735, 0.898 and 1.430 ns (`make lib`, 2026-12-21). A search reaches 10 ps further for each fF on the outputs (the pulse's 15 ps), counting the gate as 35 fF, and each run resolves 40 ps longer. Each output's delay in these searches runs to its last crossing of VDD - 0.15 V, the middle of the input levels. A D edge kicks the held outputs through the D pair's gate capacitance however late it comes (45 mV at slow_1p08V_125C on the extracted netlist), so a hold step is held to the larger of the closing edge's own excursion and that of the step at the high end of the search. A pulse run starts transparent and closes the latch before D turns over, because a closed latch's operating point may settle in either state. The entries of one constraint, edge and load are found by bisection inside one ngspice run, each a loop of alter and tran over 10 halvings after a run at each end of the search, and the reader holds the printed steps to the bisection and each verdict to the step's figures. The Verilog model of the latch holds the state in a reg loaded while CLK is high, with edge-sensitive paths from CLK and plain paths from D; it has no timing checks.
 
 ## Liberty accuracy
 
@@ -188,6 +200,8 @@ The first row and the MCML_INV load stand in `signoff/pending` (as `report:kit_l
 | MCML energy and power in Liberty | signoff's energy definition makes MCML_INV's internal energy about -C VDD^2 per rising output, and each output pin carries the whole cell's energy, so a power tool that sums Y and Y_N counts it twice; MCML_BIAS has no power in Liberty, so a block power report leaves out its 179 uA (Liberty of `make lib` and bias_supply_ua of mcml_bias_dc on the schematic, runs of 2026-12-21) |
 | MCML tail at fast_1p32V_m40C | not a sign-off corner yet; the tails are 7.3% high there with the 8/1 um PMOS mirror on IREF (`signoff sim ... --schematic` on a copy of the configuration whose only corner is fast_1p32V_m40C, run of 2026-12-20), 5.6 points of it from the mirror unit's drain sitting 0.19 V below the tails |
 | lower input of the two-level cells | B and CLK pass through source followers whose falling side is slewed by a 10 uA sink, so delays through them are longer than through A or D and depend on the preceding pattern (in the design review's decks at slow_1p08V_125C, 421 to 542 ps through B against 237 to 247 ps through A, with 10 uA sinks); Liberty holds one table per arc and no pattern |
-| MCML_DLAT constraints at light loads | the tables hold the larger of the figures at 1 fF and 160 fF on Q and Q_N, so with a light load the setup reads about three times and the least pulse twice what the latch needs, and with a heavy one hold reads up to six times (at 0.2 ns slews and typ_1p20V_25C: setup of falling D 1.089 against 0.370 ns at 1 fF, pulse 1.430 against 0.735 ns, hold 0.425 against 0.160 ns at 160 fF; `make lib`, 2026-12-21); the loads between the ends were not searched, and the mcml_dlat_setup rows check the setup at one of them |
+| MCML_DLAT constraints beyond one MCML_INV | the setup, hold and pulse tables are searched with capacitors at 1 fF and 160 fF and with one MCML_INV at 35 fF; MCML inputs load the latch more than capacitors of their capacitance, so with more than one the tables read short: at 0.2 ns slews and typ_1p20V_25C, with two MCML_INV on Q and Q_N (70.5 fF) Q still comes 2.19 times as late as through the open latch with falling D 0.85 ns before CLK, where the table reads 0.752 ns, and with four (141 fF) the latch needs 1.2 to 1.3 ns, where the table reads 1.017 ns (runs of 2026-12-21); loads between the three points were not simulated |
+| MCML_DLAT setup of falling D at slow_1p08V_125C | with one MCML_INV on Q and Q_N and CLK falling 0.463 ns after D (the table's 0.441 ns plus 5%), Q falls past its midpoint on time and then stays within 4 mV of it for 0.5 ns before it settles; the characteriser's search times Q at VDD - 0.15 V, 3 mV above the stall, and counts it on time, and the bench times it at the midpoint of Q's own levels, which the stall crosses, and reads a delay of 0.89 ns, so mcml_dlat_setup_fall reads 2.0445 and stands in `signoff/pending` (at 0.48 ns it reads 1.04) |
+| MCML_DLAT hold at 160 fF | signoff's arcs check finds the latch undisturbed 30% short of the hold at 160 fF, slow_1p08V_125C and slews CLK 10 ps, D 200 ps (239 and 247 ps against 342 and 352 ps); by the characteriser's definition the held Q_N strays 37 mV when D turns 336 ps after CLK, against 7 mV with CLK alone, more than the 10% of the swing that it allows; the two items stand in `signoff/pending` |
 | MCML_DLAT views | the Verilog model has no timing checks and leaves D_N and CLK_N unread; signoff's arcs check does not compare leakage in the held states that its own operating point loses, so the held-state leakage in Liberty comes from the characteriser's runs alone |
 | two-level layouts | the complementary outputs carry unequal wiring (Y 12.4 fF against Y_N 8.5 fF, Q 15.6 fF against Q_N 18.2 fF in the first layouts' extraction), part of Y's from the schematic's second drain on Y; in MCML_BIAS the ISW pin runs some 40 um further to the second amplifier, half of XCREF sits in a second ptap ring with IREF on 14 um of Metal2, and the VBP stripe crosses the VBP2 gate bars (about 1.1 fF); signoff extracts capacitance only, so the wires' resistance is not simulated |
