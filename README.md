@@ -113,7 +113,6 @@ No package was substituted.
 | mcml_dlat_hold_rise | 0.9602 | 0.9550 |
 | mcml_dlat_hold_fall | 0.9605 | 0.9567 |
 
-
 ## Views
 
 | folder | holds | made by |
@@ -168,22 +167,22 @@ The MCML cells are placed as macros by `block/macros.tcl`, in bands along the to
 
 ## CI stage times
 
-Measured with `taskset -c 6,7 make JOBS=2 BLOCK_CORES=2 STAGE` for each stage in turn on a fresh clone at commit 7751ae4 with an empty HOME, on 2026-12-21, while a `.ci/run` of commit 94e38af used the machine's other six cores. The stages add up to 4748 s (79 min): over the 45 minutes that `.ci/run` may take on 2 cores, and over the 60 minutes that it may take at all. The MCML Liberty is most of the Liberty stage, and MCML_DLAT's constraint searches, at 1 fF and at 160 fF, took 2625 of the stage's 4961 s of ngspice time on 8 workers (1435 s of it at 160 fF; `make lib`, 2026-12-21). This stands in `signoff/pending` as `ci:two_cores`. The `.ci/run` of 94e38af on the six cores took 2336 s.
+Measured with `taskset -c 6,7 make JOBS=2 BLOCK_CORES=2 STAGE` for each stage in turn on a fresh clone at commit 169e402 with an empty HOME, on 2026-12-21, while a `.ci/run` of the same commit used the machine's other six cores for the first 35 minutes. The stages add up to 4487 s (75 min): over the 45 minutes that `.ci/run` may take on 2 cores, and over the 60 minutes that it may take at all. The MCML Liberty is most of the Liberty stage: of its 4727 s of ngspice time on the 2 workers, MCML_DLAT's constraint searches took 3033 s, 840 s at 1 fF, 1075 s with one MCML_INV and 1118 s at 160 fF (run times of the decks in that stage). This stands in `signoff/pending` as `ci:two_cores`. The `.ci/run` on the six cores took 2065 s.
 
 | stage | time (s) |
 |---|---|
-| Python environment (`.venv`) | 59 |
-| GDS | 5 |
+| Python environment (`.venv`) | 41 |
+| GDS | 3 |
 | LEF | 4 |
-| extraction (`signoff extract`) | 7 |
-| Liberty, both corners, row and MCML cells | 2368 |
-| Verilog | 0.5 |
-| routed block | 62 |
-| guard deck | 23 |
-| interpolation, both corners | 24 |
-| edge energy, both corners | 1 |
-| unit tests | 392 |
-| `signoff run`, whole | 1802 |
+| extraction (`signoff extract`) | 4 |
+| Liberty, both corners, row and MCML cells | 2449 |
+| Verilog | 0 |
+| routed block | 63 |
+| guard deck | 18 |
+| interpolation, both corners | 25 |
+| edge energy, both corners | 2 |
+| unit tests | 331 |
+| `signoff run`, whole | 1547 |
 
 ## Known misses
 
