@@ -8,8 +8,7 @@ from goguard.characterise.decks import Deck
 from goguard.characterise.measures import MeasureError, read as read_measures
 from goguard.views import liberty
 
-from . import grid, measures
-from . import bisection
+from . import bisection, grid, measures
 from .bisection import DISTURBED_SHARE
 
 CELL = "MCML_DLAT"
@@ -208,7 +207,6 @@ def excursions(values, vdd, source):
         found[edge] = {out: moved[out, 1] / (max(moved[out, 0], moved[out, 2], 0.0) + DISTURBED_SHARE * grid.INPUT_SWING_V)
                        for out in OUTPUTS}
     return found
-
 
 
 def printed(kind, table, found):
