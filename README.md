@@ -200,7 +200,7 @@ The first row and the MCML_INV load stand in `signoff/pending` (as `report:kit_l
 | MCML tail at fast_1p32V_m40C | not a sign-off corner yet; the tails are 7.3% high there with the 8/1 um PMOS mirror on IREF (`signoff sim ... --schematic` on a copy of the configuration whose only corner is fast_1p32V_m40C, run of 2026-12-20), 5.6 points of it from the mirror unit's drain sitting 0.19 V below the tails |
 | lower input of the two-level cells | B and CLK pass through source followers whose falling side is slewed by a 10 uA sink, so delays through them are longer than through A or D and depend on the preceding pattern (in the design review's decks at slow_1p08V_125C, 421 to 542 ps through B against 237 to 247 ps through A, with 10 uA sinks); Liberty holds one table per arc and no pattern |
 | MCML_DLAT constraints beyond one MCML_INV | the setup, hold and pulse tables are searched with capacitors at 1 fF and 160 fF and with one MCML_INV at 35 fF; MCML inputs load the latch more than capacitors of their capacitance, so with more than one the tables read short: at 0.2 ns slews and typ_1p20V_25C, with two MCML_INV on Q and Q_N (70.5 fF) Q still comes 2.19 times as late as through the open latch with falling D 0.85 ns before CLK, where the table reads 0.752 ns, and with four (141 fF) the latch needs 1.2 to 1.3 ns, where the table reads 1.017 ns (runs of 2026-12-21); loads between the three points were not simulated |
-| MCML_DLAT setup of falling D at slow_1p08V_125C | with one MCML_INV on Q and Q_N and CLK falling 0.463 ns after D (the table's 0.441 ns plus 5%), Q falls past its midpoint on time and then stays within 4 mV of it for 0.5 ns before it settles; the characteriser's search times Q at VDD - 0.15 V, 3 mV above the stall, and counts it on time, and the bench times it at the midpoint of Q's own levels, which the stall crosses, and reads a delay of 0.89 ns, so mcml_dlat_setup_fall reads 2.0445 and stands in `signoff/pending` (at 0.48 ns it reads 1.04) |
-| MCML_DLAT hold at 160 fF | signoff's arcs check finds the latch undisturbed 30% short of the hold at 160 fF, slow_1p08V_125C and slews CLK 10 ps, D 200 ps (239 and 247 ps against 342 and 352 ps); by the characteriser's definition the held Q_N strays 37 mV when D turns 336 ps after CLK, against 7 mV with CLK alone, more than the 10% of the swing that it allows; the two items stand in `signoff/pending` |
+| MCML_DLAT setup of falling D at slow_1p08V_125C | with one MCML_INV on Q and Q_N and CLK falling 0.463 ns after D (the table's 0.441 ns plus 5%), Q falls past its midpoint on time and then stays within 4 mV of it for 0.5 ns before it settles; the characteriser's search times Q at VDD - 0.15 V, 3 mV above the stall, and counts it on time, and the bench times it at the midpoint of Q's own levels, which the stall crosses, and reads a delay of 0.89 ns, so mcml_dlat_setup_fall reads 2.0445 and stands in `signoff/pending` (at 0.48 ns it reads 1.04; the bench deck and the waveform of Q in runs of 2026-12-21, the characteriser's search in `make lib` of 2026-12-21) |
+| MCML_DLAT hold at 160 fF | signoff's arcs check finds the latch undisturbed 30% short of the hold at 160 fF, slow_1p08V_125C and slews CLK 10 ps, D 200 ps (239 and 247 ps against 342 and 352 ps); by the characteriser's definition the held Q_N strays 37 mV when D turns 336 ps after CLK, against 7 mV with CLK alone, more than the 10% of the swing that it allows (`signoff run` in `.ci/run` at 408b075 and the characteriser's search in `make lib`, 2026-12-21); the two items stand in `signoff/pending` |
 | MCML_DLAT views | the Verilog model has no timing checks and leaves D_N and CLK_N unread; signoff's arcs check does not compare leakage in the held states that its own operating point loses, so the held-state leakage in Liberty comes from the characteriser's runs alone |
 | two-level layouts | the complementary outputs carry unequal wiring (Y 12.4 fF against Y_N 8.5 fF, Q 15.6 fF against Q_N 18.2 fF in the first layouts' extraction), part of Y's from the schematic's second drain on Y; in MCML_BIAS the ISW pin runs some 40 um further to the second amplifier, half of XCREF sits in a second ptap ring with IREF on 14 um of Metal2, and the VBP stripe crosses the VBP2 gate bars (about 1.1 fF); signoff extracts capacitance only, so the wires' resistance is not simulated |
